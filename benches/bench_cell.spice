@@ -1,0 +1,12 @@
+* The cell and the references are bench parts, so they use ideal elements.
+.subckt bench_cell CE RE WE
+rs CE RE {rs}
+cdl RE WE 1n
+rct RE WE 1meg
+.ends
+
+* REFERENCE THROUGH SOURCE IMPEDANCE
+.subckt bench_reference NODE level=0.55
+vlevel ideal 0 {level}
+rsource ideal NODE 10k
+.ends

@@ -1,0 +1,68 @@
+bias mirror ratios
+.include cells/tubcell.spice
+.include benches/bench_cell.spice
+.param rs=10k
+
+* SUPPLY AND REFERENCES
+vdd VDD 0 pwl(0 0 10u {vdd})
+vreference IREF IREF_SINK 0
+iref IREF_SINK 0 100n
+xwe VWE bench_reference level=0.55
+xset VSET bench_reference level=0.55
+
+* CIRCUIT
+* The top level is opened so that every block draws its supply, bias feed and output
+* current through its own 0 V ammeter.
+vsupply_bias VDD VDD_BIAS 0
+vsupply_control VDD VDD_CONTROL 0
+vsupply_tia VDD VDD_TIA 0
+xbias VDD_BIAS 0 IREF BIAS_CONTROL BIAS_TIA bias
+vfeed_control BIAS_CONTROL FEED_CONTROL 0
+vfeed_tia BIAS_TIA FEED_TIA 0
+xcontrol VDD_CONTROL 0 VSET RE CONTROL_OUT FEED_CONTROL ctrl_ota
+vout_control CONTROL_OUT CE 0
+xtia VDD_TIA 0 VWE WE WE OUT FEED_TIA tia_core
+xcell CE RE CELL_WE bench_cell
+vprobe CELL_WE WE 0
+cload OUT 0 5p
+
+.save i(vreference) i(vsupply_bias) i(vsupply_control) i(vsupply_tia) i(vfeed_control) i(vfeed_tia) i(vout_control)
+.save @n.xcontrol.xt.nsg13_lv_nmos[ids]
+.save @n.xtia.xamplifier.xtail1.nsg13_lv_nmos[ids] @n.xtia.xamplifier.xtail2.nsg13_lv_nmos[ids] @n.xtia.xamplifier.xtail3.nsg13_lv_nmos[ids]
+
+.control
+* Average after 1 ms because ctrl_ota slews for up to 0.7 ms after the supply ramp.
+tran 0.5u 1.2m
+meas tran reference avg i(vreference) from=1m to=1.2m
+meas tran feed_control avg i(vfeed_control) from=1m to=1.2m
+meas tran feed_tia avg i(vfeed_tia) from=1m to=1.2m
+meas tran supply_control avg i(vsupply_control) from=1m to=1.2m
+meas tran out_control avg i(vout_control) from=1m to=1.2m
+meas tran tail_control avg @n.xcontrol.xt.nsg13_lv_nmos[ids] from=1m to=1.2m
+meas tran supply_tia avg i(vsupply_tia) from=1m to=1.2m
+let tail_tia_units = @n.xtia.xamplifier.xtail1.nsg13_lv_nmos[ids] + @n.xtia.xamplifier.xtail2.nsg13_lv_nmos[ids] + @n.xtia.xamplifier.xtail3.nsg13_lv_nmos[ids]
+meas tran tail_tia avg tail_tia_units from=1m to=1.2m
+
+* DRAWN RATIOS
+* The ctrl_ota tail is one unit and its sink 42 units, against a diode of four units; the TIA's
+* tail is three units and its sink 13, against a diode of one. A tail current is the sum of its
+* devices' ids, and a sink current is what the block draws from VDD less the tail and less the
+* current it sends out (into CE; the TIA's output carries no current at I_WE = 0).
+let bias_control_ratio = feed_control/reference
+let bias_tia_ratio = feed_tia/reference
+let control_tail_ratio = tail_control/feed_control/(1/4)
+let control_output_ratio = (supply_control - tail_control - out_control)/feed_control/(42/4)
+let tia_tail_ratio = tail_tia/feed_tia/3
+let tia_output_ratio = (supply_tia - tail_tia)/feed_tia/13
+
+compose ratios values $&bias_control_ratio $&bias_tia_ratio $&control_tail_ratio $&control_output_ratio $&tia_tail_ratio $&tia_output_ratio
+let ratio_error_max = 100*vecmax(abs(ratios - 1))
+echo "bias_control_ratio = $&bias_control_ratio"
+echo "bias_tia_ratio = $&bias_tia_ratio"
+echo "control_tail_ratio = $&control_tail_ratio"
+echo "control_output_ratio = $&control_output_ratio"
+echo "tia_tail_ratio = $&tia_tail_ratio"
+echo "tia_output_ratio = $&tia_output_ratio"
+echo "ratio_error_max = $&ratio_error_max"
+.endc
+.end

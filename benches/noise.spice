@@ -1,0 +1,25 @@
+input-referred current noise at WE
+.include cells/tubcell.spice
+.include benches/bench_cell.spice
+.param rs=10k
+
+* SUPPLY AND REFERENCES
+vdd VDD 0 {vdd}
+iref IREF 0 100n
+xwe VWE bench_reference level=0.55
+xset VSET bench_reference level=0.55
+
+* CIRCUIT
+xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
+xcell CE RE CELL_WE bench_cell
+vprobe CELL_WE WE 0
+cload OUT 0 5p
+iin 0 CELL_WE dc 0 ac 1
+
+.control
+noise v(OUT) iin dec 20 0.1 100 1
+setplot noise2
+let input_noise = inoise_total*1e12
+echo "input_noise_pa = $&input_noise"
+.endc
+.end

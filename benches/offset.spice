@@ -1,0 +1,23 @@
+cell potential error at a 0 mV set point
+.include cells/tubcell.spice
+.include benches/bench_cell.spice
+.param rs=10k
+
+* SUPPLY AND REFERENCES
+vdd VDD 0 pwl(0 0 20u {vdd})
+iref IREF 0 100n
+xwe VWE bench_reference level=0.55
+xset VSET bench_reference level=0.55
+
+* CIRCUIT
+xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
+xcell CE RE CELL_WE bench_cell
+vprobe CELL_WE WE 0
+cload OUT 0 5p
+
+.control
+tran 1u 3m 0 5u
+let error = (v(RE) - v(WE) - v(xset.ideal) + v(xwe.ideal))*1e3
+meas tran potential_error_mv avg error from=2.5m to=3m
+.endc
+.end

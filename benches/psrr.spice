@@ -1,0 +1,23 @@
+output supply rejection
+.include cells/tubcell.spice
+.include benches/bench_cell.spice
+.param rs=10k
+
+* SUPPLY AND REFERENCES
+vdd VDD 0 dc {vdd} ac 1
+iref IREF 0 100n
+xwe VWE bench_reference level=0.55
+xset VSET bench_reference level=0.55
+
+* CIRCUIT
+xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
+xcell CE RE CELL_WE bench_cell
+vprobe CELL_WE WE 0
+cload OUT 0 5p
+
+.control
+ac dec 20 10 1k
+let rejection = -db(v(OUT))
+meas ac psrr_db find rejection at=100
+.endc
+.end

@@ -1,0 +1,23 @@
+idle supply current
+.include cells/tubcell.spice
+.include benches/bench_cell.spice
+.param rs=10k
+
+* SUPPLY AND REFERENCES
+vdd VDD 0 pwl(0 0 20u {vdd})
+iref IREF 0 100n
+xwe VWE bench_reference level=0.55
+xset VSET bench_reference level=0.55
+
+* CIRCUIT
+xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
+xcell CE RE CELL_WE bench_cell
+vprobe CELL_WE WE 0
+cload OUT 0 5p
+
+.control
+tran 1u 2m 0 5u
+let idd = -i(vdd)*1e6
+meas tran idd_ua avg idd from=1.5m to=2m
+.endc
+.end

@@ -1,0 +1,27 @@
+transimpedance bandwidth
+.include cells/tubcell.spice
+.include benches/bench_cell.spice
+.param rs=10k
+
+* SUPPLY AND REFERENCES
+vdd VDD 0 {vdd}
+iref IREF 0 100n
+xwe VWE bench_reference level=0.55
+xset VSET bench_reference level=0.55
+
+* CIRCUIT
+xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
+xcell CE RE CELL_WE bench_cell
+vprobe CELL_WE WE 0
+cload OUT 0 5p
+iin 0 CELL_WE dc 0 ac 1
+
+.control
+ac dec 40 1 1meg
+let gain = db(v(OUT))
+let relative = gain - gain[0]
+meas ac bandwidth_hz when relative=-3 fall=1
+let transimpedance = abs(v(OUT)[0])*1e-6
+echo "transimpedance_mohm = $&transimpedance"
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt tia_ota VDD VSS INP INN FIRST_OUT OUT IBIAS
+
+* BIAS
+xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long and narrow, Vgs 0.17 V at 100 nA fast
+
+* TAIL
+xtail1 tail IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xtail2 tail IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xtail3 tail IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three diode units, 0.3 uA
+
+* INPUT PAIR
+xinn mirror INN tail VSS sg13_lv_nmos w=40u l=40u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; area for 1/f, long L for gain
+xinp FIRST_OUT INP tail VSS sg13_lv_nmos w=40u l=40u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; area for 1/f, long L for gain
+
+* MIRROR
+xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; area for 1/f, pole above 150 kHz
+xload FIRST_OUT mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode side
+
+* OUTPUT STAGE
+* Fingers stay at 10 um because wider single fingers of the kit model need about 0.15 V more Vsg.
+xdrive OUT FIRST_OUT VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; Vsg of the mirror at 1.3 uA, no systematic offset
+xsink1 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink2 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink3 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink4 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink5 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink6 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink7 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink8 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink9 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink10 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink11 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink12 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
+xsink13 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; thirteen diode units, 1.3 uA for gain at 0.15 V out
+
+.ends tia_ota

@@ -1,0 +1,63 @@
+Design review
+=============
+
+The plan was reviewed once before design work by reviewers who had no part in it and were given
+only the requirements and the plan. A second reading of the plan added one case (S1). Each case
+below held for the plan, and the plan or the benches now carry its fix. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fast corner: a local NMOS bias diode sized like its copies sits at Vgs = Vds = 9 mV, out of
+       saturation, so tails and sinks run 2 to 4 times their drawn ratio and the control loop's
+       crossover passes 5305 Hz.
+     - serious
+     - Each local diode is long and narrow (Vgs of at least 4 Ut at the fast corner) and its copies
+       are repeated units of it.
+     - bias bench (every mirror ratio at every corner, project row ``bias_ratio``);
+       control_unity_gain at the fast corner
+   * - R2
+     - Fast corner, both Rs: Rf is 0.68 MOhm, so the TIA OTA's noise weight is 2.5 uS and the
+       plan's 10 uV budget summed to 29 to 32 pA against 30 pA.
+     - serious
+     - Noise budgeted at the fast corner: TIA OTA 8 uV rms, control OTA 11 uV rms, bench Rct noise
+       counted, 24 pA in all; larger input pair and mirror areas.
+     - noise row at every corner and both Rs; noise breakdown in the error budget
+   * - R3
+     - function_readout: a TIA offset reads as Vos/Rf (1.48 nA per mV at fast), and the rhigh
+       spread (-32 % to +33 %) read with the nominal 1 MOhm is a 32 % error.
+     - serious
+     - A readout line in the error budget; the function bench calibrates gain and offset from two
+       plateaus at a 0 mV set point in the same run and reads each judged plateau against the
+       WE-lead current of a 0 V probe.
+     - function_readout at every corner; error budget, gain and readout lines
+   * - R4
+     - A +200 mV set point with a +300 nA source gives I_WE = 500 nA, and OUT would need -0.11 V at
+       the slow corner. No VWE fits I_WE of +-500 nA in 1.08 V.
+     - serious
+     - Full scale is +-300 nA of I_WE, source and Rct current together. The linearity and function
+       benches keep to it and the datasheet states the operating range.
+     - function plateaus at +-200 mV with I_WE at +-300 nA
+   * - R5
+     - Above the control loop's crossover RE is no longer held, so the TIA's loop gain levels off
+       and crosses unity at 30 to 50 kHz, where a slow mirror pole of a large PMOS load would sit.
+     - minor
+     - TIA mirror and output poles at least three times the crossover measured with the control
+       loop closed.
+     - tia_phase_margin at every corner and both Rs; loop_tia prints its crossover
+   * - S1
+     - A part with +4 mV of potential error, calibrated against the commanded source currents at
+       0 mV, reads every later plateau 4 nA low (1.3 % of full scale), because the WE lead also
+       carries 4 mV / Rct. The function bench has no mismatch, so it would not show this.
+     - serious
+     - The function bench calibrates against the WE-lead current that its probe measures. The
+       datasheet tells the user to inject the calibration currents into WE with the cell
+       disconnected, so that the lead carries exactly the injected current.
+     - function_readout (calibration in tubcell.measure, tested with a potential error present)

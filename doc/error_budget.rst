@@ -1,0 +1,138 @@
+Error budget
+============
+
+We wrote this budget before sizing. Each line gives the estimate that the blocks were sized
+against and, where a bench exists, the simulated figure with the run that made it. All simulated
+figures here are from the schematic (no block is drawn yet).
+
+Corner values of the feedback resistor
+--------------------------------------
+
+Rf is a rhigh resistor of 1 MOhm at typical. Its sheet resistance is 1360, 1700 and 1020 ohm/sq in
+the typical, worst and best cases, and its temperature coefficient is -2300 ppm/K about 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sheet and temperature
+     - Rf
+     - Transimpedance against nominal
+   * - typical (tt, 1.2 V, 27 C)
+     - 1.0 x 1.0
+     - 1.00 MOhm
+     - 0 %
+   * - slow (ss, 1.08 V, 0 C)
+     - 1.25 x 1.062
+     - 1.33 MOhm
+     - +33 %
+   * - fast (ff, 1.32 V, 70 C)
+     - 0.75 x 0.901
+     - 0.68 MOhm
+     - -32 %
+
+The untrimmed gain therefore spans -32 % to +33 %. It is calibrated off chip with two known
+currents, so it enters the readout only through the calibration (see Readout).
+
+Cell potential error
+--------------------
+
+Limit: |mean| + 3 sigma at most 15 mV, untrimmed, over fixed-seed mismatch.
+
+- Systematic, 3 mV at most: the control OTA's systematic offset and finite gain, and the TIA's
+  systematic offset (at most 0.5 mV), which moves WE away from VWE.
+- Mismatch, 1 mV sigma each for the control OTA's pair, its mirror, the TIA's pair and its mirror:
+  2 mV sigma in all, 6 mV at 3 sigma.
+- Total: 3 + 6 = 9 mV against 15 mV.
+
+Nonlinearity
+------------
+
+Limit: 0.5 % of full scale (1.5 nA of 300 nA) against the best-fit line at a 0 mV set point.
+
+- TIA loop gain above 60 dB over the output range 0.15 to 0.95 V, so the gain error moves by less
+  than 0.1 % across the range.
+- rhigh voltage coefficient below 0.2 % over the largest swing across Rf (0.4 V at the slow corner).
+- Total budget: 0.1 % of full scale from the amplifier, the rest left for the resistor.
+
+Input-referred noise
+--------------------
+
+Limit: 30 pA rms over 0.1 to 100 Hz at every corner. The fast corner binds, because Rf is lowest
+there and flicker power rises with kT. An OTA's input voltage noise reaches WE through the
+admittance that its input sees: 1/Rct + 1/Rf + jw(Cdl + Cf) for the TIA OTA and 1/Rct + jw Cdl for
+the control OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Weight at fast
+     - Budget at fast
+   * - TIA OTA, 8 uV rms over 0.1 to 100 Hz
+     - 2.5 uS
+     - 20 pA
+   * - Control OTA, 11 uV rms
+     - 1.0 to 1.2 uS
+     - 12 pA
+   * - Rf thermal, 4kT/Rf
+     -
+     - 1.7 pA
+   * - Bench Rct thermal, 4kT/Rct
+     -
+     - 1.4 pA
+   * - Bias and second stages
+     -
+     - 5 pA
+   * - Total (rss)
+     -
+     - 24 pA
+
+Input leakage at 70 C
+---------------------
+
+WE carries the TIA's input gate and one end of Rf and Cf. Neither has a junction to the
+substrate at WE apart from the rhigh body, so the budget is gate leakage: 300 pA at 70 C at most.
+
+Readout
+-------
+
+The current read at OUT is (VWE - OUT)/Rf. A user calibrates gain and offset with two known
+currents at a 0 mV set point. Calibration must use the current that the WE lead really carries:
+injected into WE with the cell disconnected, or, on the bench, measured by a 0 V probe in the WE
+lead. Against the commanded source current instead, a potential error E adds E/Rct to every later
+reading (4 nA, 1.3 % of full scale, at E = 4 mV). The line that remains after calibration, at the
+fast corner where Rf is lowest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget
+   * - TIA systematic offset 0.5 mV, read as Vos/Rf
+     - 0.74 nA
+   * - Leakage at WE
+     - 0.3 nA
+   * - Nonlinearity, 0.1 % of full scale
+     - 0.3 nA
+   * - Total, against 1.5 nA (0.5 % of full scale)
+     - 1.3 nA
+
+Supply current
+--------------
+
+Limit: 8 uA at 1.2 V and 27 C (stretch 4 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Budget
+   * - IREF and its cascode branch
+     - 0.2 uA
+   * - Control OTA: bias feed, tail, output stage
+     - 0.1 + 0.1 + 1.2 uA
+   * - TIA: bias feed, tail, output stage
+     - 0.1 + 0.3 + 1.0 uA
+   * - Total
+     - 3.0 uA

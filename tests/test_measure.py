@@ -1,0 +1,272 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tubcell import measure
+from tubcell.waveform import MeasurementError, read_table
+
+CASES = Path(__file__).parent / "cases"
+FULL_SCALE = 300e-9
+
+
+# LINEARITY
+def sweep(points=601):
+    isource = np.linspace(-FULL_SCALE, FULL_SCALE, points)
+    return isource, isource.copy()
+
+
+def test_line_has_no_nonlinearity():
+    isource, iwe = sweep()
+    assert measure.nonlinearity_pct(isource, iwe, 0.55 - 1e6 * iwe) < 1e-9
+
+
+@pytest.mark.parametrize("transimpedance", [-1e6, 1e6])
+def test_cubic_bow(transimpedance):
+    # A bow of c (x/FS)^3 is best fitted by 0.6 c x/FS and leaves 0.4 c at both ends of the sweep.
+    isource, iwe = sweep()
+    bow = 3e-3
+    out = 0.55 + transimpedance * iwe + bow * (iwe / FULL_SCALE) ** 3
+    slope = abs(transimpedance + 0.6 * bow / FULL_SCALE)
+    expected = 100 * 0.4 * bow / slope / FULL_SCALE
+    assert measure.nonlinearity_pct(isource, iwe, out) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("first, last", [(2e-3, -1e-3), (-1e-3, 2e-3)])
+def test_worst_deviation_at_either_end(first, last):
+    isource, iwe = sweep()
+    out = 0.55 - 1e6 * iwe
+    out[50] += first
+    out[-50] += last
+    expected = 100 * 2e-3 / 1e6 / FULL_SCALE
+    assert measure.nonlinearity_pct(isource, iwe, out) == pytest.approx(expected, rel=0.01)
+
+
+def test_nonlinearity_uses_the_probe_current():
+    # The probe carries 10 % less than the source, so the slope against iwe is 1.11 MOhm.
+    isource, _ = sweep()
+    iwe = 0.9 * isource
+    out = 0.55 - 1e6 * isource
+    out[0] += 1e-3
+    expected = 100 * 1e-3 / (1e6 / 0.9) / FULL_SCALE
+    assert measure.nonlinearity_pct(isource, iwe, out) == pytest.approx(expected, rel=0.01)
+
+
+def test_partial_sweep_fails():
+    isource = np.linspace(-100e-9, 100e-9, 21)
+    with pytest.raises(MeasurementError, match="full scale"):
+        measure.nonlinearity_pct(isource, isource, -1e6 * isource)
+
+
+def test_flat_output_fails():
+    isource, iwe = sweep(21)
+    with pytest.raises(MeasurementError, match="does not follow"):
+        measure.nonlinearity_pct(isource, iwe, np.full_like(iwe, 0.55))
+
+
+def test_too_few_points_fail():
+    isource, iwe = sweep(3)
+    with pytest.raises(MeasurementError, match="too few"):
+        measure.nonlinearity_pct(isource, iwe, -1e6 * iwe)
+
+
+# SETTLING
+def step_record(deviation, start=1e-3, stop=4e-3, sample=1e-6, edge=1e-6, change=0.02, final=20e-9):
+    """A set-point step at `start` and icell = final + deviation(time after the step)."""
+    time = np.arange(0, stop + sample / 2, sample)
+    setpoint = np.clip((time - start) / edge, 0, 1) * change
+    after = np.maximum(time - (start + edge / 2), 0)
+    icell = np.where(time < start, final - 20e-9, final + deviation(after))
+    return time, setpoint, icell
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("change", [0.02, -0.02])
+@pytest.mark.parametrize("edge", [1e-6, 100e-6])
+def test_exponential_settling(sign, change, edge):
+    # The response starts halfway up the edge, where the step is timed.
+    amplitude, tau = 100e-9, 100e-6
+    record = step_record(lambda after: sign * amplitude * np.exp(-after / tau), edge=edge, change=change)
+    expected = tau * math.log(amplitude / 3e-9) * 1e3
+    assert measure.settle_ms(*record) == pytest.approx(expected, rel=2e-3)
+
+
+def test_ringing_takes_the_last_exit():
+    amplitude, tau, period = 100e-9, 150e-6, 200e-6
+
+    def ringing(after):
+        return amplitude * np.exp(-after / tau) * np.cos(2 * np.pi * after / period)
+
+    fine = np.arange(0, 3e-3, 1e-9)
+    expected = fine[np.flatnonzero(np.abs(ringing(fine)) > 3e-9)[-1]] * 1e3
+    result = measure.settle_ms(*step_record(ringing))
+    assert result == pytest.approx(expected, abs=1e-3)
+    # Its envelope alone would settle later, and the first exit much earlier.
+    assert expected < tau * math.log(amplitude / 3e-9) * 1e3
+    assert expected > 0.3
+
+
+def test_uneven_steps_and_a_late_step():
+    amplitude, tau = 50e-9, 200e-6
+    time, setpoint, icell = step_record(lambda after: amplitude * np.exp(-after / tau), start=2e-3, stop=5e-3)
+    keep = np.ones_like(time, dtype=bool)
+    keep[2500:3500:3] = False
+    expected = tau * math.log(amplitude / 3e-9) * 1e3
+    assert measure.settle_ms(time[keep], setpoint[keep], icell[keep]) == pytest.approx(expected, rel=3e-3)
+
+
+def test_rc_cell_written_by_ngspice(tmp_path):
+    shutil.copy(CASES / "rc_step.spice", tmp_path)
+    subprocess.run(["ngspice", "-b", "rc_step.spice"], cwd=tmp_path, check=True, capture_output=True)
+    columns = read_table(tmp_path / "rc_step.txt", ["time", "setpoint", "icell"])
+    tau = 1 / (1 / 100e3 + 1 / 1e6) * 1e-9
+    excess = 0.02 / 100e3 - 0.02 / 1.1e6
+    expected = tau * math.log(excess / 3e-9) * 1e3
+    assert measure.settle_ms(columns["time"], columns["setpoint"], columns["icell"]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_drift_in_final_window_fails():
+    record = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6) + 50e-6 * after)
+    with pytest.raises(MeasurementError, match="not settled"):
+        measure.settle_ms(*record)
+
+
+def test_no_step_fails():
+    time, setpoint, icell = step_record(lambda after: 0 * after)
+    with pytest.raises(MeasurementError, match="does not step"):
+        measure.settle_ms(time, np.zeros_like(time), icell)
+
+
+def test_no_response_fails():
+    with pytest.raises(MeasurementError, match="never leaves"):
+        measure.settle_ms(*step_record(lambda after: 1e-9 * np.exp(-after / 1e-4)))
+
+
+def test_step_inside_final_window_fails():
+    with pytest.raises(MeasurementError, match="record ends"):
+        measure.settle_ms(*step_record(lambda after: 0 * after, start=3.9e-3))
+
+
+# PLATEAUS AND READOUT
+GAIN, OFFSET = 0.8, 4e-9  # true iwe = GAIN * iread + OFFSET
+
+
+def function_record(plateaus, duration=1e-3, edge=10e-6, sample=2e-6):
+    """Plateaus of (setpoint V, isource A, potential error V, readout error A), with edges between.
+
+    The first 70 % of every plateau carries a large disturbance on every measured column, which
+    the last quarter must not see.
+    """
+    corners_time, setpoints, sources = [], [], []
+    for number, (setpoint, isource, _, _) in enumerate(plateaus):
+        begin = number * (duration + edge)
+        corners_time += [begin, begin + duration]
+        setpoints += [setpoint, setpoint]
+        sources += [isource, isource]
+    time = np.arange(0, corners_time[-1] + sample / 2, sample)
+    setpoint = np.interp(time, corners_time, setpoints)
+    isource = np.interp(time, corners_time, sources)
+
+    index = np.minimum((time // (duration + edge)).astype(int), len(plateaus) - 1)
+    potential_error = np.array([plateau[2] for plateau in plateaus])[index]
+    readout_error = np.array([plateau[3] for plateau in plateaus])[index]
+    early = (time - index * (duration + edge)) < 0.7 * duration
+
+    we = np.full_like(time, 0.45)
+    re = we + setpoint + potential_error + np.where(early, 0.05, 0)
+    iwe = isource + (re - we) / 1e6
+    iread = (iwe - OFFSET) / GAIN + readout_error / GAIN + np.where(early, 100e-9, 0)
+    vwe = np.full_like(time, 0.55)
+    out = vwe - 1e6 * iread
+    return time, setpoint, isource, re, we, iwe, out, vwe
+
+
+CALIBRATION = [(0.0, -200e-9, 0.4e-3, 0.0), (0.0, 200e-9, -0.3e-3, 0.0)]
+
+
+def test_function_known_errors():
+    judged = [(0.2, 100e-9, 1.1e-3, 0.6e-9), (0.2, -300e-9, -0.5e-3, -0.9e-9), (-0.2, 0.0, 0.2e-3, 0.3e-9)]
+    readout, potential = measure.function_errors(*function_record(CALIBRATION + judged))
+    assert readout == pytest.approx(100 * 0.9e-9 / FULL_SCALE, rel=1e-3)
+    assert potential == pytest.approx(1.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, last", [(-2.5e-9, 1.0e-9), (1.0e-9, -2.5e-9)])
+def test_worst_readout_first_or_last(first, last):
+    judged = [(0.1, 50e-9, 0.0, first), (0.0, 0.0, 0.0, 0.2e-9), (-0.1, -50e-9, 0.0, last)]
+    readout, _ = measure.function_errors(*function_record(CALIBRATION + judged))
+    assert readout == pytest.approx(100 * 2.5e-9 / FULL_SCALE, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, last", [(-3e-3, 1e-3), (1e-3, 3e-3)])
+def test_worst_potential_first_or_last(first, last):
+    calibration = [(0.0, -200e-9, first, 0.0), (0.0, 200e-9, 0.1e-3, 0.0)]
+    judged = [(0.1, 50e-9, 0.2e-3, 0.0), (-0.1, -50e-9, last, 0.0)]
+    _, potential = measure.function_errors(*function_record(calibration + judged))
+    assert potential == pytest.approx(3.0, rel=1e-3)
+
+
+def test_judged_against_the_probe_not_the_source():
+    # At 200 mV the cell's Rct adds 200 nA to the WE lead, so a reading judged against the
+    # source current would be 67 % off; the calibration uses the probe too.
+    judged = [(0.2, -100e-9, 0.0, 0.0)]
+    readout, _ = measure.function_errors(*function_record(CALIBRATION + judged))
+    assert readout < 1e-6
+
+
+def test_calibration_with_a_potential_error():
+    # A part whose cell potential is 4 mV off puts 4 nA of Rct current into the WE lead on every
+    # plateau. Calibrated against the commanded source, every later reading would be 4 nA (1.3 %
+    # of full scale) low; calibrated against the probe, nothing is left.
+    calibration = [(0.0, -200e-9, 4e-3, 0.0), (0.0, 200e-9, 4e-3, 0.0)]
+    judged = [(0.0, 100e-9, 4e-3, 0.0), (0.2, -300e-9, 4e-3, 0.0)]
+    readout, potential = measure.function_errors(*function_record(calibration + judged))
+    assert readout < 1e-6
+    assert potential == pytest.approx(4.0, rel=1e-3)
+
+
+def test_plateaus_are_found_between_edges():
+    record = function_record(CALIBRATION + [(0.2, 100e-9, 0.0, 0.0), (0.2, -100e-9, 0.0, 0.0)])
+    plateaus = measure.find_plateaus(record[0], record[1], record[2])
+    assert len(plateaus) == 4
+    starts = [record[0][start] for start, _ in plateaus]
+    assert starts == pytest.approx([0, 1.01e-3, 2.02e-3, 3.03e-3], abs=2.1e-6)
+
+
+def test_calibration_off_zero_fails():
+    plateaus = [(0.01, -200e-9, 0.0, 0.0), (0.0, 200e-9, 0.0, 0.0), (0.1, 0.0, 0.0, 0.0)]
+    with pytest.raises(MeasurementError, match="calibration plateau 1"):
+        measure.function_errors(*function_record(plateaus))
+
+
+def test_two_plateaus_fail():
+    with pytest.raises(MeasurementError, match="2 plateaus"):
+        measure.function_errors(*function_record(CALIBRATION))
+
+
+def test_short_plateau_fails():
+    record = function_record(CALIBRATION + [(0.1, 0.0, 0.0, 0.0)], duration=20e-6, edge=10e-6, sample=1e-6)
+    with pytest.raises(MeasurementError, match="fewer than 10"):
+        measure.function_errors(*record)
+
+
+# NOISE
+def test_white_noise():
+    frequency = np.logspace(-2, 3, 51)
+    density = np.full_like(frequency, 10e-12)
+    assert measure.integrated_noise(frequency, density) == pytest.approx(10e-12 * math.sqrt(99.9), rel=1e-9)
+
+
+def test_flicker_noise():
+    frequency = np.logspace(-1, 2, 16)
+    density = 20e-12 / np.sqrt(frequency)
+    assert measure.integrated_noise(frequency, density) == pytest.approx(20e-12 * math.sqrt(math.log(1000)), rel=1e-9)
+
+
+def test_noise_band_outside_record_fails():
+    frequency = np.logspace(0, 3, 31)
+    with pytest.raises(MeasurementError, match="spans"):
+        measure.integrated_noise(frequency, np.full_like(frequency, 1e-12))

@@ -1,0 +1,127 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from test_measure import CALIBRATION, FULL_SCALE, function_record, step_record
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:<17s}" for name in names)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def post(folder, name):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "tubcell.post", name], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        values[name] = float(value)
+    return values
+
+
+def assert_failed(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+
+
+def linearity_columns():
+    isource = np.linspace(-FULL_SCALE, FULL_SCALE, 601)
+    out = 0.55 - 1e6 * isource + 3e-3 * (isource / FULL_SCALE) ** 3
+    return {"isource": isource, "iwe": isource, "out": out}
+
+
+def step_columns():
+    time, setpoint, icell = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6))
+    return {"time": time, "setpoint": setpoint, "icell": icell}
+
+
+def function_columns():
+    judged = [(0.2, 100e-9, 1.1e-3, 0.6e-9), (-0.2, 0.0, 0.2e-3, -0.9e-9)]
+    names = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe"]
+    return dict(zip(names, function_record(CALIBRATION + judged)))
+
+
+# FIGURES
+def test_linearity(tmp_path):
+    write_table(tmp_path / "linearity.txt", linearity_columns())
+    assert figures(post(tmp_path, "linearity")) == {"nonlinearity_pct": pytest.approx(0.4024, rel=0.01)}
+
+
+def test_step(tmp_path):
+    write_table(tmp_path / "step.txt", step_columns())
+    assert figures(post(tmp_path, "step")) == {"settle_ms": pytest.approx(0.3507, rel=2e-3)}
+
+
+def test_function(tmp_path):
+    write_table(tmp_path / "function.txt", function_columns())
+    assert figures(post(tmp_path, "function")) == {
+        "readout_error_pct": pytest.approx(0.3, rel=1e-3),
+        "potential_error_mv": pytest.approx(1.1, rel=1e-3),
+    }
+
+
+def test_noise(tmp_path):
+    frequency = np.logspace(-1, 2, 61)
+    write_table(tmp_path / "noise.txt", {"frequency": frequency, "inoise_spectrum": np.full_like(frequency, 2e-12)})
+    assert figures(post(tmp_path, "noise")) == {"input_noise_pa": pytest.approx(2 * np.sqrt(99.9), rel=1e-6)}
+
+
+# BROKEN INPUTS
+def test_missing_file(tmp_path):
+    assert_failed(post(tmp_path, "step"))
+
+
+def test_missing_column(tmp_path):
+    columns = function_columns()
+    del columns["vwe"]
+    write_table(tmp_path / "function.txt", columns)
+    result = post(tmp_path, "function")
+    assert_failed(result)
+    assert "vwe" in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["garbled", "truncated", "nan"])
+def test_damaged_line(tmp_path, damage):
+    path = tmp_path / "linearity.txt"
+    write_table(path, linearity_columns())
+    lines = path.read_text().splitlines()
+    fields = lines[30].split()
+    if damage == "garbled":
+        fields[2] = "5.4998e-0x"
+    elif damage == "truncated":
+        fields = fields[:2]
+    else:
+        fields[1] = "nan"
+    lines[30] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = post(tmp_path, "linearity")
+    assert_failed(result)
+    assert "line 31" in result.stderr
+
+
+def test_unsettled_record(tmp_path):
+    columns = step_columns()
+    columns["icell"] = columns["icell"] + 50e-6 * columns["time"]
+    write_table(tmp_path / "step.txt", columns)
+    assert_failed(post(tmp_path, "step"))
+
+
+def test_unknown_measurement(tmp_path):
+    assert_failed(post(tmp_path, "bandwidth"))

@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+
+from tubcell.waveform import MeasurementError
+
+FULL_SCALE = 300e-9  # A, of the WE-lead current
+RF_NOMINAL = 1e6  # ohm, for the raw reading
+SETPOINT_TOLERANCE = 1e-6  # V
+SOURCE_TOLERANCE = 1e-12  # A
+
+
+# HELPERS
+def _arrays(minimum, **columns):
+    arrays = {name: np.asarray(values, dtype=float) for name, values in columns.items()}
+    for name, values in arrays.items():
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{name} is not a finite one-dimensional record")
+    lengths = {len(values) for values in arrays.values()}
+    if len(lengths) != 1:
+        sizes = ", ".join(f"{name} {len(values)}" for name, values in arrays.items())
+        raise MeasurementError(f"columns differ in length: {sizes}")
+    if lengths.pop() < minimum:
+        raise MeasurementError(f"too few points, at least {minimum} are needed")
+    return arrays.values()
+
+
+def _check_time(time):
+    if not np.all(np.diff(time) > 0):
+        raise MeasurementError("time does not increase from sample to sample")
+
+
+def time_mean(time, values):
+    """Time-weighted mean, because the simulator's steps are uneven."""
+    span = time[-1] - time[0]
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)) / span)
+
+
+# LINEARITY
+def nonlinearity_pct(isource, iwe, out, full_scale=FULL_SCALE):
+    """Largest deviation of out from its least-squares line against iwe, in % of full scale."""
+    isource, iwe, out = _arrays(5, isource=isource, iwe=iwe, out=out)
+    if isource.min() > -0.99 * full_scale or isource.max() < 0.99 * full_scale:
+        raise MeasurementError(f"the source spans {isource.min() * 1e9:.1f} to {isource.max() * 1e9:.1f} nA, "
+                               f"not the full scale of +-{full_scale * 1e9:.0f} nA")
+
+    # Fit on a normalised current so the two columns of the design matrix are of one size.
+    centre, scale = iwe.mean(), iwe.std()
+    if scale == 0:
+        raise MeasurementError("iwe does not move")
+    normalised = (iwe - centre) / scale
+    slope, intercept = np.polyfit(normalised, out, 1)
+    if slope == 0:
+        raise MeasurementError("out does not follow iwe")
+    deviation = np.max(np.abs(out - (slope * normalised + intercept)))
+    return float(100 * deviation / (abs(slope) / scale) / full_scale)
+
+
+# SETTLING
+def settle_ms(time, setpoint, icell, band=3e-9, window=200e-6):
+    """Time from the set-point step until icell last leaves final +- band, in ms."""
+    time, setpoint, icell = _arrays(10, time=time, setpoint=setpoint, icell=icell)
+    _check_time(time)
+
+    change = setpoint[-1] - setpoint[0]
+    if abs(change) <= SETPOINT_TOLERANCE:
+        raise MeasurementError("the set point does not step")
+    progress = (setpoint - setpoint[0]) / change
+    after = int(np.argmax(progress > 0.5))
+    before = after - 1
+    share = (0.5 - progress[before]) / (progress[after] - progress[before])
+    step = time[before] + share * (time[after] - time[before])
+
+    last = time >= time[-1] - window
+    if time[-1] - window <= step:
+        raise MeasurementError(f"the record ends {(time[-1] - step) * 1e6:.0f} us after the step, "
+                               f"within the {window * 1e6:.0f} us final window")
+    if np.count_nonzero(last) < 10:
+        raise MeasurementError(f"fewer than 10 samples in the last {window * 1e6:.0f} us")
+    final = time_mean(time[last], icell[last])
+    drift = np.max(np.abs(icell[last] - final))
+    if drift > band:
+        raise MeasurementError(f"not settled: icell strays {drift * 1e9:.2f} nA from its final value "
+                               f"{final * 1e9:.2f} nA in the last {window * 1e6:.0f} us")
+
+    outside = np.flatnonzero((time > step) & (np.abs(icell - final) > band))
+    if outside.size == 0:
+        raise MeasurementError(f"icell never leaves +-{band * 1e9:g} nA of its final value after the step, "
+                               "so there is no response to time")
+    index = outside[-1]
+    edge = final + math.copysign(band, icell[index] - final)
+    fraction = (edge - icell[index]) / (icell[index + 1] - icell[index])
+    crossing = time[index] + fraction * (time[index + 1] - time[index])
+    return float((crossing - step) * 1e3)
+
+
+# PLATEAUS AND READOUT
+def find_plateaus(time, setpoint, isource, minimum_duration=1e-6):
+    """Maximal runs of samples over which setpoint and isource stay constant, as (start, stop) slices.
+
+    Every sample of a run lies within the tolerance of the run's first sample, so a slow ramp
+    cannot pass for a plateau. Runs shorter than minimum_duration are taken as part of an edge,
+    since two samples placed very close together on a ramp can agree within the tolerance.
+    """
+    plateaus = []
+    start = 0
+    for index in range(1, len(time) + 1):
+        if index < len(time) and abs(setpoint[index] - setpoint[start]) <= SETPOINT_TOLERANCE \
+                and abs(isource[index] - isource[start]) <= SOURCE_TOLERANCE:
+            continue
+        if index - start >= 2 and time[index - 1] - time[start] >= minimum_duration:
+            plateaus.append((start, index))
+        start = index
+    return plateaus
+
+
+def plateau_means(time, columns, plateaus, fraction=0.25, minimum_samples=10):
+    """Time-weighted mean of every column over the last `fraction` of each plateau."""
+    means = []
+    for number, (start, stop) in enumerate(plateaus, start=1):
+        begin, end = time[start], time[stop - 1]
+        window = np.flatnonzero(time[start:stop] >= end - fraction * (end - begin)) + start
+        if window.size < minimum_samples:
+            raise MeasurementError(
+                f"plateau {number} ({begin * 1e3:.3f} to {end * 1e3:.3f} ms) has {window.size} samples in its last "
+                f"{fraction:.0%}, fewer than {minimum_samples}")
+        means.append({name: time_mean(time[window], values[window]) for name, values in columns.items()})
+    return means
+
+
+def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, full_scale=FULL_SCALE):
+    """Readout error in % of full scale after a two-plateau calibration, and potential error in mV."""
+    arrays = _arrays(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we, iwe=iwe, out=out, vwe=vwe)
+    time, setpoint, isource, re, we, iwe, out, vwe = arrays
+    _check_time(time)
+
+    plateaus = find_plateaus(time, setpoint, isource)
+    if len(plateaus) < 3:
+        raise MeasurementError(f"{len(plateaus)} plateaus found, where two calibration plateaus and at least "
+                               "one judged plateau are needed")
+    columns = {"setpoint": setpoint, "re": re, "we": we, "iwe": iwe, "iread": (vwe - out) / RF_NOMINAL}
+    means = plateau_means(time, columns, plateaus)
+
+    # CALIBRATION
+    calibration, judged = means[:2], means[2:]
+    for number, plateau in enumerate(calibration, start=1):
+        if abs(plateau["setpoint"]) > SETPOINT_TOLERANCE:
+            raise MeasurementError(f"calibration plateau {number} is at {plateau['setpoint'] * 1e3:.3f} mV, not 0 mV")
+    spread = calibration[1]["iread"] - calibration[0]["iread"]
+    if abs(spread) < 1e-9:
+        raise MeasurementError(f"the calibration plateaus read within {abs(spread) * 1e9:.3f} nA of each other")
+    gain = (calibration[1]["iwe"] - calibration[0]["iwe"]) / spread
+    offset = calibration[0]["iwe"] - gain * calibration[0]["iread"]
+
+    # ERRORS
+    readout = max(abs(gain * plateau["iread"] + offset - plateau["iwe"]) for plateau in judged)
+    potential = max(abs(plateau["re"] - plateau["we"] - plateau["setpoint"]) for plateau in means)
+    return float(100 * readout / full_scale), float(potential * 1e3)
+
+
+# NOISE
+def integrated_noise(frequency, density, low=0.1, high=100.0):
+    """RMS of a noise density over low to high, taking each interval as a power law."""
+    frequency, density = _arrays(2, frequency=frequency, density=density)
+    if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise MeasurementError("frequency is not positive and increasing")
+    if np.any(density <= 0):
+        raise MeasurementError("the noise density is not positive everywhere")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasurementError(f"the record spans {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
+
+    power = density**2
+    total = 0.0
+    for index in range(len(frequency) - 1):
+        f1, f2 = frequency[index], frequency[index + 1]
+        lower, upper = max(f1, low), min(f2, high)
+        if upper <= lower:
+            continue
+        exponent = math.log(power[index + 1] / power[index]) / math.log(f2 / f1)
+        level = power[index] * (lower / f1) ** exponent
+        ratio = upper / lower
+        if abs(exponent + 1) < 1e-9:
+            total += level * lower * math.log(ratio)
+        else:
+            total += level * lower * (ratio ** (exponent + 1) - 1) / (exponent + 1)
+    return math.sqrt(total)

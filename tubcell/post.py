@@ -1,0 +1,65 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from tubcell import measure
+from tubcell.waveform import MeasurementError, read_table
+
+
+# MEASUREMENTS
+def linearity(folder):
+    columns = read_table(folder / "linearity.txt", ["isource", "iwe", "out"])
+    return {"nonlinearity_pct": measure.nonlinearity_pct(columns["isource"], columns["iwe"], columns["out"])}
+
+
+def step(folder):
+    columns = read_table(folder / "step.txt", ["time", "setpoint", "icell"])
+    return {"settle_ms": measure.settle_ms(columns["time"], columns["setpoint"], columns["icell"])}
+
+
+def function(folder):
+    names = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe"]
+    columns = read_table(folder / "function.txt", names)
+    readout, potential = measure.function_errors(*(columns[name] for name in names))
+    return {"readout_error_pct": readout, "potential_error_mv": potential}
+
+
+def noise(folder):
+    columns = read_table(folder / "noise.txt", ["frequency", "inoise_spectrum"])
+    rms = measure.integrated_noise(columns["frequency"], columns["inoise_spectrum"], 0.1, 100.0)
+    return {"input_noise_pa": rms * 1e12}
+
+
+MEASUREMENTS = {"linearity": linearity, "step": step, "function": function, "noise": noise}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in MEASUREMENTS:
+        names = ",".join(MEASUREMENTS)
+        print(f"usage: python3 -m tubcell.post {{{names}}}, with SIGNOFF_DIR naming the run folder", file=sys.stderr)
+        return 2
+    name = arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    try:
+        figures = MEASUREMENTS[name](Path(folder))
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    # Every figure is checked before the first is printed, so a failed run prints none.
+    for figure, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{name}: {figure} came out as {value}", file=sys.stderr)
+            return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
