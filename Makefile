@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := supply noise linearity tia_ac offset loop_control loop_tia step function psrr bias
 
-.PHONY: setup sim check test signoff gmid clean
+.PHONY: setup sim check test signoff gmid noise-breakdown plots clean
 
 setup: build/setup.stamp
 
@@ -34,6 +34,12 @@ check: test signoff
 
 gmid: setup
 	$(PYTHON) tools/gmid.py
+
+noise-breakdown: setup
+	$(PYTHON) tools/noise_breakdown.py fast 10000
+
+plots: setup
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build

@@ -1,9 +1,10 @@
 Error budget
 ============
 
-We wrote this budget before sizing. Each line gives the estimate that the blocks were sized
-against and, where a bench exists, the simulated figure with the run that made it. All simulated
-figures here are from the schematic (no block is drawn yet).
+We wrote this budget before sizing. Each section gives the estimate that the blocks were sized
+against, then the simulated figure and the run that made it. Every simulated figure here is from
+the schematic (no block is drawn yet). "The sign-off run" means `signoff run signoff/tubcell.toml`
+over the typical, slow and fast corners.
 
 Corner values of the feedback resistor
 --------------------------------------
@@ -45,6 +46,10 @@ Limit: |mean| + 3 sigma at most 15 mV, untrimmed, over fixed-seed mismatch.
   2 mV sigma in all, 6 mV at 3 sigma.
 - Total: 3 + 6 = 9 mV against 15 mV.
 
+Simulated (offset bench, 30 fixed-seed samples a corner, the sign-off run): |mean| + 3 sigma is
+1.37, 1.36 and 1.74 mV at typical, slow and fast, with a sigma near 0.45 mV. The whole-circuit
+function bench, without mismatch, shows at most 0.35, 0.37 and 1.00 mV over its plateaus.
+
 Nonlinearity
 ------------
 
@@ -54,6 +59,10 @@ Limit: 0.5 % of full scale (1.5 nA of 300 nA) against the best-fit line at a 0 m
   than 0.1 % across the range.
 - rhigh voltage coefficient below 0.2 % over the largest swing across Rf (0.4 V at the slow corner).
 - Total budget: 0.1 % of full scale from the amplifier, the rest left for the resistor.
+
+Simulated (linearity bench, the sign-off run): 0.0053, 0.0055 and 0.0069 % of full scale at
+typical, slow and fast. The rhigh voltage coefficient is part of this figure, since the kit's
+r3_cmc model carries it.
 
 Input-referred noise
 --------------------
@@ -88,11 +97,53 @@ the control OTA.
      -
      - 24 pA
 
+Simulated (noise bench, the sign-off run): 11.9, 10.9 and 14.3 pA rms at typical, slow and fast,
+the same within 0.1 pA for Rs of 1 and 10 kOhm. The breakdown at the fast corner with Rs of
+10 kOhm, from `make noise-breakdown` (tools/noise_breakdown.py on the noise bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - pA rms
+     - Share of power
+   * - TIA mirror
+     - 11.2
+     - 62 %
+   * - Control OTA mirror
+     - 6.1
+     - 18 %
+   * - Control OTA input pair
+     - 4.6
+     - 10 %
+   * - TIA input pair
+     - 3.8
+     - 7 %
+   * - Bench cell and references
+     - 2.0
+     - 2 %
+   * - Rf (rhigh)
+     - 1.7
+     - 1 %
+   * - Tails, sinks, diodes, drives and the bias block
+     - 0.4
+     - 0 %
+   * - Total
+     - 14.3
+     -
+
+The TIA OTA contributes 11.8 pA (about 4.8 uV rms against its 8 uV budget) and the control OTA
+7.7 pA (about 7.5 uV against 11 uV). The PMOS mirrors dominate both, since the kit's PMOS flicker
+noise is about 1.7 times the NMOS figure for the same gate area (gm/ID and flicker noise tables).
+
 Input leakage at 70 C
 ---------------------
 
 WE carries the TIA's input gate and one end of Rf and Cf. Neither has a junction to the
 substrate at WE apart from the rhigh body, so the budget is gate leakage: 300 pA at 70 C at most.
+
+Not simulated yet. The function bench reads every plateau against the WE-lead current, so a
+leakage would show in its readout error (0.0063 % at fast), but no bench isolates it.
 
 Readout
 -------
@@ -118,6 +169,10 @@ fast corner where Rf is lowest:
    * - Total, against 1.5 nA (0.5 % of full scale)
      - 1.3 nA
 
+Simulated (function bench, the sign-off run): the largest readout error over the judged plateaus
+is 0.0050, 0.010 and 0.0063 % of full scale at typical, slow and fast, and at most 0.0054 % over
+ten mismatch samples at each corner (project row readout_mismatch).
+
 Supply current
 --------------
 
@@ -136,3 +191,7 @@ Limit: 8 uA at 1.2 V and 27 C (stretch 4 uA).
      - 0.1 + 0.3 + 1.0 uA
    * - Total
      - 3.0 uA
+
+Simulated (supply bench, the sign-off run, typical): 3.27 uA. The TIA draws 1.75 uA, over its
+1.4 uA line, because its sink was raised to thirteen units for loop gain at the bottom of the
+output range. The control OTA draws 1.22 uA, and the bias block 0.3 uA (IREF and both feeds).

@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from the schematic.
+
+Wide single fingers raise Vsg
+-----------------------------
+
+- Failure: the TIA's output PMOS drawn as one 80 um finger needed 0.468 V of Vsg at 1.3 uA, where
+  the mirror sat near 0.31 V, so the output stage could not match the mirror's current density.
+- Cause: the kit model gives single fingers wider than about 20 um about 0.15 V more Vgs at the
+  same current density.
+- Fix: every wide device in both OTAs is split into fingers of 8 to 12 um (ng); the 80 um device
+  as ng=8 needs 0.312 V.
+
+Local NMOS mirrors read high in weak inversion
+----------------------------------------------
+
+- Failure: the control OTA's tail and sink carry 7 to 15 % more than their drawn ratio, the TIA's 6
+  to 11 % more (bias bench, all three corners).
+- Cause: a weak-inversion copy at 0.3 to 0.7 V of Vds draws more than its diode at 0.14 to 0.26 V;
+  even at L = 16 um the kit's long NMOS have a low output resistance.
+- Fix: none needed for the loops, whose crossover stays within 1.81 to 1.94 kHz over the corners.
+  The project row bias_ratio holds the worst error at 30 % at most, well inside the rise that the
+  control_unity_gain row could take. Giving the diode its copies' Vds would cost the bias cascode
+  its 0.2 V of headroom at the slow corner.
+
+Bias bench read before the control loop had settled
+---------------------------------------------------
+
+- Failure: the mirror ratios averaged from 150 to 200 us after the supply ramp moved between runs.
+- Cause: after the ramp the control OTA slews its 32 pF Cc at about 0.8 V/ms, so RE is within 1 mV
+  of VSET only after 0.55 to 0.72 ms.
+- Fix: the bias bench averages from 1.0 to 1.2 ms.
+
+TIA loop gain at the bottom of the output range
+-----------------------------------------------
+
+- Failure: with ten sink units the TIA's loop gain fell to about 57 dB at OUT = 0.15 V at the slow
+  corner, against the 60 dB that the nonlinearity budget asks for over the output range.
+- Cause: the NMOS sink leaves saturation near the rail, and the kit's NMOS intrinsic gain is low
+  (gm ro of 58 to 78 at L = 10 um).
+- Fix: thirteen sink units (1.3 uA), which gives 59.2 dB at 0.152 V and at least 61 dB from 0.28 V
+  up. The 0.8 dB shortfall at the very end of the range is still open; the nonlinearity row is met
+  with a margin of more than 70 times (0.0069 % at worst).
+
+Supply rejection (stretch row, open)
+------------------------------------
+
+- Failure: output supply rejection at 100 Hz is 23 to 29 dB against the 60 dB stretch row.
+- Cause: the control OTA. With only its supply held clean the rejection is 56 dB at typical, and
+  with only the TIA's supply clean it stays at 26 dB. Supply ripple reaches RE at -27 dB, and the
+  cell turns it into WE current through Cdl and Rct. The likely path inside the OTA is its PMOS
+  output stage, whose gate the Miller capacitor holds to CE above the dominant pole, against a
+  control loop with only about 26 dB of gain at 100 Hz; no run has isolated that path yet.
+- Fix: not made yet. Candidates are a Miller capacitor returned through a cascode node (indirect
+  compensation) or a control OTA with a PMOS pair and an NMOS output stage. The row is a stretch
+  row and gates nothing.

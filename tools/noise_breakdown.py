@@ -1,0 +1,76 @@
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "noise_breakdown"
+
+# GROUPS
+# Patterns match the flattened instance paths of the schematic netlist.
+GROUPS = [
+    ("TIA input pair", r"xtia\.xamplifier\.xin[np]\."),
+    ("TIA mirror", r"xtia\.xamplifier\.xload"),
+    ("TIA tail, sink, diode and drive", r"xtia\.xamplifier\."),
+    ("Rf (rhigh)", r"xtia\.xfeedback\."),
+    ("control OTA input pair", r"xcontrol\.xp[12]\."),
+    ("control OTA mirror", r"xcontrol\.xm[12]\."),
+    ("control OTA tail, sink, diode and drive", r"xcontrol\."),
+    ("bias block", r"xbias\."),
+    ("bench cell and references", r"."),
+]
+
+
+def run_deck(corner, rs):
+    subprocess.run(["signoff", "sim", "signoff/tubcell.toml", "noise", "--corner", corner],
+                   cwd=ROOT, check=True, capture_output=True)
+    source = ROOT / "build" / "signoff" / "tubcell.sim.noise" / "spec" / "noise" / f"{corner}_rs_{rs}"
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    shutil.copy(source / "cells.spice", WORK)
+    shutil.copy(ROOT / "build" / "signoff" / "tubcell.sim.noise" / "spice" / ".spiceinit", WORK)
+    deck = (source / "run.sp").read_text()
+    deck = deck.replace("setplot noise2\n", "setplot noise2\nprint all\n", 1)
+    (WORK / "run.sp").write_text(deck)
+    log = subprocess.run(["ngspice", "-b", "run.sp"], cwd=WORK, capture_output=True, text=True)
+    if log.returncode != 0:
+        sys.exit(f"ngspice failed:\n{log.stdout[-2000:]}{log.stderr[-2000:]}")
+    return log.stdout
+
+
+def device_totals(text):
+    """Integrated input noise of each device, in A rms, from the noise2 plot."""
+    totals = {}
+    for match in re.finditer(r"^inoise_total_(\S+)\s*=\s*(\S+)$", text, re.MULTILINE):
+        name, value = match.group(1), float(match.group(2))
+        if re.search(r"_(flicker|ib[ds]|idid\w*|ig\w*|r[a-z]+)$", name):
+            continue
+        totals[name] = value
+    whole = re.search(r"^inoise_total\s*=\s*(\S+)$", text, re.MULTILINE)
+    if not totals or whole is None:
+        sys.exit("no per-device noise in the ngspice output")
+    return totals, float(whole.group(1))
+
+
+def main():
+    corner = sys.argv[1] if len(sys.argv) > 1 else "fast"
+    rs = sys.argv[2] if len(sys.argv) > 2 else "10000"
+    totals, whole = device_totals(run_deck(corner, rs))
+    power = {label: 0.0 for label, _ in GROUPS}
+    for name, value in totals.items():
+        label = next(label for label, pattern in GROUPS if re.search(pattern, name))
+        power[label] += value**2
+    print(f"Input-referred noise, 0.1 to 100 Hz, {corner} corner, Rs = {rs} ohm, schematic")
+    print(f"{'group':44s} {'pA rms':>8s} {'share':>7s}")
+    for label, _ in GROUPS:
+        print(f"{label:44s} {math.sqrt(power[label]) * 1e12:8.2f} {100 * power[label] / whole**2:6.1f}%")
+    print(f"{'total':44s} {whole * 1e12:8.2f}")
+    summed = math.sqrt(sum(power.values()))
+    if abs(summed - whole) > 0.02 * whole:
+        sys.exit(f"groups sum to {summed * 1e12:.2f} pA, not {whole * 1e12:.2f} pA")
+
+
+if __name__ == "__main__":
+    main()
