@@ -10,9 +10,9 @@ XD4 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 * INPUT STAGE
 XT TAIL IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one unit, 25 nA, so gm1 is small enough for a 32 pF Cc
-XP1 MIRROR INN TAIL VSS sg13_lv_nmos w=24u l=6u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; area for 0.46 mV pair sigma, weak inversion at 12.5 nA
+XP1 MIRROR INN TAIL VSS sg13_lv_nmos w=24u l=6u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; 0.5 nA/um, gm/ID 32 /V (gm/ID tables), area for 0.46 mV pair sigma
 XP2 FIRST INP TAIL VSS sg13_lv_nmos w=24u l=6u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; matched to XP1
-XM1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; largest 1/f contributor, sized by area for the noise budget
+XM1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; largest 1/f source, PMOS flicker 23 uV um/rtHz (gm/ID tables), sized by area
 XM2 FIRST MIRROR VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matched to XM1
 
 * OUTPUT STAGE

@@ -9,11 +9,11 @@ xtail2 tail IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=
 xtail3 tail IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three diode units, 0.3 uA
 
 * INPUT PAIR
-xinn mirror INN tail VSS sg13_lv_nmos w=40u l=40u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; area for 1/f, long L for gain
+xinn mirror INN tail VSS sg13_lv_nmos w=40u l=40u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 3.75 nA/um, gm/ID 28 /V (gm/ID tables), area for 1/f, long L for gain
 xinp FIRST_OUT INP tail VSS sg13_lv_nmos w=40u l=40u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; area for 1/f, long L for gain
 
 * MIRROR
-xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; area for 1/f, pole above 150 kHz
+xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS flicker 23 uV um/rtHz (gm/ID tables) sets the area, pole above 150 kHz
 xload FIRST_OUT mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode side
 
 * OUTPUT STAGE
