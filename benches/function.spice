@@ -6,14 +6,14 @@ whole circuit from a supply ramp through calibration and judged plateaus
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 100u {vdd})
 iref IREF 0 100n
-xwe VWE bench_reference level=0.55
+xwe VWE bench_reference_ramp level=0.55 rise=100u
 
 * PLATEAUS
 * Two calibration plateaus at a 0 mV set point come first. Judged plateaus follow, with I_WE held
 * within +-300 nA, since Rct adds E/1 MOhm to the source at a set point E.
-vset_source vset_ideal 0 pwl(0 0.55 11m 0.55 11.5m 0.75 15.5m 0.75 16.5m 0.35)
+vset_source vset_ideal 0 pwl(0 0 100u 0.55 11m 0.55 11.5m 0.75 15.5m 0.75 16.5m 0.35)
 rset vset_ideal VSET 10k
-vcommand command 0 pwl(0 -0.2 3m -0.2 3.01m 0.2 5m 0.2 5.01m 0 7m 0 7.01m 0.3 9m 0.3 9.01m -0.3
+vcommand command 0 pwl(0 0 100u -0.2 3m -0.2 3.01m 0.2 5m 0.2 5.01m 0 7m 0 7.01m 0.3 9m 0.3 9.01m -0.3
 + 11m -0.3 11.01m 0.1 13.5m 0.1 13.51m -0.3 15.5m -0.3 15.51m -0.1 18.5m -0.1 18.51m 0.3)
 gsource 0 CELL_WE command 0 1u
 

@@ -170,8 +170,8 @@ fast corner where Rf is lowest:
      - 1.3 nA
 
 Simulated (function bench, the sign-off run): the largest readout error over the judged plateaus
-is 0.0050, 0.010 and 0.0063 % of full scale at typical, slow and fast, and at most 0.0054 % over
-ten mismatch samples at each corner (project row readout_mismatch).
+is 0.0051, 0.010 and 0.0063 % of full scale at typical, slow and fast, and at most 0.011 % over
+ten mismatch samples at each of the three corners (project row readout_mismatch).
 
 Supply current
 --------------

@@ -40,6 +40,7 @@ rhigh and cmim worst case) and fast (ff, 1.32 V, 70 C, best case) corners, with 
 | Whole circuit, cell potential error | at most 15 mV | 1.00 mV | fast | schematic |
 | Whole circuit, readout error after calibration | at most 0.5 % | 0.010 % | slow | schematic |
 | Mirror ratio error (project row) | at most 30 % | 15.4 % | fast | schematic |
+| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.011 % | slow | schematic |
 | Supply current, stretch | at most 4 uA | 3.27 uA | typical | schematic |
 | Supply rejection at 100 Hz, stretch | at least 60 dB | 22.9 dB, missed | slow | schematic |
 | Model noise agreement | at most 1.5 dB | not built | | |
