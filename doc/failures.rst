@@ -56,3 +56,15 @@ Supply rejection (stretch row, open)
 - Fix: not made yet. Candidates are a Miller capacitor returned through a cascode node (indirect
   compensation) or a control OTA with a PMOS pair and an NMOS output stage. The row is a stretch
   row and gates nothing.
+
+Cell potential excursion at power-up (open)
+-------------------------------------------
+
+- Failure: in the function bench the cell potential V(RE) - V(WE) rises to about 180, 110 and
+  280 mV at typical, slow and fast during the first 0.5 ms after the 100 us supply ramp, before the
+  control loop takes hold (doc/function.png). No row of the specification covers it, but a real
+  cell would see that potential.
+- Cause: not isolated yet. The control OTA's output stage comes up before its first stage has
+  charged the 32 pF Miller capacitor, and the OTA then slews at about 0.8 V/ms.
+- Fix: not made yet. A start-up clamp of CE to RE, or a power-up sequence that holds CE until the
+  bias has settled, would be added with a row that bounds the excursion.
