@@ -6,14 +6,9 @@ rct RE WE 1meg
 .ends
 
 * REFERENCE THROUGH SOURCE IMPEDANCE
-.subckt bench_reference NODE level=0.55
-vlevel ideal 0 {level}
-rsource ideal NODE 10k
-.ends
-
-* The ramped reference rises with the supply, so that a transient from a supply ramp starts from
-* an operating point with every node at 0 V.
-.subckt bench_reference_ramp NODE level=0.55 rise=20u
-vlevel ideal 0 pwl(0 0 {rise} {level})
+* With ramp=1 the reference rises with the supply, so that a transient from a supply ramp starts
+* from an operating point with every node at 0 V; the dc value serves .op, .ac, .dc and .noise.
+.subckt bench_reference NODE level=0.55 ramp=0 rise=20u
+vlevel ideal 0 dc {level} pwl(0 {level*(1-ramp)} {rise} {level})
 rsource ideal NODE 10k
 .ends

@@ -7,8 +7,8 @@ bias mirror ratios
 vdd VDD 0 pwl(0 0 10u {vdd})
 vreference IREF IREF_SINK 0
 iref IREF_SINK 0 100n
-xwe VWE bench_reference_ramp level=0.55 rise=10u
-xset VSET bench_reference_ramp level=0.55 rise=10u
+xwe VWE bench_reference level=0.55 ramp=1 rise=10u
+xset VSET bench_reference level=0.55 ramp=1 rise=10u
 
 * CIRCUIT
 * The top level is opened so that every block draws its supply, bias feed and output

@@ -6,7 +6,7 @@ whole circuit from a supply ramp through calibration and judged plateaus
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 100u {vdd})
 iref IREF 0 100n
-xwe VWE bench_reference_ramp level=0.55 rise=100u
+xwe VWE bench_reference level=0.55 ramp=1 rise=100u
 
 * PLATEAUS
 * Two calibration plateaus at a 0 mV set point come first. Judged plateaus follow, with I_WE held

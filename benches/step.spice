@@ -6,7 +6,7 @@ cell current after a 20 mV set-point step
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 20u {vdd})
 iref IREF 0 100n
-xwe VWE bench_reference_ramp level=0.55 rise=20u
+xwe VWE bench_reference level=0.55 ramp=1 rise=20u
 vset_source vset_ideal 0 pwl(0 0 20u 0.55 1m 0.55 1.001m 0.57)
 rset vset_ideal VSET 10k
 

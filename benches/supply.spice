@@ -6,8 +6,8 @@ idle supply current
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 20u {vdd})
 iref IREF 0 100n
-xwe VWE bench_reference_ramp level=0.55 rise=20u
-xset VSET bench_reference_ramp level=0.55 rise=20u
+xwe VWE bench_reference level=0.55 ramp=1 rise=20u
+xset VSET bench_reference level=0.55 ramp=1 rise=20u
 
 * CIRCUIT
 xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
