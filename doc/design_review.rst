@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before design work by reviewers who had no part in it and were given
 only the requirements and the plan. A second reading of the plan added one case (S1). Each case
-below held for the plan, and the plan or the benches now carry its fix. No limit was eased.
+below held for the plan, and the plan or the benches now carry its fix. No limit was eased. The
+figures in the failing cases are hand calculations on the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
