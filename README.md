@@ -4,7 +4,7 @@ tubcell-readout is the potentiostat and transimpedance front end of a wearable a
 in IHP SG13G2 (sg13_lv MOS, rhigh and cap_cmim). A control OTA drives the counter electrode (CE)
 so that the reference electrode (RE) sits at a set point, and a transimpedance amplifier holds the
 working electrode (WE) at VWE and turns its current into a voltage at OUT. It runs from 1.08 to
-1.32 V and 0 to 70 C and draws 3.3 uA at 1.2 V.
+1.32 V and 0 to 70 C and draws 3.3 uA at 1.2 V (supply bench, schematic, see Results).
 
 ```
                  VDD
