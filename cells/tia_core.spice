@@ -5,9 +5,4 @@
 xamplifier VDD VSS INP INN first_out OUT IBIAS tia_ota
 xfeedback OUT SUM VSS tia_feedback
 xcompensation first_out OUT cap_cmim w=58u l=58u ; Cc 5 pF, GBW near 80 kHz with gm1 of 4.4 uS
-
-* WIRE LOADS
-xfirst_wire first_out VSS cparasitic c=20f
-xout_wire OUT VSS cparasitic c=50f
-xsum_wire SUM VSS cparasitic c=50f
 .ends tia_core

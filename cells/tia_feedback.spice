@@ -22,7 +22,4 @@ xcap14 SUM OUT cap_cmim w=64.5u l=64.5u ; unit
 xcap15 SUM OUT cap_cmim w=64.5u l=64.5u ; unit
 xcap16 SUM OUT cap_cmim w=64.5u l=64.5u ; unit
 
-* WIRE LOADS
-xplate OUT VSS cparasitic c=470f ; bottom plates over substrate, estimate
-
 .ends tia_feedback
