@@ -7,7 +7,9 @@ cell current after a 20 mV set-point step
 vdd VDD 0 pwl(0 0 20u {vdd})
 iref IREF 0 100n
 xwe VWE bench_reference level=0.55 ramp=1 rise=20u
-vset_source vset_ideal 0 pwl(0 0 20u 0.55 1m 0.55 1.001m 0.57)
+* The step waits until 2.5 ms because at the fast corner the cell current is still 10 nA off its
+* resting value 1 ms after the supply ramp, and comes within 0.2 nA of it only at 1.5 ms.
+vset_source vset_ideal 0 pwl(0 0 20u 0.55 2.5m 0.55 2.501m 0.57)
 rset vset_ideal VSET 10k
 
 * CIRCUIT
@@ -17,7 +19,10 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-tran 0.2u 4m 0 2u
+* Gear integration, because the trapezoidal rule leaves a 0.15 nA alternation from one time
+* step to the next in the cell current at the slow corner, which the pre-step figure would read.
+option method=gear
+tran 0.2u 5.5m 0 2u
 let setpoint = v(vset_ideal) - v(xwe.ideal)
 let icell = i(vprobe)
 set wr_singlescale

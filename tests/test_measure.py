@@ -74,12 +74,17 @@ def test_too_few_points_fail():
 
 
 # SETTLING
-def step_record(deviation, start=1e-3, stop=4e-3, sample=1e-6, edge=1e-6, change=0.02, final=20e-9):
-    """A set-point step at `start` and icell = final + deviation(time after the step)."""
+def step_record(deviation, start=1e-3, stop=4e-3, sample=1e-6, edge=1e-6, change=0.02, final=20e-9,
+                before=lambda ahead: 0 * ahead):
+    """A set-point step at `start` and icell = final + deviation(time after the step).
+
+    Before the step icell is final - 20 nA + before(time ahead of the step).
+    """
     time = np.arange(0, stop + sample / 2, sample)
     setpoint = np.clip((time - start) / edge, 0, 1) * change
     after = np.maximum(time - (start + edge / 2), 0)
-    icell = np.where(time < start, final - 20e-9, final + deviation(after))
+    resting = time < start + sample / 2
+    icell = np.where(resting, final - 20e-9 + before(start - time), final + deviation(after))
     return time, setpoint, icell
 
 
@@ -148,6 +153,74 @@ def test_no_response_fails():
 def test_step_inside_final_window_fails():
     with pytest.raises(MeasurementError, match="record ends"):
         measure.settle_ms(*step_record(lambda after: 0 * after, start=3.9e-3))
+
+
+# BEFORE THE STEP
+def decay(amplitude, tau=200e-6, start=1e-3):
+    """A start-up transient that began at time 0, as a function of the time ahead of the step."""
+    return lambda ahead: amplitude * np.exp(-(start - ahead) / tau)
+
+
+@pytest.mark.parametrize("amplitude", [100e-9, -100e-9])
+@pytest.mark.parametrize("change", [0.02, -0.02])
+def test_prestep_decay(amplitude, change):
+    # Over the 0.5 ms before a step at 1 ms, e^(-t/0.2 ms) falls from e^-2.5 to e^-5.
+    record = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), change=change, before=decay(amplitude))
+    expected = 100 * (math.exp(-2.5) - math.exp(-5))
+    assert measure.prestep_na(*record) == pytest.approx(expected, rel=1e-6)
+
+
+def test_prestep_window():
+    record = step_record(lambda after: 0 * after, before=decay(100e-9))
+    expected = 100 * (math.exp(-4) - math.exp(-5))
+    assert measure.prestep_na(*record, window=200e-6) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(4e-9, -1.5e-9), (-1.5e-9, 4e-9)])
+def test_prestep_worst_of_either_sign(early, late):
+    def bumps(ahead):
+        return np.where(np.abs(ahead - 400e-6) < 5e-6, early, 0) + np.where(np.abs(ahead - 100e-6) < 5e-6, late, 0)
+
+    record = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), before=bumps)
+    assert measure.prestep_na(*record) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_prestep_reference_is_where_the_set_point_starts_to_move():
+    # The response during a 100 us edge and a large early transient outside the window are
+    # not counted, and the resting value at the edge is the reference.
+    def before(ahead):
+        return np.where(ahead > 600e-6, 300e-9, 0) + np.where(ahead < 2e-6, 0, 1e-9)
+
+    record = step_record(lambda after: 200e-9 * np.exp(-after / 100e-6), edge=100e-6, before=before)
+    assert measure.prestep_na(*record) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_prestep_of_an_rc_cell_written_by_ngspice(tmp_path):
+    shutil.copy(CASES / "rc_prestep.spice", tmp_path)
+    subprocess.run(["ngspice", "-b", "rc_prestep.spice"], cwd=tmp_path, check=True, capture_output=True)
+    columns = read_table(tmp_path / "rc_prestep.txt", ["time", "setpoint", "icell"])
+    tau = 1 / (1 / 100e3 + 1 / 1e6) * 10e-9
+    excess = 0.01 / 100e3 - 0.01 / 1.1e6
+    expected = excess * (math.exp(-1e-3 / tau) - math.exp(-1.5e-3 / tau)) * 1e9
+    assert measure.prestep_na(columns["time"], columns["setpoint"], columns["icell"]) == pytest.approx(expected, rel=2e-3)
+
+
+def test_prestep_window_before_the_record_fails():
+    record = step_record(lambda after: 0 * after, start=0.3e-3)
+    with pytest.raises(MeasurementError, match="starts to move"):
+        measure.prestep_na(*record)
+
+
+def test_prestep_without_a_step_fails():
+    time, _, icell = step_record(lambda after: 0 * after)
+    with pytest.raises(MeasurementError, match="does not step"):
+        measure.prestep_na(time, np.zeros_like(time), icell)
+
+
+def test_prestep_sparse_record_fails():
+    record = step_record(lambda after: 0 * after, sample=100e-6, edge=100e-6)
+    with pytest.raises(MeasurementError, match="fewer than 10"):
+        measure.prestep_na(*record)
 
 
 # PLATEAUS AND READOUT

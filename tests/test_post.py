@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure import CALIBRATION, FULL_SCALE, function_record, step_record
+from test_measure import CALIBRATION, FULL_SCALE, decay, function_record, step_record
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -48,7 +48,7 @@ def linearity_columns():
 
 
 def step_columns():
-    time, setpoint, icell = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6))
+    time, setpoint, icell = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), before=decay(100e-9))
     return {"time": time, "setpoint": setpoint, "icell": icell}
 
 
@@ -66,7 +66,10 @@ def test_linearity(tmp_path):
 
 def test_step(tmp_path):
     write_table(tmp_path / "step.txt", step_columns())
-    assert figures(post(tmp_path, "step")) == {"settle_ms": pytest.approx(0.3507, rel=2e-3)}
+    assert figures(post(tmp_path, "step")) == {
+        "settle_ms": pytest.approx(0.3507, rel=2e-3),
+        "prestep_na": pytest.approx(7.535, rel=1e-3),
+    }
 
 
 def test_function(tmp_path):
@@ -97,6 +100,21 @@ def test_missing_column(tmp_path):
     assert "vwe" in result.stderr
 
 
+def test_step_without_icell(tmp_path):
+    columns = step_columns()
+    del columns["icell"]
+    write_table(tmp_path / "step.txt", columns)
+    result = post(tmp_path, "step")
+    assert_failed(result)
+    assert "icell" in result.stderr
+
+
+def test_step_too_early_for_the_prestep_window(tmp_path):
+    time, setpoint, icell = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), start=0.3e-3)
+    write_table(tmp_path / "step.txt", {"time": time, "setpoint": setpoint, "icell": icell})
+    assert_failed(post(tmp_path, "step"))
+
+
 @pytest.mark.parametrize("damage", ["garbled", "truncated", "nan"])
 def test_damaged_line(tmp_path, damage):
     path = tmp_path / "linearity.txt"
@@ -114,6 +132,20 @@ def test_damaged_line(tmp_path, damage):
     result = post(tmp_path, "linearity")
     assert_failed(result)
     assert "line 31" in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["garbled", "truncated"])
+def test_damaged_step_line(tmp_path, damage):
+    path = tmp_path / "step.txt"
+    write_table(path, step_columns())
+    lines = path.read_text().splitlines()
+    fields = lines[700].split()
+    fields = fields[:2] if damage == "truncated" else fields[:2] + ["-1.2e-0.8"]
+    lines[700] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = post(tmp_path, "step")
+    assert_failed(result)
+    assert "line 701" in result.stderr
 
 
 def test_unsettled_record(tmp_path):

@@ -57,11 +57,9 @@ def nonlinearity_pct(isource, iwe, out, full_scale=FULL_SCALE):
 
 
 # SETTLING
-def settle_ms(time, setpoint, icell, band=3e-9, window=200e-6):
-    """Time from the set-point step until icell last leaves final +- band, in ms."""
-    time, setpoint, icell = _arrays(10, time=time, setpoint=setpoint, icell=icell)
-    _check_time(time)
-
+def _step_edge(time, setpoint):
+    """Last sample before the step at which the set point still has its first value, and the time
+    at which the set point is halfway through its change."""
     change = setpoint[-1] - setpoint[0]
     if abs(change) <= SETPOINT_TOLERANCE:
         raise MeasurementError("the set point does not step")
@@ -70,6 +68,15 @@ def settle_ms(time, setpoint, icell, band=3e-9, window=200e-6):
     before = after - 1
     share = (0.5 - progress[before]) / (progress[after] - progress[before])
     step = time[before] + share * (time[after] - time[before])
+    resting = np.abs(setpoint[:after] - setpoint[0]) <= SETPOINT_TOLERANCE
+    return int(np.flatnonzero(resting)[-1]), step
+
+
+def settle_ms(time, setpoint, icell, band=3e-9, window=200e-6):
+    """Time from the set-point step until icell last leaves final +- band, in ms."""
+    time, setpoint, icell = _arrays(10, time=time, setpoint=setpoint, icell=icell)
+    _check_time(time)
+    _, step = _step_edge(time, setpoint)
 
     last = time >= time[-1] - window
     if time[-1] - window <= step:
@@ -92,6 +99,27 @@ def settle_ms(time, setpoint, icell, band=3e-9, window=200e-6):
     fraction = (edge - icell[index]) / (icell[index + 1] - icell[index])
     crossing = time[index] + fraction * (time[index + 1] - time[index])
     return float((crossing - step) * 1e3)
+
+
+def prestep_na(time, setpoint, icell, window=500e-6):
+    """Largest |icell - its value where the set point starts to move| over `window` before that, in nA.
+
+    A start-up transient that decays moves the cell current less over as long a time after the
+    step, where the settling time is read, than over the window before it.
+    """
+    time, setpoint, icell = _arrays(10, time=time, setpoint=setpoint, icell=icell)
+    _check_time(time)
+    start, _ = _step_edge(time, setpoint)
+
+    if time[start] - window < time[0]:
+        raise MeasurementError(f"the set point starts to move {time[start] * 1e6:.0f} us into the record, "
+                               f"inside the {window * 1e6:.0f} us window before the step")
+    opening = time[start] - window
+    before = (time > opening) & (time <= time[start])
+    if np.count_nonzero(before) < 10:
+        raise MeasurementError(f"fewer than 10 samples in the {window * 1e6:.0f} us before the step")
+    values = np.append(icell[before], np.interp(opening, time, icell))
+    return float(np.max(np.abs(values - icell[start])) * 1e9)
 
 
 # PLATEAUS AND READOUT

@@ -15,7 +15,8 @@ def linearity(folder):
 
 def step(folder):
     columns = read_table(folder / "step.txt", ["time", "setpoint", "icell"])
-    return {"settle_ms": measure.settle_ms(columns["time"], columns["setpoint"], columns["icell"])}
+    record = columns["time"], columns["setpoint"], columns["icell"]
+    return {"settle_ms": measure.settle_ms(*record), "prestep_na": measure.prestep_na(*record)}
 
 
 def function(folder):
