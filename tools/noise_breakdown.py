@@ -7,9 +7,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "noise_breakdown"
+RUNS = WORK / "signoff"
 
 # GROUPS
-# Patterns match the flattened instance paths of the schematic netlist.
+# Patterns match the flattened instance paths of the schematic netlist. The run takes the
+# schematics even where a block has a layout, because an extracted tia_core is flat with
+# renumbered devices, and its groups would match nothing.
 GROUPS = [
     ("TIA input pair", r"xtia\.xamplifier\.xin[np]\."),
     ("TIA mirror", r"xtia\.xamplifier\.xload"),
@@ -24,14 +27,22 @@ GROUPS = [
 
 
 def run_deck(corner, rs):
-    subprocess.run(["signoff", "sim", "signoff/tubcell.toml", "noise", "--corner", corner],
-                   cwd=ROOT, check=True, capture_output=True)
-    source = ROOT / "build" / "signoff" / "tubcell.sim.noise" / "spec" / "noise" / f"{corner}_rs_{rs}"
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
+    command = ["signoff", "sim", "signoff/tubcell.toml", "noise", "--corner", corner, "--at", f"rs={rs}",
+               "--schematic", "--out", str(RUNS), "-j", "1"]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if run.returncode != 0:
+        sys.exit(f"{' '.join(command)} failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    folders = [folder for folder in (RUNS / "spec" / "noise").glob(f"{corner}_*") if folder.is_dir()]
+    if len(folders) != 1:
+        sys.exit(f"{len(folders)} noise runs at the {corner} corner in {RUNS}, where one was asked for")
+    source = folders[0]
     shutil.copy(source / "cells.spice", WORK)
-    shutil.copy(ROOT / "build" / "signoff" / "tubcell.sim.noise" / "spice" / ".spiceinit", WORK)
+    shutil.copy(RUNS / "spice" / ".spiceinit", WORK)
     deck = (source / "run.sp").read_text()
+    if "setplot noise2\n" not in deck:
+        sys.exit(f"{source / 'run.sp'} has no 'setplot noise2' line to print the device noise after")
     deck = deck.replace("setplot noise2\n", "setplot noise2\nprint all\n", 1)
     (WORK / "run.sp").write_text(deck)
     log = subprocess.run(["ngspice", "-b", "run.sp"], cwd=WORK, capture_output=True, text=True)
@@ -59,10 +70,18 @@ def main():
     rs = sys.argv[2] if len(sys.argv) > 2 else "10000"
     totals, whole = device_totals(run_deck(corner, rs))
     power = {label: 0.0 for label, _ in GROUPS}
+    members = {label: 0 for label, _ in GROUPS}
     for name, value in totals.items():
         label = next(label for label, pattern in GROUPS if re.search(pattern, name))
         power[label] += value**2
-    print(f"Input-referred noise, 0.1 to 100 Hz, {corner} corner, Rs = {rs} ohm, schematic")
+        members[label] += 1
+    empty = [label for label, count in members.items() if count == 0]
+    if empty:
+        names = ", ".join(f"'{label}'" for label in empty)
+        sys.exit(f"no device in the group{'s' if len(empty) > 1 else ''} {names}: "
+                 "the netlist does not hold the schematic's instance paths")
+    print(f"Input-referred noise, 0.1 to 100 Hz, {corner} corner, Rs = {rs} ohm, "
+          "schematic of every block (signoff sim --schematic)")
     print(f"{'group':44s} {'pA rms':>8s} {'share':>7s}")
     for label, _ in GROUPS:
         print(f"{label:44s} {math.sqrt(power[label]) * 1e12:8.2f} {100 * power[label] / whole**2:6.1f}%")
