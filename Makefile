@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := supply noise linearity tia_ac offset loop_control loop_tia step function psrr bias
 
-.PHONY: setup sim check test signoff gmid noise-breakdown plots clean
+.PHONY: setup sim check test layout rules signoff gmid noise-breakdown plots crossings clean
 
 setup: build/setup.stamp
 
@@ -14,23 +14,30 @@ build/setup.stamp: requirements.txt
 	touch $@
 
 # WHOLE CIRCUIT AT TYPICAL
-sim: setup
+sim: layout
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/tubcell.toml $$bench --corner typical --samples 0 || exit 1; \
 	done
+
+# DRAWN CORE
+layout: setup
+	$(PYTHON) layout/tia_core.py
+
+rules: layout
+	$(PYTHON) tools/rules.py build/gds/tia_core.gds
 
 # TESTS AND SIGN-OFF
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: test signoff
+check: test rules signoff
 
 gmid: setup
 	$(PYTHON) tools/gmid.py
@@ -38,8 +45,20 @@ gmid: setup
 noise-breakdown: setup
 	$(PYTHON) tools/noise_breakdown.py fast 10000
 
-plots: setup
+plots: layout
 	$(PYTHON) tools/plots.py
+
+# CROSSINGS, OUTSIDE CI
+# Every pair runs, and a missed row or a failed run turns the exit status at the end.
+crossings: setup
+	@status=0; \
+	for corner in slow_cold fast_hot_low_supply slow_mos_fast_passives fast_mos_slow_passives; do \
+		for bench in bias loop_control loop_tia; do \
+			signoff sim crossings/crossings.toml $$bench --corner $$corner --schematic -j 2 \
+				--out build/crossings/$$bench.$$corner || status=1; \
+		done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
