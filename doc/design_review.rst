@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed once before design work by reviewers who had no part in it and were given
-only the requirements and the plan. A second reading of the plan added one case (S1). Each case
-below held for the plan, and the plan or the benches now carry its fix. No limit was eased. The
-figures in the failing cases are hand calculations on the plan, not simulations.
+only the requirements and the plan. A second reading of the plan added one case (S1). The plan of
+the drawn core was reviewed the same way before the layout was drawn (L1, L2). Each case below
+held for the plan, and the plan, the benches or the layout now carry its fix. No limit was eased.
+The figures in the failing cases are hand calculations on the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +63,22 @@ figures in the failing cases are hand calculations on the plan, not simulations.
        datasheet tells the user to inject the calibration currents into WE with the cell
        disconnected, so that the lead carries exactly the injected current.
      - function_readout (calibration in tubcell.measure, tested with a potential error present)
+   * - L1
+     - With tia_core simulated from its flat extracted netlist, whose devices are renumbered, the
+       bias bench's probes of the TIA's tail units by name void every run and fail the met
+       bias_ratio row, and the noise breakdown's TIA groups match nothing and read 0 pA.
+     - serious
+     - The bias bench takes the TIA's tail and sink ratios from pin currents alone. The noise
+       breakdown runs on the schematic, says so, and fails on an empty group.
+     - bias_ratio at every corner on the extracted core (the sign-off run of the whole circuit);
+       ``make noise-breakdown``
+   * - L2
+     - The cmim PCell has its bottom plate on Metal5 and its top plate on TopMetal1, so no wire on
+       Metal1 to Metal3 reaches SUM, OUT or the first-stage output, and sixteen 65.7 um Metal5
+       plates side by side fall under the 0.6 um wide-line spacing.
+     - serious
+     - Via stacks up to TopMetal1. Cf's top plates are joined by one TopMetal1 sheet (SUM) and its
+       bottom plates abut and merge on Metal5 (OUT). Cc's top plate reaches the first-stage
+       output through a via stack.
+     - DRC and LVS of tia_core (the sign-off run of tia_core); ``tools/rules.py`` on the drawn
+       core (Metal5 wide-line spacing)
