@@ -2,9 +2,11 @@ Error budget
 ============
 
 We wrote this budget before sizing. Each section gives the estimate that the blocks were sized
-against, then the simulated figure and the run that made it. Every simulated figure here is from
-the schematic (no block is drawn yet). "The sign-off run" means `signoff run signoff/tubcell.toml`
-over the typical, slow and fast corners.
+against, then the simulated figure and the run that made it. "The sign-off run" means
+`signoff run signoff/tubcell.toml` over the typical, slow and fast corners. Its figures come from
+the extracted core: tia_core simulated from its extracted layout (capacitance only), the bias
+block and the control OTA from their schematics, since they are not drawn. The noise breakdown
+alone runs on the schematic of every block, because it groups devices by their schematic names.
 
 Corner values of the feedback resistor
 --------------------------------------
@@ -46,9 +48,10 @@ Limit: |mean| + 3 sigma at most 15 mV, untrimmed, over fixed-seed mismatch.
   2 mV sigma in all, 6 mV at 3 sigma.
 - Total: 3 + 6 = 9 mV against 15 mV.
 
-Simulated (offset bench, 30 fixed-seed samples a corner, the sign-off run): |mean| + 3 sigma is
-1.37, 1.36 and 1.74 mV at typical, slow and fast, with a sigma near 0.45 mV. The whole-circuit
-function bench, without mismatch, shows at most 0.35, 0.37 and 1.00 mV over its plateaus.
+Simulated (offset bench, 30 fixed-seed samples a corner, the sign-off run, extracted core):
+|mean| + 3 sigma is 1.20, 1.18 and 1.57 mV at typical, slow and fast, with a sigma near 0.39 mV.
+The whole-circuit function bench, without mismatch, shows at most 0.34, 0.37 and 1.00 mV over its
+plateaus.
 
 Nonlinearity
 ------------
@@ -60,8 +63,8 @@ Limit: 0.5 % of full scale (1.5 nA of 300 nA) against the best-fit line at a 0 m
 - rhigh voltage coefficient below 0.2 % over the largest swing across Rf (0.4 V at the slow corner).
 - Total budget: 0.1 % of full scale from the amplifier, the rest left for the resistor.
 
-Simulated (linearity bench, the sign-off run): 0.0053, 0.0055 and 0.0069 % of full scale at
-typical, slow and fast. The rhigh voltage coefficient is part of this figure, since the kit's
+Simulated (linearity bench, the sign-off run, extracted core): 0.0053, 0.0055 and 0.0066 % of
+full scale at typical, slow and fast. The rhigh voltage coefficient is part of this figure, since the kit's
 r3_cmc model carries it.
 
 Input-referred noise
@@ -97,9 +100,10 @@ the control OTA.
      -
      - 24 pA
 
-Simulated (noise bench, the sign-off run): 11.9, 10.9 and 14.3 pA rms at typical, slow and fast,
-the same within 0.1 pA for Rs of 1 and 10 kOhm. The breakdown at the fast corner with Rs of
-10 kOhm, from `make noise-breakdown` (tools/noise_breakdown.py on the noise bench):
+Simulated (noise bench, the sign-off run, extracted core): 11.9, 10.9 and 14.3 pA rms at
+typical, slow and fast, the same within 0.1 pA for Rs of 1 and 10 kOhm. The breakdown at the fast
+corner with Rs of 10 kOhm, from `make noise-breakdown` (tools/noise_breakdown.py on the noise
+bench, schematic of every block, 14.29 pA in all against 14.29 pA from the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +147,8 @@ WE carries the TIA's input gate and one end of Rf and Cf. Neither has a junction
 substrate at WE apart from the rhigh body, so the budget is gate leakage: 300 pA at 70 C at most.
 
 Not simulated yet. The function bench reads every plateau against the WE-lead current, so a
-leakage would show in its readout error (0.0063 % at fast), but no bench isolates it.
+leakage would show in its readout error (0.0061 % at fast in the sign-off run), but no bench
+isolates it.
 
 Readout
 -------
@@ -169,9 +174,9 @@ fast corner where Rf is lowest:
    * - Total, against 1.5 nA (0.5 % of full scale)
      - 1.3 nA
 
-Simulated (function bench, the sign-off run): the largest readout error over the judged plateaus
-is 0.0051, 0.010 and 0.0063 % of full scale at typical, slow and fast, and at most 0.011 % over
-ten mismatch samples at each of the three corners (project row readout_mismatch).
+Simulated (function bench, the sign-off run, extracted core): the largest readout error over the
+judged plateaus is 0.0050, 0.010 and 0.0061 % of full scale at typical, slow and fast, and at most
+0.011 % over ten mismatch samples at each of the three corners (project row readout_mismatch).
 
 Supply current
 --------------
@@ -192,6 +197,6 @@ Limit: 8 uA at 1.2 V and 27 C (stretch 4 uA).
    * - Total
      - 3.0 uA
 
-Simulated (supply bench, the sign-off run, typical): 3.27 uA. The TIA draws 1.75 uA, over its
+Simulated (supply bench, the sign-off run, typical, extracted core): 3.27 uA. The TIA draws 1.75 uA, over its
 1.4 uA line, because its sink was raised to thirteen units for loop gain at the bottom of the
 output range. The control OTA draws 1.22 uA, and the bias block 0.3 uA (IREF and both feeds).

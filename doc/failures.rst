@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Figures are from the schematic. Where a note
-names the sign-off run, that is `signoff run signoff/tubcell.toml`; the other figures come from
+Each note gives what failed, its cause and the fix. Figures are from the schematic unless a note
+says otherwise. Where a note names the sign-off run, that is `signoff run signoff/tubcell.toml`; the other figures come from
 scratch decks run while sizing a block, which are not kept in the project, and are said to be so.
 
 Wide single fingers raise Vsg
@@ -48,6 +48,21 @@ TIA loop gain at the bottom of the output range
 - Fix: thirteen sink units (1.3 uA), which gives 59.2 dB at 0.152 V and at least 61 dB from 0.28 V
   up. The 0.8 dB shortfall at the very end of the range is still open; the nonlinearity row is met
   with a margin of more than 70 times (0.0069 % at worst).
+
+Step bench stepped before the cell had settled
+----------------------------------------------
+
+- Failure: the step bench stepped the set point 1 ms after the supply ramp, when the cell current
+  at the fast corner with Rs of 10 kOhm was still about 10 nA from its resting value, so the
+  settling time was read partly on the power-up transient (scratch runs of the step bench).
+- Cause: the power-up transient of the control loop, which slews its 32 pF Miller capacitor for up
+  to 0.7 ms, lasts past 1 ms in the cell current.
+- Fix: the step comes at 2.5 ms and the run lasts 5.5 ms. The bench prints the largest move of the
+  cell current over the 0.5 ms before the step (step.prestep_na), which the project row
+  settling_start holds at 0.3 nA, a tenth of the settling band. The sign-off run gives at most
+  0.0012 nA (fast, Rs 10 kOhm, extracted core). The deck uses the gear method, since the default
+  method left a 0.15 nA swing between time steps at the slow corner that the new figure would
+  have read.
 
 Supply rejection (stretch row, open)
 ------------------------------------

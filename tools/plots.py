@@ -35,7 +35,7 @@ def main():
     current.set_ylabel("VWE - OUT (mV)")
     current.set_xlabel("time (ms)")
     current.set_ylim(-500, 500)
-    potential.set_title("Function bench, schematic, three corners", fontsize=9)
+    potential.set_title("Function bench, extracted tia_core, three corners", fontsize=9)
     for axes in (potential, current):
         axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -4,7 +4,7 @@ tubcell-readout is the potentiostat and transimpedance front end of a wearable a
 in IHP SG13G2 (sg13_lv MOS, rhigh and cap_cmim). A control OTA drives the counter electrode (CE)
 so that the reference electrode (RE) sits at a set point, and a transimpedance amplifier holds the
 working electrode (WE) at VWE and turns its current into a voltage at OUT. It runs from 1.08 to
-1.32 V and 0 to 70 C and draws 3.3 uA at 1.2 V (supply bench, schematic, see Results).
+1.32 V and 0 to 70 C and draws 3.3 uA at 1.2 V (supply bench of the sign-off run, extracted core, see Results).
 
 ```
                  VDD
@@ -21,36 +21,72 @@ working electrode (WE) at VWE and turns its current into a voltage at OUT. It ru
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by
-`signoff run signoff/tubcell.toml` over the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
-rhigh and cmim worst case) and fast (ff, 1.32 V, 70 C, best case) corners, with Rs of 1 and
-10 kOhm where the row names it.
+tia_core (the TIA OTA, Rf, Cf and Cc) is drawn. Every bench of the whole circuit simulates it from
+its extracted layout (capacitance only), while the bias block and the control OTA, which are not
+drawn, are simulated from their schematics with estimated wire loads. The source "extracted core"
+below means exactly that mix. The whole-circuit figures are made by
+`signoff run signoff/tubcell.toml` (the sign-off run) over the typical (tt, 1.2 V, 27 C), slow
+(ss, 1.08 V, 0 C, rhigh and cmim worst case) and fast (ff, 1.32 V, 70 C, best case) corners, with
+Rs of 1 and 10 kOhm where the row names it. The drawn core's own checks come from
+`signoff run signoff/tia_core.toml` over the same three corners.
 
-| Figure | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| Input-referred current noise, 0.1 to 100 Hz | at most 30 pA | 14.3 pA | fast, Rs 10 kOhm | schematic |
-| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0069 % | fast | schematic |
-| Transimpedance bandwidth | at least 500 Hz | 1157 Hz | slow, Rs 10 kOhm | schematic |
-| Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.74 mV | fast | schematic |
-| Supply current at 1.2 V, 27 C | at most 8 uA | 3.27 uA | typical | schematic |
-| Control loop phase margin | at least 45 deg | 62.6 deg | fast, Rs 10 kOhm | schematic |
-| Control loop unity-gain frequency | at most 5305 Hz | 1944 Hz | fast, Rs 1 kOhm | schematic |
-| Transimpedance loop phase margin | at least 45 deg | 88.1 deg | fast, Rs 10 kOhm | schematic |
-| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.446 ms | slow, Rs 10 kOhm | schematic |
-| Whole circuit, cell potential error | at most 15 mV | 1.00 mV | fast | schematic |
-| Whole circuit, readout error after calibration | at most 0.5 % | 0.010 % | slow | schematic |
-| Mirror ratio error (project row) | at most 30 % | 15.4 % | fast | schematic |
-| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.011 % | slow | schematic |
-| Supply current, stretch | at most 4 uA | 3.27 uA | typical | schematic |
-| Supply rejection at 100 Hz, stretch | at least 60 dB | 22.9 dB, missed | slow | schematic |
-| Model noise agreement | at most 1.5 dB | not built | | |
+| Figure | Limit | Worst | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Input-referred current noise, 0.1 to 100 Hz | at most 30 pA | 14.3 pA | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0066 % | fast | extracted core | sign-off run |
+| Transimpedance bandwidth | at least 500 Hz | 1156 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.57 mV | fast | extracted core | sign-off run |
+| Supply current at 1.2 V, 27 C | at most 8 uA | 3.27 uA | typical | extracted core | sign-off run |
+| Control loop phase margin | at least 45 deg | 62.6 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Control loop unity-gain frequency | at most 5305 Hz | 1943 Hz | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Transimpedance loop phase margin | at least 45 deg | 86.9 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.446 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Whole circuit, cell potential error | at most 15 mV | 1.00 mV | fast | extracted core | sign-off run |
+| Whole circuit, readout error after calibration | at most 0.5 % | 0.010 % | slow | extracted core | sign-off run |
+| Mirror ratio error (project row) | at most 30 % | 15.4 % | fast | extracted core | sign-off run |
+| TIA ratio bench state (project row) | within +-2 % | 0.58 % | fast | extracted core | sign-off run |
+| Cell current move before the step (project row) | at most 0.3 nA | 0.0012 nA | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.011 % | slow | extracted core | sign-off run |
+| Supply current, stretch | at most 4 uA | 3.27 uA | typical | extracted core | sign-off run |
+| Supply rejection at 100 Hz, stretch | at least 60 dB | 22.9 dB, missed | slow | extracted core | sign-off run |
+| Model noise agreement | at most 1.5 dB | not built | | | |
+| tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1151 Hz | slow | extracted layout | tia_core run |
+| tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
+| tia_core LVS (netgen) | match | 40 devices and 7 ports match | | drawn layout | tia_core run |
 
-The model's agreement row, the drawn tia_core and the rows it reruns on the extracted netlist are
-still open; signoff/pending lists them with their reasons. The supply rejection row is a stretch
-row, which gates nothing; doc/failures.rst gives what is known of its cause.
+The model's agreement row is still open, and signoff/pending lists it and the rest of what is not
+built yet with their reasons. The supply rejection row is a stretch row, which gates nothing;
+doc/failures.rst gives what is known of its cause. Against the last sign-off run before the core
+was drawn (schematic, with tia_core's estimated wire loads), the largest changes are in the potential
+error (1.74 to 1.57 mV), the nonlinearity (0.0069 to 0.0066 %) and the TIA phase margin (88.1 to
+86.9 deg). The other worst figures agree within 1 %, or to the digits that the earlier table gave.
+
+## Drawn core
+
+tia_core is drawn by layout/tia_core.py (`make layout`), which places the kit's PCells and writes
+build/gds/tia_core.gds and the picture below. It measures 623.2 x 262.8 um (0.164 mm2, the area
+figure of the tia_core run). Cf is the 4 x 4 cmim array on the left, with Rf beside it. A channel
+of Metal3 trunks, one a net, separates it from the OTA: the NMOS bias row with the diode in the
+middle, the input pair in two common-centroid rows, and the PMOS mirror and output stage in one
+n-well. Cc sits below the OTA rows.
+
+| Part | Matching |
+|---|---|
+| Input pair | two rows, BAAB under ABBA, ten-micron fingers, a dummy at each end of each row |
+| PMOS mirror | ABBA BAAB between dummies, the output PMOS beside it in the same well |
+| NMOS bias | one row of 17 equal units, the diode in the middle and tails and sinks centred on it, dummies at the ends |
+| Cf | 16 units at a 65.7 um pitch, bottom plates merged on Metal5 (OUT), top plates joined by one TopMetal1 sheet (SUM) |
+
+Our own measurement of two kit rules on the drawn core (`make rules`, tools/rules.py) gives the
+worst distance from an N+ area outside a well to a substrate tie as 8.95 um against 20 um (LU.b),
+and the least spacing beside a wide line as 0.60 um against 0.24 um (Metal2). Every other
+wide-line spacing is more than three times its limit, or its layer has no line wide enough for the
+rule.
+
+![tia_core layout](doc/tia_core_layout.png)
 
 The whole-circuit run at the three corners is shown below (doc/function.png, made by
-`python3 tools/plots.py` from the function bench, schematic). The first two plateaus calibrate the
+`make plots` from the function bench, extracted core). The first two plateaus calibrate the
 readout, and the others are judged.
 
 ![Function bench](doc/function.png)
@@ -84,9 +120,13 @@ pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | installs the Python packages, then runs every bench on the whole circuit at the typical corner and prints its figures |
-| `make check` | runs the tests (pytest), then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws tia_core into build/gds/tia_core.gds and remakes doc/tia_core_layout.png |
+| `make rules` | our own measurement of LU.b and the wide-line spacing rules on the drawn core |
+| `make check` | runs the tests (pytest), `make rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make gmid` | remakes doc/gmid.rst, the gm/ID and flicker-noise tables of the kit's devices |
-| `make noise-breakdown` | prints the input-referred noise by device group at the fast corner |
+| `make noise-breakdown` | prints the input-referred noise by device group at the fast corner, on the schematic |
+| `make plots` | remakes doc/function.png from the function bench at the three corners |
+| `make crossings` | runs the bias and loop benches at the crossings of the specification's ranges (doc/crossings.rst), outside CI |
 
 CI (.ci/run) installs what is missing and runs `make check`.
 
@@ -97,7 +137,9 @@ CI (.ci/run) installs what is missing and runs `make check`.
 | cells/ | one subcircuit a file: bias, ctrl_ota, tia_ota, tia_feedback, tia_core, and the top level tubcell |
 | benches/ | ngspice decks, one per figure group, and the bench cell |
 | tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout) |
-| tests/ | pytest tests of the measurement code, and planted faults in tests/faults/ |
-| tools/ | gm/ID sweep, noise breakdown and plots |
-| signoff/ | sign-off configuration, the locked limits, and the pending list |
-| doc/ | error budget, design review, design failures, gm/ID tables |
+| layout/ | the klayout.db script that draws tia_core |
+| tests/ | pytest tests of the measurement code and the rule measurement, and planted faults in tests/faults/ |
+| tools/ | gm/ID sweep, noise breakdown, plots, and the rule measurement |
+| signoff/ | sign-off configurations of the whole circuit (tubcell) and the drawn core (tia_core), the locked limits, and the pending list |
+| crossings/ | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
+| doc/ | error budget, design review, design failures, crossings, gm/ID tables, plots |
