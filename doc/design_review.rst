@@ -70,8 +70,8 @@ The figures in the failing cases are hand calculations on the plan, not simulati
      - serious
      - The bias bench takes the TIA's tail and sink ratios from pin currents alone. The noise
        breakdown runs on the schematic, says so, and fails on an empty group.
-     - bias_ratio at every corner on the extracted core (the sign-off run of the whole circuit);
-       ``make noise-breakdown``
+     - bias_ratio and bias_tia_state at every corner on the extracted core (the sign-off run of
+       the whole circuit); ``make noise-breakdown``
    * - L2
      - The cmim PCell has its bottom plate on Metal5 and its top plate on TopMetal1, so no wire on
        Metal1 to Metal3 reaches SUM, OUT or the first-stage output, and sixteen 65.7 um Metal5
