@@ -112,8 +112,10 @@ off chip with two known currents injected into WE while the cell is disconnected
 
 ## Use
 
-Tools this project needs on the machine: ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with the packages in requirements.txt, and `signoff`, the sign-off command. Only a last line of
+Tools this project needs on the machine: ngspice, KLayout, Magic and netgen (for the drawn core's
+DRC, LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, Python 3
+with the packages in requirements.txt (klayout among them, for the layout script and the rule
+measurement), and `signoff`, the sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that what failed is on the
 pending list.
 
