@@ -83,6 +83,10 @@ and the least spacing beside a wide line as 0.60 um against 0.24 um (Metal2). Ev
 wide-line spacing is more than three times its limit, or its layer has no line wide enough for the
 rule.
 
+Not checked on the drawn core: the kit's antenna and density rules, which the DRC of the tia_core
+run leaves out (it says so in its notes), and wire resistance, since the extraction is
+capacitance only. No own check stands in for them.
+
 ![tia_core layout](doc/tia_core_layout.png)
 
 The whole-circuit run at the three corners is shown below (doc/function.png, made by
