@@ -47,6 +47,7 @@ noise-breakdown: setup
 
 plots: layout
 	$(PYTHON) tools/plots.py
+	$(PYTHON) layout/tia_core.py --picture
 
 # CROSSINGS, OUTSIDE CI
 # Every pair runs, and a missed row or a failed run turns the exit status at the end.

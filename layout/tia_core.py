@@ -239,6 +239,9 @@ bbox = top.dbbox()
 print(f"tia_core: {bbox.width():.1f} x {bbox.height():.1f} um, {GDS}")
 
 # PICTURE
+# Only on request, so that a build leaves the committed picture alone.
+if "--picture" not in sys.argv[1:]:
+    sys.exit(0)
 view = lay.LayoutView()
 view.load_layout(GDS, True)
 view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))

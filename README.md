@@ -64,8 +64,8 @@ error (1.74 to 1.57 mV), the nonlinearity (0.0069 to 0.0066 %) and the TIA phase
 ## Drawn core
 
 tia_core is drawn by layout/tia_core.py (`make layout`), which places the kit's PCells and writes
-build/gds/tia_core.gds and the picture below. It measures 623.2 x 262.8 um (0.164 mm2, the area
-figure of the tia_core run). Cf is the 4 x 4 cmim array on the left, with Rf beside it. A channel
+build/gds/tia_core.gds. The core measures 623.2 x 262.8 um (0.164 mm2, the area figure of the
+tia_core run). The picture below is made by the same script with `--picture` (`make plots`). Cf is the 4 x 4 cmim array on the left, with Rf beside it. A channel
 of Metal3 trunks, one a net, separates it from the OTA: the NMOS bias row with the diode in the
 middle, the input pair in two common-centroid rows, and the PMOS mirror and output stage in one
 n-well. Cc sits below the OTA rows.
@@ -126,12 +126,12 @@ pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | installs the Python packages, then runs every bench on the whole circuit at the typical corner and prints its figures |
-| `make layout` | draws tia_core into build/gds/tia_core.gds and remakes doc/tia_core_layout.png |
+| `make layout` | draws tia_core into build/gds/tia_core.gds |
 | `make rules` | our own measurement of LU.b and the wide-line spacing rules on the drawn core |
 | `make check` | runs the tests (pytest), `make rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make gmid` | remakes doc/gmid.rst, the gm/ID and flicker-noise tables of the kit's devices |
 | `make noise-breakdown` | prints the input-referred noise by device group at the fast corner, on the schematic |
-| `make plots` | remakes doc/function.png from the function bench at the three corners |
+| `make plots` | remakes doc/function.png from the function bench at the three corners, and doc/tia_core_layout.png from the drawn core |
 | `make crossings` | runs the bias and loop benches at the crossings of the specification's ranges (doc/crossings.rst), outside CI |
 
 CI (.ci/run) installs what is missing and runs `make check`.
