@@ -65,10 +65,11 @@ error (1.74 to 1.57 mV), the nonlinearity (0.0069 to 0.0066 %) and the TIA phase
 
 tia_core is drawn by layout/tia_core.py (`make layout`), which places the kit's PCells and writes
 build/gds/tia_core.gds. The core measures 623.2 x 262.8 um (0.164 mm2, the area figure of the
-tia_core run). The picture below is made by the same script with `--picture` (`make plots`). Cf is the 4 x 4 cmim array on the left, with Rf beside it. A channel
-of Metal3 trunks, one a net, separates it from the OTA: the NMOS bias row with the diode in the
-middle, the input pair in two common-centroid rows, and the PMOS mirror and output stage in one
-n-well. Cc sits below the OTA rows.
+tia_core run). The picture below is made by the same script with `--picture` (`make plots`). Cf is
+the 4 x 4 cmim array on the left, with Rf beside it. A channel of Metal3 trunks, one a net,
+separates it from the OTA: the NMOS bias row with the diode in the middle, the input pair in two
+common-centroid rows, and the PMOS mirror and output stage in one n-well. Cc sits below the OTA
+rows.
 
 | Part | Matching |
 |---|---|
