@@ -6,7 +6,8 @@ corner. We ran each block's shortest bench once at the crossings that the specif
 also allow, on the schematic of every block. The benches are bias (the bias block and the local
 mirrors of both OTAs), loop_control (the control OTA in its loop) and loop_tia (tia_core in its
 loop), and the rows judged are the same as in sign-off, with the specification's limits and the
-project's limit for the mirror ratios.
+project's limits for the mirror ratios and for the state of the second tia_core from which the
+bias bench reads the TIA's ratios (bias_tia_state, within +-2 %).
 
 The crossings are corners of their own in a configuration outside the sign-off folder, because CI
 runs every configuration there. `make crossings` runs the twelve pairs with
@@ -63,22 +64,26 @@ sink from the pin currents of a second tia_core whose output stage is off.
      - Source
    * - bias
      - slow_cold
-     - ratio_error_max 11.50 % (control sink 1.115, TIA sink 1.093, TIA tail 1.018)
+     - ratio_error_max 11.50 % (control sink 1.115, TIA sink 1.093, TIA tail 1.018);
+       tia_supply_error 0.16 %
      - met
      - schematic
    * - bias
      - fast_hot_low_supply
-     - ratio_error_max 15.34 % (control tail 1.153, control sink 1.153, TIA sink 1.117)
+     - ratio_error_max 15.34 % (control tail 1.153, control sink 1.153, TIA sink 1.117);
+       tia_supply_error 0.08 %
      - met
      - schematic
    * - bias
      - slow_mos_fast_passives
-     - ratio_error_max 11.50 % (control sink 1.115, TIA sink 1.093, TIA tail 1.018)
+     - ratio_error_max 11.50 % (control sink 1.115, TIA sink 1.093, TIA tail 1.018);
+       tia_supply_error 0.14 %
      - met
      - schematic
    * - bias
      - fast_mos_slow_passives
-     - ratio_error_max 15.43 % (control tail 1.154, control sink 1.154, TIA sink 1.117)
+     - ratio_error_max 15.43 % (control tail 1.154, control sink 1.154, TIA sink 1.117);
+       tia_supply_error -0.54 %
      - met
      - schematic
    * - loop_control
