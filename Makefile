@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := supply noise linearity tia_ac offset loop_control loop_tia step function psrr bias
+BENCHES := supply noise linearity tia_ac offset loop_control loop_tia step function psrr bias leakage model
 
-.PHONY: setup sim check test layout rules signoff gmid noise-breakdown plots crossings clean
+.PHONY: setup sim check test layout rules signoff gmid noise-breakdown plots crossings chrono clean
 
 setup: build/setup.stamp
 
@@ -48,6 +48,10 @@ noise-breakdown: setup
 plots: layout
 	$(PYTHON) tools/plots.py
 	$(PYTHON) layout/tia_core.py --picture
+
+# MODEL RECORDS, OUTSIDE CI
+chrono: layout
+	$(PYTHON) tools/chrono.py
 
 # CROSSINGS, OUTSIDE CI
 # Every pair runs, and a missed row or a failed run turns the exit status at the end.

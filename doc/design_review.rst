@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed once before design work by reviewers who had no part in it and were given
 only the requirements and the plan. A second reading of the plan added one case (S1). The plan of
-the drawn core was reviewed the same way before the layout was drawn (L1, L2). Each case below
-held for the plan, and the plan, the benches or the layout now carry its fix. No limit was eased.
-The figures in the failing cases are hand calculations on the plan, not simulations.
+the drawn core and the model was reviewed the same way before the layout and the model were built
+(L1 to L5). Each case below held for the plan, and the plan, the benches or the layout now carry
+its fix. No limit was eased. The figures in the failing cases are hand calculations on the plan,
+not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +83,29 @@ The figures in the failing cases are hand calculations on the plan, not simulati
        output through a via stack.
      - DRC and LVS of tia_core (the sign-off run of tia_core); ``tools/rules.py`` on the drawn
        core (Metal5 wide-line spacing)
+   * - L3
+     - The extracted tia_core has no tia_ota inside, so a model run that instantiates tia_ota
+       fails, and one that includes the schematic tia_ota compares a schematic OTA with an
+       extracted whole circuit.
+     - serious
+     - The model bench measures the TIA's input noise on tia_core through its pins: INN joined to
+       SUM, a follower through Rf || Cf, with Rf's own 4kT Re(Z) taken out using the
+       transimpedance of the same run. The bench fails if the netlist holds no tia_core.
+     - model_noise_agreement at every corner (the sign-off run of the whole circuit)
+   * - L4
+     - Once drawn, tia_core is simulated from its layout, so a fault planted in a tia_core file
+       moves no model figure; it crashes or is caught by LVS, the wrong reason.
+     - serious
+     - The model's fault goes into ctrl_ota, which stays schematic: the output side of its PMOS
+       mirror drawn at 8 um, not 16 um. It moves the model's potential error to 19.5 to 23.9 mV.
+     - fault control_mirror_length, caught by the project row model_potential (15 mV, the
+       specification's limit)
+   * - L5
+     - At the fast corner the TIA gives 11.8 pA and the control OTA 7.7 pA of 14.3 pA. A model
+       that drops the control term entirely gives 12.0 pA, -1.5 dB, and passes the 1.5 dB row.
+     - serious
+     - The model bench also sets the model's control OTA share against the transistors' own
+       contributions of the xcontrol devices in the same .noise run, and the model's density
+       against the transistors' at 0.1, 1, 10 and 100 Hz.
+     - project rows model_control_share and model_density_0_1hz, _1hz, _10hz and _100hz at every
+       corner

@@ -124,8 +124,8 @@ bench, schematic of every block, 14.29 pA in all against 14.29 pA from the extra
      - 3.8
      - 7 %
    * - Bench cell and references
-     - 2.0
-     - 2 %
+     - 1.4
+     - 1 %
    * - Rf (rhigh)
      - 1.7
      - 1 %
@@ -140,15 +140,81 @@ The TIA OTA contributes 11.8 pA (about 4.8 uV rms against its 8 uV budget) and t
 7.7 pA (about 7.5 uV against 11 uV). The PMOS mirrors dominate both, since the kit's PMOS flicker
 noise is about 1.7 times the NMOS figure for the same gate area (gm/ID and flicker noise tables).
 
+Model of the noise
+------------------
+
+The model (tubcell/model.py) weights each OTA's input voltage noise S_X = K_X/f + N_X by the
+admittance that its input sees, Y_T = 1/Rct + 1/Rf + jw(Cdl + Cf) for the TIA and
+Y_C = 1/Rct + jw Cdl for the control OTA, and adds 4kT/Rf, 4kT/Rct and the references' 4kT Rs.
+The model bench fits K and N of the TIA on tia_core through its pins (INN joined to SUM, a
+follower through Rf || Cf, Rf's own 4kT Re(Z) taken out) and those of the control OTA on ctrl_ota
+driving RE through Rs, each at the corner, and runs the whole circuit's .noise in the same
+command. From the model bench at each corner (run by `make chrono`; tia_core extracted, the other
+blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - Difference
+     - Control OTA share, model / transistors
+     - Worst density difference at 0.1, 1, 10, 100 Hz
+   * - typical
+     - 11.95 pA
+     - 11.94 pA
+     - 0.003 dB
+     - 7.37 / 7.37 pA
+     - 0.004 dB
+   * - slow
+     - 10.92 pA
+     - 10.92 pA
+     - 0.002 dB
+     - 7.29 / 7.29 pA
+     - 0.004 dB
+   * - fast
+     - 14.31 pA
+     - 14.29 pA
+     - 0.006 dB
+     - 7.69 / 7.67 pA
+     - 0.007 dB
+
+The agreement is close because each block run loads its OTA as the whole circuit does, with the
+bench cell, its sources and Rs of 10 kOhm. The locked row model_noise_agreement holds the difference to 1.5 dB; the
+project rows model_control_share and model_density_* hold the control OTA's share and the density
+at each decade to the same 1.5 dB, so that an error in the smaller share cannot hide in the total.
+
 Input leakage at 70 C
 ---------------------
 
 WE carries the TIA's input gate and one end of Rf and Cf. Neither has a junction to the
 substrate at WE apart from the rhigh body, so the budget is gate leakage: 300 pA at 70 C at most.
 
-Not simulated yet. The function bench reads every plateau against the WE-lead current, so a
-leakage would show in its readout error (0.0061 % at fast in the sign-off run), but no bench
-isolates it.
+Simulated (leakage bench, the sign-off run, extracted core): the DC gate current into the TIA's
+INN, taken through a 0 V source with the whole circuit at its operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Into the TIA's INN (WE)
+     - Into the control OTA's INN (RE)
+   * - typical, 27 C
+     - 18.4 pA
+     - -0.53 pA
+   * - slow, 0 C
+     - 4.9 pA
+     - 0.005 pA
+   * - fast, 70 C
+     - 68.2 pA
+     - -12.4 pA
+
+The project row leakage_we holds the WE figure within +-300 pA at every corner. The worst, 68 pA
+at fast, reads as 0.023 % of full scale before calibration and is taken out with the offset by
+the two-point calibration; the model carries it as I_leak. The RE figure is drawn through
+the reference electrode; 12 pA through a few kOhm of electrode impedance moves RE by well under
+1 uV.
 
 Readout
 -------
@@ -167,7 +233,7 @@ fast corner where Rf is lowest:
      - Budget
    * - TIA systematic offset 0.5 mV, read as Vos/Rf
      - 0.74 nA
-   * - Leakage at WE
+   * - Leakage at WE (68 pA simulated at fast)
      - 0.3 nA
    * - Nonlinearity, 0.1 % of full scale
      - 0.3 nA

@@ -6,6 +6,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tubcell.characterise import device_noise  # noqa: E402
+from tubcell.waveform import MeasurementError  # noqa: E402
+
 WORK = ROOT / "build" / "noise_breakdown"
 RUNS = WORK / "signoff"
 
@@ -51,24 +56,13 @@ def run_deck(corner, rs):
     return log.stdout
 
 
-def device_totals(text):
-    """Integrated input noise of each device, in A rms, from the noise2 plot."""
-    totals = {}
-    for match in re.finditer(r"^inoise_total_(\S+)\s*=\s*(\S+)$", text, re.MULTILINE):
-        name, value = match.group(1), float(match.group(2))
-        if re.search(r"_(flicker|ib[ds]|idid\w*|ig\w*|r[a-z]+)$", name):
-            continue
-        totals[name] = value
-    whole = re.search(r"^inoise_total\s*=\s*(\S+)$", text, re.MULTILINE)
-    if not totals or whole is None:
-        sys.exit("no per-device noise in the ngspice output")
-    return totals, float(whole.group(1))
-
-
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "fast"
     rs = sys.argv[2] if len(sys.argv) > 2 else "10000"
-    totals, whole = device_totals(run_deck(corner, rs))
+    try:
+        totals, whole = device_noise(run_deck(corner, rs))
+    except MeasurementError as error:
+        sys.exit(str(error))
     power = {label: 0.0 for label, _ in GROUPS}
     members = {label: 0 for label, _ in GROUPS}
     for name, value in totals.items():
@@ -87,7 +81,7 @@ def main():
         print(f"{label:44s} {math.sqrt(power[label]) * 1e12:8.2f} {100 * power[label] / whole**2:6.1f}%")
     print(f"{'total':44s} {whole * 1e12:8.2f}")
     summed = math.sqrt(sum(power.values()))
-    if abs(summed - whole) > 0.02 * whole:
+    if abs(summed - whole) > 0.001 * whole:
         sys.exit(f"groups sum to {summed * 1e12:.2f} pA, not {whole * 1e12:.2f} pA")
 
 

@@ -1,0 +1,30 @@
+input-referred current noise of the whole circuit, its spectrum and every device's share
+* The circuit of the noise bench. The run also writes the spectrum and prints each device's
+* integrated input-referred noise, so that the control OTA's share can be read by name.
+.include cells/tubcell.spice
+.include benches/bench_cell.spice
+.param rs=10k
+
+* SUPPLY AND REFERENCES
+vdd VDD 0 {vdd}
+iref IREF 0 100n
+xwe VWE bench_reference level=0.55
+xset VSET bench_reference level=0.55
+
+* CIRCUIT
+xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
+xcell CE RE CELL_WE bench_cell
+vprobe CELL_WE WE 0
+cload OUT 0 5p
+iin 0 CELL_WE dc 0 ac 1
+
+.control
+noise v(OUT) iin dec 20 0.1 100 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata circuit_noise.txt inoise_spectrum
+setplot noise2
+print all
+.endc
+.end
