@@ -64,20 +64,72 @@ Step bench stepped before the cell had settled
   method left a 0.15 nA swing between time steps at the slow corner that the new figure would
   have read.
 
+Noise breakdown counted resistor noise twice
+--------------------------------------------
+
+- Failure: ``make noise-breakdown`` gave the bench cell and references 2.02 pA at the fast corner
+  with Rs of 10 kOhm, where their resistors give 1.43 pA.
+- Cause: ngspice lists each plain resistor's noise twice, as its own total and as its _thermal
+  part, and the tool's filter of parts left _thermal and _1overf in. The check that the groups
+  add up to the total allowed 2 %, which hid the 0.8 % excess.
+- Fix: the tool reads the device totals with the model bench's parser (tubcell.characterise),
+  which leaves every listed part out, and its sum check allows 0.1 %. The breakdown in the error
+  budget is the corrected one.
+
+Finite-gain term taken from a follower sweep
+--------------------------------------------
+
+- Failure: a first model bench took the control OTA's gain from a follower whose input was swept
+  by +-10 mV. With the planted mirror fault the slope came out negative and the bench failed
+  instead of reading the fault's offset (single-corner model runs at typical).
+- Cause: sweeping a follower's input moves the common mode, so the slope mixes the common-mode
+  rejection into the gain; the cell current, which is what moves RE in the circuit, was never
+  drawn.
+- Fix: the control OTA drives RE through Rs as in the cell, with INP held, and a source draws the
+  cell current from RE over +-300 nA; the model takes the move of RE per unit current (the
+  shift). The TIA's shift comes the same way from its transimpedance sweep.
+
 Supply rejection (stretch row, open)
 ------------------------------------
 
 - Failure: output supply rejection at 100 Hz is 23 to 29 dB against the 60 dB stretch row (psrr
   bench in the sign-off run).
-- Cause: the control OTA. In scratch copies of the psrr deck at typical, with only its supply held
-  clean the rejection is 56 dB, and
-  with only the TIA's supply clean it stays at 26 dB. Supply ripple reaches RE at -27 dB, and the
-  cell turns it into WE current through Cdl and Rct. The likely path inside the OTA is its PMOS
-  output stage, whose gate the Miller capacitor holds to CE above the dominant pole, against a
-  control loop with only about 26 dB of gain at 100 Hz; no run has isolated that path yet.
-- Fix: not made yet. Candidates are a Miller capacitor returned through a cascode node (indirect
-  compensation) or a control OTA with a PMOS pair and an NMOS output stage. The row is a stretch
-  row and gates nothing.
+- Cause: the control OTA's Miller capacitor. In scratch copies of the psrr deck at typical, with
+  only the control OTA's supply held clean the rejection is 56 dB, and with only the TIA's supply
+  clean it stays at 26 dB. Supply ripple reaches RE at -27 dB, and the cell turns it into WE
+  current through Cdl and Rct. The output stage is a PMOS common source, so to hold CE still its
+  gate FIRST must follow VDD one for one. Cc (32 pF) then sits between a node that moves with
+  VDD and a node held still, and carries jw Cc VDD, which only the input pair can supply. Referred
+  to the input that is about f/f_u of the ripple, -26 dB at 100 Hz with f_u near 2 kHz, which is
+  the figure the bench reads.
+- Attempts, in scratch copies of the psrr and loop_control decks at typical with Rs of 10 kOhm:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change to ctrl_ota
+       - Rejection at 100 Hz
+       - Control loop phase margin
+     * - none
+       - 25.8 dB
+       - 65.1 deg
+     * - 5 pF from FIRST to VDD
+       - 25.8 dB
+       - 63.4 deg
+     * - 30 pF from FIRST to VDD
+       - 25.8 dB
+       - 56.8 deg
+     * - 100 pF from FIRST to VDD
+       - 25.8 dB
+       - 46.7 deg
+
+  A capacitor from FIRST to VDD only makes FIRST follow VDD harder, which it already does; the
+  current through Cc is unchanged, and the extra load costs phase margin.
+- Out of reach in the present topology: the path goes away only when the compensated node does not
+  follow VDD, that is an NMOS output stage (a PMOS pair folded onto NMOS) or Cc returned through a
+  cascode node referred to VSS (indirect compensation). Even then the TIA's own path leaves 56 dB,
+  below the 60 dB row, so both OTAs need the change, and the TIA's is drawn. The row is a stretch
+  row and gates nothing; it stays printed as missed with its best figure.
 
 Cell potential excursion at power-up (open)
 -------------------------------------------
@@ -86,7 +138,33 @@ Cell potential excursion at power-up (open)
   280 mV at typical, slow and fast during the first 0.5 ms after the 100 us supply ramp, before the
   control loop takes hold (function bench in the sign-off run, doc/function.png). No row of the
   specification covers it, but a real cell would see that potential.
-- Cause: not isolated yet. The control OTA's output stage comes up before its first stage has
-  charged the 32 pF Miller capacitor, and the OTA then slews at about 0.8 V/ms.
-- Fix: not made yet. A start-up clamp of CE to RE, or a power-up sequence that holds CE until the
-  bias has settled, would be added with a row that bounds the excursion.
+- Cause: the same capacitor. While the supply ramps, FIRST must follow VDD to keep the output
+  PMOS off, and Cc, charged from CE, pulls FIRST behind VDD; the output PMOS turns on and drives
+  CE up until the input pair, at 25 nA of tail current, has recharged Cc, at about 0.8 V/ms.
+- Attempts, in scratch copies of the function deck:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change to ctrl_ota
+       - Largest excursion, typical
+       - Largest excursion, fast
+       - Lowest excursion, typical and fast
+     * - none
+       - 180 mV
+       - 280 mV
+       -
+     * - 30 pF from FIRST to VDD
+       - 75 mV
+       - 197 mV
+       - -34.8 and -24.5 mV
+     * - 60 pF from FIRST to VDD
+       - 10.5 mV
+       - 117 mV
+       - -67 and -27 mV
+
+  A capacitor from FIRST to VDD holds the output PMOS off during the ramp, but the fast corner
+  still rises above 100 mV, the excursion turns negative after the ramp, and the capacitor costs
+  control loop phase margin (56.8 deg at 30 pF, see above).
+- Fix: not made. A start-up clamp of CE to RE, released once the bias has settled, would be added
+  with a row of our own that bounds the excursion.
