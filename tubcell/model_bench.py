@@ -21,12 +21,13 @@ DECKS = {
 CELLS = ["bias", "ctrl_ota", "tia_core"]
 DENSITY_POINTS = [0.1, 1.0, 10.0, 100.0]  # Hz
 TIMEOUT = 900  # s, for one ngspice run
-SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+                "t": 1e12, "mil": 25.4e-6}
 
 
 # RUNS
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*", text.lower())
     if not match:
         raise MeasurementError(f"{text!r} is not a SPICE number")
     return float(match.group(1)) * SPICE_SUFFIX.get(match.group(2), 1.0)
@@ -74,7 +75,10 @@ def echoed(log, name):
     match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
     if not match:
         raise MeasurementError(f"no '{name} = ' line in the output")
-    value = float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise MeasurementError(f"{name} came out as {match.group(1)!r}") from None
     if not math.isfinite(value):
         raise MeasurementError(f"{name} came out as {value}")
     return value
@@ -168,7 +172,11 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"model: the run's environment is incomplete ({error})", file=sys.stderr)
         return 1
-    text = Path(netlist).read_text()
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        print(f"model: the netlist cannot be read ({error})", file=sys.stderr)
+        return 1
     missing = [cell for cell in CELLS if not re.search(rf"^\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE)]
     if missing:
         print(f"model: the netlist holds no {', '.join(missing)}", file=sys.stderr)
@@ -178,7 +186,7 @@ def main():
         front_end, re_leakage = characterise_blocks(folder, header, netlist, temperature)
         figures = compare(front_end, folder, header, netlist)
         figures.update(static_figures(front_end))
-    except MeasurementError as error:
+    except (MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures.update({
