@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := supply noise linearity tia_ac offset loop_control loop_tia step function psrr bias leakage model
 
-.PHONY: setup sim check test layout rules signoff gmid noise-breakdown plots crossings chrono clean
+.PHONY: setup sim check test layout rules signoff gmid noise-breakdown plots crossings chrono datasheet clean
 
 setup: build/setup.stamp
 
@@ -48,6 +48,10 @@ noise-breakdown: setup
 plots: layout
 	$(PYTHON) tools/plots.py
 	$(PYTHON) layout/tia_core.py --picture
+
+# DATASHEET TABLE FROM THE LAST WHOLE SIGN-OFF RUN
+datasheet: setup
+	$(PYTHON) tools/datasheet.py
 
 # MODEL RECORDS, OUTSIDE CI
 chrono: layout

@@ -23,5 +23,6 @@ let relative = gain - gain[0]
 meas ac bandwidth_hz when relative=-3 fall=1
 let transimpedance = abs(v(OUT)[0])*1e-6
 echo "transimpedance_mohm = $&transimpedance"
+wrdata tia_ac.txt v(OUT)
 .endc
 .end

@@ -28,7 +28,8 @@ below means exactly that mix. The whole-circuit figures are made by
 `signoff run signoff/tubcell.toml` (the sign-off run) over the typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, 0 C, rhigh and cmim worst case) and fast (ff, 1.32 V, 70 C, best case) corners, with
 Rs of 1 and 10 kOhm where the row names it. The drawn core's own checks come from
-`signoff run signoff/tia_core.toml` over the same three corners.
+`signoff run signoff/tia_core.toml` over the same three corners. The datasheet, doc/datasheet.rst,
+gives every row with its source and run, the area, and the corners not run.
 
 | Figure | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -49,14 +50,20 @@ Rs of 1 and 10 kOhm where the row names it. The drawn core's own checks come fro
 | Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.011 % | slow | extracted core | sign-off run |
 | Supply current, stretch | at most 4 uA | 3.27 uA | typical | extracted core | sign-off run |
 | Supply rejection at 100 Hz, stretch | at least 60 dB | 22.9 dB, missed | slow | extracted core | sign-off run |
-| Model noise agreement | at most 1.5 dB | not built | | | |
+| Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.006 dB | fast | model and extracted core | sign-off run |
+| Model's control OTA share against its devices' own (project row) | at most 1.5 dB | 0.020 dB | fast | model and extracted core | sign-off run |
+| Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 1.5 dB | 0.007 dB | fast | model and extracted core | sign-off run |
+| Model's cell potential error (project row) | at most 15 mV | 0.71 mV | fast | model | sign-off run |
+| Gate leakage into WE (project row) | within +-300 pA | 68.2 pA | fast | extracted core | sign-off run |
 | tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1151 Hz | slow | extracted layout | tia_core run |
 | tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
 | tia_core LVS (netgen) | match | 40 devices and 7 ports match | | drawn layout | tia_core run |
 
-The model's agreement row is still open, and signoff/pending lists it and the rest of what is not
-built yet with their reasons. The supply rejection row is a stretch row, which gates nothing;
-doc/failures.rst gives what is known of its cause. Against the last sign-off run before the core
+The model's rows compare the model (tubcell/model.py), fitted by the model bench from block runs at
+the same corner, with the whole circuit's .noise in the same command; doc/error_budget.rst gives
+the figures at each corner. signoff/pending lists what is not met or not built, with its reason.
+The supply rejection row is a stretch row, which gates nothing; doc/failures.rst traces its cause
+to the control OTA's Miller capacitor and lists the attempts. Against the last sign-off run before the core
 was drawn (schematic, with tia_core's estimated wire loads), the largest changes are in the potential
 error (1.74 to 1.57 mV), the nonlinearity (0.0069 to 0.0066 %) and the TIA phase margin (88.1 to
 86.9 deg). The other worst figures agree within 1 %, or to the digits that the earlier table gave.
@@ -132,7 +139,9 @@ pending list.
 | `make check` | runs the tests (pytest), `make rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make gmid` | remakes doc/gmid.rst, the gm/ID and flicker-noise tables of the kit's devices |
 | `make noise-breakdown` | prints the input-referred noise by device group at the fast corner, on the schematic |
-| `make plots` | remakes doc/function.png from the function bench at the three corners, and doc/tia_core_layout.png from the drawn core |
+| `make plots` | remakes the datasheet's plots (doc/*.png: function, noise density, transimpedance, step response, linearity residual, a ten-minute record) from bench runs at the three corners, and doc/tia_core_layout.png from the drawn core |
+| `make chrono` | fits the model at the three corners (model bench) and makes a ten-minute chronoamperometry record at each, printing how long each took and its figures (doc/chrono.rst) |
+| `make datasheet` | writes doc/datasheet_figures.rst, the datasheet's table, from the reports of the last whole sign-off run in build/signoff/ |
 | `make crossings` | runs the bias and loop benches at the crossings of the specification's ranges (doc/crossings.rst), outside CI |
 
 CI (.ci/run) installs what is missing and runs `make check`.
@@ -143,10 +152,10 @@ CI (.ci/run) installs what is missing and runs `make check`.
 |---|---|
 | cells/ | one subcircuit a file: bias, ctrl_ota, tia_ota, tia_feedback, tia_core, and the top level tubcell |
 | benches/ | ngspice decks, one per figure group, and the bench cell |
-| tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout) |
+| tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout), the model of the front end (model.py), its bench (model_bench.py, characterise.py) and its records (chrono.py) |
 | layout/ | the klayout.db script that draws tia_core |
 | tests/ | pytest tests of the measurement code and the rule measurement, and planted faults in tests/faults/ |
-| tools/ | gm/ID sweep, noise breakdown, plots, and the rule measurement |
+| tools/ | gm/ID sweep, noise breakdown, plots, the records, the datasheet table, and the rule measurement |
 | signoff/ | sign-off configurations of the whole circuit (tubcell) and the drawn core (tia_core), the locked limits, and the pending list |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
-| doc/ | error budget, design review, design failures, crossings, gm/ID tables, plots |
+| doc/ | datasheet, error budget, design review, design failures, crossings, records, gm/ID tables, plots |
