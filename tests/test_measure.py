@@ -326,6 +326,42 @@ def test_short_plateau_fails():
         measure.function_errors(*record)
 
 
+# POWER-UP
+def powerup_record(bump, dip, setpoint_level=0.0, sample=2e-6):
+    """A 100 us ramp of the source, a plateau to 3 ms with a bump and a dip of V(RE) - V(WE) less the
+    set point, then a step of the source and a 200 mV glitch that the measurement must not see."""
+    time = np.arange(0, 4e-3, sample)
+    isource = np.interp(time, [0, 100e-6, 3e-3, 3.01e-3], [0, -200e-9, -200e-9, 200e-9])
+    setpoint = np.full_like(time, setpoint_level)
+    error = (bump * np.exp(-(((time - 0.3e-3) / 50e-6) ** 2)) + dip * np.exp(-(((time - 0.6e-3) / 50e-6) ** 2))
+             + 0.2 * np.exp(-(((time - 3.5e-3) / 50e-6) ** 2)))
+    we = np.full_like(time, 0.55)
+    re = we + setpoint + error
+    return time, setpoint, isource, re, we
+
+
+@pytest.mark.parametrize("bump, dip, expected", [(0.08, -0.03, 80.0), (0.03, -0.08, 80.0), (-0.012, 0.005, 12.0)])
+def test_powerup_excursion(bump, dip, expected):
+    assert measure.powerup_excursion_mv(*powerup_record(bump, dip)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_powerup_excursion_takes_out_the_setpoint():
+    assert measure.powerup_excursion_mv(*powerup_record(0.005, 0.0, setpoint_level=0.1)) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_powerup_without_a_plateau_fails():
+    time, setpoint, _, re, we = powerup_record(0.08, 0.0)
+    with pytest.raises(MeasurementError, match="no plateau"):
+        measure.powerup_excursion_mv(time, setpoint, time * 1e-4, re, we)
+
+
+def test_powerup_garbled_record_fails():
+    time, setpoint, isource, re, we = powerup_record(0.08, 0.0)
+    re[100] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        measure.powerup_excursion_mv(time, setpoint, isource, re, we)
+
+
 # NOISE
 def test_white_noise():
     frequency = np.logspace(-2, 3, 51)

@@ -77,6 +77,7 @@ def test_function(tmp_path):
     assert figures(post(tmp_path, "function")) == {
         "readout_error_pct": pytest.approx(0.3, rel=1e-3),
         "potential_error_mv": pytest.approx(1.1, rel=1e-3),
+        "powerup_excursion_mv": pytest.approx(50.4, rel=1e-3),
     }
 
 

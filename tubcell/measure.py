@@ -186,6 +186,18 @@ def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, full_scale=F
     return float(100 * readout / full_scale), float(potential * 1e3)
 
 
+def powerup_excursion_mv(time, setpoint, isource, re, we):
+    """Largest |V(RE) - V(WE) - set point| from the start of the record to the end of the first
+    plateau, in mV: the supply ramp and the loop's recovery from it."""
+    time, setpoint, isource, re, we = _arrays(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we)
+    _check_time(time)
+    plateaus = find_plateaus(time, setpoint, isource)
+    if not plateaus:
+        raise MeasurementError("no plateau follows the supply ramp")
+    stop = plateaus[0][1]
+    return float(np.max(np.abs(re[:stop] - we[:stop] - setpoint[:stop])) * 1e3)
+
+
 # NOISE
 def integrated_noise(frequency, density, low=0.1, high=100.0):
     """RMS of a noise density over low to high, taking each interval as a power law."""

@@ -23,7 +23,8 @@ def function(folder):
     names = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe"]
     columns = read_table(folder / "function.txt", names)
     readout, potential = measure.function_errors(*(columns[name] for name in names))
-    return {"readout_error_pct": readout, "potential_error_mv": potential}
+    excursion = measure.powerup_excursion_mv(*(columns[name] for name in ["time", "setpoint", "isource", "re", "we"]))
+    return {"readout_error_pct": readout, "potential_error_mv": potential, "powerup_excursion_mv": excursion}
 
 
 def noise(folder):
