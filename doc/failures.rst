@@ -138,10 +138,15 @@ Cell potential excursion at power-up (open)
   280 mV at typical, slow and fast during the first 0.5 ms after the 100 us supply ramp, before the
   control loop takes hold (function bench in the sign-off run, doc/function.png). No row of the
   specification covers it, but a real cell would see that potential.
-- Cause: the same capacitor. While the supply ramps, FIRST must follow VDD to keep the output
-  PMOS off, and Cc, charged from CE, pulls FIRST behind VDD; the output PMOS turns on and drives
-  CE up until the input pair, at 25 nA of tail current, has recharged Cc, at about 0.8 V/ms.
-- Attempts, in scratch copies of the function deck:
+- Cause: the control OTA cannot follow the ramp. Its 25 nA input pair cannot change the voltage
+  across the 32 pF Cc as fast as the supply rises, so CE rises with VDD and drives the cell up;
+  at the end of the ramp RE is near 0.84 V and WE near 0.77 V against 0.55 V wanted, with the
+  TIA's output at the bottom rail. The control loop then pulls RE back at its slew rate of about
+  0.8 V/ms while the TIA restores WE faster, and the difference is the excursion. 50 mV across the
+  1 nF double layer is only 50 pC, so a fix must keep the output stage from carrying current until
+  Cc holds its operating voltage.
+- Attempts, in scratch copies of the function deck (the first row is the function bench at each
+  corner, the others are scratch decks of the same circuit cut to 3 ms):
 
   .. list-table::
      :header-rows: 1
@@ -151,9 +156,9 @@ Cell potential excursion at power-up (open)
        - Largest excursion, fast
        - Lowest excursion, typical and fast
      * - none
-       - 180 mV
-       - 280 mV
-       -
+       - 183 mV
+       - 278 mV
+       - -12.8 and -15.6 mV
      * - 30 pF from FIRST to VDD
        - 75 mV
        - 197 mV
@@ -162,9 +167,34 @@ Cell potential excursion at power-up (open)
        - 10.5 mV
        - 117 mV
        - -67 and -27 mV
+     * - start-up hold, fast edges
+       - 17.8 mV
+       - 23.5 mV
+       - -1.7 and -2.3 mV
+     * - start-up hold, edges four times slower
+       - 39.7 mV
+       - 32.6 mV
+       - -4.1 and -3.0 mV
 
   A capacitor from FIRST to VDD holds the output PMOS off during the ramp, but the fast corner
   still rises above 100 mV, the excursion turns negative after the ramp, and the capacitor costs
   control loop phase margin (56.8 deg at 30 pF, see above).
-- Fix: not made. A start-up clamp of CE to RE, released once the bias has settled, would be added
-  with a row of our own that bounds the excursion.
+
+  The start-up hold cuts the output stage off at its source (a PMOS in series with the output PMOS
+  and an NMOS under the 42 sink units) and ties FIRST to MIRROR, so that Cc charges to its
+  operating voltage, until a 2.2 pF timer drained by four bias units releases it about 0.25 ms
+  after the bias feed arrives. With fast edges it keeps the excursion within 24 mV, but ngspice
+  stopped ("timestep too small") at the release in 2 of the 30 fixed-seed mismatch samples of the
+  offset bench at typical, and which sample stopped changed with the order of the deck's lines. We
+  read it as the switches' gate charge landing on the nanoampere bias and mirror nodes within one
+  time step; this is not proven. Edges four times slower ran all 30 samples of the offset bench at
+  each corner (offset 1.20, 1.25 and 1.59 mV), but raised the excursion to 40 mV and leave no
+  margin: a switch four times wider brought the stops back. The hold also costs about 1.2 deg of
+  control loop phase margin with fast edges (63.9 against 65.1 deg at typical, Rs 10 kOhm), and
+  it is timed from the bias feed rather than the supply, so slower ramps and supply dips need
+  their own runs, which were not made.
+- Fix: not made. The hold's release has to be made free of charge injection into the bias nodes
+  (no nanoampere node on a start-up device's gate, no switched node left floating), and then be run
+  over supply ramps from 10 us to 5 ms and a supply dip, before it goes into the product with a row
+  of our own that bounds the excursion. The function bench prints the excursion as
+  powerup_excursion_mv.
