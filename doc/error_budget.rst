@@ -149,8 +149,8 @@ Y_C = 1/Rct + jw Cdl for the control OTA, and adds 4kT/Rf, 4kT/Rct and the refer
 The model bench fits K and N of the TIA on tia_core through its pins (INN joined to SUM, a
 follower through Rf || Cf, Rf's own 4kT Re(Z) taken out) and those of the control OTA on ctrl_ota
 driving RE through Rs, each at the corner, and runs the whole circuit's .noise in the same
-command. From the model bench at each corner (run by `make chrono`; tia_core extracted, the other
-blocks schematic):
+command. From the model bench of the sign-off run at each corner (extracted core; `make chrono`
+runs the same bench and gives the same figures):
 
 .. list-table::
    :header-rows: 1

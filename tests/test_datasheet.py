@@ -95,6 +95,19 @@ def test_stretch_row_borrows_words_and_is_marked():
     assert row[-1] == "missed"
 
 
+def test_row_with_its_own_words_keeps_them_beside_a_row_of_the_same_figure(root):
+    with open(root / "signoff" / "tubcell.limits.toml", "a") as handle:
+        handle.write('\n[[spec]]\nname = "function_readout"\nfigure = "function.readout_error_pct"\nmax = 0.5\n'
+                     'unit = "%"\nabout = "whole circuit, readout error"\n')
+    with open(table(root, "tubcell"), "a") as handle:
+        handle.write("| whole circuit, readout error | at most 0.5 | 0.010184 | % | slow | 0.0050155 | 0.010184 "
+                     "| met on the schematic |\n")
+    text = make(root)
+    assert cells(text, "function_readout")[1:5] == ["whole circuit, readout error", "specification", "at most 0.5",
+                                                    "0.010184"]
+    assert cells(text, "readout_mismatch")[1] == "readout error on every mismatch sample"
+
+
 def test_missed_row_reads_missed():
     assert cells(make(KNOWN), "model_potential")[-1] == "missed"
 

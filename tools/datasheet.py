@@ -247,7 +247,8 @@ def run_rows(root, build, name, label, checks):
             pending.append((row_name, reason))
 
         # A row without words of its own, such as a stretch limit, borrows those of its figure's first row.
-        twin = next((other for other, _ in configured if other["figure"] == row["figure"] and "about" in other), row)
+        twin = row if "about" in row else next(
+            (other for other, _ in configured if other["figure"] == row["figure"] and "about" in other), row)
         corner, condition = place(line["Where"], row.get("samples"))
         rows.append(Row(
             name=row_name,
