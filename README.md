@@ -63,7 +63,10 @@ The model's rows compare the model (tubcell/model.py), fitted by the model bench
 the same corner, with the whole circuit's .noise in the same command; doc/error_budget.rst gives
 the figures at each corner. signoff/pending lists what is not met or not built, with its reason.
 The supply rejection row is a stretch row, which gates nothing; doc/failures.rst traces its cause
-to the control OTA's Miller capacitor and lists the attempts. Against the last sign-off run before the core
+to the control OTA's Miller capacitor and lists the attempts. The cell potential also swings by
+113 to 278 mV in the first milliseconds after the supply ramp (function bench of the sign-off run,
+powerup_excursion_mv); no row bounds it, no fix is in the product yet, and doc/failures.rst lists
+the attempts. Against the last sign-off run before the core
 was drawn (schematic, with tia_core's estimated wire loads), the largest changes are in the potential
 error (1.74 to 1.57 mV), the nonlinearity (0.0069 to 0.0066 %) and the TIA phase margin (88.1 to
 86.9 deg). The other worst figures agree within 1 %, or to the digits that the earlier table gave.
@@ -154,7 +157,7 @@ CI (.ci/run) installs what is missing and runs `make check`.
 | benches/ | ngspice decks, one per figure group, and the bench cell |
 | tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout), the model of the front end (model.py), its bench (model_bench.py, characterise.py) and its records (chrono.py) |
 | layout/ | the klayout.db script that draws tia_core |
-| tests/ | pytest tests of the measurement code and the rule measurement, and planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement code, the model, its bench and records, the datasheet table and the rule measurement, and planted faults in tests/faults/ |
 | tools/ | gm/ID sweep, noise breakdown, plots, the records, the datasheet table, and the rule measurement |
 | signoff/ | sign-off configurations of the whole circuit (tubcell) and the drawn core (tia_core), the locked limits, and the pending list |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
