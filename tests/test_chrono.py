@@ -142,7 +142,7 @@ def test_bad_rate_fails(rate):
 def test_nan_samples_fail():
     values = np.zeros(20000)
     values[500] = np.nan
-    with pytest.raises(MeasurementError, match="not a finite record"):
+    with pytest.raises(MeasurementError, match="not a finite one-dimensional record"):
         chrono.band_rms(values, RATE)
 
 
@@ -242,7 +242,7 @@ def test_nan_in_a_plateau_fails():
     time = seconds(20)
     _, current = chrono.programme(time, TWO)
     current[-3] = np.nan
-    with pytest.raises(MeasurementError, match="not a finite record"):
+    with pytest.raises(MeasurementError, match="not a finite one-dimensional record"):
         chrono.plateau_errors_pct(time, current, TWO)
 
 

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tubcell import chrono, model  # noqa: E402
+from tubcell import chrono, measure, model  # noqa: E402
 from tubcell.waveform import MeasurementError, read_table  # noqa: E402
 
 CONFIGURATION = "signoff/tubcell.toml"
@@ -178,10 +178,7 @@ def step_response(runs):
         for path in runs.files("step", corner, "step.txt"):
             record = read_table(path, ["time", "setpoint", "icell"])
             rs = point_of(path)
-            change = record["setpoint"][-1] - record["setpoint"][0]
-            if abs(change) < 1e-3:
-                raise MeasurementError(f"{path}: the set point does not step")
-            edge = record["time"][np.argmax((record["setpoint"] - record["setpoint"][0]) / change > 0.5)]
+            _, edge = measure.step_edge(record["time"], record["setpoint"])
             shown = record["time"] > edge - 0.2e-3
             milliseconds = record["time"][shown] * 1e3
             style = "-" if rs >= 10 else ":"

@@ -4,6 +4,7 @@ import re
 import numpy as np
 from scipy.optimize import nnls
 
+from tubcell.measure import finite_columns
 from tubcell.model import BOLTZMANN
 from tubcell.waveform import MeasurementError
 
@@ -11,20 +12,10 @@ from tubcell.waveform import MeasurementError
 COMPONENT = re.compile(r"_(flicker|ib[ds]|idid\w*|ig\w*|r[a-z]+|thermal|1overf)$")
 
 
-def _checked(minimum, **columns):
-    arrays = {name: np.asarray(values, dtype=float) for name, values in columns.items()}
-    for name, values in arrays.items():
-        if values.ndim != 1 or len(values) < minimum or not np.all(np.isfinite(values)):
-            raise MeasurementError(f"{name} is not a finite record of at least {minimum} points")
-    if len({len(values) for values in arrays.values()}) != 1:
-        raise MeasurementError("columns differ in length")
-    return arrays.values()
-
-
 # NOISE
 def fit_flicker_white(frequency, density):
     """K and N of S(f) = K/f + N, from a density in V^2/Hz, by least relative error, both >= 0."""
-    frequency, density = _checked(3, frequency=frequency, density=density)
+    frequency, density = finite_columns(3, frequency=frequency, density=density)
     if np.any(frequency <= 0) or np.any(density <= 0):
         raise MeasurementError("frequency and density must be positive")
     design = np.column_stack([1 / (frequency * density), 1 / density])
@@ -39,7 +30,7 @@ def without_resistor_noise(frequency, density, impedance, temperature):
 
     Rf's noise current 4kT/Rf flows round Rf || Cf, so it appears at the output as 4kT Re(Z).
     """
-    frequency, density = _checked(3, frequency=frequency, density=density)
+    frequency, density = finite_columns(3, frequency=frequency, density=density)
     impedance = np.asarray(impedance, dtype=complex)
     if impedance.shape != frequency.shape:
         raise MeasurementError("the impedance and the density are on different frequency grids")
@@ -54,7 +45,7 @@ def without_resistor_noise(frequency, density, impedance, temperature):
 
 def feedback_capacitance(frequency, impedance):
     """Cf from Im(1/Z) = w Cf, least squares over the record, in F."""
-    (frequency,) = _checked(2, frequency=frequency)
+    (frequency,) = finite_columns(2, frequency=frequency)
     impedance = np.asarray(impedance, dtype=complex)
     if impedance.shape != frequency.shape or not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
         raise MeasurementError("the impedance is not a finite, nonzero record on the frequency grid")
@@ -91,7 +82,7 @@ def group_noise(totals, pattern):
 # STATIC
 def fit_transimpedance(through, out):
     """Vos, Rf, a2 and a3 of OUT - VINP = Vos - Rf (I + a2 I^2 + a3 I^3), I the current through Rf."""
-    through, out = _checked(5, through=through, out=out)
+    through, out = finite_columns(5, through=through, out=out)
     scale = np.max(np.abs(through))
     if scale == 0:
         raise MeasurementError("the current through Rf does not move")
@@ -104,7 +95,7 @@ def fit_transimpedance(through, out):
 
 def value_at_zero(current, values):
     """values where current crosses zero, by linear interpolation between the two nearest points."""
-    current, values = _checked(2, current=current, values=values)
+    current, values = finite_columns(2, current=current, values=values)
     if not np.all(np.diff(current) > 0) or not current[0] <= 0 <= current[-1]:
         raise MeasurementError("the current sweep does not rise through zero")
     return float(np.interp(0.0, current, values))
@@ -112,7 +103,7 @@ def value_at_zero(current, values):
 
 def slope(current, values):
     """Least-squares slope of values against current."""
-    current, values = _checked(3, current=current, values=values)
+    current, values = finite_columns(3, current=current, values=values)
     if np.ptp(current) == 0:
         raise MeasurementError("the current does not move")
     return float(np.polyfit(current - current.mean(), values, 1)[0])

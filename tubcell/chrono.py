@@ -1,11 +1,12 @@
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
 
 from tubcell import model
+from tubcell.measure import finite_columns
 from tubcell.waveform import MeasurementError
 
 SEED = 20
@@ -72,15 +73,16 @@ def load(path):
         raise MeasurementError(f"{path}: cannot be read ({error})") from None
 
     def amplifier(name):
-        return model.Amplifier(**{key: _number(parameters, name, key)
-                                  for key in ("flicker", "white", "offset", "shift")})
+        return model.Amplifier(**{field.name: _number(parameters, name, field.name)
+                                  for field in fields(model.Amplifier)})
 
     return model.FrontEnd(
         temperature=_number(parameters, "temperature"),
-        cell=model.Cell(**{key: _number(parameters, "cell", key) for key in ("rct", "cdl", "reference_resistance")}),
+        cell=model.Cell(**{field.name: _number(parameters, "cell", field.name) for field in fields(model.Cell)}),
         tia=amplifier("tia"),
         control=amplifier("control"),
-        **{key: _number(parameters, key) for key in ("rf", "cf", "a2", "a3", "leakage")},
+        **{field.name: _number(parameters, field.name) for field in fields(model.FrontEnd)
+           if field.name not in ("temperature", "cell", "tia", "control")},
     )
 
 
@@ -122,9 +124,7 @@ def record(front_end, duration=DURATION, rate=RATE, seed=SEED, steps=STEPS):
 
 # MEASUREMENT
 def _finite(name, values, minimum=2):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or len(values) < minimum or not np.all(np.isfinite(values)):
-        raise MeasurementError(f"{name} is not a finite record of at least {minimum} samples")
+    (values,) = finite_columns(minimum, **{name: values})
     return values
 
 

@@ -11,7 +11,7 @@ SOURCE_TOLERANCE = 1e-12  # A
 
 
 # HELPERS
-def _arrays(minimum, **columns):
+def finite_columns(minimum, **columns):
     arrays = {name: np.asarray(values, dtype=float) for name, values in columns.items()}
     for name, values in arrays.items():
         if values.ndim != 1 or not np.all(np.isfinite(values)):
@@ -39,7 +39,7 @@ def time_mean(time, values):
 # LINEARITY
 def nonlinearity_pct(isource, iwe, out, full_scale=FULL_SCALE):
     """Largest deviation of out from its least-squares line against iwe, in % of full scale."""
-    isource, iwe, out = _arrays(5, isource=isource, iwe=iwe, out=out)
+    isource, iwe, out = finite_columns(5, isource=isource, iwe=iwe, out=out)
     if isource.min() > -0.99 * full_scale or isource.max() < 0.99 * full_scale:
         raise MeasurementError(f"the source spans {isource.min() * 1e9:.1f} to {isource.max() * 1e9:.1f} nA, "
                                f"not the full scale of +-{full_scale * 1e9:.0f} nA")
@@ -57,7 +57,7 @@ def nonlinearity_pct(isource, iwe, out, full_scale=FULL_SCALE):
 
 
 # SETTLING
-def _step_edge(time, setpoint):
+def step_edge(time, setpoint):
     """Last sample before the step at which the set point still has its first value, and the time
     at which the set point is halfway through its change."""
     change = setpoint[-1] - setpoint[0]
@@ -74,9 +74,9 @@ def _step_edge(time, setpoint):
 
 def settle_ms(time, setpoint, icell, band=3e-9, window=200e-6):
     """Time from the set-point step until icell last leaves final +- band, in ms."""
-    time, setpoint, icell = _arrays(10, time=time, setpoint=setpoint, icell=icell)
+    time, setpoint, icell = finite_columns(10, time=time, setpoint=setpoint, icell=icell)
     _check_time(time)
-    _, step = _step_edge(time, setpoint)
+    _, step = step_edge(time, setpoint)
 
     last = time >= time[-1] - window
     if time[-1] - window <= step:
@@ -107,9 +107,9 @@ def prestep_na(time, setpoint, icell, window=500e-6):
     A start-up transient that decays moves the cell current less over as long a time after the
     step, where the settling time is read, than over the window before it.
     """
-    time, setpoint, icell = _arrays(10, time=time, setpoint=setpoint, icell=icell)
+    time, setpoint, icell = finite_columns(10, time=time, setpoint=setpoint, icell=icell)
     _check_time(time)
-    start, _ = _step_edge(time, setpoint)
+    start, _ = step_edge(time, setpoint)
 
     if time[start] - window < time[0]:
         raise MeasurementError(f"the set point starts to move {time[start] * 1e6:.0f} us into the record, "
@@ -158,7 +158,7 @@ def plateau_means(time, columns, plateaus, fraction=0.25, minimum_samples=10):
 
 def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, full_scale=FULL_SCALE):
     """Readout error in % of full scale after a two-plateau calibration, and potential error in mV."""
-    arrays = _arrays(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we, iwe=iwe, out=out, vwe=vwe)
+    arrays = finite_columns(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we, iwe=iwe, out=out, vwe=vwe)
     time, setpoint, isource, re, we, iwe, out, vwe = arrays
     _check_time(time)
 
@@ -189,7 +189,7 @@ def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, full_scale=F
 def powerup_excursion_mv(time, setpoint, isource, re, we):
     """Largest |V(RE) - V(WE) - set point| from the start of the record to the end of the first
     plateau, in mV: the supply ramp and the loop's recovery from it."""
-    time, setpoint, isource, re, we = _arrays(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we)
+    time, setpoint, isource, re, we = finite_columns(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we)
     _check_time(time)
     plateaus = find_plateaus(time, setpoint, isource)
     if not plateaus:
@@ -201,7 +201,7 @@ def powerup_excursion_mv(time, setpoint, isource, re, we):
 # NOISE
 def integrated_noise(frequency, density, low=0.1, high=100.0):
     """RMS of a noise density over low to high, taking each interval as a power law."""
-    frequency, density = _arrays(2, frequency=frequency, density=density)
+    frequency, density = finite_columns(2, frequency=frequency, density=density)
     if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
         raise MeasurementError("frequency is not positive and increasing")
     if np.any(density <= 0):

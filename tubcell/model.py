@@ -3,9 +3,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from tubcell.measure import FULL_SCALE
+
 BOLTZMANN = 1.380649e-23  # J/K
 ZERO_CELSIUS = 273.15  # K
-FULL_SCALE = 300e-9  # A, of the WE-lead current
 BAND = (0.1, 100.0)  # Hz
 
 
