@@ -30,6 +30,19 @@ def _check_time(time):
         raise MeasurementError("time does not increase from sample to sample")
 
 
+def check_reaches_stop(time, stop):
+    """Fail a record that ends before the stop time that its deck scheduled.
+
+    A transient that fails inside a .control block leaves its vectors cut where it stopped, and
+    the commands after it still write them, so every transient record carries its stop time.
+    """
+    if not np.all(stop == stop[0]):
+        raise MeasurementError("the scheduled stop time changes within the record")
+    if time[-1] < stop[0] * (1 - 1e-9):
+        raise MeasurementError(f"the record ends at {time[-1] * 1e3:.4g} ms, before its scheduled stop "
+                               f"at {stop[0] * 1e3:.4g} ms")
+
+
 def time_mean(time, values):
     """Time-weighted mean, because the simulator's steps are uneven."""
     span = time[-1] - time[0]
