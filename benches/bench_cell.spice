@@ -12,3 +12,10 @@ rct RE WE 1meg
 vlevel ideal 0 dc {level} pwl(0 {level*(1-ramp)} {rise} {level})
 rsource ideal NODE 10k
 .ends
+
+* REFERENCE CURRENT
+* The sink needs a few tens of mV across it, as the output of a mirror does, so that IREF stays
+* near VSS while the supply is down instead of being driven far below it.
+.subckt bench_current_sink NODE level=100n
+bsink NODE 0 i={level}*(1-exp(-max(v(NODE),0)/10m))
+.ends

@@ -6,21 +6,27 @@ bias mirror ratios
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 10u {vdd})
 vreference IREF IREF_SINK 0
-iref IREF_SINK 0 100n
+xiref IREF_SINK bench_current_sink
 xwe VWE bench_reference level=0.55 ramp=1 rise=10u
 xset VSET bench_reference level=0.55 ramp=1 rise=10u
+
+* CONTROL PINS
+rhold HOLD 0 1k
+rsleep SLEEP 0 1k
 
 * CIRCUIT
 * The top level is opened so that every block draws its supply, bias feed and output
 * current through its own 0 V ammeter.
-vsupply_bias VDD VDD_BIAS 0
-vsupply_control VDD VDD_CONTROL 0
-vsupply_tia VDD VDD_TIA 0
+xsupply VDD SLEEP VDDA supply_switch
+xswitch VDD 0 HOLD SLEEP VSET VWE RE WE CE CONTROL_OUT SENSE PLUS cell_switch
+vsupply_bias VDDA VDD_BIAS 0
+vsupply_control VDDA VDD_CONTROL 0
+vsupply_tia VDDA VDD_TIA 0
 xbias VDD_BIAS 0 IREF BIAS_CONTROL BIAS_TIA bias
 vfeed_control BIAS_CONTROL FEED_CONTROL 0
 vfeed_tia BIAS_TIA FEED_TIA 0
-xcontrol VDD_CONTROL 0 VSET RE CONTROL_OUT FEED_CONTROL ctrl_ota
-vout_control CONTROL_OUT CE 0
+xcontrol VDD_CONTROL 0 PLUS SENSE DRIVE FEED_CONTROL ctrl_ota
+vout_control DRIVE CONTROL_OUT 0
 xtia VDD_TIA 0 VWE WE WE OUT FEED_TIA tia_core
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
@@ -35,7 +41,7 @@ cload OUT 0 5p
 * much from the sink.
 fcopy 0 FEED_OFF vfeed_tia 1
 vfeed_off FEED_OFF FEED_OFF_PIN 0
-vsupply_off VDD VDD_OFF 0
+vsupply_off VDDA VDD_OFF 0
 xinp_off INP_OFF bench_reference level=0.25 ramp=1 rise=10u
 xinn_off INN_OFF bench_reference level=0.55 ramp=1 rise=10u
 vout_off OUT_OFF_PIN 0 pwl(0 0 10u 0.55)

@@ -5,7 +5,7 @@ whole circuit from a supply ramp through calibration and judged plateaus
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 100u {vdd})
-iref IREF 0 100n
+xiref IREF bench_current_sink
 xwe VWE bench_reference level=0.55 ramp=1 rise=100u
 
 * PLATEAUS
@@ -17,8 +17,12 @@ vcommand command 0 pwl(0 0 100u -0.2 3m -0.2 3.01m 0.2 5m 0.2 5.01m 0 7m 0 7.01m
 + 11m -0.3 11.01m 0.1 13.5m 0.1 13.51m -0.3 15.5m -0.3 15.51m -0.1 18.5m -0.1 18.51m 0.3)
 gsource 0 CELL_WE command 0 1u
 
+* CONTROL PINS
+rhold HOLD 0 1k
+rsleep SLEEP 0 1k
+
 * CIRCUIT
-xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
+xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p

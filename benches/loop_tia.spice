@@ -5,23 +5,29 @@ transimpedance loop gain, control loop closed
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 {vdd}
-iref IREF 0 100n
+xiref IREF bench_current_sink
 xwe VWE bench_reference level=0.55
 xset VSET bench_reference level=0.55
 
+* CONTROL PINS
+rhold HOLD 0 1k
+rsleep SLEEP 0 1k
+
 * CIRCUIT
 * The top level is opened here so that the loop can be broken at the gate of INN.
-xbias VDD 0 IREF bias_control bias_tia bias
-xcontrol VDD 0 VSET RE CE bias_control ctrl_ota
-xtia VDD 0 VWE SENSE WE OUT bias_tia tia_core
-vinject SENSE WE dc 0 ac 1
+xsupply VDD SLEEP VDDA supply_switch
+xswitch VDD 0 HOLD SLEEP VSET VWE RE WE CE DRIVE SENSE PLUS cell_switch
+xbias VDDA 0 IREF bias_control bias_tia bias
+xcontrol VDDA 0 PLUS SENSE DRIVE bias_control ctrl_ota
+xtia VDDA 0 VWE TIA_GATE WE OUT bias_tia tia_core
+vinject TIA_GATE WE dc 0 ac 1
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
 ac dec 50 1 10meg
-let loop = -v(WE)/v(SENSE)
+let loop = -v(WE)/v(TIA_GATE)
 let magnitude = db(loop)
 let phase = cph(loop)*180/pi
 meas ac ugf_hz when magnitude=0 fall=1

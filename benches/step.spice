@@ -5,15 +5,19 @@ cell current after a 20 mV set-point step
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 20u {vdd})
-iref IREF 0 100n
+xiref IREF bench_current_sink
 xwe VWE bench_reference level=0.55 ramp=1 rise=20u
 * The step waits until 2.5 ms because at the fast corner the cell current is still 10 nA off its
 * resting value 1 ms after the supply ramp, and comes within 0.2 nA of it only at 1.5 ms.
 vset_source vset_ideal 0 pwl(0 0 20u 0.55 2.5m 0.55 2.501m 0.57)
 rset vset_ideal VSET 10k
 
+* CONTROL PINS
+rhold HOLD 0 1k
+rsleep SLEEP 0 1k
+
 * CIRCUIT
-xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
+xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p

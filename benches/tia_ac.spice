@@ -5,12 +5,16 @@ transimpedance bandwidth
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 {vdd}
-iref IREF 0 100n
+xiref IREF bench_current_sink
 xwe VWE bench_reference level=0.55
 xset VSET bench_reference level=0.55
 
+* CONTROL PINS
+rhold HOLD 0 1k
+rsleep SLEEP 0 1k
+
 * CIRCUIT
-xdut VDD 0 IREF VWE VSET RE CE WE OUT tubcell
+xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p
