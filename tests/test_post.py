@@ -7,6 +7,8 @@ import numpy as np
 import pytest
 
 from test_measure import CALIBRATION, FULL_SCALE, decay, function_record, step_record
+from test_modes import (arrival_expected, cut, estimate_expected, hold_record, settle_expected, sleep_record,
+                        standard_runs)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -87,6 +89,33 @@ def test_noise(tmp_path):
     assert figures(post(tmp_path, "noise")) == {"input_noise_pa": pytest.approx(2 * np.sqrt(99.9), rel=1e-6)}
 
 
+def test_hold(tmp_path):
+    write_table(tmp_path / "hold.txt", hold_record())
+    positive, negative = settle_expected(150e-9, 250e-6), settle_expected(-80e-9, 200e-6)
+    assert figures(post(tmp_path, "hold")) == {
+        "powerup_mv": pytest.approx(8.0, rel=1e-4),
+        "overshoot_mv": pytest.approx(12.0, rel=1e-4),
+        "overshoot_positive_mv": pytest.approx(12.0, rel=1e-4),
+        "overshoot_negative_mv": pytest.approx(5.0, rel=1e-4),
+        "settle_ms": pytest.approx(positive, rel=1e-3),
+        "settle_positive_ms": pytest.approx(positive, rel=1e-3),
+        "settle_negative_ms": pytest.approx(negative, rel=1e-3),
+        "release_full_scale_ms": pytest.approx(arrival_expected(), rel=1e-4),
+        "release_estimate_ms": pytest.approx(estimate_expected(), rel=1e-4),
+        "full_scale_current_na": pytest.approx(-300.0, rel=1e-4),
+    }
+
+
+def test_sleep(tmp_path):
+    write_table(tmp_path / "sleep.txt", sleep_record(levels=(9e-9, 2.5e-9)))
+    assert figures(post(tmp_path, "sleep")) == {
+        "potential_mv": pytest.approx(7.0, rel=1e-4),
+        "idd_sleep_na": pytest.approx(9.0, rel=1e-4),
+        "idd_sleep_1_na": pytest.approx(9.0, rel=1e-4),
+        "idd_sleep_2_na": pytest.approx(2.5, rel=1e-4),
+    }
+
+
 # BROKEN INPUTS
 def test_missing_file(tmp_path):
     assert_failed(post(tmp_path, "step"))
@@ -154,6 +183,72 @@ def test_unsettled_record(tmp_path):
     columns["icell"] = columns["icell"] + 50e-6 * columns["time"]
     write_table(tmp_path / "step.txt", columns)
     assert_failed(post(tmp_path, "step"))
+
+
+@pytest.mark.parametrize("name, column", [("hold", "vwe"), ("hold", "stop_time"), ("sleep", "idd"), ("sleep", "hold")])
+def test_modes_missing_column(tmp_path, name, column):
+    columns = hold_record() if name == "hold" else sleep_record()
+    del columns[column]
+    write_table(tmp_path / f"{name}.txt", columns)
+    result = post(tmp_path, name)
+    assert_failed(result)
+    assert column in result.stderr
+
+
+@pytest.mark.parametrize("name", ["hold", "sleep"])
+@pytest.mark.parametrize("damage", ["garbled", "truncated"])
+def test_modes_damaged_line(tmp_path, name, damage):
+    path = tmp_path / f"{name}.txt"
+    write_table(path, hold_record() if name == "hold" else sleep_record())
+    lines = path.read_text().splitlines()
+    fields = lines[4000].split()
+    fields = fields[:3] if damage == "truncated" else fields[:3] + ["4.4e-0.3"] + fields[4:]
+    lines[4000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = post(tmp_path, name)
+    assert_failed(result)
+    assert "line 4001" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["hold", "sleep"])
+def test_modes_record_cut_short(tmp_path, name):
+    columns = cut(hold_record(), 17e-3) if name == "hold" else cut(sleep_record(), 7e-3)
+    write_table(tmp_path / f"{name}.txt", columns)
+    result = post(tmp_path, name)
+    assert_failed(result)
+    assert "before its scheduled stop" in result.stderr
+
+
+def test_hold_without_a_release(tmp_path):
+    columns = hold_record()
+    columns["hold"] = np.ones_like(columns["time"])
+    write_table(tmp_path / "hold.txt", columns)
+    assert_failed(post(tmp_path, "hold"))
+
+
+def test_sleep_without_a_sleep(tmp_path):
+    columns = sleep_record()
+    columns["sleep"] = np.zeros_like(columns["time"])
+    write_table(tmp_path / "sleep.txt", columns)
+    assert_failed(post(tmp_path, "sleep"))
+
+
+def test_hold_full_scale_release_that_never_arrives(tmp_path):
+    # Every other figure is measured before the full-scale release, and none is printed.
+    write_table(tmp_path / "hold.txt", hold_record(standard_runs(reach=0.19)))
+    result = post(tmp_path, "hold")
+    assert_failed(result)
+    assert "never comes within 2 mV" in result.stderr
+
+
+def test_hold_settling_that_never_ends(tmp_path):
+    columns = hold_record()
+    positive = (columns["time"] >= 6e-3) & (columns["time"] < 9e-3)
+    columns["icell"][positive] += 50e-6 * (columns["time"][positive] - 6e-3)
+    write_table(tmp_path / "hold.txt", columns)
+    result = post(tmp_path, "hold")
+    assert_failed(result)
+    assert "not settled" in result.stderr
 
 
 def test_unknown_measurement(tmp_path):

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from tubcell import measure
+from tubcell import measure, modes
 from tubcell.waveform import MeasurementError, read_table
 
 
@@ -33,7 +33,20 @@ def noise(folder):
     return {"input_noise_pa": rms * 1e12}
 
 
-MEASUREMENTS = {"linearity": linearity, "step": step, "function": function, "noise": noise}
+def hold(folder):
+    names = ["time", "stop_time", "hold", "setpoint", "isource", "re", "we", "icell", "out", "vwe"]
+    columns = read_table(folder / "hold.txt", names)
+    return modes.hold_figures(*(columns[name] for name in names))
+
+
+def sleep(folder):
+    names = ["time", "stop_time", "hold", "sleep", "setpoint", "re", "we", "idd"]
+    columns = read_table(folder / "sleep.txt", names)
+    return modes.sleep_figures(*(columns[name] for name in names))
+
+
+MEASUREMENTS = {"linearity": linearity, "step": step, "function": function, "noise": noise, "hold": hold,
+                "sleep": sleep}
 
 
 def main(arguments):

@@ -1,0 +1,450 @@
+import math
+from typing import Callable, NamedTuple
+
+import numpy as np
+import pytest
+
+from tubcell import modes
+from tubcell.waveform import MeasurementError
+
+RCT = 1e6  # ohm
+RF = 1.33e6  # ohm
+RAIL = 0.425  # V, the largest |V(OUT) - V(VWE)|
+VWE = 0.55  # V
+EDGE_TIME = 100e-9  # s, of hold and sleep
+RAMP = 100e-6  # s, of the supply
+BAND = 3e-9  # A
+# Samples inside every edge, as in ngspice at its breakpoints: the start, 30 %, 40 %, half and end.
+EDGE_OFFSETS = (-0.5 * EDGE_TIME, -0.2 * EDGE_TIME, -0.1 * EDGE_TIME, 0.0, 0.5 * EDGE_TIME)
+CLOSE = -0.2 * EDGE_TIME  # where a switch acts, 30 % into an edge
+
+
+# RECORDS
+def gaussian(time, centre, width):
+    return np.exp(-(((time - centre) / width) ** 2))
+
+
+def grid(stop, extra, sample=1e-6, dense=None):
+    """Uneven steps of 0.6 and 1.4 times sample, with every edge and peak as a sample."""
+    steps = sample * np.where(np.arange(int(stop / sample) + 2) % 2, 1.4, 0.6)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    parts = [time, np.asarray(extra, dtype=float), [stop]]
+    if dense is not None:
+        parts.append(np.arange(*dense))
+    # Round to 10 ps, so that no two samples fall together once written with 11 digits.
+    time = np.unique(np.round(np.concatenate(parts), 11))
+    return time[(time >= 0) & (time <= stop)]
+
+
+def command(time, edges):
+    """A 0 to 1 command that starts high and toggles at every edge, timed at half swing."""
+    corners, levels, level = [0.0], [1.0], 1.0
+    for edge in edges:
+        corners += [edge - EDGE_TIME / 2, edge + EDGE_TIME / 2]
+        levels += [level, 1.0 - level]
+        level = 1.0 - level
+    return np.interp(time, corners, levels)
+
+
+def edge_samples(edges):
+    return [edge + offset for edge in edges for offset in EDGE_OFFSETS]
+
+
+def supply_ramp(time):
+    return VWE * np.minimum(time / RAMP, 1.0)
+
+
+class Run(NamedTuple):
+    release: float  # s
+    rise: float  # s, or None for a run to the end of the record
+    setpoint: float  # V
+    source: float  # A
+    potential: Callable  # V(RE) - V(WE) against the time after the release
+    cell: Callable  # cell current without the source against the time after the release
+    peaks: tuple = ()  # times after the release that are sampled exactly
+
+
+def powerup_run(release=3e-3, rise=5e-3, bump=4e-3):
+    return Run(release, rise, 0.0, 0.0, lambda after: bump * gaussian(after, 0.4e-3, 50e-6),
+               lambda after: 20e-9 * np.exp(-after / 100e-6), (0.4e-3,))
+
+
+def step_run(release, rise, setpoint, overshoot, amplitude, tau):
+    """A release that passes the set point by `overshoot` at 0.5 ms and whose cell current
+    settles as amplitude e^(-t/tau) onto E/Rct."""
+    def potential(after):
+        past = math.copysign(overshoot, setpoint) * gaussian(after, 0.5e-3, 20e-6)
+        return setpoint * (1 - np.exp(-after / 20e-6)) + past
+
+    return Run(release, rise, setpoint, 0.0, potential, lambda after: setpoint / RCT + amplitude * np.exp(-after / tau),
+               (0.5e-3,))
+
+
+def full_scale_run(release=14e-3, setpoint=-0.2, current=-300e-9, reach=0.22):
+    """A release whose potential rises as reach (1 - e^(-t/1 ms)) until it meets the set point,
+    with the TIA at its rail while the cell takes more than RAIL / RF."""
+    def potential(after):
+        return math.copysign(1, setpoint) * np.minimum(reach * (1 - np.exp(-after / 1e-3)), abs(setpoint))
+
+    def cell(after):
+        return setpoint / RCT + math.copysign(200e-9, current) * np.exp(-after / 0.3e-3)
+
+    return Run(release, None, setpoint, current - setpoint / RCT, potential, cell)
+
+
+def standard_runs(overshoots=(12e-3, 5e-3), settles=((150e-9, 250e-6), (-80e-9, 200e-6)), bump=4e-3, **full_scale):
+    return [powerup_run(bump=bump), step_run(6e-3, 9e-3, 0.2, overshoots[0], *settles[0]),
+            step_run(10e-3, 13e-3, -0.2, overshoots[1], *settles[1]), full_scale_run(**full_scale)]
+
+
+def hold_record(runs=None, stop=20e-3, powerup=8e-3, glitch=50e-3, probe_carries_source=True):
+    """Columns of a hold record. While held the potential is 0, but for a power-up bump at 0.3 ms
+    and a glitch 0.5 ms into the second hold, and the probe passes the source; a switch closing
+    30 % into a rise of hold discharges the cell through the probe."""
+    runs = standard_runs() if runs is None else runs
+    edges = []
+    for run in runs:
+        edges += [run.release] + ([run.rise] if run.rise is not None else [])
+    glitch_time = runs[0].rise + 0.5e-3
+
+    # SET POINT AND SOURCE
+    # Each moves while held, 0.3 ms (set point) and 0.5 ms (source) after the rise before its run.
+    setpoint_corners, setpoints = [0.0], [runs[0].setpoint]
+    source_corners, sources = [0.0], [runs[0].source]
+    for before, run in zip(runs[:-1], runs[1:]):
+        setpoint_corners += [before.rise + 0.3e-3, before.rise + 0.31e-3]
+        setpoints += [before.setpoint, run.setpoint]
+        source_corners += [before.rise + 0.5e-3, before.rise + 0.51e-3]
+        sources += [before.source, run.source]
+    extra = edge_samples(edges) + setpoint_corners + source_corners + [0.3e-3, glitch_time]
+    extra += [run.release + peak for run in runs for peak in run.peaks]
+
+    time = grid(stop, extra)
+    hold = command(time, edges)
+    setpoint = np.interp(time, setpoint_corners, setpoints)
+    isource = np.interp(time, source_corners, sources)
+
+    # HELD AND RUN
+    potential = powerup * gaussian(time, 0.3e-3, 50e-6) + glitch * gaussian(time, glitch_time, 50e-6)
+    icell = isource.copy() if probe_carries_source else np.zeros_like(time)
+    for run in runs:
+        close = run.rise + CLOSE if run.rise is not None else np.inf
+        inside = (time >= run.release) & (time < close)
+        after = time[inside] - run.release
+        potential[inside] = run.potential(after)
+        icell[inside] = run.source + run.cell(after)
+        closing = time >= close
+        icell[closing] += math.copysign(400e-6, run.setpoint) * np.exp(-(time[closing] - close) / 2e-6)
+
+    vwe = supply_ramp(time)
+    out = vwe + np.clip(-RF * icell, -RAIL, RAIL)
+    return {"time": time, "stop_time": np.full_like(time, stop), "hold": hold, "setpoint": setpoint,
+            "isource": isource, "re": vwe + potential, "we": vwe.copy(), "icell": icell, "out": out, "vwe": vwe}
+
+
+def settle_expected(amplitude, tau):
+    return tau * math.log(abs(amplitude) / BAND) * 1e3
+
+
+def arrival_expected(setpoint=-0.2, reach=0.22):
+    return 1e-3 * math.log(reach / (reach - abs(setpoint) + 2e-3)) * 1e3
+
+
+def estimate_expected(setpoint=-0.2, current=-300e-9, rail=RAIL, cdl=1e-9):
+    return cdl * abs(setpoint) / (rail / RF - abs(current)) * 1e3
+
+
+def cut(columns, end):
+    keep = columns["time"] <= end
+    return {name: values[keep] for name, values in columns.items()}
+
+
+# HOLD
+@pytest.mark.parametrize("overshoots", [(12e-3, 5e-3), (5e-3, 12e-3)])
+@pytest.mark.parametrize("settles", [((150e-9, 250e-6), (-80e-9, 200e-6)), ((80e-9, 200e-6), (-150e-9, 250e-6))])
+def test_hold_known_figures(overshoots, settles):
+    figures = modes.hold_figures(**hold_record(standard_runs(overshoots, settles)))
+    positive, negative = (settle_expected(*settle) for settle in settles)
+    assert list(figures) == ["powerup_mv", "overshoot_mv", "overshoot_positive_mv", "overshoot_negative_mv",
+                             "settle_ms", "settle_positive_ms", "settle_negative_ms", "release_full_scale_ms",
+                             "release_estimate_ms", "full_scale_current_na"]
+    assert figures == {
+        "powerup_mv": pytest.approx(8.0, rel=1e-6),
+        "overshoot_mv": pytest.approx(12.0, rel=1e-6),
+        "overshoot_positive_mv": pytest.approx(overshoots[0] * 1e3, rel=1e-6),
+        "overshoot_negative_mv": pytest.approx(overshoots[1] * 1e3, rel=1e-6),
+        "settle_ms": pytest.approx(max(positive, negative), rel=1e-3),
+        "settle_positive_ms": pytest.approx(positive, rel=1e-3),
+        "settle_negative_ms": pytest.approx(negative, rel=1e-3),
+        "release_full_scale_ms": pytest.approx(arrival_expected(), rel=1e-4),
+        "release_estimate_ms": pytest.approx(estimate_expected(), rel=1e-4),
+        "full_scale_current_na": pytest.approx(-300.0, rel=1e-6),
+    }
+
+
+def test_hold_known_values_by_hand():
+    # ln(150/3) 0.25 ms, ln(80/3) 0.2 ms, ln(10) 1 ms, and 200 pC over 319.5 - 300 nA.
+    figures = modes.hold_figures(**hold_record())
+    assert figures["settle_positive_ms"] == pytest.approx(0.978, abs=1e-3)
+    assert figures["settle_negative_ms"] == pytest.approx(0.657, abs=1e-3)
+    assert figures["release_full_scale_ms"] == pytest.approx(2.303, abs=1e-3)
+    assert figures["release_estimate_ms"] == pytest.approx(10.23, abs=0.01)
+
+
+@pytest.mark.parametrize("powerup, bump, expected", [(8e-3, -3e-3, 8.0), (-3e-3, 11e-3, 11.0), (-6e-3, 2e-3, 6.0)])
+def test_powerup_worst_of_the_ramp_and_the_first_run(powerup, bump, expected):
+    # The 50 mV glitch in the hold after the first run and the later releases are not counted.
+    record = hold_record(standard_runs(bump=bump), powerup=powerup)
+    assert modes.hold_figures(**record)["powerup_mv"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_overshoot_zero_when_the_potential_never_passes():
+    figures = modes.hold_figures(**hold_record(standard_runs(overshoots=(0.0, 5e-3))))
+    assert figures["overshoot_positive_mv"] == 0.0
+    assert figures["overshoot_mv"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_schedule_found_from_the_record():
+    # Every release and rise later, and the runs of unequal length.
+    runs = [powerup_run(2.6e-3, 4.4e-3), step_run(5.3e-3, 8.1e-3, -0.2, 9e-3, -60e-9, 150e-6),
+            step_run(9.2e-3, 12.4e-3, 0.2, 3e-3, 120e-9, 300e-6), full_scale_run(13.4e-3, setpoint=0.2, current=290e-9)]
+    figures = modes.hold_figures(**hold_record(runs, stop=21.5e-3))
+    assert figures["overshoot_negative_mv"] == pytest.approx(9.0, rel=1e-6)
+    assert figures["overshoot_positive_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["settle_negative_ms"] == pytest.approx(settle_expected(60e-9, 150e-6), rel=1e-3)
+    assert figures["settle_positive_ms"] == pytest.approx(settle_expected(120e-9, 300e-6), rel=1e-3)
+    assert figures["release_full_scale_ms"] == pytest.approx(arrival_expected(0.2), rel=1e-4)
+    assert figures["release_estimate_ms"] == pytest.approx(estimate_expected(0.2, 290e-9), rel=1e-4)
+    assert figures["full_scale_current_na"] == pytest.approx(290.0, rel=1e-6)
+
+
+def test_cdl_scales_the_estimate():
+    figures = modes.hold_figures(**hold_record(), cdl=2.2e-9)
+    assert figures["release_estimate_ms"] == pytest.approx(estimate_expected(cdl=2.2e-9), rel=1e-4)
+
+
+def test_run_intervals_stop_where_hold_starts_to_rise():
+    record = hold_record()
+    runs = modes.intervals(record["time"], record["hold"], high=False)
+    assert [run.start for run in runs] == pytest.approx([3e-3, 6e-3, 10e-3, 14e-3], abs=1e-12)
+    assert [run.end for run in runs] == pytest.approx([5e-3, 9e-3, 13e-3, 20e-3], abs=1e-12)
+    for run in runs[:-1]:
+        assert record["time"][run.last] == pytest.approx(run.end - EDGE_TIME / 2, abs=1e-12)
+        assert record["hold"][run.last + 1] > modes.LOW
+
+
+def test_lower_rail_leaves_no_estimate():
+    # 0.39 V over 1.33 MOhm is 293 nA, less than the 300 nA that the cell takes.
+    record = hold_record()
+    record["out"] = record["vwe"] + np.clip(record["out"] - record["vwe"], -0.39, 0.39)
+    with pytest.raises(MeasurementError, match="no estimate"):
+        modes.hold_figures(**record)
+
+
+def test_full_scale_release_that_never_arrives_fails():
+    # 190 mV (1 - e^-6) at the end of the record
+    with pytest.raises(MeasurementError, match="never comes within 2 mV .* gets to -189.5 mV"):
+        modes.hold_figures(**hold_record(standard_runs(reach=0.19)))
+
+
+def test_full_scale_release_inside_the_final_window_fails():
+    with pytest.raises(MeasurementError, match="inside"):
+        modes.hold_figures(**hold_record(stop=16.4e-3))
+
+
+def test_settling_that_never_ends_fails():
+    record = hold_record()
+    negative = (record["time"] >= 10e-3) & (record["time"] < 13e-3)
+    record["icell"][negative] += 50e-6 * (record["time"][negative] - 10e-3)
+    with pytest.raises(MeasurementError, match="not settled"):
+        modes.hold_figures(**record)
+
+
+def test_run_too_short_for_the_settling_row_fails():
+    runs = standard_runs()
+    runs[2] = runs[2]._replace(rise=12.1e-3)
+    with pytest.raises(MeasurementError, match="shorter than 2 ms"):
+        modes.hold_figures(**hold_record(runs))
+
+
+def test_settling_without_a_response_fails():
+    runs = standard_runs()
+    runs[1] = runs[1]._replace(cell=lambda after: 0 * after + 0.2 / RCT)
+    with pytest.raises(MeasurementError, match="never leaves"):
+        modes.hold_figures(**hold_record(runs))
+
+
+def test_record_cut_short_fails():
+    with pytest.raises(MeasurementError, match="before its scheduled stop"):
+        modes.hold_figures(**cut(hold_record(), 17e-3))
+
+
+def test_record_without_a_release_fails():
+    record = hold_record()
+    record["hold"] = np.ones_like(record["time"])
+    with pytest.raises(MeasurementError, match="no release"):
+        modes.hold_figures(**record)
+
+
+def test_glitch_of_hold_fails():
+    record = hold_record()
+    glitch = (record["time"] > 9.5e-3) & (record["time"] < 9.5021e-3)
+    record["hold"][glitch] = 0.0
+    with pytest.raises(MeasurementError, match="fewer than 10 samples"):
+        modes.hold_figures(**record)
+
+
+def test_record_starting_in_run_fails():
+    record = hold_record()
+    record["hold"][record["time"] < 1e-3] = 0.0
+    with pytest.raises(MeasurementError, match="not held"):
+        modes.hold_figures(**record)
+
+
+def test_first_release_off_zero_fails():
+    runs = standard_runs()
+    runs[0] = runs[0]._replace(setpoint=0.05)
+    with pytest.raises(MeasurementError, match="not 0 mV"):
+        modes.hold_figures(**hold_record(runs))
+
+
+@pytest.mark.parametrize("sign, setpoint", [("negative", 0.1), ("positive", -0.1)])
+def test_release_missing_at_one_sign_fails(sign, setpoint):
+    runs = standard_runs()
+    index = 2 if sign == "negative" else 1
+    runs[index] = step_run(runs[index].release, runs[index].rise, setpoint, 0.0, 100e-9, 200e-6)
+    with pytest.raises(MeasurementError, match=f"no release at a {sign} set point"):
+        modes.hold_figures(**hold_record(runs))
+
+
+def test_record_without_a_full_scale_release_fails():
+    runs = standard_runs()
+    runs[3] = step_run(14e-3, None, -0.2, 0.0, -80e-9, 200e-6)
+    with pytest.raises(MeasurementError, match="0 releases with the source on"):
+        modes.hold_figures(**hold_record(runs))
+
+
+def test_probe_without_the_source_fails():
+    with pytest.raises(MeasurementError, match="not the whole WE current"):
+        modes.hold_figures(**hold_record(probe_carries_source=False))
+
+
+def test_set_point_moving_in_run_fails():
+    record = hold_record()
+    record["setpoint"][(record["time"] > 7e-3) & (record["time"] < 7.1e-3)] += 0.01
+    with pytest.raises(MeasurementError, match="set point moves"):
+        modes.hold_figures(**record)
+
+
+def test_hold_in_volts_fails():
+    record = hold_record()
+    record["hold"] = 1.2 * record["hold"]
+    with pytest.raises(MeasurementError, match="not a command of 0 to 1"):
+        modes.hold_figures(**record)
+
+
+@pytest.mark.parametrize("name", ["re", "icell", "time"])
+def test_hold_not_finite_fails(name):
+    record = hold_record()
+    record[name][5000] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        modes.hold_figures(**record)
+
+
+# SLEEP
+SLEEP_EDGES = (1e-3, 4.1e-3, 6e-3)
+HOLD_EDGES = (3e-3, 4e-3, 8e-3)
+BUMPS = ((0.5e-3, 3e-3), (1.3e-3, -7e-3), (3.4e-3, 4e-3), (6.3e-3, 2e-3), (8.4e-3, -5e-3))
+AWAKE = 3e-6  # A
+
+
+def sleep_record(sleep_edges=SLEEP_EDGES, hold_edges=HOLD_EDGES, stop=9e-3, levels=(4e-9, 7e-9), bumps=BUMPS,
+                 setpoint=0.0, dense=None):
+    """Columns of a sleep record. The header turns on 25 % into a fall of sleep, so an edge's
+    samples inside the window would show; each sleep starts with a tail that its last 300 us do
+    not see, the first from the supply ramp."""
+    extra = edge_samples(sleep_edges) + edge_samples(hold_edges) + [centre for centre, _ in bumps]
+    time = grid(stop, extra, dense=dense)
+    sleep = command(time, sleep_edges)
+    hold = command(time, hold_edges)
+
+    rises = np.array(sleep_edges[1::2])
+    number = np.searchsorted(rises, time, side="right")
+    starts = np.concatenate([[0.0], rises])[number]
+    tails = np.where(number == 0, 50e-6 * np.exp(-time / 30e-6), 1e-6 * np.exp(-(time - starts) / 50e-6))
+    idd = np.where(sleep > 0.75, np.asarray(levels)[np.minimum(number, len(levels) - 1)] + tails, AWAKE)
+
+    we = supply_ramp(time)
+    potential = sum(amplitude * gaussian(time, centre, 30e-6) for centre, amplitude in bumps)
+    return {"time": time, "stop_time": np.full_like(time, stop), "hold": hold, "sleep": sleep,
+            "setpoint": np.full_like(time, setpoint), "re": we + setpoint + potential, "we": we, "idd": idd}
+
+
+@pytest.mark.parametrize("levels", [(4e-9, 7e-9), (7e-9, 4e-9)])
+def test_sleep_known_figures(levels):
+    figures = modes.sleep_figures(**sleep_record(levels=levels))
+    assert list(figures) == ["potential_mv", "idd_sleep_na", "idd_sleep_1_na", "idd_sleep_2_na"]
+    assert figures == {
+        "potential_mv": pytest.approx(7.0, rel=1e-6),
+        "idd_sleep_na": pytest.approx(7.0, rel=1e-4),
+        "idd_sleep_1_na": pytest.approx(levels[0] * 1e9, rel=1e-4),
+        "idd_sleep_2_na": pytest.approx(levels[1] * 1e9, rel=1e-4),
+    }
+
+
+@pytest.mark.parametrize("bumps, expected", [
+    (((0.5e-3, 3e-3), (8.4e-3, 9e-3)), 9.0),
+    (((0.5e-3, -9e-3), (8.4e-3, 4e-3)), 9.0),
+    (((2.0e-3, 1e-3), (5.0e-3, -2.5e-3)), 2.5),
+])
+def test_sleep_potential_worst_anywhere(bumps, expected):
+    assert modes.sleep_figures(**sleep_record(bumps=bumps))["potential_mv"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_sleep_potential_against_the_set_point():
+    figures = modes.sleep_figures(**sleep_record(setpoint=0.1))
+    assert figures["potential_mv"] == pytest.approx(7.0, rel=1e-6)
+
+
+def test_sleep_current_is_time_weighted():
+    # Samples 20 times denser over the last 100 us of the second sleep, where idd is 2 nA higher.
+    record = sleep_record(dense=(5.9e-3, 6e-3 - EDGE_TIME, 0.05e-6))
+    record["idd"][(record["time"] >= 5.9e-3) & (record["sleep"] > 0.75)] += 2e-9
+    figures = modes.sleep_figures(**record)
+    assert figures["idd_sleep_2_na"] == pytest.approx(7.0 + 2.0 / 3, abs=0.02)
+
+
+def test_sleep_to_the_end_of_the_record():
+    figures = modes.sleep_figures(**sleep_record(sleep_edges=(1e-3, 4.1e-3), hold_edges=(3e-3, 4e-3), stop=5.5e-3))
+    assert figures["idd_sleep_2_na"] == pytest.approx(7.0, rel=1e-4)
+
+
+def test_record_without_a_sleep_fails():
+    record = sleep_record()
+    record["sleep"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasurementError, match="no sleep"):
+        modes.sleep_figures(**record)
+
+
+def test_sleep_shorter_than_the_window_fails():
+    record = sleep_record(sleep_edges=(1e-3, 4.1e-3, 4.35e-3))
+    with pytest.raises(MeasurementError, match="sleep 2 .* shorter than"):
+        modes.sleep_figures(**record)
+
+
+def test_wake_with_hold_low_fails():
+    with pytest.raises(MeasurementError, match="hold low"):
+        modes.sleep_figures(**sleep_record(hold_edges=(0.5e-3, 4e-3, 8e-3)))
+
+
+def test_sleep_record_cut_short_fails():
+    with pytest.raises(MeasurementError, match="before its scheduled stop"):
+        modes.sleep_figures(**cut(sleep_record(), 7e-3))
+
+
+@pytest.mark.parametrize("name", ["idd", "we", "sleep"])
+def test_sleep_not_finite_fails(name):
+    record = sleep_record()
+    record[name][3000] = np.inf
+    with pytest.raises(MeasurementError, match="finite"):
+        modes.sleep_figures(**record)

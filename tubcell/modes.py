@@ -1,0 +1,284 @@
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from tubcell.measure import SETPOINT_TOLERANCE, SOURCE_TOLERANCE, check_reaches_stop, finite_columns, time_mean
+from tubcell.waveform import MeasurementError
+
+EDGE = 0.5  # of a command's swing, where an edge is timed
+LOW, HIGH = 0.1, 0.9  # of a command's swing, where an edge starts
+SWING_TOLERANCE = 0.05  # of a command's swing, outside 0 to 1
+MINIMUM_SAMPLES = 10
+BAND = 3e-9  # A, of the settled cell current
+FINAL_WINDOW = 200e-6  # s
+SETTLE_LIMIT = 2e-3  # s, the longest settling time that a run must leave room for
+ARRIVAL = 2e-3  # V, from the set point
+CDL = 1e-9  # F, of the bench cell
+PROBE_TOLERANCE = 1e-9  # A, between the held cell current and the source
+RF_CURRENT = 10e-9  # A, the least held current that Rf is read from
+SLEEP_WINDOW = 300e-6  # s
+
+
+class Interval(NamedTuple):
+    """A stretch of one state of a command. start and end are the edges, or the ends of the record;
+    the samples first to last are those in the state up to where the next edge starts."""
+    start: float
+    end: float
+    first: int
+    last: int
+
+
+# HELPERS
+def _check_time(time):
+    if not np.all(np.diff(time) > 0):
+        raise MeasurementError("time does not increase from sample to sample")
+
+
+def _check_command(name, command):
+    if command.min() < -SWING_TOLERANCE or command.max() > 1 + SWING_TOLERANCE:
+        raise MeasurementError(f"{name} spans {command.min():.3g} to {command.max():.3g}, not a command of 0 to 1")
+
+
+def _crossing(time, values, index, level):
+    """Time at which values pass level between samples index - 1 and index."""
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def intervals(time, command, high):
+    """Intervals over which a 0 to 1 command is high (or low), with the edges timed at half swing.
+
+    The samples of an interval stop where the next edge starts, at a tenth of its swing, since a
+    switch may act before its command is halfway.
+    """
+    state = command >= EDGE if high else command < EDGE
+    changes = np.flatnonzero(state[1:] != state[:-1]) + 1
+    bounds = [0, *changes, len(time)]
+    found = []
+    for begin, stop in zip(bounds[:-1], bounds[1:]):
+        if not state[begin]:
+            continue
+        start = float(time[0]) if begin == 0 else _crossing(time, command, begin, EDGE)
+        end = float(time[-1]) if stop == len(time) else _crossing(time, command, stop, EDGE)
+        steady = command[begin:stop] >= HIGH if high else command[begin:stop] <= LOW
+        inside = np.flatnonzero(steady)
+        last = begin + int(inside[-1]) if inside.size else begin - 1
+        found.append(Interval(start, end, begin, last))
+    return found
+
+
+def _final_window(time, interval, window, what):
+    """Samples of the last `window` of an interval, as a slice."""
+    if interval.end - interval.start < window:
+        raise MeasurementError(f"{what} lasts {(interval.end - interval.start) * 1e6:.0f} us, shorter than "
+                               f"its {window * 1e6:.0f} us final window")
+    first = interval.first + int(np.searchsorted(time[interval.first:interval.last + 1], time[interval.last] - window))
+    if interval.last + 1 - first < MINIMUM_SAMPLES:
+        raise MeasurementError(f"fewer than {MINIMUM_SAMPLES} samples in the last {window * 1e6:.0f} us of {what}")
+    return slice(first, interval.last + 1)
+
+
+def _settled_value(time, values, window, band, what):
+    """Time-weighted mean over a window, failing if the values stray more than band from it."""
+    final = time_mean(time[window], values[window])
+    drift = float(np.max(np.abs(values[window] - final)))
+    if drift > band:
+        raise MeasurementError(f"not settled: icell strays {drift * 1e9:.2f} nA from its final value {final * 1e9:.2f} nA "
+                               f"in the last {(time[window][-1] - time[window][0]) * 1e6:.0f} us of {what}")
+    return final
+
+
+def _describe(run):
+    return f"the run after the release at {run.start * 1e3:.3f} ms"
+
+
+# HOLD
+def powerup_mv(re, we, run):
+    """Largest |V(RE) - V(WE)| from the start of the record to the end of the first run, in mV."""
+    return float(np.max(np.abs(re[:run.last + 1] - we[:run.last + 1])) * 1e3)
+
+
+def overshoot_mv(setpoint, re, we, run):
+    """Largest excursion of the potential past the set point in the set point's direction, in mV,
+    0 if it never passes."""
+    target = setpoint[run.first]
+    span = slice(run.first, run.last + 1)
+    past = (re[span] - we[span] - target) * math.copysign(1, target)
+    return float(max(np.max(past), 0.0) * 1e3)
+
+
+def release_settle_ms(time, icell, run, band=BAND, window=FINAL_WINDOW, limit=SETTLE_LIMIT):
+    """Time from the release until icell last leaves its final value +- band, in ms."""
+    what = _describe(run)
+    if run.end - run.start < limit + window:
+        raise MeasurementError(f"{what} lasts {(run.end - run.start) * 1e3:.3f} ms, shorter than "
+                               f"{limit * 1e3:g} ms and the {window * 1e6:.0f} us final window")
+    final = _settled_value(time, icell, _final_window(time, run, window, what), band, what)
+
+    outside = run.first + np.flatnonzero(np.abs(icell[run.first:run.last + 1] - final) > band)
+    if outside.size == 0:
+        raise MeasurementError(f"icell never leaves +-{band * 1e9:g} nA of its final value in {what}, "
+                               "so there is no response to time")
+    index = int(outside[-1])
+    edge = final + math.copysign(band, icell[index] - final)
+    crossing = _crossing(time, icell, index + 1, edge)
+    return (crossing - run.start) * 1e3
+
+
+def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, run, cdl=CDL, window=FINAL_WINDOW,
+                       band=BAND):
+    """Release time at a nonzero source, its estimate Cdl |E| / (I_max - |I_WE|) and I_WE, in ms, ms, nA.
+
+    I_WE is icell: the probe lies between the cell's node, where the bench source is injected, and
+    WE, so it carries the cell's and the source's current, which is what the TIA carries. The held
+    plateau checks this, since the held cell passes the source current alone.
+    """
+    target = float(setpoint[run.first])
+    what = _describe(run)
+    if abs(target) <= ARRIVAL:
+        raise MeasurementError(f"{what} is at {target * 1e3:.3f} mV, within {ARRIVAL * 1e3:g} mV of the held potential")
+
+    # HELD PLATEAU
+    plateau = _final_window(time, held, window, f"the hold before the release at {run.start * 1e3:.3f} ms")
+    if np.max(np.abs(isource[plateau] - isource[plateau.start])) > SOURCE_TOLERANCE:
+        raise MeasurementError(f"the source moves in the last {window * 1e6:.0f} us of the hold before {what}")
+    held_current = time_mean(time[plateau], icell[plateau])
+    held_source = time_mean(time[plateau], isource[plateau])
+    if abs(held_current - held_source) > PROBE_TOLERANCE:
+        raise MeasurementError(f"the held cell passes {held_current * 1e9:.2f} nA where the source gives "
+                               f"{held_source * 1e9:.2f} nA, so icell is not the whole WE current")
+    if abs(held_current) < RF_CURRENT:
+        raise MeasurementError(f"the held current of {held_current * 1e9:.2f} nA is too small to read Rf from")
+    rf = time_mean(time[plateau], vwe[plateau] - out[plateau]) / held_current
+    if rf <= 0:
+        raise MeasurementError(f"Rf comes out as {rf:g} ohm on the held plateau")
+
+    # ARRIVAL
+    span = slice(run.first, run.last + 1)
+    if np.max(np.abs(isource[span] - isource[run.first])) > SOURCE_TOLERANCE:
+        raise MeasurementError(f"the source moves in {what}")
+    distance = (re - we - target) * math.copysign(1, target)
+    reached = np.flatnonzero(distance[span] >= -ARRIVAL)
+    if reached.size == 0:
+        closest = target + math.copysign(1, target) * np.max(distance[span])
+        raise MeasurementError(f"the potential never comes within {ARRIVAL * 1e3:g} mV of the set point of "
+                               f"{target * 1e3:.1f} mV in {what}: it gets to {closest * 1e3:.1f} mV")
+    index = run.first + int(reached[0])
+    arrival = _crossing(time, distance, index, -ARRIVAL) if distance[index - 1] < -ARRIVAL else float(time[index])
+    arrival = max(arrival, run.start)
+
+    # FINAL CURRENT
+    final = _final_window(time, run, window, what)
+    if time[final.start] <= arrival:
+        raise MeasurementError(f"the potential arrives {(arrival - run.start) * 1e3:.3f} ms into {what}, inside "
+                               f"its {window * 1e6:.0f} us final window")
+    current = _settled_value(time, icell, final, band, what)
+    largest = float(np.max(np.abs(out[span] - vwe[span]))) / rf
+    if largest <= abs(current):
+        raise MeasurementError(f"no estimate: the TIA carries at most {largest * 1e9:.1f} nA through Rf, no more "
+                               f"than the {abs(current) * 1e9:.1f} nA of the cell in {what}")
+    estimate = cdl * abs(target) / (largest - abs(current))
+    return (arrival - run.start) * 1e3, estimate * 1e3, current * 1e9
+
+
+def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, vwe, cdl=CDL):
+    """Figures of the hold bench, found from the releases in its record.
+
+    The first release gives the power-up figure, every later one at a nonzero set point with the
+    source at 0 the overshoot and settling figures of its sign (the worst, if a sign has several),
+    and the one release with the source on the full-scale figures.
+    """
+    arrays = finite_columns(MINIMUM_SAMPLES, time=time, stop_time=stop_time, hold=hold, setpoint=setpoint,
+                            isource=isource, re=re, we=we, icell=icell, out=out, vwe=vwe)
+    time, stop_time, hold, setpoint, isource, re, we, icell, out, vwe = arrays
+    check_reaches_stop(time, stop_time)
+    _check_time(time)
+    _check_command("hold", hold)
+    if hold[0] < EDGE:
+        raise MeasurementError("hold is low at the start of the record, so the supply ramp is not held")
+
+    runs = intervals(time, hold, high=False)
+    helds = intervals(time, hold, high=True)
+    if not runs:
+        raise MeasurementError("hold never falls, so the record has no release")
+    for run in runs:
+        if run.last + 1 - run.first < MINIMUM_SAMPLES:
+            raise MeasurementError(f"fewer than {MINIMUM_SAMPLES} samples in {_describe(run)}")
+        span = slice(run.first, run.last + 1)
+        if np.max(np.abs(setpoint[span] - setpoint[run.first])) > SETPOINT_TOLERANCE:
+            raise MeasurementError(f"the set point moves in {_describe(run)}")
+
+    # POWER-UP
+    powerup = runs[0]
+    if abs(setpoint[powerup.first]) > SETPOINT_TOLERANCE:
+        raise MeasurementError(f"the first release, at {powerup.start * 1e3:.3f} ms, is at "
+                               f"{setpoint[powerup.first] * 1e3:.3f} mV, not 0 mV")
+    figures = {"powerup_mv": powerup_mv(re, we, powerup)}
+
+    # RELEASES
+    # The record starts held, so the held interval before each run has the run's number. A later
+    # release at 0 mV with the source at 0 gives no figure.
+    steps = {"positive": [], "negative": []}
+    full_scale = []
+    for held, run in list(zip(helds, runs))[1:]:
+        span = slice(run.first, run.last + 1)
+        target = setpoint[run.first]
+        if np.max(np.abs(isource[span])) >= SOURCE_TOLERANCE:
+            full_scale.append((held, run))
+        elif abs(target) > SETPOINT_TOLERANCE:
+            sign = "positive" if target > 0 else "negative"
+            steps[sign].append((overshoot_mv(setpoint, re, we, run), release_settle_ms(time, icell, run)))
+    for sign, found in steps.items():
+        if not found:
+            raise MeasurementError(f"no release at a {sign} set point with the source at 0")
+    figures["overshoot_mv"] = max(overshoot for found in steps.values() for overshoot, _ in found)
+    for sign, found in steps.items():
+        figures[f"overshoot_{sign}_mv"] = max(overshoot for overshoot, _ in found)
+    figures["settle_ms"] = max(settle for found in steps.values() for _, settle in found)
+    for sign, found in steps.items():
+        figures[f"settle_{sign}_ms"] = max(settle for _, settle in found)
+
+    # FULL SCALE
+    if len(full_scale) != 1:
+        raise MeasurementError(f"{len(full_scale)} releases with the source on, where one full-scale release is needed")
+    held, run = full_scale[0]
+    release, estimate, current = full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, run, cdl)
+    figures.update({"release_full_scale_ms": release, "release_estimate_ms": estimate,
+                    "full_scale_current_na": current})
+    return figures
+
+
+# SLEEP
+def sleep_figures(time, stop_time, hold, sleep, setpoint, re, we, idd, window=SLEEP_WINDOW):
+    """Figures of the sleep bench: the potential over the whole record and the supply current in
+    each sleep, numbered from the start of the record."""
+    arrays = finite_columns(MINIMUM_SAMPLES, time=time, stop_time=stop_time, hold=hold, sleep=sleep,
+                            setpoint=setpoint, re=re, we=we, idd=idd)
+    time, stop_time, hold, sleep, setpoint, re, we, idd = arrays
+    check_reaches_stop(time, stop_time)
+    _check_time(time)
+    _check_command("hold", hold)
+    _check_command("sleep", sleep)
+
+    sleeps = intervals(time, sleep, high=True)
+    if not sleeps:
+        raise MeasurementError("sleep is never high, so the record has no sleep")
+
+    # SEQUENCE
+    # The potential row holds only in the datasheet's sequence, with the cell held at every sleep edge.
+    for interval in sleeps:
+        for moment in (interval.start, interval.end):
+            if time[0] < moment < time[-1] and np.interp(moment, time, hold) < HIGH:
+                raise MeasurementError(f"sleep moves at {moment * 1e3:.3f} ms with hold low, outside the sequence")
+
+    figures = {"potential_mv": float(np.max(np.abs(re - we - setpoint)) * 1e3)}
+    currents = []
+    for number, interval in enumerate(sleeps, start=1):
+        what = f"sleep {number} (from {interval.start * 1e3:.3f} ms)"
+        span = _final_window(time, interval, window, what)
+        currents.append(time_mean(time[span], idd[span]) * 1e9)
+    figures["idd_sleep_na"] = max(currents)
+    for number, current in enumerate(currents, start=1):
+        figures[f"idd_sleep_{number}_na"] = current
+    return figures
