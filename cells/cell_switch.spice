@@ -33,12 +33,12 @@ xhold_drive_pull hold_gate hold_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=
 
 * S1, RE TO WE, HOLD
 * Transmission gates everywhere, because the cell nodes sit from 0.35 to 0.75 V, where at the slow
-* corner neither device conducts alone; 1 um of each gives 81 kOhm at 0.55 V there.
-xs1_n RE hold_gate WE VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 kOhm worst at slow discharges Cdl in under 0.1 ms, 6 pA off at fast with 200 mV across
-xs1_p RE hold_b WE VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to the NMOS, whose leakage it doubles
+* corner neither device conducts well alone near the middle of that range.
+xs1_n RE hold_gate WE VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 14 kOhm worst at slow discharges Cdl to 1 % in 64 us; its gates sit beyond the cell nodes when off, so it leaks under 0.01 pA
+xs1_p RE hold_b WE VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to the NMOS
 
 * S2, DRIVE TO CE, RUN
-xs2_n DRIVE run_gate CE VSS sg13_lv_nmos w=180u l=0.13u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u ; 450 Ohm at 0.55 V at slow, in series with Rs inside the control loop
+xs2_n DRIVE run_gate CE VSS sg13_lv_nmos w=180u l=0.13u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u ; 230 Ohm worst at slow, half the 500 Ohm budget in series with Rs, leaving room for wiring
 xs2_p DRIVE run_b CE VDD sg13_lv_pmos w=180u l=0.13u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u ; matched to the NMOS
 
 * S3, DRIVE TO SENSE, HOLD

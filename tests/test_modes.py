@@ -260,6 +260,30 @@ def test_settling_that_never_ends_fails():
         modes.hold_figures(**record)
 
 
+def test_settling_that_never_ends_is_left_out_with_its_reason():
+    record = hold_record()
+    negative = (record["time"] >= 10e-3) & (record["time"] < 13e-3)
+    record["icell"][negative] += 50e-6 * (record["time"][negative] - 10e-3)
+    missing = []
+    figures = modes.hold_figures(**record, missing=missing)
+    assert "settle_ms" not in figures and "settle_negative_ms" not in figures
+    assert figures["settle_positive_ms"] == pytest.approx(0.978, abs=1e-3)
+    assert len(missing) == 1 and "not settled" in missing[0]
+
+
+def test_full_scale_release_that_never_arrives_is_left_out_with_its_reason():
+    missing = []
+    figures = modes.hold_figures(**hold_record(standard_runs(reach=0.19)), missing=missing)
+    assert not {"release_full_scale_ms", "release_estimate_ms", "full_scale_current_na"} & set(figures)
+    assert figures["settle_negative_ms"] == pytest.approx(0.657, abs=1e-3)
+    assert len(missing) == 1 and "gets to -189.5 mV" in missing[0]
+
+
+def test_broken_record_still_fails_with_a_missing_list():
+    with pytest.raises(MeasurementError, match="before its scheduled stop"):
+        modes.hold_figures(**cut(hold_record(), 17e-3), missing=[])
+
+
 def test_run_too_short_for_the_settling_row_fails():
     runs = standard_runs()
     runs[2] = runs[2]._replace(rise=12.1e-3)

@@ -234,11 +234,13 @@ def test_sleep_without_a_sleep(tmp_path):
 
 
 def test_hold_full_scale_release_that_never_arrives(tmp_path):
-    # Every other figure is measured before the full-scale release, and none is printed.
+    # Every other figure is printed, so that a fault elsewhere in the circuit is still judged.
     write_table(tmp_path / "hold.txt", hold_record(standard_runs(reach=0.19)))
     result = post(tmp_path, "hold")
-    assert_failed(result)
+    values = figures(result)
     assert "never comes within 2 mV" in result.stderr
+    assert not {"release_full_scale_ms", "release_estimate_ms", "full_scale_current_na"} & set(values)
+    assert {"powerup_mv", "overshoot_mv", "settle_ms"} <= set(values)
 
 
 def test_hold_settling_that_never_ends(tmp_path):
@@ -247,8 +249,11 @@ def test_hold_settling_that_never_ends(tmp_path):
     columns["icell"][positive] += 50e-6 * (columns["time"][positive] - 6e-3)
     write_table(tmp_path / "hold.txt", columns)
     result = post(tmp_path, "hold")
-    assert_failed(result)
+    values = figures(result)
     assert "not settled" in result.stderr
+    assert not {"settle_ms", "settle_positive_ms"} & set(values)
+    assert values["settle_negative_ms"] > 0
+    assert values["powerup_mv"] == pytest.approx(8.0, rel=1e-6)
 
 
 def test_unknown_measurement(tmp_path):

@@ -20,6 +20,11 @@ RF_CURRENT = 10e-9  # A, the least held current that Rf is read from
 SLEEP_WINDOW = 300e-6  # s
 
 
+class NotReached(MeasurementError):
+    """A whole record in which the circuit never reaches the state that a figure is read in, such
+    as a current that never settles. The figure is then missing, and its row fails for want of it."""
+
+
 class Interval(NamedTuple):
     """A stretch of one state of a command. start and end are the edges, or the ends of the record;
     the samples first to last are those in the state up to where the next edge starts."""
@@ -84,7 +89,7 @@ def _settled_value(time, values, window, band, what):
     final = time_mean(time[window], values[window])
     drift = float(np.max(np.abs(values[window] - final)))
     if drift > band:
-        raise MeasurementError(f"not settled: icell strays {drift * 1e9:.2f} nA from its final value {final * 1e9:.2f} nA "
+        raise NotReached(f"not settled: icell strays {drift * 1e9:.2f} nA from its final value {final * 1e9:.2f} nA "
                                f"in the last {(time[window][-1] - time[window][0]) * 1e6:.0f} us of {what}")
     return final
 
@@ -118,7 +123,7 @@ def release_settle_ms(time, icell, run, band=BAND, window=FINAL_WINDOW, limit=SE
 
     outside = run.first + np.flatnonzero(np.abs(icell[run.first:run.last + 1] - final) > band)
     if outside.size == 0:
-        raise MeasurementError(f"icell never leaves +-{band * 1e9:g} nA of its final value in {what}, "
+        raise NotReached(f"icell never leaves +-{band * 1e9:g} nA of its final value in {what}, "
                                "so there is no response to time")
     index = int(outside[-1])
     edge = final + math.copysign(band, icell[index] - final)
@@ -162,7 +167,7 @@ def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, r
     reached = np.flatnonzero(distance[span] >= -ARRIVAL)
     if reached.size == 0:
         closest = target + math.copysign(1, target) * np.max(distance[span])
-        raise MeasurementError(f"the potential never comes within {ARRIVAL * 1e3:g} mV of the set point of "
+        raise NotReached(f"the potential never comes within {ARRIVAL * 1e3:g} mV of the set point of "
                                f"{target * 1e3:.1f} mV in {what}: it gets to {closest * 1e3:.1f} mV")
     index = run.first + int(reached[0])
     arrival = _crossing(time, distance, index, -ARRIVAL) if distance[index - 1] < -ARRIVAL else float(time[index])
@@ -171,23 +176,37 @@ def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, r
     # FINAL CURRENT
     final = _final_window(time, run, window, what)
     if time[final.start] <= arrival:
-        raise MeasurementError(f"the potential arrives {(arrival - run.start) * 1e3:.3f} ms into {what}, inside "
+        raise NotReached(f"the potential arrives {(arrival - run.start) * 1e3:.3f} ms into {what}, inside "
                                f"its {window * 1e6:.0f} us final window")
     current = _settled_value(time, icell, final, band, what)
     largest = float(np.max(np.abs(out[span] - vwe[span]))) / rf
     if largest <= abs(current):
-        raise MeasurementError(f"no estimate: the TIA carries at most {largest * 1e9:.1f} nA through Rf, no more "
+        raise NotReached(f"no estimate: the TIA carries at most {largest * 1e9:.1f} nA through Rf, no more "
                                f"than the {abs(current) * 1e9:.1f} nA of the cell in {what}")
     estimate = cdl * abs(target) / (largest - abs(current))
     return (arrival - run.start) * 1e3, estimate * 1e3, current * 1e9
 
 
-def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, vwe, cdl=CDL):
+def _reading(missing, measurement, *arguments):
+    """The measurement's value, or None with its reason added to missing where the circuit never
+    reached the state that it is read in. With missing None, that case raises."""
+    try:
+        return measurement(*arguments)
+    except NotReached as error:
+        if missing is None:
+            raise
+        missing.append(str(error))
+        return None
+
+
+def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, vwe, cdl=CDL, missing=None):
     """Figures of the hold bench, found from the releases in its record.
 
     The first release gives the power-up figure, every later one at a nonzero set point with the
     source at 0 the overshoot and settling figures of its sign (the worst, if a sign has several),
-    and the one release with the source on the full-scale figures.
+    and the one release with the source on the full-scale figures. Given a list as missing, a
+    figure that the circuit never reached its state for is left out and its reason added there,
+    so that a faulty circuit still gives every other figure.
     """
     arrays = finite_columns(MINIMUM_SAMPLES, time=time, stop_time=stop_time, hold=hold, setpoint=setpoint,
                             isource=isource, re=re, we=we, icell=icell, out=out, vwe=vwe)
@@ -228,24 +247,29 @@ def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, v
             full_scale.append((held, run))
         elif abs(target) > SETPOINT_TOLERANCE:
             sign = "positive" if target > 0 else "negative"
-            steps[sign].append((overshoot_mv(setpoint, re, we, run), release_settle_ms(time, icell, run)))
+            steps[sign].append((overshoot_mv(setpoint, re, we, run), _reading(missing, release_settle_ms, time, icell, run)))
     for sign, found in steps.items():
         if not found:
             raise MeasurementError(f"no release at a {sign} set point with the source at 0")
     figures["overshoot_mv"] = max(overshoot for found in steps.values() for overshoot, _ in found)
     for sign, found in steps.items():
         figures[f"overshoot_{sign}_mv"] = max(overshoot for overshoot, _ in found)
-    figures["settle_ms"] = max(settle for found in steps.values() for _, settle in found)
-    for sign, found in steps.items():
-        figures[f"settle_{sign}_ms"] = max(settle for _, settle in found)
+    settles = {sign: [settle for _, settle in found] for sign, found in steps.items()}
+    if all(None not in values for values in settles.values()):
+        figures["settle_ms"] = max(max(values) for values in settles.values())
+    for sign, values in settles.items():
+        if None not in values:
+            figures[f"settle_{sign}_ms"] = max(values)
 
     # FULL SCALE
     if len(full_scale) != 1:
         raise MeasurementError(f"{len(full_scale)} releases with the source on, where one full-scale release is needed")
     held, run = full_scale[0]
-    release, estimate, current = full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, run, cdl)
-    figures.update({"release_full_scale_ms": release, "release_estimate_ms": estimate,
-                    "full_scale_current_na": current})
+    reading = _reading(missing, full_scale_release, time, setpoint, isource, re, we, icell, out, vwe, held, run, cdl)
+    if reading is not None:
+        release, estimate, current = reading
+        figures.update({"release_full_scale_ms": release, "release_estimate_ms": estimate,
+                        "full_scale_current_na": current})
     return figures
 
 

@@ -36,7 +36,11 @@ def noise(folder):
 def hold(folder):
     names = ["time", "stop_time", "hold", "setpoint", "isource", "re", "we", "icell", "out", "vwe"]
     columns = read_table(folder / "hold.txt", names)
-    return modes.hold_figures(*(columns[name] for name in names))
+    missing = []
+    figures = modes.hold_figures(*(columns[name] for name in names), missing=missing)
+    for reason in missing:
+        print(f"hold: not measured, {reason}", file=sys.stderr)
+    return figures
 
 
 def sleep(folder):
