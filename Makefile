@@ -4,6 +4,18 @@ BENCHES := supply noise linearity tia_ac offset loop_control loop_tia step funct
 
 .PHONY: setup sim check test layout rules signoff gmid noise-breakdown plots crossings chrono datasheet clean
 
+# KIT
+# Every goal that draws or simulates stops here, before anything runs, when the kit is missing.
+KIT := $(PDK_ROOT)/ihp-sg13g2
+KIT_GOALS := sim layout rules signoff check gmid noise-breakdown plots chrono crossings
+ifneq ($(filter $(KIT_GOALS),$(MAKECMDGOALS)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds the kit, $$PDK_ROOT/ihp-sg13g2)
+else ifeq ($(wildcard $(KIT)),)
+$(error no kit at $(KIT); PDK_ROOT must name the folder that holds the kit, $$PDK_ROOT/ihp-sg13g2)
+endif
+endif
+
 setup: build/setup.stamp
 
 build/setup.stamp: requirements.txt
