@@ -299,3 +299,21 @@ def test_short_record_fails_the_measurement():
     chrono_record = chrono.record(front_end(), duration=8, steps=TWO)
     with pytest.raises(MeasurementError, match="does not resolve"):
         chrono.measure(chrono_record, TWO)
+
+
+# FRONT-END ERROR
+@pytest.mark.parametrize("first, second, expected", [(0.6e-9, -1.5e-9, -0.5), (-1.5e-9, 0.6e-9, -0.5),
+                                                     (1.5e-9, -0.6e-9, 0.5), (-0.6e-9, 1.5e-9, 0.5)])
+def test_front_end_error_known_answer(first, second, expected):
+    # The reading is the cell current plus `first` on the first plateau and `second` on the second.
+    # Over each plateau's last quarter (7.5 to 10 s, 17.5 to 20 s) reading - current is exactly that
+    # offset, so the plateau errors are 100 * offset / 300 nA: 0.6 nA is 0.2 % and 1.5 nA is 0.5 %
+    # of full scale, and the worst keeps its sign. The first plateau's Cottrell tail, 6.8 nA over
+    # its last quarter, is in the cell current and so in no front-end error.
+    steps = (Step(start=0.0, setpoint=0.1, steady=100e-9, cottrell=20e-9),
+             Step(start=10.0, setpoint=0.2, steady=200e-9, cottrell=0.0))
+    time = seconds(20)
+    _, current = chrono.programme(time, steps)
+    reading = current + np.where(time < 10, first, second)
+    figures = chrono.measure({"time": time, "current": current, "reading": reading}, steps)
+    assert figures["front_end_error_pct"] == pytest.approx(expected, rel=1e-9)
