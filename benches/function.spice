@@ -24,7 +24,10 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-tran 0.5u 20.5m 0 5u
+* The record carries its stop time, so that a transient cut short fails its measurement.
+let stop = 20.5m
+tran 0.5u $&stop 0 5u
+let stop_time = time*0 + stop
 let setpoint = v(vset_ideal) - v(xwe.ideal)
 let isource = v(command)*1u
 let iwe = i(vprobe)
@@ -34,6 +37,6 @@ let out = v(OUT)
 let vwe = v(VWE)
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt setpoint isource re we iwe out vwe
+wrdata function.txt setpoint isource re we iwe out vwe stop_time
 .endc
 .end

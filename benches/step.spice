@@ -22,11 +22,14 @@ cload OUT 0 5p
 * Gear integration, because the trapezoidal rule leaves a 0.15 nA alternation from one time
 * step to the next in the cell current at the slow corner, which the pre-step figure would read.
 option method=gear
-tran 0.2u 5.5m 0 2u
+* The record carries its stop time, so that a transient cut short fails its measurement.
+let stop = 5.5m
+tran 0.2u $&stop 0 2u
+let stop_time = time*0 + stop
 let setpoint = v(vset_ideal) - v(xwe.ideal)
 let icell = i(vprobe)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt setpoint icell
+wrdata step.txt setpoint icell stop_time
 .endc
 .end

@@ -76,7 +76,8 @@ def test_too_few_points_fail():
 # SETTLING
 def step_record(deviation, start=1e-3, stop=4e-3, sample=1e-6, edge=1e-6, change=0.02, final=20e-9,
                 before=lambda ahead: 0 * ahead):
-    """A set-point step at `start` and icell = final + deviation(time after the step).
+    """A set-point step at `start` and icell = final + deviation(time after the step), with the
+    stop column that the deck writes.
 
     Before the step icell is final - 20 nA + before(time ahead of the step).
     """
@@ -85,7 +86,13 @@ def step_record(deviation, start=1e-3, stop=4e-3, sample=1e-6, edge=1e-6, change
     after = np.maximum(time - (start + edge / 2), 0)
     resting = time < start + sample / 2
     icell = np.where(resting, final - 20e-9 + before(start - time), final + deviation(after))
-    return time, setpoint, icell
+    return time, setpoint, icell, np.full_like(time, stop)
+
+
+def cut(record, share):
+    """The first `share` of every column of a record, as a transient that stopped early leaves it."""
+    length = int(share * len(record[0]))
+    return tuple(column[:length] for column in record)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -116,21 +123,23 @@ def test_ringing_takes_the_last_exit():
 
 def test_uneven_steps_and_a_late_step():
     amplitude, tau = 50e-9, 200e-6
-    time, setpoint, icell = step_record(lambda after: amplitude * np.exp(-after / tau), start=2e-3, stop=5e-3)
-    keep = np.ones_like(time, dtype=bool)
+    record = step_record(lambda after: amplitude * np.exp(-after / tau), start=2e-3, stop=5e-3)
+    keep = np.ones_like(record[0], dtype=bool)
     keep[2500:3500:3] = False
     expected = tau * math.log(amplitude / 3e-9) * 1e3
-    assert measure.settle_ms(time[keep], setpoint[keep], icell[keep]) == pytest.approx(expected, rel=3e-3)
+    assert measure.settle_ms(*(column[keep] for column in record)) == pytest.approx(expected, rel=3e-3)
 
 
 def test_rc_cell_written_by_ngspice(tmp_path):
     shutil.copy(CASES / "rc_step.spice", tmp_path)
     subprocess.run(["ngspice", "-b", "rc_step.spice"], cwd=tmp_path, check=True, capture_output=True)
-    columns = read_table(tmp_path / "rc_step.txt", ["time", "setpoint", "icell"])
+    names = ["time", "setpoint", "icell", "stop_time"]
+    columns = read_table(tmp_path / "rc_step.txt", names)
     tau = 1 / (1 / 100e3 + 1 / 1e6) * 1e-9
     excess = 0.02 / 100e3 - 0.02 / 1.1e6
     expected = tau * math.log(excess / 3e-9) * 1e3
-    assert measure.settle_ms(columns["time"], columns["setpoint"], columns["icell"]) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_ms(*(columns[name] for name in names)) == pytest.approx(expected, rel=1e-3)
+    assert columns["stop_time"] == pytest.approx(np.full_like(columns["time"], 3e-3), rel=1e-9)
 
 
 def test_drift_in_final_window_fails():
@@ -140,9 +149,9 @@ def test_drift_in_final_window_fails():
 
 
 def test_no_step_fails():
-    time, setpoint, icell = step_record(lambda after: 0 * after)
+    time, _, icell, stop = step_record(lambda after: 0 * after)
     with pytest.raises(MeasurementError, match="does not step"):
-        measure.settle_ms(time, np.zeros_like(time), icell)
+        measure.settle_ms(time, np.zeros_like(time), icell, stop)
 
 
 def test_no_response_fails():
@@ -153,6 +162,44 @@ def test_no_response_fails():
 def test_step_inside_final_window_fails():
     with pytest.raises(MeasurementError, match="record ends"):
         measure.settle_ms(*step_record(lambda after: 0 * after, start=3.9e-3))
+
+
+# The step is halfway up its 1 us edge at 1.0005 ms, so the record must run to 3.2005 ms: the
+# 2 ms settling limit and the 200 us final window. Its stop is where the deck scheduled it.
+def test_record_just_past_the_settling_limit_and_the_final_window():
+    record = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), stop=3.201e-3)
+    expected = 100e-6 * math.log(100 / 3) * 1e3
+    assert measure.settle_ms(*record) == pytest.approx(expected, rel=2e-3)
+
+
+def test_record_short_of_the_settling_limit_and_the_final_window_fails():
+    record = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), stop=3.199e-3)
+    with pytest.raises(MeasurementError, match="short of the 2 ms settling limit"):
+        measure.settle_ms(*record)
+
+
+@pytest.mark.parametrize("share", [0.3, 0.6, 0.95])
+def test_cut_step_record_fails(share):
+    record = cut(step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), before=decay(100e-9)), share)
+    with pytest.raises(MeasurementError, match="before its scheduled stop at 4 ms"):
+        measure.settle_ms(*record)
+    with pytest.raises(MeasurementError, match="before its scheduled stop at 4 ms"):
+        measure.prestep_na(*record)
+
+
+def test_step_record_with_a_changing_stop_fails():
+    time, setpoint, icell, stop = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6))
+    stop[-100:] = 3e-3
+    with pytest.raises(MeasurementError, match="stop time changes"):
+        measure.settle_ms(time, setpoint, icell, stop)
+    with pytest.raises(MeasurementError, match="stop time changes"):
+        measure.prestep_na(time, setpoint, icell, stop)
+
+
+def test_step_record_with_a_short_stop_column_fails():
+    time, setpoint, icell, stop = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6))
+    with pytest.raises(MeasurementError, match="differ in length"):
+        measure.settle_ms(time, setpoint, icell, stop[:-1])
 
 
 # BEFORE THE STEP
@@ -198,11 +245,12 @@ def test_prestep_reference_is_where_the_set_point_starts_to_move():
 def test_prestep_of_an_rc_cell_written_by_ngspice(tmp_path):
     shutil.copy(CASES / "rc_prestep.spice", tmp_path)
     subprocess.run(["ngspice", "-b", "rc_prestep.spice"], cwd=tmp_path, check=True, capture_output=True)
-    columns = read_table(tmp_path / "rc_prestep.txt", ["time", "setpoint", "icell"])
+    names = ["time", "setpoint", "icell", "stop_time"]
+    columns = read_table(tmp_path / "rc_prestep.txt", names)
     tau = 1 / (1 / 100e3 + 1 / 1e6) * 10e-9
     excess = 0.01 / 100e3 - 0.01 / 1.1e6
     expected = excess * (math.exp(-1e-3 / tau) - math.exp(-1.5e-3 / tau)) * 1e9
-    assert measure.prestep_na(columns["time"], columns["setpoint"], columns["icell"]) == pytest.approx(expected, rel=2e-3)
+    assert measure.prestep_na(*(columns[name] for name in names)) == pytest.approx(expected, rel=2e-3)
 
 
 def test_prestep_window_before_the_record_fails():
@@ -212,9 +260,9 @@ def test_prestep_window_before_the_record_fails():
 
 
 def test_prestep_without_a_step_fails():
-    time, _, icell = step_record(lambda after: 0 * after)
+    time, _, icell, stop = step_record(lambda after: 0 * after)
     with pytest.raises(MeasurementError, match="does not step"):
-        measure.prestep_na(time, np.zeros_like(time), icell)
+        measure.prestep_na(time, np.zeros_like(time), icell, stop)
 
 
 def test_prestep_sparse_record_fails():
@@ -228,7 +276,8 @@ GAIN, OFFSET = 0.8, 4e-9  # true iwe = GAIN * iread + OFFSET
 
 
 def function_record(plateaus, duration=1e-3, edge=10e-6, sample=2e-6):
-    """Plateaus of (setpoint V, isource A, potential error V, readout error A), with edges between.
+    """Plateaus of (setpoint V, isource A, potential error V, readout error A), with edges between,
+    and the stop column that the deck writes, at the end of the last plateau.
 
     The first 70 % of every plateau carries a large disturbance on every measured column, which
     the last quarter must not see.
@@ -254,7 +303,7 @@ def function_record(plateaus, duration=1e-3, edge=10e-6, sample=2e-6):
     iread = (iwe - OFFSET) / GAIN + readout_error / GAIN + np.where(early, 100e-9, 0)
     vwe = np.full_like(time, 0.55)
     out = vwe - 1e6 * iread
-    return time, setpoint, isource, re, we, iwe, out, vwe
+    return time, setpoint, isource, re, we, iwe, out, vwe, np.full_like(time, corners_time[-1])
 
 
 CALIBRATION = [(0.0, -200e-9, 0.4e-3, 0.0), (0.0, 200e-9, -0.3e-3, 0.0)]
@@ -326,6 +375,34 @@ def test_short_plateau_fails():
         measure.function_errors(*record)
 
 
+JUDGED = [(0.2, 100e-9, 1.1e-3, 0.6e-9), (0.2, -300e-9, -0.5e-3, -0.9e-9), (-0.2, 0.0, 0.2e-3, 0.3e-9)]
+
+
+@pytest.mark.parametrize("share", [0.3, 0.6, 0.95])
+def test_cut_function_record_fails(share):
+    # Cut at 60 % or 95 %, the record still holds the calibration and at least one judged plateau.
+    record = cut(function_record(CALIBRATION + JUDGED), share)
+    with pytest.raises(MeasurementError, match="before its scheduled stop at 5.04 ms"):
+        measure.function_errors(*record)
+    with pytest.raises(MeasurementError, match="before its scheduled stop at 5.04 ms"):
+        measure.powerup_excursion_mv(*record[:5], record[-1])
+
+
+def test_function_record_reaching_a_later_stop_fails():
+    record = function_record(CALIBRATION + JUDGED)
+    stop = np.full_like(record[0], 6e-3)
+    with pytest.raises(MeasurementError, match="before its scheduled stop at 6 ms"):
+        measure.function_errors(*record[:-1], stop)
+
+
+def test_function_record_with_a_garbled_stop_fails():
+    record = function_record(CALIBRATION + JUDGED)
+    stop = record[-1].copy()
+    stop[10] = np.nan
+    with pytest.raises(MeasurementError, match="stop is not a finite"):
+        measure.function_errors(*record[:-1], stop)
+
+
 # POWER-UP
 def powerup_record(bump, dip, setpoint_level=0.0, sample=2e-6):
     """A 100 us ramp of the source, a plateau to 3 ms with a bump and a dip of V(RE) - V(WE) less the
@@ -337,7 +414,7 @@ def powerup_record(bump, dip, setpoint_level=0.0, sample=2e-6):
              + 0.2 * np.exp(-(((time - 3.5e-3) / 50e-6) ** 2)))
     we = np.full_like(time, 0.55)
     re = we + setpoint + error
-    return time, setpoint, isource, re, we
+    return time, setpoint, isource, re, we, np.full_like(time, time[-1])
 
 
 @pytest.mark.parametrize("bump, dip, expected", [(0.08, -0.03, 80.0), (0.03, -0.08, 80.0), (-0.012, 0.005, 12.0)])
@@ -350,16 +427,23 @@ def test_powerup_excursion_takes_out_the_setpoint():
 
 
 def test_powerup_without_a_plateau_fails():
-    time, setpoint, _, re, we = powerup_record(0.08, 0.0)
+    time, setpoint, _, re, we, stop = powerup_record(0.08, 0.0)
     with pytest.raises(MeasurementError, match="no plateau"):
-        measure.powerup_excursion_mv(time, setpoint, time * 1e-4, re, we)
+        measure.powerup_excursion_mv(time, setpoint, time * 1e-4, re, we, stop)
 
 
 def test_powerup_garbled_record_fails():
-    time, setpoint, isource, re, we = powerup_record(0.08, 0.0)
+    time, setpoint, isource, re, we, stop = powerup_record(0.08, 0.0)
     re[100] = np.nan
     with pytest.raises(MeasurementError, match="finite"):
-        measure.powerup_excursion_mv(time, setpoint, isource, re, we)
+        measure.powerup_excursion_mv(time, setpoint, isource, re, we, stop)
+
+
+def test_powerup_record_cut_inside_the_first_plateau_fails():
+    # Cut at 0.5 ms, before the dip at 0.6 ms: the first plateau would end at the cut and read 30 mV.
+    record = cut(powerup_record(0.03, -0.08), 0.125)
+    with pytest.raises(MeasurementError, match="before its scheduled stop"):
+        measure.powerup_excursion_mv(*record)
 
 
 # NOISE

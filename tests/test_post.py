@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure import CALIBRATION, FULL_SCALE, decay, function_record, step_record
+from test_measure import CALIBRATION, FULL_SCALE, cut, decay, function_record, step_record
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,15 +47,22 @@ def linearity_columns():
     return {"isource": isource, "iwe": isource, "out": out}
 
 
+STEP_NAMES = ["time", "setpoint", "icell", "stop_time"]
+FUNCTION_NAMES = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe", "stop_time"]
+
+
 def step_columns():
-    time, setpoint, icell = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), before=decay(100e-9))
-    return {"time": time, "setpoint": setpoint, "icell": icell}
+    record = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), before=decay(100e-9))
+    return dict(zip(STEP_NAMES, record))
 
 
 def function_columns():
     judged = [(0.2, 100e-9, 1.1e-3, 0.6e-9), (-0.2, 0.0, 0.2e-3, -0.9e-9)]
-    names = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe"]
-    return dict(zip(names, function_record(CALIBRATION + judged)))
+    return dict(zip(FUNCTION_NAMES, function_record(CALIBRATION + judged)))
+
+
+def cut_columns(columns, share):
+    return dict(zip(columns, cut(tuple(columns.values()), share)))
 
 
 # FIGURES
@@ -111,9 +118,28 @@ def test_step_without_icell(tmp_path):
 
 
 def test_step_too_early_for_the_prestep_window(tmp_path):
-    time, setpoint, icell = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), start=0.3e-3)
-    write_table(tmp_path / "step.txt", {"time": time, "setpoint": setpoint, "icell": icell})
+    record = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), start=0.3e-3)
+    write_table(tmp_path / "step.txt", dict(zip(STEP_NAMES, record)))
     assert_failed(post(tmp_path, "step"))
+
+
+@pytest.mark.parametrize("name, columns", [("step", step_columns), ("function", function_columns)])
+def test_record_without_its_stop(tmp_path, name, columns):
+    record = columns()
+    del record["stop_time"]
+    write_table(tmp_path / f"{name}.txt", record)
+    result = post(tmp_path, name)
+    assert_failed(result)
+    assert "stop_time" in result.stderr
+
+
+@pytest.mark.parametrize("share", [0.3, 0.6, 0.95])
+@pytest.mark.parametrize("name, columns", [("step", step_columns), ("function", function_columns)])
+def test_cut_record(tmp_path, name, columns, share):
+    write_table(tmp_path / f"{name}.txt", cut_columns(columns(), share))
+    result = post(tmp_path, name)
+    assert_failed(result)
+    assert "before its scheduled stop" in result.stderr
 
 
 @pytest.mark.parametrize("damage", ["garbled", "truncated", "nan"])

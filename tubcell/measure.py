@@ -8,6 +8,7 @@ FULL_SCALE = 300e-9  # A, of the WE-lead current
 RF_NOMINAL = 1e6  # ohm, for the raw reading
 SETPOINT_TOLERANCE = 1e-6  # V
 SOURCE_TOLERANCE = 1e-12  # A
+SETTLING_LIMIT = 2e-3  # s, of the settling row
 
 
 # HELPERS
@@ -85,16 +86,22 @@ def step_edge(time, setpoint):
     return int(np.flatnonzero(resting)[-1]), step
 
 
-def settle_ms(time, setpoint, icell, band=3e-9, window=200e-6):
-    """Time from the set-point step until icell last leaves final +- band, in ms."""
-    time, setpoint, icell = finite_columns(10, time=time, setpoint=setpoint, icell=icell)
+def settle_ms(time, setpoint, icell, stop, band=3e-9, window=200e-6, longest=SETTLING_LIMIT):
+    """Time from the set-point step until icell last leaves final +- band, in ms.
+
+    The record must run on past the step for `longest`, the longest settling time that can be
+    read, and then the final window, so that any settling time up to `longest` ends before the
+    final value is taken.
+    """
+    time, setpoint, icell, stop = finite_columns(10, time=time, setpoint=setpoint, icell=icell, stop=stop)
     _check_time(time)
+    check_reaches_stop(time, stop)
     _, step = step_edge(time, setpoint)
 
     last = time >= time[-1] - window
-    if time[-1] - window <= step:
-        raise MeasurementError(f"the record ends {(time[-1] - step) * 1e6:.0f} us after the step, "
-                               f"within the {window * 1e6:.0f} us final window")
+    if time[-1] - step < longest + window:
+        raise MeasurementError(f"the record ends {(time[-1] - step) * 1e3:.3f} ms after the step, short of the "
+                               f"{longest * 1e3:g} ms settling limit and the {window * 1e6:.0f} us final window")
     if np.count_nonzero(last) < 10:
         raise MeasurementError(f"fewer than 10 samples in the last {window * 1e6:.0f} us")
     final = time_mean(time[last], icell[last])
@@ -114,14 +121,15 @@ def settle_ms(time, setpoint, icell, band=3e-9, window=200e-6):
     return float((crossing - step) * 1e3)
 
 
-def prestep_na(time, setpoint, icell, window=500e-6):
+def prestep_na(time, setpoint, icell, stop, window=500e-6):
     """Largest |icell - its value where the set point starts to move| over `window` before that, in nA.
 
     A start-up transient that decays moves the cell current less over as long a time after the
     step, where the settling time is read, than over the window before it.
     """
-    time, setpoint, icell = finite_columns(10, time=time, setpoint=setpoint, icell=icell)
+    time, setpoint, icell, stop = finite_columns(10, time=time, setpoint=setpoint, icell=icell, stop=stop)
     _check_time(time)
+    check_reaches_stop(time, stop)
     start, _ = step_edge(time, setpoint)
 
     if time[start] - window < time[0]:
@@ -169,11 +177,17 @@ def plateau_means(time, columns, plateaus, fraction=0.25, minimum_samples=10):
     return means
 
 
-def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, full_scale=FULL_SCALE):
-    """Readout error in % of full scale after a two-plateau calibration, and potential error in mV."""
-    arrays = finite_columns(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we, iwe=iwe, out=out, vwe=vwe)
-    time, setpoint, isource, re, we, iwe, out, vwe = arrays
+def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, stop, full_scale=FULL_SCALE):
+    """Readout error in % of full scale after a two-plateau calibration, and potential error in mV.
+
+    Every plateau that the deck schedules ends by its stop time, so a record that reaches the stop
+    holds them all, the last one whole.
+    """
+    arrays = finite_columns(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we, iwe=iwe, out=out, vwe=vwe,
+                            stop=stop)
+    time, setpoint, isource, re, we, iwe, out, vwe, stop = arrays
     _check_time(time)
+    check_reaches_stop(time, stop)
 
     plateaus = find_plateaus(time, setpoint, isource)
     if len(plateaus) < 3:
@@ -199,16 +213,18 @@ def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, full_scale=F
     return float(100 * readout / full_scale), float(potential * 1e3)
 
 
-def powerup_excursion_mv(time, setpoint, isource, re, we):
+def powerup_excursion_mv(time, setpoint, isource, re, we, stop):
     """Largest |V(RE) - V(WE) - set point| from the start of the record to the end of the first
     plateau, in mV: the supply ramp and the loop's recovery from it."""
-    time, setpoint, isource, re, we = finite_columns(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we)
+    time, setpoint, isource, re, we, stop = finite_columns(10, time=time, setpoint=setpoint, isource=isource, re=re,
+                                                           we=we, stop=stop)
     _check_time(time)
+    check_reaches_stop(time, stop)
     plateaus = find_plateaus(time, setpoint, isource)
     if not plateaus:
         raise MeasurementError("no plateau follows the supply ramp")
-    stop = plateaus[0][1]
-    return float(np.max(np.abs(re[:stop] - we[:stop] - setpoint[:stop])) * 1e3)
+    end = plateaus[0][1]
+    return float(np.max(np.abs(re[:end] - we[:end] - setpoint[:end])) * 1e3)
 
 
 # NOISE

@@ -14,16 +14,18 @@ def linearity(folder):
 
 
 def step(folder):
-    columns = read_table(folder / "step.txt", ["time", "setpoint", "icell"])
-    record = columns["time"], columns["setpoint"], columns["icell"]
+    names = ["time", "setpoint", "icell", "stop_time"]
+    columns = read_table(folder / "step.txt", names)
+    record = [columns[name] for name in names]
     return {"settle_ms": measure.settle_ms(*record), "prestep_na": measure.prestep_na(*record)}
 
 
 def function(folder):
-    names = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe"]
+    names = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe", "stop_time"]
     columns = read_table(folder / "function.txt", names)
     readout, potential = measure.function_errors(*(columns[name] for name in names))
-    excursion = measure.powerup_excursion_mv(*(columns[name] for name in ["time", "setpoint", "isource", "re", "we"]))
+    excursion = measure.powerup_excursion_mv(*(columns[name] for name in
+                                               ["time", "setpoint", "isource", "re", "we", "stop_time"]))
     return {"readout_error_pct": readout, "potential_error_mv": potential, "powerup_excursion_mv": excursion}
 
 

@@ -7,11 +7,13 @@ cdl node 0 10n
 rct node 0 1meg
 
 .control
-tran 2u 2m 0 2u
+let stop = 2m
+tran 2u $&stop 0 2u
+let stop_time = time*0 + stop
 let icell = i(vprobe)
 let setpoint = v(drive) - v(start)
 set wr_singlescale
 set wr_vecnames
-wrdata rc_prestep.txt setpoint icell
+wrdata rc_prestep.txt setpoint icell stop_time
 .endc
 .end

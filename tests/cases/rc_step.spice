@@ -6,11 +6,13 @@ cdl node 0 1n
 rct node 0 1meg
 
 .control
-tran 5u 2m 0 5u
+let stop = 3m
+tran 5u $&stop 0 5u
+let stop_time = time*0 + stop
 let icell = i(vprobe)
 let setpoint = v(setpoint)
 set wr_singlescale
 set wr_vecnames
-wrdata rc_step.txt setpoint icell
+wrdata rc_step.txt setpoint icell stop_time
 .endc
 .end
