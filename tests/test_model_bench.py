@@ -12,16 +12,16 @@ from tubcell.waveform import MeasurementError
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
 TEMPERATURE = 343.15  # K, the recorded runs are at 70 C
+RS = 10e3  # ohm, of the recorded runs
 THERMAL = 4 * 1.380649e-23 * TEMPERATURE
 # The files each block run writes, and the recorded file that stands in for each
 WRITTEN = {
-    "leakage": {},
     "tia_block": {"tia_dc.txt": "model_tia_dc.txt", "tia_ac.txt": "model_tia_ac.txt",
                   "tia_noise.txt": "model_tia_noise.txt"},
     "control_block": {"control_dc.txt": "model_control_dc.txt", "control_noise.txt": "model_control_noise.txt"},
     "circuit_noise": {"circuit_noise.txt": "model_circuit_noise.txt"},
 }
-LOGS = {"leakage": "model_leakage_log.txt", "circuit_noise": "model_noise_print.txt"}
+LOGS = {"circuit_noise": "model_noise_print.txt"}
 NETLIST = """.subckt bias VDD VSS IREF BIAS_CONTROL BIAS_TIA
 .ends
 .subckt ctrl_ota VDD VSS INP INN OUT BIAS
@@ -49,8 +49,8 @@ class Recorded:
         self.left_out = set()
         self.logs = {name: (CASES / file).read_text() for name, file in LOGS.items()}
 
-    def __call__(self, name, folder, header, netlist):
-        self.calls.append((name, Path(folder), header, netlist))
+    def __call__(self, name, folder, header, netlist, rs):
+        self.calls.append((name, Path(folder), header, netlist, rs))
         for written, source in WRITTEN[name].items():
             if written in self.left_out:
                 continue
@@ -75,8 +75,8 @@ def fitted(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(model_bench, "run", stand_in)
         front_end, re_leakage = model_bench.characterise_blocks(folder, "header.spice", "netlist.spice",
-                                                                TEMPERATURE)
-        figures = model_bench.compare(front_end, folder, "header.spice", "netlist.spice")
+                                                                TEMPERATURE, RS)
+        figures = model_bench.compare(front_end, folder, "header.spice", "netlist.spice", RS)
     return front_end, re_leakage, figures, folder, stand_in
 
 
@@ -170,10 +170,14 @@ def test_bench_cell_missing_file_fails(tmp_path, monkeypatch):
 
 
 # DECKS
+def test_decks():
+    assert set(model_bench.DECKS) == {"tia_block", "control_block", "circuit_noise"}
+
+
 @pytest.mark.parametrize("name", list(model_bench.DECKS))
 def test_compose(name):
     deck = model_bench.DECKS[name].read_text().splitlines()
-    lines = model_bench.compose(name, "/run/header.spice", "/run/netlist.spice").splitlines()
+    lines = model_bench.compose(name, "/run/header.spice", "/run/netlist.spice", 1000.0).splitlines()
     assert lines[0] == deck[0]
     assert lines[1:3] == [".include /run/header.spice", ".include /run/netlist.spice"]
     assert len(lines) == len(deck) + 2
@@ -182,53 +186,64 @@ def test_compose(name):
             path = Path(composed.split()[1])
             assert path.is_absolute() and path.is_file(), composed
             assert path == ROOT / original.split()[1]
+        elif original.lower().startswith(".param rs"):
+            assert composed == ".param rs=1000"
         else:
             assert composed == original
 
 
-def test_compose_any_case_of_include(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name, lines", [("tia_block", 0), ("control_block", 1), ("circuit_noise", 1)])
+def test_compose_sets_rs_where_the_deck_has_a_cell(name, lines):
+    # The TIA block has no cell and no Rs; the other two carry the decks' one .param rs.
+    composed = model_bench.compose(name, "/run/header.spice", "/run/netlist.spice", 1000.0).splitlines()
+    assert composed.count(".param rs=1000") == lines
+    assert not [line for line in composed if line.startswith(".param rs=10k")]
+
+
+def test_compose_any_case_of_include_and_param(tmp_path, monkeypatch):
     deck = tmp_path / "deck.spice"
-    deck.write_text("a title\n.INCLUDE benches/bench_cell.spice\n* .include in a comment\nr1 a 0 1k\n.end\n")
-    monkeypatch.setitem(model_bench.DECKS, "leakage", deck)
-    lines = model_bench.compose("leakage", "/run/header.spice", "/run/netlist.spice").splitlines()
+    deck.write_text("a title\n.INCLUDE benches/bench_cell.spice\n* .include in a comment\n.PARAM RS = 10k\n"
+                    ".param rsource=10k\nr1 a 0 1k\n.end\n")
+    monkeypatch.setitem(model_bench.DECKS, "tia_block", deck)
+    lines = model_bench.compose("tia_block", "/run/header.spice", "/run/netlist.spice", 2200.0).splitlines()
     assert lines == ["a title", ".include /run/header.spice", ".include /run/netlist.spice",
                      f".include {ROOT / 'benches' / 'bench_cell.spice'}", "* .include in a comment",
-                     "r1 a 0 1k", ".end"]
+                     ".param rs=2200", ".param rsource=10k", "r1 a 0 1k", ".end"]
 
 
-# ECHOED VALUES
-def test_echoed():
-    log = (CASES / "model_leakage_log.txt").read_text()
-    assert model_bench.echoed(log, "we_pa") == 68.1167
-    assert model_bench.echoed(log, "re_pa") == 41.3
+# SOURCE RESISTANCE
+def test_rs_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RS", "1000")
+    assert model_bench.source_resistance() == 1000.0
 
 
-def test_echoed_takes_the_whole_name():
-    assert model_bench.echoed("we_pa_total = 3\nwe_pa = -1E+06\n", "we_pa") == -1e6
+def test_rs_from_the_deck_without_the_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RS", raising=False)
+    assert model_bench.source_resistance() == 10e3
 
 
-def test_echoed_missing_fails():
-    with pytest.raises(MeasurementError, match="no 'we_pa = ' line"):
-        model_bench.echoed("re_pa = 41.3\n", "we_pa")
-
-
-@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
-def test_echoed_not_finite_fails(value):
-    with pytest.raises(MeasurementError, match="came out as"):
-        model_bench.echoed(f"we_pa = {value}\nre_pa = 41.3\n", "we_pa")
-
-
-def test_echoed_garbled_fails_as_a_measurement():
-    # ngspice echoes the text itself when the vector is not defined.
+@pytest.mark.parametrize("text", ["", "abc", "0", "-1000"])
+def test_garbled_rs_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RS", text)
     with pytest.raises(MeasurementError):
-        model_bench.echoed("we_pa = $&we_pa\n", "we_pa")
+        model_bench.source_resistance()
+
+
+@pytest.mark.parametrize("lines", ["", ".param rs=10k\n.param rs=1k\n"])
+def test_deck_without_one_rs_line_fails(tmp_path, monkeypatch, lines):
+    monkeypatch.delenv("SIGNOFF_RS", raising=False)
+    deck = tmp_path / "control_block.spice"
+    deck.write_text(f"a title\n{lines}rs CE RE {{rs}}\n.end\n")
+    monkeypatch.setitem(model_bench.DECKS, "control_block", deck)
+    with pytest.raises(MeasurementError, match="'.param rs=' lines"):
+        model_bench.source_resistance()
 
 
 # BLOCK PARAMETERS
 def test_blocks_run_in_order(fitted):
     _, _, _, folder, stand_in = fitted
-    assert [call[0] for call in stand_in.calls] == ["leakage", "tia_block", "control_block", "circuit_noise"]
-    assert {call[1:] for call in stand_in.calls} == {(folder, "header.spice", "netlist.spice")}
+    assert [call[0] for call in stand_in.calls] == ["tia_block", "control_block", "circuit_noise"]
+    assert {call[1:] for call in stand_in.calls} == {(folder, "header.spice", "netlist.spice", RS)}
 
 
 def test_fitted_rf_from_the_dc_slope(fitted):
@@ -295,9 +310,15 @@ def test_fitted_control_offset_and_shifts(fitted):
 
 
 def test_fitted_leakage_cell_and_temperature(fitted):
+    # The gate currents where the swept current crosses zero, between the rows at +-10 nA: 68.15 pA
+    # into the TIA's INN and -12.45 pA into the control OTA's, unequal so that a swap shows.
     front_end, re_leakage = fitted[:2]
-    assert front_end.leakage == pytest.approx(68.1167e-12, rel=1e-9)
-    assert re_leakage == pytest.approx(41.3e-12, rel=1e-9)
+    tia = recorded_table("model_tia_dc.txt")
+    control = recorded_table("model_control_dc.txt")
+    assert np.interp(0.0, tia["current"], tia["gate"]) == pytest.approx(68.1515e-12, rel=1e-5)
+    assert np.interp(0.0, control["current"], control["gate"]) == pytest.approx(-12.4456e-12, rel=1e-5)
+    assert front_end.leakage == pytest.approx(68.1515e-12, rel=1e-5)
+    assert re_leakage == pytest.approx(-12.4456e-12, rel=1e-5)
     assert front_end.cell == model.Cell(rct=1e6, cdl=1e-9, reference_resistance=10e3)
     assert front_end.temperature == TEMPERATURE
 
@@ -343,7 +364,7 @@ def test_compare_writes_both_densities(fitted):
 def test_compare_density_point_is_its_own_frequency(fitted, recorded, tmp_path):
     # Doubling the circuit's density at 10 Hz moves that figure by 6.02 dB and no other.
     recorded.edits["circuit_noise.txt"] = scale_row_at(10.0, 2.0)
-    figures = model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice")
+    figures = model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
     assert figures["density_error_10hz_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
     for name in ("density_error_0_1hz_db", "density_error_1hz_db", "density_error_100hz_db"):
         assert figures[name] == pytest.approx(fitted[2][name], rel=1e-9)
@@ -354,7 +375,7 @@ def test_compare_noise_error_in_both_directions(fitted, recorded, tmp_path):
         recorded.logs["circuit_noise"] = re.sub(
             r"^inoise_total = (\S+)$", lambda match: f"inoise_total = {float(match.group(1)) * factor:.10e}",
             (CASES / "model_noise_print.txt").read_text(), flags=re.MULTILINE)
-        figures = model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice")
+        figures = model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
         signed = 20 * math.log10(fitted[2]["input_noise_pa"] / fitted[2]["transistor_noise_pa"])
         assert figures["noise_error_db"] == pytest.approx(abs(signed - 20 * math.log10(factor)), abs=1e-6)
 
@@ -362,19 +383,19 @@ def test_compare_noise_error_in_both_directions(fitted, recorded, tmp_path):
 def test_compare_missing_density_point_fails(fitted, recorded, tmp_path):
     recorded.edits["circuit_noise.txt"] = remove_row_at(1.0)
     with pytest.raises(MeasurementError, match="no single point at 1 Hz"):
-        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice")
+        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
 
 
 def test_compare_missing_spectrum_fails(fitted, recorded, tmp_path):
     recorded.left_out.add("circuit_noise.txt")
     with pytest.raises(MeasurementError, match="circuit_noise.txt"):
-        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice")
+        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
 
 
 def test_compare_log_without_device_noise_fails(fitted, recorded, tmp_path):
     recorded.logs["circuit_noise"] = "Circuit: input-referred current noise of the whole circuit\n"
     with pytest.raises(MeasurementError, match="per-device"):
-        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice")
+        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
 
 
 # STATIC FIGURES
@@ -424,7 +445,7 @@ def test_static_readout_worst_negative(fitted):
 def test_missing_file_fails(recorded, tmp_path, written):
     recorded.left_out.add(written)
     with pytest.raises(MeasurementError, match=written):
-        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE)
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
 
 
 @pytest.mark.parametrize("written, damage", [("tia_dc.txt", "garbled"), ("control_dc.txt", "0.5.5"),
@@ -436,19 +457,30 @@ def test_garbled_line_fails(recorded, tmp_path, written, damage):
         return lines[:12] + [" ".join(fields)] + lines[13:]
     recorded.edits[written] = edit
     with pytest.raises(MeasurementError, match=f"{written}, line 13"):
-        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE)
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
 
 
 def test_noise_off_the_transimpedance_grid_fails(recorded, tmp_path):
     recorded.edits["tia_noise.txt"] = lambda lines: lines[:5] + lines[6:] + [lines[-1]]
     with pytest.raises(MeasurementError, match="different frequency grids"):
-        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE)
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
 
 
-def test_leakage_log_without_we_fails(recorded, tmp_path):
-    recorded.logs["leakage"] = "re_pa = 41.3\n"
-    with pytest.raises(MeasurementError, match="we_pa"):
-        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE)
+@pytest.mark.parametrize("written", ["tia_dc.txt", "control_dc.txt"])
+def test_record_without_gate_current_fails(recorded, tmp_path, written):
+    def edit(lines):
+        index = lines[0].split().index("gate")
+        return [" ".join(field for number, field in enumerate(line.split()) if number != index) for line in lines]
+    recorded.edits[written] = edit
+    with pytest.raises(MeasurementError, match=f"{written}: missing columns gate"):
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
+
+
+def test_control_sweep_short_of_zero_fails(recorded, tmp_path):
+    # A sweep that stops short of zero current leaves neither offset nor leakage to read.
+    recorded.edits["control_dc.txt"] = lambda lines: lines[:20]
+    with pytest.raises(MeasurementError, match="rise through zero"):
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
 
 
 # MAIN
@@ -463,6 +495,7 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
     monkeypatch.setenv("SIGNOFF_TEMP", "70")
     monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    monkeypatch.delenv("SIGNOFF_RS", raising=False)
     return tmp_path
 
 
@@ -482,8 +515,8 @@ def test_main(environment, recorded, capsys):
     assert figures["cf_pf"] == pytest.approx(92.05, rel=1e-3)
     assert figures["tia_offset_mv"] == pytest.approx(0.0456, rel=1e-2)
     assert figures["control_offset_mv"] == pytest.approx(0.4004, rel=1e-3)
-    assert figures["leakage_we_pa"] == pytest.approx(68.1167, rel=1e-5)
-    assert figures["leakage_re_pa"] == pytest.approx(41.3, rel=1e-5)
+    assert figures["leakage_we_pa"] == pytest.approx(68.1515, rel=1e-5)
+    assert figures["leakage_re_pa"] == pytest.approx(-12.4456, rel=1e-5)
     assert figures["noise_error_db"] < 0.05
     assert {"potential_error_mv", "readout_error_pct", "density_error_1hz_db"} <= set(figures)
     parameters = json.loads((environment / "run" / "parameters.json").read_text())
@@ -491,6 +524,24 @@ def test_main(environment, recorded, capsys):
     assert parameters["temperature"] == pytest.approx(TEMPERATURE, rel=1e-12)
     assert parameters["rf"] == pytest.approx(figures["rf_mohm"] * 1e6, rel=1e-5)
     assert parameters["cell"] == {"rct": 1e6, "cdl": 1e-9, "reference_resistance": 10e3}
+    assert parameters["rs"] == 10e3
+    assert {call[4] for call in recorded.calls} == {10e3}
+
+
+def test_main_at_the_rs_of_the_row(environment, recorded, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RS", "1000")
+    assert model_bench.main() == 0
+    assert [call[4] for call in recorded.calls] == [1000.0] * 3
+    assert json.loads((environment / "run" / "parameters.json").read_text())["rs"] == 1000.0
+
+
+def test_main_garbled_rs_fails(environment, recorded, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RS", "1 k")
+    assert model_bench.main() == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "SPICE number" in output.err
+    assert recorded.calls == []
 
 
 def test_main_netlist_without_tia_core_fails(environment, recorded, capsys):

@@ -71,6 +71,15 @@ class Runs:
             raise MeasurementError(f"{bench} at {corner}: {len(found)} files {name} where one was expected")
         return found[0]
 
+    def default_file(self, bench, corner, name):
+        """The file NAME of the run at the decks' own parameters, whose folder is named after the
+        corner alone, where rows of the bench run at other points as well."""
+        found = [path for path in self.files(bench, corner, name) if path.parent.name == corner]
+        if len(found) != 1:
+            raise MeasurementError(f"{bench} at {corner}: {len(found)} files {name} in a folder {corner} "
+                                   "where one was expected")
+        return found[0]
+
 
 def core_source():
     """How the benches of the configuration simulate tia_core."""
@@ -140,7 +149,7 @@ def function(runs):
 def noise_density(runs):
     figure, axes = new_figure()
     for corner, colour in CORNERS:
-        table = read_table(runs.file("model", corner, "model_noise.txt"),
+        table = read_table(runs.default_file("model", corner, "model_noise.txt"),
                            ["frequency", "model_density", "transistor_density"])
         axes.loglog(table["frequency"], table["transistor_density"] * 1e12, color=colour, lw=1.5,
                     label=f"{corner}, transistors")
@@ -215,7 +224,7 @@ def linearity_residual(runs):
 
 # CHRONOAMPEROMETRY
 def chronoamperometry(runs):
-    front_end = chrono.load(runs.file("model", "fast", "parameters.json"))
+    front_end = chrono.load(runs.default_file("model", "fast", "parameters.json"))
     record = chrono.record(front_end)
     minutes = record["time"] / 60
     figure, (setpoint, current, error) = new_figure(3)

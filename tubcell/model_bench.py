@@ -13,7 +13,6 @@ from tubcell.waveform import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
-    "leakage": ROOT / "benches" / "leakage.spice",
     "tia_block": ROOT / "benches" / "model" / "tia_block.spice",
     "control_block": ROOT / "benches" / "model" / "control_block.spice",
     "circuit_noise": ROOT / "benches" / "model" / "circuit_noise.spice",
@@ -21,6 +20,7 @@ DECKS = {
 CELLS = ["bias", "ctrl_ota", "tia_core"]
 DENSITY_POINTS = [0.1, 1.0, 10.0, 100.0]  # Hz
 TIMEOUT = 900  # s, for one ngspice run
+RS_LINE = re.compile(r"^\.param\s+rs\s*=\s*(\S+)\s*$", re.IGNORECASE)
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
                 "t": 1e12, "mil": 25.4e-6}
 
@@ -45,19 +45,39 @@ def bench_cell():
     return model.Cell(rct=values["rct"], cdl=values["cdl"], reference_resistance=values["rsource"])
 
 
-def compose(name, header, netlist):
-    """The deck NAME with the run's models and cells, and project files by absolute path."""
+def source_resistance():
+    """Rs of the run, in ohms: SIGNOFF_RS where a row sets it, else the control block deck's own
+    .param rs, which every bench shares."""
+    text = os.environ.get("SIGNOFF_RS")
+    if text is None:
+        matches = [RS_LINE.match(line) for line in DECKS["control_block"].read_text().splitlines()]
+        values = [match.group(1) for match in matches if match]
+        if len(values) != 1:
+            raise MeasurementError(f"control_block: {len(values)} '.param rs=' lines where one was expected")
+        text = values[0]
+    value = spice_number(text.strip())
+    if not value > 0:
+        raise MeasurementError(f"Rs comes out as {value:g} ohm")
+    return value
+
+
+def compose(name, header, netlist, rs):
+    """The deck NAME with the run's models and cells, project files by absolute path and Rs set."""
     title, *body = DECKS[name].read_text().splitlines()
     lines = [title, f".include {header}", f".include {netlist}"]
     for line in body:
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        lines.append(f".include {ROOT / match.group(1)}" if match else line)
+        if match:
+            line = f".include {ROOT / match.group(1)}"
+        elif RS_LINE.match(line):
+            line = f".param rs={rs:.10g}"
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 
-def run(name, folder, header, netlist):
+def run(name, folder, header, netlist, rs):
     deck = folder / f"{name}.sp"
-    deck.write_text(compose(name, header, netlist))
+    deck.write_text(compose(name, header, netlist, rs))
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                               timeout=TIMEOUT)
@@ -71,26 +91,13 @@ def run(name, folder, header, netlist):
     return log
 
 
-def echoed(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if not match:
-        raise MeasurementError(f"no '{name} = ' line in the output")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise MeasurementError(f"{name} came out as {match.group(1)!r}") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} came out as {value}")
-    return value
-
-
 # PARAMETERS
-def characterise_blocks(folder, header, netlist, temperature):
-    leakage_log = run("leakage", folder, header, netlist)
-    leakage = echoed(leakage_log, "we_pa") * 1e-12
-
-    run("tia_block", folder, header, netlist)
+def characterise_blocks(folder, header, netlist, temperature, rs):
+    """The model's FrontEnd and the gate current into the control OTA's INN, both from block runs
+    at the corner; the leakages are the gate currents at zero cell current."""
+    run("tia_block", folder, header, netlist, rs)
     static = read_table(folder / "tia_dc.txt", ["current", "gate", "we", "out", "inp"])
+    leakage = characterise.value_at_zero(static["current"], static["gate"])
     through = static["current"] - static["gate"]
     tia_offset, rf, a2, a3 = characterise.fit_transimpedance(through, static["out"] - static["inp"])
     tia_shift = characterise.slope(static["current"], static["we"])
@@ -104,9 +111,10 @@ def characterise_blocks(folder, header, netlist, temperature):
                                                       impedance, temperature)
     tia_flicker, tia_white = characterise.fit_flicker_white(spectrum["frequency"], tia_density)
 
-    run("control_block", folder, header, netlist)
-    static = read_table(folder / "control_dc.txt", ["current", "re", "inp"])
+    run("control_block", folder, header, netlist, rs)
+    static = read_table(folder / "control_dc.txt", ["current", "re", "inp", "gate"])
     control_offset = characterise.value_at_zero(static["current"], static["re"] - static["inp"])
+    re_leakage = characterise.value_at_zero(static["current"], static["gate"])
     control_shift = characterise.slope(static["current"], static["re"])
     spectrum = read_table(folder / "control_noise.txt", ["frequency", "inoise_spectrum"])
     control_flicker, control_white = characterise.fit_flicker_white(spectrum["frequency"],
@@ -119,7 +127,7 @@ def characterise_blocks(folder, header, netlist, temperature):
         control=model.Amplifier(flicker=control_flicker, white=control_white, offset=control_offset,
                                 shift=control_shift),
         rf=rf, cf=cf, a2=a2, a3=a3, leakage=leakage,
-    ), echoed(leakage_log, "re_pa") * 1e-12
+    ), re_leakage
 
 
 # FIGURES
@@ -127,8 +135,8 @@ def decibels(model_value, transistor_value):
     return 20 * math.log10(model_value / transistor_value)
 
 
-def compare(front_end, folder, header, netlist):
-    log = run("circuit_noise", folder, header, netlist)
+def compare(front_end, folder, header, netlist, rs):
+    log = run("circuit_noise", folder, header, netlist, rs)
     totals, transistors = characterise.device_noise(log)
     control = characterise.group_noise(totals, r"\.xdut\.xcontrol\.")
     spectrum = read_table(folder / "circuit_noise.txt", ["frequency", "inoise_spectrum"])
@@ -183,8 +191,9 @@ def main():
         return 1
 
     try:
-        front_end, re_leakage = characterise_blocks(folder, header, netlist, temperature)
-        figures = compare(front_end, folder, header, netlist)
+        rs = source_resistance()
+        front_end, re_leakage = characterise_blocks(folder, header, netlist, temperature, rs)
+        figures = compare(front_end, folder, header, netlist, rs)
         figures.update(static_figures(front_end))
     except (MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -202,7 +211,7 @@ def main():
         print(f"model: {', '.join(bad)} came out as not a number", file=sys.stderr)
         return 1
 
-    parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature": temperature,
+    parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "rs": rs, "temperature": temperature,
                   "cell": vars(front_end.cell), "tia": vars(front_end.tia), "control": vars(front_end.control),
                   "rf": front_end.rf, "cf": front_end.cf, "a2": front_end.a2, "a3": front_end.a3,
                   "leakage": front_end.leakage}

@@ -11,8 +11,10 @@ xtia VDD 0 VWE_IDLE SUM_IDLE SUM_IDLE OUT_IDLE BIAS_TIA tia_core
 vwe_idle VWE_IDLE 0 0.55
 
 * OTA
+* INN takes its gate current through a 0 V ammeter, the leakage at RE.
 vinp INP 0 dc 0.55 ac 0
-xcontrol VDD 0 INP RE CE BIAS_CONTROL ctrl_ota
+xcontrol VDD 0 INP INN CE BIAS_CONTROL ctrl_ota
+vleak RE INN 0
 rs CE RE {rs}
 isource RE 0 dc 0
 cdl RE 0 1n
@@ -24,10 +26,11 @@ let current = "i-sweep"
 let ce = v(CE)
 let re = v(RE)
 let inp = v(INP)
+let gate = i(vleak)
 setscale current
 set wr_singlescale
 set wr_vecnames
-wrdata control_dc.txt ce re inp
+wrdata control_dc.txt ce re inp gate
 
 * NOISE
 * RE is the output here: Rs carries no noise current into it, so RE holds INP plus the OTA's own
