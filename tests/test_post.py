@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure import CALIBRATION, FULL_SCALE, cut, decay, function_record, step_record
+from test_measure import CALIBRATION, FULL_SCALE, decay, function_record, step_record
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -62,7 +62,9 @@ def function_columns():
 
 
 def cut_columns(columns, share):
-    return dict(zip(columns, cut(tuple(columns.values()), share)))
+    """The first `share` of every column, as a transient that stopped early leaves it."""
+    length = int(share * len(columns["time"]))
+    return {name: values[:length] for name, values in columns.items()}
 
 
 # FIGURES
