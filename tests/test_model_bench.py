@@ -28,6 +28,10 @@ NETLIST = """.subckt bias VDD VSS IREF BIAS_CONTROL BIAS_TIA
 .ends
 .subckt tia_core VDD VSS INP INN SUM OUT BIAS
 .ends
+.subckt cell_switch VDD VSS HOLD SLEEP VSET VWE RE WE CE DRIVE SENSE PLUS
+.ends
+.subckt supply_switch VDD SLEEP VDDA
+.ends
 """
 
 

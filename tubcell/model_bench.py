@@ -17,7 +17,7 @@ DECKS = {
     "control_block": ROOT / "benches" / "model" / "control_block.spice",
     "circuit_noise": ROOT / "benches" / "model" / "circuit_noise.spice",
 }
-CELLS = ["bias", "ctrl_ota", "tia_core"]
+CELLS = ["bias", "ctrl_ota", "tia_core", "cell_switch", "supply_switch"]
 DENSITY_POINTS = [0.1, 1.0, 10.0, 100.0]  # Hz
 TIMEOUT = 900  # s, for one ngspice run
 RS_LINE = re.compile(r"^\.param\s+rs\s*=\s*(\S+)\s*$", re.IGNORECASE)
