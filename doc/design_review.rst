@@ -4,8 +4,9 @@ Design review
 The plan was reviewed once before design work by reviewers who had no part in it and were given
 only the requirements and the plan. A second reading of the plan added one case (S1). The plan of
 the drawn core and the model was reviewed the same way before the layout and the model were built
-(L1 to L5). Each case below held for the plan, and the plan, the benches or the layout now carry
-its fix. No limit was eased. The figures in the failing cases are hand calculations on the plan,
+(L1 to L5), and the plan of the hold and sleep modes and of the whole drawn macro before either was
+built (M1 to M6; M1 and M5 concern the drawing of every block and are not built yet). Each case
+below held for the plan, and the plan, the benches or the layout now carry its fix. No limit was eased. The figures in the failing cases are hand calculations on the plan,
 not simulations.
 
 .. list-table::
@@ -109,3 +110,42 @@ not simulations.
        against the transistors' at 0.1, 1, 10 and 100 Hz.
      - project rows model_control_share and model_density_0_1hz, _1hz, _10hz and _100hz at every
        corner
+   * - M2
+     - The benches that open the top level (loop_control, loop_tia, leakage, bias) build the circuit
+       from bias, ctrl_ota and tia_core by hand, so S2 inside the control loop, S4, S1's leakage and
+       the header never reach the phase-margin, leakage and ratio rows, and the leakage row reads
+       only the TIA's gate current at a 0 mV set point, where S1 has nothing across it.
+     - serious
+     - Those benches include cell_switch and supply_switch with HOLD and SLEEP low. The control loop
+       is broken between SENSE and ctrl_ota's INN, so that S2 and S4 sit inside it. The leakage
+       bench measures the current into WE from the TIA's INN and from S1 at set points of 0 and
+       +-200 mV.
+     - control_phase_margin, control_unity_gain and tia_phase_margin at every corner and both Rs;
+       leakage_we at three set points; bias_ratio; project row drive_switch_resistance (S2 at most
+       500 Ohm) and hold_switch_off (S1's channel at most 10 pA)
+   * - M3
+     - At the release to -200 mV at the slow corner, Cdl's 200 pC must pass through Rf with OUT at
+       its rail, about 0.32 uA; with I_WE already at -300 nA the potential would need about 2.4 ms,
+       against a 2 ms release row.
+     - serious
+     - The release rows run with the bench source at 0. The hold bench also releases once with
+       I_WE at -300 nA and prints the release time beside its estimate Cdl abs(E) / (I_max - abs(I_WE)),
+       with I_max read from the swing of OUT over Rf.
+     - project rows release_settling and release_overshoot at every corner and both Rs; figures
+       release_full_scale_ms and release_estimate_ms of the hold bench
+   * - M4
+     - The SoC raises SLEEP with HOLD low and later drops it: the cell goes straight into run while
+       VDDA and IREF restart, which is the power-up excursion of 113 to 278 mV.
+     - serious
+     - SLEEP holds the cell by itself while high, and the datasheet gives the sequence: HOLD high,
+       SLEEP high, IREF off; IREF on, SLEEP low, 2 ms, HOLD low. The sleep bench runs it twice,
+       from power-up and from run.
+     - project rows sleep_potential at every corner and both Rs, and sleep_current at typical
+   * - M6
+     - With ideal switches around the blocks, a release at -200 mV with ctrl_ota following VSET while
+       held reaches -252 mV at the fast corner, because S2 puts the whole step on CE at once and
+       Rs Cdl (10 us) is far faster than the loop.
+     - serious
+     - S5 and S6 switch ctrl_ota's INP to VWE while held and to VSET in run, so that CE starts where
+       the held cell is and the release behaves as a set-point step.
+     - project row release_overshoot (at most 20 mV) at every corner and both Rs

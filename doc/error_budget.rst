@@ -180,39 +180,55 @@ runs the same bench and gives the same figures):
      - 7.69 / 7.67 pA
      - 0.007 dB
 
-The agreement is close because each block run loads its OTA as the whole circuit does, with the
-bench cell, its sources and Rs of 10 kOhm. The locked row model_noise_agreement holds the difference to 1.5 dB; the
-project rows model_control_share and model_density_* hold the control OTA's share and the density
-at each decade to the same 1.5 dB, so that an error in the smaller share cannot hide in the total.
+The table is at Rs of 10 kOhm. The agreement is close because each block run loads its OTA as the
+whole circuit does, with the bench cell, its sources and the Rs of the run. The locked row
+model_noise_agreement holds the difference to 1.5 dB at Rs of 10 kOhm. The project rows
+model_control_share and model_density_* hold the control OTA's share and the density at each
+decade to 0.2 dB at Rs of 1 and 10 kOhm, so that an error in the smaller share cannot hide in the
+total. At 0.2 dB they also catch Rf's own noise left in the TIA block's spectrum, which moves the
+density at 100 Hz by 0.5 to 0.6 dB (scratch run of the model bench with the subtraction removed).
 
 Input leakage at 70 C
 ---------------------
 
-WE carries the TIA's input gate and one end of Rf and Cf. Neither has a junction to the
-substrate at WE apart from the rhigh body, so the budget is gate leakage: 300 pA at 70 C at most.
+WE carries the TIA's input gate, one end of Rf and Cf, and one side of S1, the hold switch from
+RE to WE. The budget is 300 pA at 70 C at most for all of them together. S1 is off in run with its
+gates driven beyond the cell nodes, so its channel passes far below a picoampere even with the
+set point across it; its junctions at WE add a few picoamperes.
 
-Simulated (leakage bench, the sign-off run, extracted core): the DC gate current into the TIA's
-INN, taken through a 0 V source with the whole circuit at its operating point:
+Simulated (leakage bench, the sign-off run, extracted core): the DC current into WE from the TIA's
+INN and from S1, each taken through a 0 V source with the whole circuit at its operating point, at
+set points of -200, 0 and +200 mV. The control OTA's figure comes from the control block run of the
+model bench, through a 0 V source at its INN.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Into the TIA's INN (WE)
-     - Into the control OTA's INN (RE)
+     - TIA's INN
+     - S1
+     - WE in all, worst set point
+     - Control OTA's INN (RE)
    * - typical, 27 C
      - 18.4 pA
+     - -0.84 pA
+     - 17.6 pA
      - -0.53 pA
    * - slow, 0 C
      - 4.9 pA
+     - -0.12 pA
+     - 4.8 pA
      - 0.005 pA
    * - fast, 70 C
      - 68.2 pA
+     - -10.5 pA
+     - 57.8 pA
      - -12.4 pA
 
-The project row leakage_we holds the WE figure within +-300 pA at every corner. The worst, 68 pA
-at fast, reads as 0.023 % of full scale before calibration and is taken out with the offset by
-the two-point calibration; the model carries it as I_leak. The RE figure is drawn through
+The set point moves each figure by under 0.2 pA. The project row leakage_we holds the WE figure
+within +-300 pA at every corner and set point. The worst, 58 pA at fast, reads as 0.02 % of full
+scale before calibration and is taken out with the offset by the two-point calibration. The model
+carries the TIA's gate current as I_leak, from its TIA block run, which does not hold S1. The RE figure is drawn through
 the reference electrode; 12 pA through a few kOhm of electrode impedance moves RE by well under
 1 uV.
 
@@ -233,7 +249,7 @@ fast corner where Rf is lowest:
      - Budget
    * - TIA systematic offset 0.5 mV, read as Vos/Rf
      - 0.74 nA
-   * - Leakage at WE (68 pA simulated at fast)
+   * - Leakage at WE (58 pA simulated at fast)
      - 0.3 nA
    * - Nonlinearity, 0.1 % of full scale
      - 0.3 nA
@@ -266,3 +282,37 @@ Limit: 8 uA at 1.2 V and 27 C (stretch 4 uA).
 Simulated (supply bench, the sign-off run, typical, extracted core): 3.27 uA. The TIA draws 1.75 uA, over its
 1.4 uA line, because its sink was raised to thirteen units for loop gain at the bottom of the
 output range. The control OTA draws 1.22 uA, and the bias block 0.3 uA (IREF and both feeds).
+The switch block's gates sit at the rails in either mode and draw only leakage, and the supply
+header drops under 1 mV at this current (265 Ohm at the slow corner, switches bench of the sign-off
+run).
+
+Sleep current
+-------------
+
+Limit (project row sleep_current): 20 nA from VDD at typical, in sleep with IREF off.
+
+In sleep the header cuts VDDA from VDD, and every node behind it falls toward VSS. What is left
+from VDD is the header's own off current and the leakage of the switch block's gates, whose
+inputs sit at the rails. We budgeted the header at 5 nA, a quarter of the row, because VDDA need
+not collapse fully: it settles where the header's leakage meets that of the blocks behind it.
+
+Simulated (the sign-off run, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Header alone, VDDA at VSS (switches bench)
+     - Whole front end in sleep (sleep bench)
+   * - typical
+     - 0.37 nA
+     - 1.30 nA
+   * - slow
+     - 0.005 nA
+     - 0.12 nA
+   * - fast
+     - 20.0 nA
+     - 36.6 nA
+
+The row judges typical alone, where the budget stands; the fast corner's 36.6 nA is printed and
+not judged.

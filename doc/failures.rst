@@ -131,8 +131,8 @@ Supply rejection (stretch row, open)
   below the 60 dB row, so both OTAs need the change, and the TIA's is drawn. The row is a stretch
   row and gates nothing; it stays printed as missed with its best figure.
 
-Cell potential excursion at power-up (open)
--------------------------------------------
+Cell potential excursion at power-up (closed by the hold mode)
+--------------------------------------------------------------
 
 - Failure: in the function bench the cell potential V(RE) - V(WE) rises to about 180, 110 and
   280 mV at typical, slow and fast during the first 0.5 ms after the 100 us supply ramp, before the
@@ -193,8 +193,38 @@ Cell potential excursion at power-up (open)
   control loop phase margin with fast edges (63.9 against 65.1 deg at typical, Rs 10 kOhm), and
   it is timed from the bias feed rather than the supply, so slower ramps and supply dips need
   their own runs, which were not made.
-- Fix: not made. The hold's release has to be made free of charge injection into the bias nodes
-  (no nanoampere node on a start-up device's gate, no switched node left floating), and then be run
-  over supply ramps from 10 us to 5 ms and a supply dip, before it goes into the product with a row
-  of our own that bounds the excursion. The function bench prints the excursion as
-  powerup_excursion_mv.
+- Fix: no change inside ctrl_ota. The cell is held from outside the OTAs instead: the pin HOLD
+  closes S1 across RE and WE, opens CE with S2, and makes ctrl_ota a follower of VWE with S3 and
+  S5, so that nothing switches on a nanoampere bias node. With HOLD high through the supply ramp and
+  released at 3 ms, the potential stays within 0.07 to 0.45 mV over the three corners and both Rs
+  (hold bench, project row hold_powerup, 20 mV). The function bench ties HOLD low and still prints
+  the excursion with the sequence ignored as powerup_excursion_mv: 183, 112 and 279 mV at typical,
+  slow and fast.
+
+Ideal reference sink drove IREF below VSS at power-up
+------------------------------------------------------
+
+- Failure: the hold bench at the slow corner with Rs of 10 kOhm stopped 26 us into the supply ramp
+  ("timestep too small", trouble with node iref), while the same bench ran at every other corner
+  and Rs (scratch runs of the hold bench).
+- Cause: the bench drew its 100 nA from IREF with an ideal current source. With the supply at
+  0 V, nothing behind the header can give that current, so the operating point at the start already
+  had IREF at -1.59 V and the cell nodes at -0.41 V, and during the ramp the header, still off at
+  0.27 V of supply and 0 C, left IREF to be pulled further down.
+- Fix: every bench draws IREF through bench_current_sink, which needs a few tens of mV across it as
+  the output of a mirror does (100 nA (1 - exp(-V/10 mV))). At its operating point IREF sits 0.2 V
+  or more above VSS, where the sink gives its full current to within 2e-9, so no other figure moved.
+
+Hold figures lost with a faulty release
+---------------------------------------
+
+- Failure: with the planted phase-drive fault (S4 on the hold phase), the hold bench's measurement
+  failed as a whole, because the releases at +-200 mV never settle, so the run gave no figure and
+  the fault could not be caught by the hold_powerup row (scratch run of the hold bench on a patched
+  copy).
+- Cause: the measurement raised one error for a record it could not read and for a circuit that
+  never reached the state a figure is read in, alike.
+- Fix: a settling time or a full-scale release that the circuit never reaches is now left out with
+  its reason on stderr (tubcell.modes.NotReached), the hold bench lists those figures as may_fail,
+  and every other figure is printed. The row of a missing figure fails for want of it, and a broken
+  record still fails the whole run. With the fault, hold_powerup reads 81 mV at typical.

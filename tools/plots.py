@@ -222,6 +222,32 @@ def linearity_residual(runs):
     save(figure, "linearity_residual")
 
 
+# HOLD AND RELEASE
+def hold(runs):
+    names = ["time", "hold", "setpoint", "re", "we", "icell"]
+    figure, (potential, current) = new_figure(2)
+    for corner, colour in CORNERS:
+        paths = [path for path in runs.files("hold", corner, "hold.txt") if point_of(path) >= 10]
+        if len(paths) != 1:
+            raise MeasurementError(f"hold at {corner}: {len(paths)} records at Rs 10 kOhm where one was expected")
+        record = read_table(paths[0], names)
+        milliseconds = record["time"] * 1e3
+        potential.plot(milliseconds, (record["re"] - record["we"]) * 1e3, color=colour, lw=1, label=corner)
+        current.plot(milliseconds, record["icell"] * 1e9, color=colour, lw=1, label=corner)
+    held = record["hold"] > 0.5
+    for axes in (potential, current):
+        axes.fill_between(milliseconds, 0, 1, where=held, color="0.9", transform=axes.get_xaxis_transform(), zorder=0,
+                          label="HOLD high" if axes is potential else None)
+    potential.plot(milliseconds, record["setpoint"] * 1e3, "k--", lw=0.8, label="set point")
+    potential.set_ylabel("V(RE) - V(WE) (mV)")
+    potential.legend(fontsize=6, ncol=5, loc="upper left")
+    current.set_ylabel("cell current (nA)")
+    current.set_ylim(-450, 450)  # clips the spikes at the edges of HOLD
+    current.set_xlabel("time (ms)")
+    potential.set_title(f"hold bench, {core_source()}, Rs 10 kOhm, typical, slow and fast", fontsize=9)
+    save(figure, "hold")
+
+
 # CHRONOAMPEROMETRY
 def chronoamperometry(runs):
     front_end = chrono.load(runs.default_file("model", "fast", "parameters.json"))
@@ -248,6 +274,7 @@ PLOTS = {
     "transimpedance": transimpedance,
     "step_response": step_response,
     "linearity_residual": linearity_residual,
+    "hold": hold,
     "chrono": chronoamperometry,
 }
 
