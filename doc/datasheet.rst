@@ -6,7 +6,9 @@ SG13G2 with sg13_lv MOS, rhigh and cap_cmim only. The control OTA (ctrl_ota) dri
 electrode (CE) so that the reference electrode (RE) sits at the set point VSET. The transimpedance
 amplifier (tia_core) holds the working electrode (WE) at VWE and turns the WE current into a
 voltage at OUT through Rf, a 1 MOhm rhigh resistor, with Cf (cap_cmim) across it. A cascoded bias
-mirror (bias) feeds both OTAs from a reference current drawn out of IREF.
+mirror (bias) feeds both OTAs from a reference current drawn out of IREF. A switch block
+(cell_switch) holds the cell at zero potential while HOLD or SLEEP is high, and a PMOS header
+(supply_switch) cuts the supply of the bias block and both OTAs, VDDA, while SLEEP is high.
 
 The current read at OUT is (VWE - OUT)/Rf. Rf follows the sheet resistance and temperature
 coefficient of rhigh over the corners, so the gain and offset are calibrated off chip with two known
@@ -44,11 +46,11 @@ The top level is the subcircuit tubcell, with its ports in this order.
    * - RE
      - input
      - VSET
-     - RE sense, a gate only
+     - RE sense: a gate behind S4 in run, joined to WE by S1 while held
    * - CE
      - output
      - about RE + Rs I
-     - counter electrode drive
+     - counter electrode drive, floating while held
    * - WE
      - input
      - VWE
@@ -57,6 +59,14 @@ The top level is the subcircuit tubcell, with its ports in this order.
      - output
      - VWE - Rf I_WE
      - transimpedance output, next stage 5 pF
+   * - HOLD
+     - logic input
+     - VSS or VDD
+     - high: the cell is held
+   * - SLEEP
+     - logic input
+     - VSS or VDD
+     - high: VDDA is cut and the cell is held, whatever HOLD is
 
 The set point is V(RE) - V(WE). I_WE is the current into WE from the cell and any source on the
 WE lead together.
@@ -78,8 +88,16 @@ WE lead together.
    * - tia_core
      - VDD VSS INP INN SUM OUT IBIAS
      - TIA OTA of the same topology, Rf from OUT to SUM, Cf across it, Cc; drawn as one layout
+   * - cell_switch
+     - VDD VSS HOLD SLEEP VSET VWE RE WE CE DRIVE SENSE PLUS
+     - six transmission gates and their two-phase, non-overlapping drive of CMOS gates, on VDD
+   * - supply_switch
+     - VDD SLEEP VDDA
+     - PMOS header from VDD to VDDA
 
-In the top level, INN and SUM of tia_core are joined at WE, and ctrl_ota's INN is RE.
+In the top level, INN and SUM of tia_core are joined at WE. DRIVE, SENSE and PLUS are ctrl_ota's
+OUT, INN and INP, which reach CE, RE and VSET through the switch block. The bias block and both
+OTAs run from VDDA.
 
 Operating range
 ---------------
@@ -105,11 +123,93 @@ Operating range
        1 MOhm between RE and WE
    * - Load at OUT
      - 5 pF
+   * - HOLD, SLEEP
+     - logic levels of VDD, each driven through up to 1 kOhm with edges of 100 ns or faster
 
 At a set point E the cell's 1 MOhm already carries E/1 MOhm, and the full scale holds for I_WE as a
 whole. A source on the WE lead is therefore limited at the ends of the set-point range (at
 +200 mV it spans -500 to +100 nA), since a larger I_WE would need more swing at OUT than a 1.08 V
-supply gives at the slow corner.
+supply gives at the slow corner. At -200 mV it spans -100 to +500 nA.
+
+Hold and sleep
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 12 50
+
+   * - Switch
+     - Between
+     - Closed
+     - Purpose
+   * - S1
+     - RE and WE
+     - held
+     - the cell's potential is zero
+   * - S2
+     - DRIVE and CE
+     - run
+     - CE floats while held, so no current enters the cell
+   * - S3
+     - DRIVE and SENSE
+     - held
+     - ctrl_ota follows PLUS, so it sits where it must be at the release and not at a rail
+   * - S4
+     - RE and SENSE
+     - run
+     - the RE sense
+   * - S5, S6
+     - PLUS to VWE (S5), to VSET (S6)
+     - held, run
+     - CE starts where the held cell is, so the release behaves as a set-point step
+
+The run switches open before the hold switches close, and the hold switches open before the run
+switches close: each phase's gate waits for the last stage of the other phase's drive. Every
+switch runs from VDD, so the cell is held through the supply ramp and in sleep, while VDDA is
+down. In sleep every node behind the header falls toward VSS, Rf pulls WE toward OUT, and S1 takes
+RE with it, so the cell, floating at CE, keeps its zero potential.
+
+The SoC must keep to this sequence:
+
+1. Power up with HOLD high. Wait 2 ms, until both loops have settled, then drop HOLD.
+2. To sleep, raise HOLD, then SLEEP, and turn IREF off.
+3. To wake, turn IREF on and drop SLEEP. Wait 2 ms, then drop HOLD.
+
+SLEEP holds the cell only while it is high. Dropping SLEEP with HOLD already low puts the cell into
+run while VDDA and the loops restart: with HOLD tied low the potential swings by 183, 112 and
+279 mV at typical, slow and fast after a supply ramp (function bench of the sign-off run,
+powerup_excursion_mv, extracted core), against at most 0.45 mV when held.
+
+The hold bench runs the sequence from a supply ramp with HOLD high and releases the cell at 0 mV,
+then at +200 and -200 mV with the bench source at 0, each set point chosen while held, and last at
+-200 mV with I_WE at -300 nA. The sleep bench powers up asleep, wakes and releases, then holds,
+sleeps, wakes and releases once more, at 0 mV, with IREF off whenever SLEEP is high. HOLD and
+SLEEP come from the bench through 1 kOhm with 100 ns edges. Their rows are in the table under
+Figures. The release at full scale, with the TIA's output at its rail, gives (hold bench of the
+sign-off run, extracted core, Rs of 10 kOhm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release to within 2 mV
+     - Estimate Cdl abs(E) / (I_max - abs(I_WE))
+   * - typical
+     - 0.43 ms
+     - 0.55 ms
+   * - slow
+     - 0.90 ms
+     - 1.58 ms
+   * - fast
+     - 0.33 ms
+     - 0.32 ms
+
+I_max is the largest swing of OUT from VWE over Rf, and Rf is read on the held plateau before the
+release. The potential arrives sooner than the estimate where WE itself moves while the TIA's
+output is at its rail.
+
+The sleep current from VDD with IREF off is 1.30 nA at typical, 0.12 nA at slow and 36.6 nA at
+fast (sleep bench of the sign-off run); the row holds it to 20 nA at typical, where it is budgeted.
 
 Figures
 -------
@@ -124,12 +224,14 @@ is missing or cannot be read, or where the rows of the table and of the configur
 The source column reads as follows.
 
 - extracted core: the whole circuit, with tia_core simulated from its drawn layout after
-  extraction (capacitance only) and the bias block and the control OTA from their schematics,
-  with estimated wire loads.
+  extraction (capacitance only) and the bias block, the control OTA, the switch block and the
+  header from their schematics, with estimated wire loads. Every row of the specification runs
+  with HOLD and SLEEP low.
 - model: the Python model of the front end, fitted by the model bench from block runs at the same
   corner and set against the transistors of the whole circuit.
 - drawn layout: tia_core alone, from its drawn layout, in its own run.
-- schematic: every block from its schematic, where no layout is configured.
+- schematic: every block from its schematic, where no layout is configured. The switches bench
+  holds only the switch block and the header, so its rows read "on the schematic".
 
 .. include:: datasheet_figures.rst
 
@@ -140,7 +242,8 @@ tia_core is drawn. `python3 layout/tia_core.py` writes build/gds/tia_core.gds, a
 of its top cell, read with the klayout Python module, is 623.2 x 262.8 um, or 0.164 mm2. The
 TIA OTA (tia_ota) lies inside this box.
 
-The bias block and the control OTA are not drawn, so their areas are estimates. We sum the gate
+The bias block, the control OTA, the switch block and the header are not drawn, so their areas are
+estimates. We sum the gate
 area W x L of every MOS and the plate area of every cap_cmim in each netlist, and scale the sum by
 2.18, the ratio of the drawn tia_core's bounding box to the same sum over its own netlist
 (75,300 um2). The estimates leave out the top-level wiring and any guard ring between blocks.
@@ -165,10 +268,22 @@ area W x L of every MOS and the plate area of every cap_cmim in each netlist, an
      - 240 um2
      - about 500 um2
      - estimate
+   * - cell_switch
+     - 53 um2
+     - about 120 um2
+     - estimate
+   * - supply_switch
+     - 1.3 um2
+     - about 3 um2
+     - estimate
    * - Total
      -
      - about 0.21 mm2
      - drawn and estimated
+
+The scale factor comes from a block of large analog devices, so it understates the switch block and
+the header, whose area is mostly wiring, ties and spacing around small devices. Either is small
+against the total.
 
 Corners and crossings
 ---------------------
@@ -205,21 +320,25 @@ supply, the temperature and the case of rhigh and cap_cmim to the process corner
   them.
 - Two rows of the whole function, function_potential_typical and function_readout_typical, run at
   typical alone. Their twins run at all three corners.
-- Noise, bandwidth, both loops' stability and settling are run at Rs of 1 and 10 kOhm.
+- Noise, bandwidth, both loops' stability, settling, the hold and release rows, the sleep rows and
+  the model's project rows are run at Rs of 1 and 10 kOhm. The locked model row runs at 10 kOhm.
+- The sleep current row and the header's off current are judged at typical alone, where they are
+  budgeted; the sleep bench prints the sleep current at every corner.
+- The leakage row is run at set points of -200, 0 and +200 mV.
 - Mismatch is drawn with fixed seeds at all three corners: 30 samples for the cell potential
   error and 10 for the readout error of the whole function.
 - The tia_core run checks DRC and LVS of the drawn core, and the bandwidth of tia_core alone at the
   same three corners.
 
-Outside CI, `make crossings` runs the bias, loop_control and loop_tia benches at four crossings on
+Outside CI, `make crossings` runs the bias, loop_control, loop_tia and hold benches at four crossings on
 the schematic of every block, as described in the note Crossings of the corners: slow_cold (ss,
 1.08 V, 0 C, wcs), fast_hot_low_supply (ff, 1.08 V, 70 C, bcs), slow_mos_fast_passives (ss,
 1.08 V, 0 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 70 C, wcs).
 
 Not run at all:
 
-- the noise, linearity, tia_ac, offset, supply, step, function, psrr, leakage and model benches at
-  any crossing
+- the noise, linearity, tia_ac, offset, supply, step, function, sleep, switches, psrr, leakage and
+  model benches at any crossing
 - the extracted core and mismatch at any crossing
 - typical MOS away from 1.2 V and 27 C
 - slow MOS above 1.08 V or above 0 C
@@ -254,6 +373,12 @@ fast, where the spread of Rf sets the low-frequency level (tia_ac bench, extract
 
 Cell current, less its final value, after the 20 mV set-point step at Rs of 1 and 10 kOhm, at
 typical, slow and fast, with the 3 nA band and the 2 ms limit marked (step bench, extracted core).
+
+.. image:: hold.png
+
+The cell held through the supply ramp and released at 0 mV, then at +200 and -200 mV, and last at
+-200 mV with I_WE at -300 nA, at Rs of 10 kOhm, at typical, slow and fast; grey where HOLD is high
+(hold bench, extracted core).
 
 .. image:: linearity_residual.png
 

@@ -108,8 +108,8 @@ not simulations.
      - The model bench also sets the model's control OTA share against the transistors' own
        contributions of the xcontrol devices in the same .noise run, and the model's density
        against the transistors' at 0.1, 1, 10 and 100 Hz.
-     - project rows model_control_share and model_density_0_1hz, _1hz, _10hz and _100hz at every
-       corner
+     - project rows model_control_share and model_density_0_1hz, _1hz, _10hz and _100hz, each at
+       most 0.2 dB, at every corner and Rs of 1 and 10 kOhm
    * - M2
      - The benches that open the top level (loop_control, loop_tia, leakage, bias) build the circuit
        from bias, ctrl_ota and tia_core by hand, so S2 inside the control loop, S4, S1's leakage and

@@ -3,27 +3,35 @@
 tubcell-readout is the potentiostat and transimpedance front end of a wearable amperometric patch,
 in IHP SG13G2 (sg13_lv MOS, rhigh and cap_cmim). A control OTA drives the counter electrode (CE)
 so that the reference electrode (RE) sits at a set point, and a transimpedance amplifier holds the
-working electrode (WE) at VWE and turns its current into a voltage at OUT. It runs from 1.08 to
-1.32 V and 0 to 70 C and draws 3.3 uA at 1.2 V (supply bench of the sign-off run, extracted core, see Results).
+working electrode (WE) at VWE and turns its current into a voltage at OUT. Two logic pins hold the
+cell and put the front end to sleep: HOLD shorts RE to WE and lets CE float, and SLEEP also cuts
+the analog supply. It runs from 1.08 to 1.32 V and 0 to 70 C and draws 3.3 uA at 1.2 V, 1.3 nA in
+sleep (supply and sleep benches of the sign-off run, extracted core, see Results).
 
 ```
-                 VDD
-                  |
- IREF <-- [bias] -+- bias_control --> [ctrl_ota]            bench cell
-                  +- bias_tia ------> [tia_core]      CE --Rs--+ RE
-                                                               |
- VSET ------------------------ INP [ctrl_ota] OUT --- CE      Cdl || Rct
- RE -------------------------- INN                             |
-                                                               + WE <-- source
- VWE ------------------------- INP [tia_core] OUT --- OUT      |
- WE -------------------------- INN, SUM <----------------------+
+ VDD --[supply_switch]-- VDDA, the supply of bias, ctrl_ota and tia_core
+          SLEEP
+
+ IREF <-- [bias] -+- bias_control --> [ctrl_ota]
+                  +- bias_tia ------> [tia_core]                  bench cell
+
+ VSET --S6--+                                                CE --Rs--+ RE
+ VWE ---S5--+-- PLUS  INP [ctrl_ota] OUT  DRIVE --S2-- CE             |
+ RE ----S4--+-- SENSE INN                   |                  Cdl || Rct
+            +-------------S3----------------+                         |
+ RE ----S1---- WE                                                     + WE <-- source
+ VWE ------------------------- INP [tia_core] OUT --- OUT             |
+ WE -------------------------- INN, SUM <-----------------------------+
+
+ HOLD, SLEEP --> [cell_switch]: S1, S3, S5 closed while held; S2, S4, S6 in run
 ```
 
 ## Results
 
 tia_core (the TIA OTA, Rf, Cf and Cc) is drawn. Every bench of the whole circuit simulates it from
-its extracted layout (capacitance only), while the bias block and the control OTA, which are not
-drawn, are simulated from their schematics with estimated wire loads. The source "extracted core"
+its extracted layout (capacitance only), while the bias block, the control OTA, the switch block and
+the supply header, which are not drawn, are simulated from their schematics with estimated wire
+loads. Every row of the specification is judged with HOLD and SLEEP low. The source "extracted core"
 below means exactly that mix. The whole-circuit figures are made by
 `signoff run signoff/tubcell.toml` (the sign-off run) over the typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, 0 C, rhigh and cmim worst case) and fast (ff, 1.32 V, 70 C, best case) corners, with
@@ -34,42 +42,54 @@ gives every row with its source and run, the area, and the corners not run.
 | Figure | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Input-referred current noise, 0.1 to 100 Hz | at most 30 pA | 14.3 pA | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0066 % | fast | extracted core | sign-off run |
-| Transimpedance bandwidth | at least 500 Hz | 1156 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0065 % | fast | extracted core | sign-off run |
+| Transimpedance bandwidth | at least 500 Hz | 1155 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
 | Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.57 mV | fast | extracted core | sign-off run |
 | Supply current at 1.2 V, 27 C | at most 8 uA | 3.27 uA | typical | extracted core | sign-off run |
 | Control loop phase margin | at least 45 deg | 62.6 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Control loop unity-gain frequency | at most 5305 Hz | 1943 Hz | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Transimpedance loop phase margin | at least 45 deg | 86.9 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.446 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Whole circuit, cell potential error | at most 15 mV | 1.00 mV | fast | extracted core | sign-off run |
+| Control loop unity-gain frequency | at most 5305 Hz | 1942 Hz | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Transimpedance loop phase margin | at least 45 deg | 86.7 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.447 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Whole circuit, cell potential error | at most 15 mV | 1.01 mV | fast | extracted core | sign-off run |
 | Whole circuit, readout error after calibration | at most 0.5 % | 0.010 % | slow | extracted core | sign-off run |
 | Mirror ratio error (project row) | at most 30 % | 15.4 % | fast | extracted core | sign-off run |
-| TIA ratio bench state (project row) | within +-2 % | 0.58 % | fast | extracted core | sign-off run |
-| Cell current move before the step (project row) | at most 0.3 nA | 0.0012 nA | fast, Rs 10 kOhm | extracted core | sign-off run |
+| TIA ratio bench state (project row) | within +-2 % | 0.59 % | fast | extracted core | sign-off run |
+| Cell current move before the step (project row) | at most 0.3 nA | 0.0039 nA | fast, Rs 1 kOhm | extracted core | sign-off run |
 | Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.011 % | slow | extracted core | sign-off run |
+| Current into WE other than the cell's, set points 0 and +-200 mV (project row) | within +-300 pA | 57.8 pA | fast | extracted core | sign-off run |
+| Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 0.45 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.95 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Overshoot past the set point after the release (project row) | at most 20 mV | 17.6 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Potential through sleep, waking and the release (project row) | at most 20 mV | 0.45 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Supply current in sleep, IREF off (project row) | at most 20 nA | 1.30 nA | typical | extracted core | sign-off run |
+| S2 resistance, 0.35 to 0.75 V (project row) | at most 500 Ohm | 230 Ohm | slow | schematic | sign-off run |
+| S1 channel leakage in run, 200 mV across (project row) | within +-10 pA | 0.0016 pA | fast | schematic | sign-off run |
+| S1 discharge of Cdl to 1 % (project row) | at most 100 us | 64 us | slow | schematic | sign-off run |
+| Header resistance (project row) | at most 1500 Ohm | 265 Ohm | slow | schematic | sign-off run |
+| Header off current (project row) | at most 5 nA | 0.37 nA | typical | schematic | sign-off run |
 | Supply current, stretch | at most 4 uA | 3.27 uA | typical | extracted core | sign-off run |
 | Supply rejection at 100 Hz, stretch | at least 60 dB | 22.9 dB, missed | slow | extracted core | sign-off run |
 | Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.006 dB | fast | model and extracted core | sign-off run |
-| Model's control OTA share against its devices' own (project row) | at most 1.5 dB | 0.020 dB | fast | model and extracted core | sign-off run |
-| Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 1.5 dB | 0.007 dB | fast | model and extracted core | sign-off run |
-| Model's cell potential error (project row) | at most 15 mV | 0.71 mV | fast | model | sign-off run |
-| Gate leakage into WE (project row) | within +-300 pA | 68.2 pA | fast | extracted core | sign-off run |
+| Model's control OTA share against its devices' own (project row) | at most 0.2 dB | 0.020 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
+| Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.007 dB | fast | model and extracted core | sign-off run |
+| Model's cell potential error (project row) | at most 15 mV | 0.71 mV | fast, Rs 10 kOhm | model | sign-off run |
 | tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1151 Hz | slow | extracted layout | tia_core run |
 | tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
 | tia_core LVS (netgen) | match | 40 devices and 7 ports match | | drawn layout | tia_core run |
 
 The model's rows compare the model (tubcell/model.py), fitted by the model bench from block runs at
-the same corner, with the whole circuit's .noise in the same command; doc/error_budget.rst gives
-the figures at each corner. signoff/pending lists what is not met or not built, with its reason.
-The supply rejection row is a stretch row, which gates nothing; doc/failures.rst traces its cause
-to the control OTA's Miller capacitor and lists the attempts. The cell potential also swings by
-113 to 278 mV in the first milliseconds after the supply ramp (function bench of the sign-off run,
-powerup_excursion_mv); no row bounds it, no fix is in the product yet, and doc/failures.rst lists
-the attempts. Against the last sign-off run before the core
-was drawn (schematic, with tia_core's estimated wire loads), the largest changes are in the potential
-error (1.74 to 1.57 mV), the nonlinearity (0.0069 to 0.0066 %) and the TIA phase margin (88.1 to
-86.9 deg). The other worst figures agree within 1 %, or to the digits that the earlier table gave.
+the same corner and Rs, with the whole circuit's .noise in the same command; doc/error_budget.rst
+gives the figures at each corner. signoff/pending lists what is not met or not built, with its
+reason. The supply rejection row is a stretch row, which gates nothing; doc/failures.rst traces its
+cause to the control OTA's Miller capacitor and lists the attempts.
+
+With HOLD tied low and the sequence ignored, the cell potential still swings by 183, 112 and
+279 mV at typical, slow and fast in the first half millisecond after the supply ramp (function
+bench of the sign-off run, powerup_excursion_mv, extracted core), because the two loops wake at
+different times. Held through the ramp, it stays within 0.45 mV (hold bench, above), so the
+datasheet asks for the sequence below. Against the last sign-off run before the switch block was
+added, every figure of the specification's rows agrees within 1 %, or to the digits that the table
+gives, except the leakage into WE, which now counts S1's junctions (68.2 to 57.8 pA at fast).
 
 ## Drawn core
 
@@ -114,16 +134,55 @@ readout, and the others are judged.
 | IREF | bias | 100 nA drawn out of the pin | reference current of the bias mirror |
 | VWE | input | 0.55 V | WE bias, TIA non-inverting input |
 | VSET | input | VWE + set point, set point -200 to +200 mV | potential wanted at RE |
-| RE | input | VSET | RE sense, a gate only |
-| CE | output | RE + Rs I | counter electrode drive |
+| RE | input | VSET | RE sense: a gate behind S4 in run, joined to WE by S1 while held |
+| CE | output | RE + Rs I | counter electrode drive, floating while held |
 | WE | input | VWE | TIA summing node |
 | OUT | output | VWE - Rf I_WE | transimpedance output, next stage 5 pF |
+| HOLD | logic input | VSS or VDD | high: the cell is held |
+| SLEEP | logic input | VSS or VDD | high: the analog supply is cut and the cell is held |
 
 The set point is V(RE) - V(WE). Full scale is +-300 nA of I_WE, the current into WE from the cell
 and the source together. At a set point E the cell's Rct already carries E/1 MOhm, so at +200 mV
-the source can span -300 to +100 nA. Rf is 1 MOhm at typical, and the transimpedance moves by -32 %
+the source can span -500 to +100 nA, and at -200 mV from -100 to +500 nA. Rf is 1 MOhm at typical, and the transimpedance moves by -32 %
 (fast) to +33 % (slow) with the rhigh spread and temperature. The gain and offset are calibrated
 off chip with two known currents injected into WE while the cell is disconnected.
+
+## Hold and sleep
+
+HOLD and SLEEP are logic inputs on VDD. The switch block (cells/cell_switch.spice) runs from VDD, not
+from VDDA, so it holds the cell through the supply ramp and through sleep. Every switch is a
+transmission gate, and a two-phase drive of CMOS gates makes sure that the run switches open
+before the hold switches close, and the other way round.
+
+| Switch | Between | Closed | Purpose |
+|---|---|---|---|
+| S1 | RE and WE | held | the cell's potential is zero |
+| S2 | ctrl_ota's output (DRIVE) and CE | run | CE floats while held, so no current enters the cell |
+| S3 | DRIVE and ctrl_ota's INN (SENSE) | held | ctrl_ota is a follower and sits where it must at the release |
+| S4 | RE and SENSE | run | the RE sense |
+| S5, S6 | ctrl_ota's INP (PLUS) to VWE (S5) or VSET (S6) | held, run | CE starts where the held cell is, and the release acts as a set-point step |
+
+SLEEP also turns off a PMOS header (cells/supply_switch.spice) from VDD to VDDA, the supply of the
+bias block and both OTAs. The SoC should use this sequence:
+
+1. Power up with HOLD high, wait 2 ms for both loops to settle, then drop HOLD.
+2. To sleep, raise HOLD, then SLEEP, and turn IREF off.
+3. To wake, turn IREF on and drop SLEEP, wait 2 ms, then drop HOLD.
+
+SLEEP holds the cell only while it is high. Dropping SLEEP with HOLD already low puts the cell into
+run while VDDA and the loops restart, which gives the power-up excursion above. The hold bench
+releases at 0, +200 and -200 mV and once at full scale, and the sleep bench runs the sequence twice,
+from power-up and from run, at 0 mV. Their figures are in the results table. At full scale
+(-200 mV with I_WE at -300 nA) the release takes at most 0.90 ms, at the slow corner, where
+Cdl abs(E) / (I_max - abs(I_WE)) estimates 1.58 ms; the potential arrives sooner than the estimate
+because WE itself moves while the TIA's output is at its rail (hold bench of the sign-off run,
+release_full_scale_ms and release_estimate_ms).
+
+![Hold bench](doc/hold.png)
+
+The picture is drawn by `make plots` from the hold bench at Rs of 10 kOhm (extracted core). The
+cell current spikes at the edges of HOLD, as the switches' gate charge and Cdl's charge through
+S1 pass, and is clipped in the plot.
 
 ## Use
 
@@ -136,26 +195,28 @@ pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages, then runs every bench on the whole circuit at the typical corner and prints its figures |
+| `make sim` | installs the Python packages and draws tia_core (`make layout`), then runs every bench on the whole circuit at the typical corner and prints its figures |
+| `make test` | installs the Python packages and runs the tests (pytest) alone |
 | `make layout` | draws tia_core into build/gds/tia_core.gds |
 | `make rules` | our own measurement of LU.b and the wide-line spacing rules on the drawn core |
 | `make check` | runs the tests (pytest), `make rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make gmid` | remakes doc/gmid.rst, the gm/ID and flicker-noise tables of the kit's devices |
 | `make noise-breakdown` | prints the input-referred noise by device group at the fast corner, on the schematic |
-| `make plots` | remakes the datasheet's plots (doc/*.png: function, noise density, transimpedance, step response, linearity residual, a ten-minute record) from bench runs at the three corners, and doc/tia_core_layout.png from the drawn core |
+| `make plots` | remakes the datasheet's plots (doc/*.png: function, noise density, transimpedance, step response, linearity residual, hold and release, a ten-minute record) from bench runs at the three corners, and doc/tia_core_layout.png from the drawn core |
 | `make chrono` | fits the model at the three corners (model bench) and makes a ten-minute chronoamperometry record at each, printing how long each took and its figures (doc/chrono.rst) |
 | `make datasheet` | writes doc/datasheet_figures.rst, the datasheet's table, from the reports of the last whole sign-off run in build/signoff/ |
-| `make crossings` | runs the bias and loop benches at the crossings of the specification's ranges (doc/crossings.rst), outside CI |
+| `make crossings` | runs the bias, loop and hold benches at the crossings of the specification's ranges (doc/crossings.rst), outside CI |
 
-CI (.ci/run) installs what is missing and runs `make check`.
+Every goal that draws or simulates stops at once with a one-line message when `PDK_ROOT` is unset
+or holds no ihp-sg13g2 folder. CI (.ci/run) installs what is missing and runs `make check`.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, ctrl_ota, tia_ota, tia_feedback, tia_core, and the top level tubcell |
+| cells/ | one subcircuit a file: bias, ctrl_ota, tia_ota, tia_feedback, tia_core, cell_switch, supply_switch, and the top level tubcell |
 | benches/ | ngspice decks, one per figure group, and the bench cell |
-| tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout), the model of the front end (model.py), its bench (model_bench.py, characterise.py) and its records (chrono.py) |
+| tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout, hold and sleep in modes.py), the model of the front end (model.py), its bench (model_bench.py, characterise.py) and its records (chrono.py) |
 | layout/ | the klayout.db script that draws tia_core |
 | tests/ | pytest tests of the measurement code, the model, its bench and records, the datasheet table and the rule measurement, and planted faults in tests/faults/ |
 | tools/ | gm/ID sweep, noise breakdown, plots, the records, the datasheet table, and the rule measurement |
