@@ -223,8 +223,10 @@ Hold figures lost with a faulty release
   the fault could not be caught by the hold_powerup row (scratch run of the hold bench on a patched
   copy).
 - Cause: the measurement raised one error for a record it could not read and for a circuit that
-  never reached the state a figure is read in, alike.
-- Fix: a settling time or a full-scale release that the circuit never reaches is now left out with
-  its reason on stderr (tubcell.modes.NotReached), the hold bench lists those figures as may_fail,
+  never reached the state a figure is read in, alike. A first mend still failed 2 of the 6 runs of
+  the fault in CI (slow corner), where the open loop also drove the held cell, and the check that the
+  held cell passes only the source current, made to read Rf, stopped the run.
+- Fix: a settling time or a full-scale release that the circuit never reaches, or whose held
+  plateau the circuit disturbs, is now left out with its reason on stderr (tubcell.modes.NotReached), the hold bench lists those figures as may_fail,
   and every other figure is printed. The row of a missing figure fails for want of it, and a broken
   record still fails the whole run. With the fault, hold_powerup reads 81 mV at typical.

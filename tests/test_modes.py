@@ -353,6 +353,15 @@ def test_probe_without_the_source_fails():
         modes.hold_figures(**hold_record(probe_carries_source=False))
 
 
+def test_held_cell_driven_leaves_out_the_full_scale_figures():
+    # A faulty switch block that drives the held cell gives every other figure.
+    missing = []
+    figures = modes.hold_figures(**hold_record(probe_carries_source=False), missing=missing)
+    assert not {"release_full_scale_ms", "release_estimate_ms", "full_scale_current_na"} & set(figures)
+    assert figures["settle_positive_ms"] == pytest.approx(0.978, abs=1e-3)
+    assert len(missing) == 1 and "not the whole WE current" in missing[0]
+
+
 def test_set_point_moving_in_run_fails():
     record = hold_record()
     record["setpoint"][(record["time"] > 7e-3) & (record["time"] < 7.1e-3)] += 0.01

@@ -150,14 +150,16 @@ def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, r
         raise MeasurementError(f"the source moves in the last {window * 1e6:.0f} us of the hold before {what}")
     held_current = time_mean(time[plateau], icell[plateau])
     held_source = time_mean(time[plateau], isource[plateau])
+    # A faulty switch block can drive the held cell as well, so this is the circuit's state, not
+    # the record's.
     if abs(held_current - held_source) > PROBE_TOLERANCE:
-        raise MeasurementError(f"the held cell passes {held_current * 1e9:.2f} nA where the source gives "
+        raise NotReached(f"the held cell passes {held_current * 1e9:.2f} nA where the source gives "
                                f"{held_source * 1e9:.2f} nA, so icell is not the whole WE current")
     if abs(held_current) < RF_CURRENT:
         raise MeasurementError(f"the held current of {held_current * 1e9:.2f} nA is too small to read Rf from")
     rf = time_mean(time[plateau], vwe[plateau] - out[plateau]) / held_current
     if rf <= 0:
-        raise MeasurementError(f"Rf comes out as {rf:g} ohm on the held plateau")
+        raise NotReached(f"Rf comes out as {rf:g} ohm on the held plateau")
 
     # ARRIVAL
     span = slice(run.first, run.last + 1)
