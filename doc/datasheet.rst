@@ -357,7 +357,8 @@ run.
 .. image:: function.png
 
 The whole circuit from a supply ramp through its set-point and current plateaus, at typical, slow
-and fast (function bench, extracted core).
+and fast, with HOLD tied low, so that the power-up excursion shows at the start (function bench,
+extracted core).
 
 .. image:: noise_density.png
 

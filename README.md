@@ -122,7 +122,8 @@ capacitance only. No own check stands in for them.
 
 The whole-circuit run at the three corners is shown below (doc/function.png, made by
 `make plots` from the function bench, extracted core). The first two plateaus calibrate the
-readout, and the others are judged.
+readout, and the others are judged. HOLD is tied low in this bench, so the power-up excursion shows
+in the first half millisecond.
 
 ![Function bench](doc/function.png)
 
