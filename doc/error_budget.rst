@@ -49,9 +49,17 @@ Limit: |mean| + 3 sigma at most 15 mV, untrimmed, over fixed-seed mismatch.
 - Total: 3 + 6 = 9 mV against 15 mV.
 
 Simulated (offset bench, 30 fixed-seed samples a corner, the sign-off run, extracted core):
-|mean| + 3 sigma is 1.20, 1.18 and 1.57 mV at typical, slow and fast, with a sigma near 0.39 mV.
-The whole-circuit function bench, without mismatch, shows at most 0.34, 0.37 and 1.00 mV over its
+|mean| + 3 sigma is 1.99, 2.01 and 2.36 mV at typical, slow and fast, with a sigma of 0.66 mV.
+The whole-circuit function bench, without mismatch, shows at most 0.34, 0.37 and 1.01 mV over its
 plateaus.
+
+The sign-off run before the switch block was added gave 1.20, 1.18 and 1.57 mV, with a sigma near
+0.39 mV. The switch block does not cause the change. Each fixed seed gives each device its draw by
+the device's place in the netlist, and the new instances moved the draws of the OTAs. With the
+switch block placed after the OTAs in a scratch copy of the top level, fully connected, the
+30 samples at typical gave the earlier draws to within 0.3 uV. Thirty samples pin the sigma
+loosely: 300 samples at typical (scratch runs of the offset bench, extracted core) gave 0.51 mV
+with the earlier order and 0.54 mV with the present one, between the two 30-sample figures.
 
 Nonlinearity
 ------------
@@ -164,15 +172,15 @@ runs the same bench and gives the same figures):
    * - typical
      - 11.95 pA
      - 11.94 pA
-     - 0.003 dB
+     - 0.002 dB
      - 7.37 / 7.37 pA
-     - 0.004 dB
+     - 0.003 dB
    * - slow
      - 10.92 pA
-     - 10.92 pA
-     - 0.002 dB
-     - 7.29 / 7.29 pA
+     - 10.93 pA
      - 0.004 dB
+     - 7.29 / 7.29 pA
+     - 0.022 dB
    * - fast
      - 14.31 pA
      - 14.29 pA
@@ -181,7 +189,10 @@ runs the same bench and gives the same figures):
      - 0.007 dB
 
 The table is at Rs of 10 kOhm. The agreement is close because each block run loads its OTA as the
-whole circuit does, with the bench cell, its sources and the Rs of the run. The locked row
+whole circuit does, with the bench cell, its sources and the Rs of the run. They leave out the
+switch block, whose S4 and S6, in series with the control OTA's inputs, add their channel noise
+in the whole circuit (0.28 pA each at slow, Rs of 10 kOhm, from the device list of the same .noise
+run). It shows most at 100 Hz at slow, where the OTAs' own noise is lowest: 0.022 dB. The locked row
 model_noise_agreement holds the difference to 1.5 dB at Rs of 10 kOhm. The project rows
 model_control_share and model_density_* hold the control OTA's share and the density at each
 decade to 0.2 dB at Rs of 1 and 10 kOhm, so that an error in the smaller share cannot hide in the
@@ -258,7 +269,7 @@ fast corner where Rf is lowest:
 
 Simulated (function bench, the sign-off run, extracted core): the largest readout error over the
 judged plateaus is 0.0050, 0.010 and 0.0061 % of full scale at typical, slow and fast, and at most
-0.011 % over ten mismatch samples at each of the three corners (project row readout_mismatch).
+0.012 % over ten mismatch samples at each of the three corners (project row readout_mismatch).
 
 Supply current
 --------------

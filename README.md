@@ -44,7 +44,7 @@ gives every row with its source and run, the area, and the corners not run.
 | Input-referred current noise, 0.1 to 100 Hz | at most 30 pA | 14.3 pA | fast, Rs 10 kOhm | extracted core | sign-off run |
 | Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0065 % | fast | extracted core | sign-off run |
 | Transimpedance bandwidth | at least 500 Hz | 1155 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.57 mV | fast | extracted core | sign-off run |
+| Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 2.36 mV | fast | extracted core | sign-off run |
 | Supply current at 1.2 V, 27 C | at most 8 uA | 3.27 uA | typical | extracted core | sign-off run |
 | Control loop phase margin | at least 45 deg | 62.6 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
 | Control loop unity-gain frequency | at most 5305 Hz | 1942 Hz | fast, Rs 1 kOhm | extracted core | sign-off run |
@@ -55,7 +55,7 @@ gives every row with its source and run, the area, and the corners not run.
 | Mirror ratio error (project row) | at most 30 % | 15.4 % | fast | extracted core | sign-off run |
 | TIA ratio bench state (project row) | within +-2 % | 0.59 % | fast | extracted core | sign-off run |
 | Cell current move before the step (project row) | at most 0.3 nA | 0.0039 nA | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.011 % | slow | extracted core | sign-off run |
+| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.012 % | slow | extracted core | sign-off run |
 | Current into WE other than the cell's, set points 0 and +-200 mV (project row) | within +-300 pA | 57.8 pA | fast | extracted core | sign-off run |
 | Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 0.45 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
 | Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.95 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
@@ -71,7 +71,7 @@ gives every row with its source and run, the area, and the corners not run.
 | Supply rejection at 100 Hz, stretch | at least 60 dB | 22.9 dB, missed | slow | extracted core | sign-off run |
 | Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.006 dB | fast | model and extracted core | sign-off run |
 | Model's control OTA share against its devices' own (project row) | at most 0.2 dB | 0.020 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
-| Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.007 dB | fast | model and extracted core | sign-off run |
+| Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.022 dB | slow, 100 Hz, Rs 10 kOhm | model and extracted core | sign-off run |
 | Model's cell potential error (project row) | at most 15 mV | 0.71 mV | fast, Rs 10 kOhm | model | sign-off run |
 | tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1151 Hz | slow | extracted layout | tia_core run |
 | tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
@@ -88,8 +88,29 @@ With HOLD tied low and the sequence ignored, the cell potential still swings by 
 bench of the sign-off run, powerup_excursion_mv, extracted core), because the two loops wake at
 different times. Held through the ramp, it stays within 0.45 mV (hold bench, above), so the
 datasheet asks for the sequence below. Against the last sign-off run before the switch block was
-added, every figure of the specification's rows agrees within 1 %, or to the digits that the table
-gives, except the leakage into WE, which now counts S1's junctions (68.2 to 57.8 pA at fast).
+added, the figures agree within 1 %, or to the digits that the table gives, except these:
+
+- The leakage into WE now counts S1's junctions, 68.2 to 57.8 pA at fast.
+- The mismatch rows moved with their draws, which follow each device's place in the netlist: the
+  cell potential error from 1.57 to 2.36 mV and the readout error from 0.011 to 0.012 %. With the
+  switch block placed after the OTAs, the earlier draws come back to within 0.3 uV, and 300
+  samples give a sigma of 0.51 and 0.54 mV for the two orders (doc/error_budget.rst).
+- The model's worst density difference rose from 0.007 dB (fast) to 0.022 dB (slow, 100 Hz),
+  against 0.2 dB. The model has no term for S4 and S6, whose channel noise adds to the control
+  OTA's input (0.28 pA each at slow in the transistors' .noise), and it shows most at 100 Hz, where
+  the OTAs' own noise is lowest.
+- The cell current's move before the step rose from 0.0012 to 0.0039 nA, against 0.3 nA.
+
+Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy, where it
+must turn a passing row or check into a failing one. Each circuit fault failed its row at all six
+of its runs (three corners, two Rs), and the layout fault failed DRC:
+
+| Fault | Slip | Caught by | Figures |
+|---|---|---|---|
+| miller_cap_to_ground | ctrl_ota's Cc returned to VSS | control_phase_margin | 13.5 to 16.5 deg |
+| control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um | model_potential | 19.5 to 23.9 mV |
+| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 51.5 to 487 mV |
+| channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | 6 Metal3 spacing errors (M3.b) |
 
 ## Drawn core
 
