@@ -218,8 +218,8 @@ The table below is written by `python3 tools/datasheet.py` after a whole sign-of
 configurations (`make signoff`, which runs `signoff run signoff/tubcell.toml` and
 `signoff run signoff/tia_core.toml`). Every figure in it is that run's own: limit, worst, corner
 and condition come from each run's table of the specification rows, and the verdict and the reason
-of each pending row from its report. The tool fails, and writes nothing, where a report or table
-is missing or cannot be read, or where the rows of the table and of the configuration differ.
+of each pending row from its report. The tool fails, and writes nothing, where a report, table or
+bench deck is missing or cannot be read, or where the rows of the table and of the configuration differ.
 
 The source column reads as follows.
 
@@ -230,8 +230,9 @@ The source column reads as follows.
 - model: the Python model of the front end, fitted by the model bench from block runs at the same
   corner and set against the transistors of the whole circuit.
 - drawn layout: tia_core alone, from its drawn layout, in its own run.
-- schematic: every block from its schematic, where no layout is configured. The switches bench
-  holds only the switch block and the header, so its rows read "on the schematic".
+- schematic: every block from its schematic, where no layout is configured, or where the row's
+  bench holds no tia_core, as the switches bench of the switch block and the header alone does.
+  The tool reads each bench's deck for an instance of tia_core or the top level.
 
 .. include:: datasheet_figures.rst
 

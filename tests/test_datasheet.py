@@ -156,6 +156,35 @@ def test_source_is_schematic_without_a_drawn_core(root):
     assert cells(text, "model_potential")[8] == "model"
 
 
+@pytest.mark.parametrize("instance", ["xtia VDDA 0 VWE WE WE OUT bias_tia tia_core",
+                                      "XDUT VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP TUBCELL"])
+def test_source_is_extracted_where_the_deck_holds_the_core(root, instance):
+    (root / "benches" / "noise.spice").write_text(f"noise\n{instance}\n.end\n")
+    assert cells(make(root), "noise")[8] == "extracted core"
+
+
+@pytest.mark.parametrize("instance", ["xswitch VDD 0 RUN RUN VSET VWE RE WE CE DRIVE SENSE PLUS cell_switch",
+                                      "* xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell"])
+def test_source_is_schematic_where_the_deck_holds_no_core(root, instance):
+    # The row of a bench of other blocks reads schematic even with the core drawn; a comment is no instance.
+    (root / "benches" / "noise.spice").write_text(f"noise\n{instance}\n.end\n")
+    text = make(root)
+    assert cells(text, "noise")[8] == "schematic"
+    assert cells(text, "supply_current")[8] == "extracted core"
+
+
+def test_missing_deck_fails(root, capsys):
+    (root / "benches" / "noise.spice").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="noise.spice: cannot be read"):
+        make(root)
+
+
+def test_bench_missing_from_the_configuration_fails(root):
+    replace_line(root / "signoff" / "tubcell.toml", 'name = "offset"', 'name = "offset_renamed"')
+    with pytest.raises(datasheet.DatasheetError, match="0 benches offset"):
+        make(root)
+
+
 def test_source_is_schematic_where_the_core_run_has_no_layout(root):
     replace_line(table(root, "tia_core"), "| met |", "| met on the schematic |")
     assert cells(make(root), "core_bandwidth")[8] == "schematic"

@@ -20,6 +20,7 @@ WHERE = re.compile(r"^(?P<corner>[A-Za-z]\w*)(?P<changes>(?: \w+=[^\s,]+)*)"
                    r"| sample (?P<sample>\d+))?$")
 STATUS = re.compile(r"^(?P<state>met|missed|measured|not measured)(?: on the schematic)?(?P<stretch> \(stretch\))?$")
 VERDICTS = ("PASS", "OPEN", "FAIL")
+INSTANCE = re.compile(r"^x\S*(?:\s+\S+)+?\s+(?:tubcell|tia_core)\s*$", re.IGNORECASE | re.MULTILINE)
 
 STATISTICS = {
     "3sigma": "|mean| + 3 sigma",
@@ -200,14 +201,29 @@ def place(where, samples):
     return match["corner"], ", ".join(conditions)
 
 
-def source_of(name, settings, row, status):
+def holds_core(root, settings, bench):
+    """Whether the deck of the bench instantiates tia_core, alone or inside the top level."""
+    entries = [entry for entry in settings.get("bench", []) if entry.get("name") == bench]
+    if len(entries) != 1 or "deck" not in entries[0]:
+        raise DatasheetError(f"the configuration has {len(entries)} benches {bench} with a deck, where one was expected")
+    path = root / entries[0]["deck"]
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot be read ({error})") from None
+    return bool(INSTANCE.search(text))
+
+
+def source_of(root, name, settings, row, status):
     drawn = any(cell.get("name") == "tia_core" and cell.get("layout") for cell in settings.get("cell", []))
     if name == "tia_core":
         # A kind analog run reads "on the schematic" only where the layout is missing.
         return "schematic" if "on the schematic" in status else "drawn layout"
-    if row["figure"].split(".")[0] == "model":
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
         return "model"
-    return "extracted core" if drawn else "schematic"
+    # A bench of other blocks alone simulates their schematics, whatever the configuration draws.
+    return "extracted core" if drawn and holds_core(root, settings, bench) else "schematic"
 
 
 # ROWS OF ONE RUN
@@ -259,7 +275,7 @@ def run_rows(root, build, name, label, checks):
             unit=line["Unit"],
             corner=corner,
             condition=condition,
-            source=source_of(name, settings, row, line["Status"]),
+            source=source_of(root, name, settings, row, line["Status"]),
             run=label,
             status=f"{state}, pending" if reason else state,
         ))

@@ -1,0 +1,3 @@
+function bench of the known root
+xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
+.end

@@ -1,0 +1,3 @@
+noise bench of the known root
+xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
+.end
