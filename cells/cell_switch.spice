@@ -46,7 +46,7 @@ xs3_n DRIVE hold_gate SENSE VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4
 xs3_p DRIVE hold_b SENSE VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched
 
 * S4, RE TO SENSE, RUN
-xs4_n RE run_gate SENSE VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 40 kOhm worst in series with a gate, 0.25 uV rms in the band against the OTA's 11 uV
+xs4_n RE run_gate SENSE VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 40 kOhm at slow in series with a gate, 0.25 uV rms in the band against the OTA's 11 uV
 xs4_p RE run_b SENSE VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched
 
 * S5, VWE TO PLUS, HOLD
