@@ -197,7 +197,7 @@ releases at 0, +200 and -200 mV and once at full scale, and the sleep bench runs
 from power-up and from run, at 0 mV. Their figures are in the results table. At full scale
 (-200 mV with I_WE at -300 nA) the release takes at most 0.90 ms, at the slow corner, where
 Cdl abs(E) / (I_max - abs(I_WE)) estimates 1.58 ms; the potential arrives sooner than the estimate
-because WE itself moves while the TIA's output is at its rail (hold bench of the sign-off run,
+because WE itself moves while the TIA's output is at its rail (hold bench of the sign-off run, extracted core,
 release_full_scale_ms and release_estimate_ms).
 
 ![Hold bench](doc/hold.png)
