@@ -227,6 +227,6 @@ Hold figures lost with a faulty release
   the fault in CI (slow corner), where the open loop also drove the held cell, and the check that the
   held cell passes only the source current, made to read Rf, stopped the run.
 - Fix: a settling time or a full-scale release that the circuit never reaches, or whose held
-  plateau the circuit disturbs, is now left out with its reason on stderr (tubcell.modes.NotReached), the hold bench lists those figures as may_fail,
+  plateau the circuit disturbs, is now left out with its reason on stderr (tubcell.waveform.NotReached), the hold bench lists those figures as may_fail,
   and every other figure is printed. The row of a missing figure fails for want of it, and a broken
   record still fails the whole run. With the fault, hold_powerup reads 81 mV at typical.

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from tubcell.waveform import MeasurementError
+from tubcell.waveform import MeasurementError, NotReached
 
 FULL_SCALE = 300e-9  # A, of the WE-lead current
 RF_NOMINAL = 1e6  # ohm, for the raw reading
@@ -26,7 +26,7 @@ def finite_columns(minimum, **columns):
     return arrays.values()
 
 
-def _check_time(time):
+def check_time(time):
     if not np.all(np.diff(time) > 0):
         raise MeasurementError("time does not increase from sample to sample")
 
@@ -48,6 +48,33 @@ def time_mean(time, values):
     """Time-weighted mean, because the simulator's steps are uneven."""
     span = time[-1] - time[0]
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)) / span)
+
+
+def crossing_time(time, values, index, level):
+    """Time at which values pass level between samples index - 1 and index."""
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def settled_value(time, values, window, band, what):
+    """Time-weighted mean of values over the samples `window`, failing where they stray more than
+    band from it."""
+    final = time_mean(time[window], values[window])
+    drift = float(np.max(np.abs(values[window] - final)))
+    if drift > band:
+        raise NotReached(f"not settled: icell strays {drift * 1e9:.2f} nA from its final value {final * 1e9:.2f} nA "
+                         f"in {what}")
+    return final
+
+
+def last_exit(time, values, final, band, span, what):
+    """Time at which values last come back within final +- band among the samples `span`."""
+    outside = span.start + np.flatnonzero(np.abs(values[span] - final) > band)
+    if outside.size == 0:
+        raise NotReached(f"icell never leaves +-{band * 1e9:g} nA of its final value {what}, "
+                         "so there is no response to time")
+    index = int(outside[-1])
+    return crossing_time(time, values, index + 1, final + math.copysign(band, values[index] - final))
 
 
 # LINEARITY
@@ -94,31 +121,19 @@ def settle_ms(time, setpoint, icell, stop, band=3e-9, window=200e-6, longest=SET
     final value is taken.
     """
     time, setpoint, icell, stop = finite_columns(10, time=time, setpoint=setpoint, icell=icell, stop=stop)
-    _check_time(time)
+    check_time(time)
     check_reaches_stop(time, stop)
     _, step = step_edge(time, setpoint)
 
-    last = time >= time[-1] - window
+    last = slice(int(np.searchsorted(time, time[-1] - window)), len(time))
     if time[-1] - step < longest + window:
         raise MeasurementError(f"the record ends {(time[-1] - step) * 1e3:.3f} ms after the step, short of the "
                                f"{longest * 1e3:g} ms settling limit and the {window * 1e6:.0f} us final window")
-    if np.count_nonzero(last) < 10:
+    if last.stop - last.start < 10:
         raise MeasurementError(f"fewer than 10 samples in the last {window * 1e6:.0f} us")
-    final = time_mean(time[last], icell[last])
-    drift = np.max(np.abs(icell[last] - final))
-    if drift > band:
-        raise MeasurementError(f"not settled: icell strays {drift * 1e9:.2f} nA from its final value "
-                               f"{final * 1e9:.2f} nA in the last {window * 1e6:.0f} us")
-
-    outside = np.flatnonzero((time > step) & (np.abs(icell - final) > band))
-    if outside.size == 0:
-        raise MeasurementError(f"icell never leaves +-{band * 1e9:g} nA of its final value after the step, "
-                               "so there is no response to time")
-    index = outside[-1]
-    edge = final + math.copysign(band, icell[index] - final)
-    fraction = (edge - icell[index]) / (icell[index + 1] - icell[index])
-    crossing = time[index] + fraction * (time[index + 1] - time[index])
-    return float((crossing - step) * 1e3)
+    final = settled_value(time, icell, last, band, f"the last {window * 1e6:.0f} us")
+    after = slice(int(np.searchsorted(time, step, side="right")), len(time))
+    return (last_exit(time, icell, final, band, after, "after the step") - step) * 1e3
 
 
 def prestep_na(time, setpoint, icell, stop, window=500e-6):
@@ -128,7 +143,7 @@ def prestep_na(time, setpoint, icell, stop, window=500e-6):
     step, where the settling time is read, than over the window before it.
     """
     time, setpoint, icell, stop = finite_columns(10, time=time, setpoint=setpoint, icell=icell, stop=stop)
-    _check_time(time)
+    check_time(time)
     check_reaches_stop(time, stop)
     start, _ = step_edge(time, setpoint)
 
@@ -186,7 +201,7 @@ def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, stop, full_s
     arrays = finite_columns(10, time=time, setpoint=setpoint, isource=isource, re=re, we=we, iwe=iwe, out=out, vwe=vwe,
                             stop=stop)
     time, setpoint, isource, re, we, iwe, out, vwe, stop = arrays
-    _check_time(time)
+    check_time(time)
     check_reaches_stop(time, stop)
 
     plateaus = find_plateaus(time, setpoint, isource)
@@ -218,7 +233,7 @@ def powerup_excursion_mv(time, setpoint, isource, re, we, stop):
     plateau, in mV: the supply ramp and the loop's recovery from it."""
     time, setpoint, isource, re, we, stop = finite_columns(10, time=time, setpoint=setpoint, isource=isource, re=re,
                                                            we=we, stop=stop)
-    _check_time(time)
+    check_time(time)
     check_reaches_stop(time, stop)
     plateaus = find_plateaus(time, setpoint, isource)
     if not plateaus:

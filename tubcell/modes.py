@@ -3,8 +3,9 @@ from typing import NamedTuple
 
 import numpy as np
 
-from tubcell.measure import SETPOINT_TOLERANCE, SOURCE_TOLERANCE, check_reaches_stop, finite_columns, time_mean
-from tubcell.waveform import MeasurementError
+from tubcell.measure import (SETPOINT_TOLERANCE, SOURCE_TOLERANCE, SETTLING_LIMIT, check_reaches_stop, check_time,
+                             crossing_time, finite_columns, last_exit, settled_value, time_mean)
+from tubcell.waveform import MeasurementError, NotReached
 
 EDGE = 0.5  # of a command's swing, where an edge is timed
 LOW, HIGH = 0.1, 0.9  # of a command's swing, where an edge starts
@@ -12,17 +13,11 @@ SWING_TOLERANCE = 0.05  # of a command's swing, outside 0 to 1
 MINIMUM_SAMPLES = 10
 BAND = 3e-9  # A, of the settled cell current
 FINAL_WINDOW = 200e-6  # s
-SETTLE_LIMIT = 2e-3  # s, the longest settling time that a run must leave room for
 ARRIVAL = 2e-3  # V, from the set point
 CDL = 1e-9  # F, of the bench cell
 PROBE_TOLERANCE = 1e-9  # A, between the held cell current and the source
 RF_CURRENT = 10e-9  # A, the least held current that Rf is read from
 SLEEP_WINDOW = 300e-6  # s
-
-
-class NotReached(MeasurementError):
-    """A whole record in which the circuit never reaches the state that a figure is read in, such
-    as a current that never settles. The figure is then missing, and its row fails for want of it."""
 
 
 class Interval(NamedTuple):
@@ -35,20 +30,9 @@ class Interval(NamedTuple):
 
 
 # HELPERS
-def _check_time(time):
-    if not np.all(np.diff(time) > 0):
-        raise MeasurementError("time does not increase from sample to sample")
-
-
 def _check_command(name, command):
     if command.min() < -SWING_TOLERANCE or command.max() > 1 + SWING_TOLERANCE:
         raise MeasurementError(f"{name} spans {command.min():.3g} to {command.max():.3g}, not a command of 0 to 1")
-
-
-def _crossing(time, values, index, level):
-    """Time at which values pass level between samples index - 1 and index."""
-    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
-    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
 def intervals(time, command, high):
@@ -64,8 +48,8 @@ def intervals(time, command, high):
     for begin, stop in zip(bounds[:-1], bounds[1:]):
         if not state[begin]:
             continue
-        start = float(time[0]) if begin == 0 else _crossing(time, command, begin, EDGE)
-        end = float(time[-1]) if stop == len(time) else _crossing(time, command, stop, EDGE)
+        start = float(time[0]) if begin == 0 else crossing_time(time, command, begin, EDGE)
+        end = float(time[-1]) if stop == len(time) else crossing_time(time, command, stop, EDGE)
         steady = command[begin:stop] >= HIGH if high else command[begin:stop] <= LOW
         inside = np.flatnonzero(steady)
         last = begin + int(inside[-1]) if inside.size else begin - 1
@@ -82,16 +66,6 @@ def _final_window(time, interval, window, what):
     if interval.last + 1 - first < MINIMUM_SAMPLES:
         raise MeasurementError(f"fewer than {MINIMUM_SAMPLES} samples in the last {window * 1e6:.0f} us of {what}")
     return slice(first, interval.last + 1)
-
-
-def _settled_value(time, values, window, band, what):
-    """Time-weighted mean over a window, failing if the values stray more than band from it."""
-    final = time_mean(time[window], values[window])
-    drift = float(np.max(np.abs(values[window] - final)))
-    if drift > band:
-        raise NotReached(f"not settled: icell strays {drift * 1e9:.2f} nA from its final value {final * 1e9:.2f} nA "
-                               f"in the last {(time[window][-1] - time[window][0]) * 1e6:.0f} us of {what}")
-    return final
 
 
 def _describe(run):
@@ -113,22 +87,15 @@ def overshoot_mv(setpoint, re, we, run):
     return float(max(np.max(past), 0.0) * 1e3)
 
 
-def release_settle_ms(time, icell, run, band=BAND, window=FINAL_WINDOW, limit=SETTLE_LIMIT):
+def release_settle_ms(time, icell, run, band=BAND, window=FINAL_WINDOW, limit=SETTLING_LIMIT):
     """Time from the release until icell last leaves its final value +- band, in ms."""
     what = _describe(run)
     if run.end - run.start < limit + window:
         raise MeasurementError(f"{what} lasts {(run.end - run.start) * 1e3:.3f} ms, shorter than "
                                f"{limit * 1e3:g} ms and the {window * 1e6:.0f} us final window")
-    final = _settled_value(time, icell, _final_window(time, run, window, what), band, what)
-
-    outside = run.first + np.flatnonzero(np.abs(icell[run.first:run.last + 1] - final) > band)
-    if outside.size == 0:
-        raise NotReached(f"icell never leaves +-{band * 1e9:g} nA of its final value in {what}, "
-                               "so there is no response to time")
-    index = int(outside[-1])
-    edge = final + math.copysign(band, icell[index] - final)
-    crossing = _crossing(time, icell, index + 1, edge)
-    return (crossing - run.start) * 1e3
+    final_window = _final_window(time, run, window, what)
+    final = settled_value(time, icell, final_window, band, f"the last {window * 1e6:.0f} us of {what}")
+    return (last_exit(time, icell, final, band, slice(run.first, run.last + 1), f"in {what}") - run.start) * 1e3
 
 
 def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, run, cdl=CDL, window=FINAL_WINDOW,
@@ -172,7 +139,7 @@ def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, r
         raise NotReached(f"the potential never comes within {ARRIVAL * 1e3:g} mV of the set point of "
                                f"{target * 1e3:.1f} mV in {what}: it gets to {closest * 1e3:.1f} mV")
     index = run.first + int(reached[0])
-    arrival = _crossing(time, distance, index, -ARRIVAL) if distance[index - 1] < -ARRIVAL else float(time[index])
+    arrival = crossing_time(time, distance, index, -ARRIVAL) if distance[index - 1] < -ARRIVAL else float(time[index])
     arrival = max(arrival, run.start)
 
     # FINAL CURRENT
@@ -180,7 +147,7 @@ def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, r
     if time[final.start] <= arrival:
         raise NotReached(f"the potential arrives {(arrival - run.start) * 1e3:.3f} ms into {what}, inside "
                                f"its {window * 1e6:.0f} us final window")
-    current = _settled_value(time, icell, final, band, what)
+    current = settled_value(time, icell, final, band, f"the last {window * 1e6:.0f} us of {what}")
     largest = float(np.max(np.abs(out[span] - vwe[span]))) / rf
     if largest <= abs(current):
         raise NotReached(f"no estimate: the TIA carries at most {largest * 1e9:.1f} nA through Rf, no more "
@@ -214,7 +181,7 @@ def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, v
                             isource=isource, re=re, we=we, icell=icell, out=out, vwe=vwe)
     time, stop_time, hold, setpoint, isource, re, we, icell, out, vwe = arrays
     check_reaches_stop(time, stop_time)
-    _check_time(time)
+    check_time(time)
     _check_command("hold", hold)
     if hold[0] < EDGE:
         raise MeasurementError("hold is low at the start of the record, so the supply ramp is not held")
@@ -283,7 +250,7 @@ def sleep_figures(time, stop_time, hold, sleep, setpoint, re, we, idd, window=SL
                             setpoint=setpoint, re=re, we=we, idd=idd)
     time, stop_time, hold, sleep, setpoint, re, we, idd = arrays
     check_reaches_stop(time, stop_time)
-    _check_time(time)
+    check_time(time)
     _check_command("hold", hold)
     _check_command("sleep", sleep)
 

@@ -7,6 +7,12 @@ class MeasurementError(Exception):
     """A record that does not allow the measurement."""
 
 
+class NotReached(MeasurementError):
+    """A whole record in which the circuit never reaches the state that a figure is read in, such
+    as a current that never settles. A measurement that gives several figures may leave that one
+    out, so that its row fails for want of it while the others are still judged."""
+
+
 def read_table(path, names):
     """Return the columns `names` of a file written by wrdata with wr_singlescale and wr_vecnames.
 
