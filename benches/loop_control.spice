@@ -22,18 +22,27 @@ xbias VDDA 0 IREF bias_control bias_tia bias
 xcontrol VDDA 0 PLUS SENSE_GATE DRIVE bias_control ctrl_ota
 xtia VDDA 0 VWE WE WE OUT bias_tia tia_core
 vinject SENSE_GATE SENSE dc 0 ac 1
+iinject 0 SENSE_GATE dc 0 ac 0
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-ac dec 50 1 10meg
-let loop = -v(SENSE)/v(SENSE_GATE)
-let magnitude = db(loop)
-let phase = cph(loop)*180/pi
-meas ac ugf_hz when magnitude=0 fall=1
-meas ac phase_at_ugf find phase at=ugf_hz
-let pm = 180 + phase_at_ugf
-echo "pm_deg = $&pm"
+* Middlebrook's double injection, a voltage run and then a current run at the break. A voltage
+* source alone reads the gain high above 1 MHz, up to +11 dB in the control loop at 100 MHz,
+* because the impedances on either side of the break are alike there.
+ac dec 50 1 1g
+let voltage_ratio = -v(SENSE)/v(SENSE_GATE)
+alter vinject ac = 0
+alter iinject ac = 1
+ac dec 50 1 1g
+* vinject carries current from the gate side to the return side.
+let current_ratio = i(vinject)/(1 - i(vinject))
+let loop = (ac1.voltage_ratio*current_ratio - 1)/(ac1.voltage_ratio + current_ratio + 2)
+let loop_real = real(loop)
+let loop_imag = imag(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_control.txt loop_real loop_imag
 .endc
 .end

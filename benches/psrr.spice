@@ -20,8 +20,13 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-ac dec 20 10 1k
+ac dec 20 10 100k
 let rejection = -db(v(OUT))
 meas ac psrr_db find rejection at=100
+meas ac psrr_1khz_db find rejection at=1k
+meas ac psrr_10khz_db find rejection at=10k
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 .endc
 .end

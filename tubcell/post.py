@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from tubcell import measure, modes
+from tubcell import measure, modes, stability
 from tubcell.waveform import MeasurementError, read_table
 
 
@@ -51,8 +51,22 @@ def sleep(folder):
     return modes.sleep_figures(*(columns[name] for name in names))
 
 
+def loop(name):
+    def measurement(folder):
+        columns = read_table(folder / f"{name}.txt", ["frequency", "loop_real", "loop_imag"])
+        return stability.loop_figures(columns["frequency"], columns["loop_real"], columns["loop_imag"])
+    return measurement
+
+
+def kick(folder):
+    names = ["time", "stop_time", "kick", "setpoint", "out", "re"]
+    columns = read_table(folder / "kick.txt", names)
+    return stability.kick_figures(*(columns[name] for name in names))
+
+
 MEASUREMENTS = {"linearity": linearity, "step": step, "function": function, "noise": noise, "hold": hold,
-                "sleep": sleep}
+                "sleep": sleep,
+                "loop_control": loop("loop_control"), "loop_tia": loop("loop_tia"), "kick": kick}
 
 
 def main(arguments):
