@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := supply noise linearity tia_ac offset loop_control loop_tia step function hold sleep switches psrr bias leakage model
+BENCHES := supply noise linearity tia_ac offset loop_control loop_tia kick step function hold sleep switches psrr bias leakage model
 
 .PHONY: setup sim check test layout rules signoff gmid noise-breakdown plots crossings chrono datasheet clean
 
@@ -74,7 +74,7 @@ chrono: layout
 crossings: setup
 	@status=0; \
 	for corner in slow_cold fast_hot_low_supply slow_mos_fast_passives fast_mos_slow_passives; do \
-		for bench in bias loop_control loop_tia hold; do \
+		for bench in bias loop_control loop_tia kick hold; do \
 			signoff sim crossings/crossings.toml $$bench --corner $$corner --schematic -j 2 \
 				--out build/crossings/$$bench.$$corner || status=1; \
 		done; \
