@@ -23,7 +23,7 @@ GROUPS = [
     ("TIA mirror", r"xtia\.xamplifier\.xload"),
     ("TIA tail, sink, diode and drive", r"xtia\.xamplifier\."),
     ("Rf (rhigh)", r"xtia\.xfeedback\."),
-    ("control OTA input pair", r"xcontrol\.xp[12]\."),
+    ("control OTA input pair", r"xcontrol\.xp[12]_(source|drain)\."),
     ("control OTA mirror", r"xcontrol\.xm[12]\."),
     ("control OTA tail, sink, diode and drive", r"xcontrol\."),
     ("bias block", r"xbias\."),
