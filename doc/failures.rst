@@ -89,8 +89,8 @@ Finite-gain term taken from a follower sweep
   cell current from RE over +-300 nA; the model takes the move of RE per unit current (the
   shift). The TIA's shift comes the same way from its transimpedance sweep.
 
-Supply rejection (stretch row, open)
-------------------------------------
+Supply rejection
+----------------
 
 - Failure: output supply rejection at 100 Hz is 23 to 29 dB against the 60 dB stretch row (psrr
   bench in the sign-off run).
@@ -125,11 +125,150 @@ Supply rejection (stretch row, open)
 
   A capacitor from FIRST to VDD only makes FIRST follow VDD harder, which it already does; the
   current through Cc is unchanged, and the extra load costs phase margin.
-- Out of reach in the present topology: the path goes away only when the compensated node does not
-  follow VDD, that is an NMOS output stage (a PMOS pair folded onto NMOS) or Cc returned through a
-  cascode node referred to VSS (indirect compensation). Even then the TIA's own path leaves 56 dB,
-  below the 60 dB row, so both OTAs need the change, and the TIA's is drawn. The row is a stretch
-  row and gates nothing; it stays printed as missed with its best figure.
+- Fix: the path goes away only when the compensated node does not follow VDD. An NMOS output
+  stage would need a PMOS pair, which does not fit the 0.35 to 0.75 V input window, so Cc returns
+  to the middle node of a split-length input pair instead (indirect compensation, next note). The
+  TIA's own path, 54.6 to 58.0 dB alone, is the TIA's part of the same change.
+
+Indirect compensation of the control OTA
+----------------------------------------
+
+- Failure: with each pair device of ctrl_ota drawn as two series halves on one gate and Cc
+  returned from OUT to the middle node of the output side, today's Cc of 32 pF put the control
+  loop's crossover above the 5305 Hz row, and a larger Cc that mended it gave the TIA loop three
+  0 dB crossings and 9.9 dB of gain margin.
+- Cause: in weak inversion only the share L_source / L of Cc's current reaches FIRST (half for
+  equal halves); the rest enters the tail as common mode. Above gm/Cc of the split node (a few kHz)
+  the current through Cc stops rising with frequency, so the control loop gain levels off near
+  gm1/gm_split = 1/n (about -2.5 dB) instead of falling, whatever the ratio of the halves. The same
+  flat feedback makes CE look inductive to the cell, L = C(FIRST) / (gm6 gm_split), about 70 mH with
+  the 192/2 um output PMOS: in series with Cdl it notches the TIA loop near 20 kHz, and the TIA's
+  loop gain rises again behind it.
+- Attempts, numbered on from the review's trial. "Scratch" means scratch copies of the
+  loop_control, loop_tia and psrr decks with ctrl_ota as a schematic and tia_core extracted; the
+  control OTA alone is a scratch psrr deck with the TIA's supply held clean. Crossovers are the
+  largest over the corners, at Rs of 1 kOhm.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Control crossover, margins
+       - Supply rejection at 100 Hz, typical, slow, fast
+       - Result
+     * - 1. Split pair in both OTAs, today's currents and Cc (design review P2, scratch, schematic)
+       - 6.7 to 6.9 kHz; ctrl_ota split alone 6.0 kHz at slow
+       - 55.8, 50.4, 53.2 dB; ctrl_ota split alone 36.0 dB at slow
+       - crossover over the row; the TIA loop oscillates
+     * - 2. ctrl_ota split alone, halves 24/3 and 24/3 um, Cc 32 pF (scratch)
+       - 6.0, 6.1, 5.8 kHz; phase margin 102 deg or more
+       - 63.6, 63.6, 59.7 dB; control OTA alone 61.3, 58.4, 58.2 dB
+       - crossover over the row; our slow figure differs from the review's 36.0 dB, not traced
+     * - 3. As 2, source and drain halves 2/4, 4/2, 4.5/1.5 and 5/1 um (scratch)
+       - 6.1 to 6.9 kHz at slow for every ratio
+       - not run
+       - the ratio does not move the level-off, as the cause says
+     * - 4. As 2, Cc 48 pF in six units (loop_control, loop_tia and psrr benches by signoff sim, extracted core)
+       - 4.09 kHz, phase margin 112.6 deg, gain margin 22.3 dB
+       - 69.8, 73.5, 60.6 dB; control OTA alone 58.5, 55.4, 57.4 dB (scratch)
+       - loop_tia: three crossings at every corner and Rs, gain margin 9.9 to 11.1 dB
+     * - 5. As 4 with Cc 16 pF, the output PMOS at 96/1 um and a lead from FIRST to VDD (2 MOhm rhigh, 24 pF) (same benches and hold bench)
+       - 4.11 kHz, phase margin 54.6 deg; TIA one crossing, 12.2 dB
+       - 63.2, 62.8, 62.9 dB; control OTA alone 59.0, 61.7, 61.7 dB (scratch)
+       - release overshoot 73.9 mV at fast, Rs 10 kOhm: the lead capacitor discharges while FIRST sits at VDD and the 25 nA tail must recharge it
+     * - 6. As 4 with the output PMOS at 48/0.5 um (scratch, hold bench at slow)
+       - 3.9 kHz; TIA one crossing, 14.9 to 17.4 dB
+       - 67.6, 67.4, 65.2 dB
+       - the hold bench stopped at slow, Rs 1 kOhm (timestep too small at node iref in the supply ramp)
+     * - 7. As 4 with the output PMOS at 96/1 um (settled)
+       - see below
+       - see below
+       - every row met
+
+  The lead of attempt 5 carries no ripple, since both its ends follow VDD, but the rhigh body's
+  capacitance to VSS cost 2 dB of the control OTA's own rejection (scratch, typical). A capacitor at FIRST also
+  holds the wrong voltage after FIRST has slewed to a rail, which is what the release overshoot
+  measures.
+- Fix: attempt 7. The pair keeps its gate area and current (halves of 24/3 um, 25 nA tail), Cc is
+  48 pF in six 8 pF units from OUT to the middle node, and the output PMOS is drawn at 96/1 um
+  instead of 192/2 um, which quarters the gate load on FIRST and with it the inductance. The TIA
+  loop then crosses once, at 9.9 to 11.5 kHz instead of near 60 to 70 kHz, and behind the notch
+  its gain stays at least 4.3 dB below 0 dB (fast, Rs 1 kOhm, scratch). Figures from signoff sim
+  of each bench at the three corners and both Rs, schematic ctrl_ota with the extracted core:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Worst
+       - Range
+     * - Control loop crossover
+       - 3875 Hz (slow, Rs 1 kOhm)
+       - 3168 to 3875 Hz
+     * - Control loop phase margin, gain margin, crossings
+       - 114.5 deg, 19.9 dB, one
+       - 114.5 to 131.1 deg, 19.9 to 22.0 dB
+     * - TIA loop phase margin, gain margin, crossings
+       - 69.7 deg, 11.7 dB (fast, Rs 1 kOhm), one
+       - 69.7 to 98.9 deg, 11.7 to 13.5 dB
+     * - Kick ratio, TIA and control
+       - 0.0050 and 0.00032
+       -
+     * - Supply rejection at 100 Hz (psrr bench)
+       - 64.4 dB (fast)
+       - 68.5, 74.2, 64.4 dB at typical, slow, fast, both Rs alike
+     * - Control OTA alone, TIA supply held clean (scratch psrr deck)
+       - 55.6 dB (slow)
+       - 58.8, 55.6, 60.4 dB
+     * - TIA alone, control OTA supply held clean (scratch psrr deck)
+       - 54.6 dB (slow)
+       - 56.4, 54.6, 58.0 dB
+     * - Input noise, settling, potential error (30 samples)
+       - 14.5 pA, 0.22 ms, 2.04 mV
+       - noise 14.3 pA with the unsplit pair (fast, Rs 10 kOhm)
+     * - Release overshoot, release settling
+       - 14.5 mV, 0.78 ms
+       -
+
+  The whole circuit's rejection is higher than either OTA's alone because the two residual paths
+  partly cancel at OUT, so the 60 dB row is met here by that cancellation and is not yet proven:
+  with a TIA that no longer passes ripple, the figure falls toward the control OTA's own 55.6 dB at
+  slow. What is left in the control OTA is the split node's own motion: FIRST follows VDD, and the
+  drain half's output conductance moves the middle node by about -33 dB of the ripple, which Cc
+  then carries as before. A drain half of 6 um instead of 3 um gained 1.4 to 1.6 dB at slow
+  (scratch).
+
+  The planted fault miller_cap_to_ground now returns the Cc units to VSS instead of the middle
+  node; loop_control reads 27.0 to 41.8 deg with it (signoff sim on a patched copy). The planted
+  mirror fault still reads 19.4 to 24.0 mV in model_potential.
+
+Transient runs stopped with the split pair at the slow corner
+-------------------------------------------------------------
+
+- Failure: with the split pair, 2 of the 30 mismatch samples of the offset bench at slow stopped
+  in the supply ramp ("timestep too small", node iref, the first at 6.8 us), and so did the sleep
+  bench at slow with Rs of 1 kOhm at 6.02 ms (node vwe), in signoff sim of each bench. With the
+  unsplit pair the sleep bench runs there, and the offset bench runs all its samples in the
+  sign-off run.
+- Cause: not proven. The middle node of the mirror side had only the halves' junctions on it, and
+  while the supply ramps or sleeps, both halves are off, so it is nearly undriven.
+- Fix: each middle node carries the estimated wire load of the route between the interleaved
+  halves (30 fF, as the layout of a common-centroid split pair needs). With it the offset bench ran
+  all 30 samples at each corner and the sleep, hold and function benches ran at every corner and
+  Rs. We read it as a numerical hazard that a small change can bring back.
+
+A second operating point with the cell near VDD
+-----------------------------------------------
+
+- Failure: in a scratch psrr deck with the output PMOS at 72/0.75 um, the operating point at
+  typical with Rs of 1 kOhm came out with RE at 1.146 V, WE at 1.137 V and OUT at 1.08 V, and the
+  rejection read 27.6 dB; with Rs of 10 kOhm the same deck found the right point.
+- Cause: with RE far above the 0.35 to 0.75 V window, the control pair's tail (0.98 V) sits above
+  its drain FIRST (0.88 V), so the pair no longer gives gain of the right sign, and a state with
+  the whole cell near VDD holds. The .op solver can land in it; the transient benches, which start
+  from a supply ramp, did not in any run we made.
+- Fix: none in this change; the settled design's operating points are the right ones at every
+  corner and Rs of the benches. A start-up check of the cell's common mode belongs with the modes.
 
 Cell potential excursion at power-up (closed by the hold mode)
 --------------------------------------------------------------
