@@ -23,7 +23,7 @@ XM2 FIRST MIRROR VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.3
 * Above gm/Cc of the split node CE looks inductive to the cell, L = C(FIRST) / (gm6 gm_split), and
 * with Cdl this notches the TIA loop and adds 0 dB crossings. XO is drawn at l=1u, not 2u, to
 * quarter its gate load on FIRST and so the inductance.
-XO OUT FIRST VDD VDD sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.64u pd=99.04u ; w/l 96 matches the mirror current density at 1.2 uA; see OUTPUT STAGE
+XO OUT FIRST VDD VDD sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.64u pd=99.04u ; w/l 96 matches the mirror current density at 1.2 uA, l=1u as above
 XS01 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 42 units, 1.2 uA, gm6 near 30 uS against the 1 nF cell
 XS02 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode unit
 XS03 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode unit
