@@ -248,6 +248,27 @@ def hold(runs):
     save(figure, "hold")
 
 
+# SUPPLY REJECTION
+def supply_rejection(runs):
+    figure, axes = new_figure()
+    for corner, colour in CORNERS:
+        for path in runs.files("psrr", corner, "psrr.txt"):
+            # The run at the deck's own Rs repeats the one at 10 kOhm for the stretch row.
+            if "_rs_" not in path.parent.name:
+                continue
+            table = read_table(path, ["frequency", "rejection"])
+            rs = point_of(path)
+            axes.semilogx(table["frequency"], table["rejection"], color=colour, lw=1, ls="-" if rs >= 10 else ":",
+                          label=f"{corner}, Rs {rs:g} kOhm")
+    axes.axhline(60, color="k", lw=0.8, ls="--", label="60 dB at 100 Hz")
+    axes.axvline(100, color="k", lw=0.5, ls=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("-20 log |v(OUT) / v(VDD)| (dB)")
+    axes.legend(fontsize=7)
+    axes.set_title(f"psrr bench, {core_source()}, typical, slow and fast", fontsize=9)
+    save(figure, "supply_rejection")
+
+
 # CHRONOAMPEROMETRY
 def chronoamperometry(runs):
     front_end = chrono.load(runs.default_file("model", "fast", "parameters.json"))
@@ -275,6 +296,7 @@ PLOTS = {
     "step_response": step_response,
     "linearity_residual": linearity_residual,
     "hold": hold,
+    "supply_rejection": supply_rejection,
     "chrono": chronoamperometry,
 }
 
