@@ -5,6 +5,14 @@ cdl RE WE 1n
 rct RE WE 1meg
 .ends
 
+* CELL ON THE PATCH
+* The electrolyte couples to the body and the patch ground, so a held cell sees its common mode
+* move. The hold and sleep benches use this cell, so that such a move shows as potential.
+.subckt bench_cell_grounded CE RE WE
+xcell CE RE WE bench_cell
+cground RE 0 100p
+.ends
+
 * REFERENCE THROUGH SOURCE IMPEDANCE
 * With ramp=1 the reference rises with the supply, so that a transient from a supply ramp starts
 * from an operating point with every node at 0 V; the dc value serves .op, .ac, .dc and .noise.

@@ -10,12 +10,13 @@ xwe VWE bench_reference level=0.55 ramp=1 rise=100u
 
 * SCHEDULE
 * Power-up held and a release at 0 mV, then releases at +200 and -200 mV, each set while held.
-* The last release is at -200 mV with the source at -100 nA, so that I_WE reaches -300 nA.
-vset_source vset_ideal 0 pwl(0 0 100u 0.55 5.5m 0.55 5.51m 0.75 9.5m 0.75 9.51m 0.35)
+* The last two releases are at full scale: -200 mV with the source at -100 nA, then +200 mV with
+* the source at +100 nA, so that I_WE reaches -300 and +300 nA.
+vset_source vset_ideal 0 pwl(0 0 100u 0.55 5.5m 0.55 5.51m 0.75 9.5m 0.75 9.51m 0.35 17.5m 0.35 17.51m 0.75)
 rset vset_ideal VSET 10k
 vhold_command hold_command 0 pwl(0 1 3m 1 3.0001m 0 5m 0 5.0001m 1 6m 1 6.0001m 0 9m 0 9.0001m 1
-+ 10m 1 10.0001m 0 13m 0 13.0001m 1 14m 1 14.0001m 0)
-vcommand command 0 pwl(0 0 13.5m 0 13.51m -0.1)
++ 10m 1 10.0001m 0 13m 0 13.0001m 1 14m 1 14.0001m 0 17m 0 17.0001m 1 18m 1 18.0001m 0)
+vcommand command 0 pwl(0 0 13.5m 0 13.51m -0.1 17.5m -0.1 17.51m 0.1)
 gsource 0 CELL_WE command 0 1u
 
 * CONTROL PINS
@@ -26,13 +27,13 @@ rsleep SLEEP 0 1k
 
 * CIRCUIT
 xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
-xcell CE RE CELL_WE bench_cell
+xcell CE RE CELL_WE bench_cell_grounded
 vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
 option method=gear
-let stop = 18m
+let stop = 21m
 tran 0.5u $&stop 0 5u
 let stop_time = time*0 + stop
 let hold = v(hold_command)

@@ -23,7 +23,7 @@ rsleep sleep_ideal SLEEP 1k
 
 * CIRCUIT
 xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
-xcell CE RE CELL_WE bench_cell
+xcell CE RE CELL_WE bench_cell_grounded
 vprobe CELL_WE WE 0
 cload OUT 0 5p
 
@@ -38,8 +38,9 @@ let setpoint = v(xset.ideal) - v(xwe.ideal)
 let re = v(RE)
 let we = v(WE)
 let idd = -i(vdd)
+let vwe = v(VWE)
 set wr_singlescale
 set wr_vecnames
-wrdata sleep.txt stop_time hold sleep setpoint re we idd
+wrdata sleep.txt stop_time hold sleep setpoint re we idd vwe
 .endc
 .end
