@@ -64,23 +64,29 @@ class Run(NamedTuple):
     peaks: tuple = ()  # times after the release that are sampled exactly
 
 
+DELAY = 20e-6  # s, from a release until the potential leaves 0 mV on a step run
+AWAY = 10e-6  # s, after a release, where a step run's potential peaks away from its set point
+
+
 def powerup_run(release=3e-3, rise=5e-3, bump=4e-3):
     return Run(release, rise, 0.0, 0.0, lambda after: bump * gaussian(after, 0.4e-3, 50e-6),
                lambda after: 20e-9 * np.exp(-after / 100e-6), (0.4e-3,))
 
 
-def step_run(release, rise, setpoint, overshoot, amplitude, tau):
-    """A release that passes the set point by `overshoot` at 0.5 ms and whose cell current
-    settles as amplitude e^(-t/tau) onto E/Rct."""
+def step_run(release, rise, setpoint, overshoot, amplitude, tau, away=0.0):
+    """A release that first moves `away` from the set point at 10 us, leaves 0 mV at 20 us, passes
+    the set point by `overshoot` at 0.5 ms, and whose cell current settles as
+    amplitude e^(-t/tau) onto E/Rct."""
     def potential(after):
         past = math.copysign(overshoot, setpoint) * gaussian(after, 0.5e-3, 20e-6)
-        return setpoint * (1 - np.exp(-after / 20e-6)) + past
+        wrong = -math.copysign(away, setpoint) * gaussian(after, AWAY, 2e-6)
+        return setpoint * (1 - np.exp(-np.maximum(after - DELAY, 0.0) / 20e-6)) + past + wrong
 
     return Run(release, rise, setpoint, 0.0, potential, lambda after: setpoint / RCT + amplitude * np.exp(-after / tau),
-               (0.5e-3,))
+               (AWAY, 0.5e-3))
 
 
-def full_scale_run(release=14e-3, setpoint=-0.2, current=-300e-9, reach=0.22):
+def full_scale_run(release=14e-3, rise=17e-3, setpoint=-0.2, current=-300e-9, reach=0.22):
     """A release whose potential rises as reach (1 - e^(-t/1 ms)) until it meets the set point,
     with the TIA at its rail while the cell takes more than RAIL / RF."""
     def potential(after):
@@ -89,18 +95,21 @@ def full_scale_run(release=14e-3, setpoint=-0.2, current=-300e-9, reach=0.22):
     def cell(after):
         return setpoint / RCT + math.copysign(200e-9, current) * np.exp(-after / 0.3e-3)
 
-    return Run(release, None, setpoint, current - setpoint / RCT, potential, cell)
+    return Run(release, rise, setpoint, current - setpoint / RCT, potential, cell)
 
 
-def standard_runs(overshoots=(12e-3, 5e-3), settles=((150e-9, 250e-6), (-80e-9, 200e-6)), bump=4e-3, **full_scale):
-    return [powerup_run(bump=bump), step_run(6e-3, 9e-3, 0.2, overshoots[0], *settles[0]),
-            step_run(10e-3, 13e-3, -0.2, overshoots[1], *settles[1]), full_scale_run(**full_scale)]
+def standard_runs(overshoots=(12e-3, 5e-3), settles=((150e-9, 250e-6), (-80e-9, 200e-6)), bump=4e-3,
+                  aways=(3e-3, 6e-3), reaches=(0.3, 0.22)):
+    return [powerup_run(bump=bump), step_run(6e-3, 9e-3, 0.2, overshoots[0], *settles[0], away=aways[0]),
+            step_run(10e-3, 13e-3, -0.2, overshoots[1], *settles[1], away=aways[1]),
+            full_scale_run(14e-3, 17e-3, -0.2, -300e-9, reaches[1]), full_scale_run(18e-3, None, 0.2, 300e-9, reaches[0])]
 
 
-def hold_record(runs=None, stop=20e-3, powerup=8e-3, glitch=50e-3, probe_carries_source=True):
+def hold_record(runs=None, stop=22e-3, powerup=8e-3, glitch=50e-3, probe_carries_source=True, deviation=25e-3):
     """Columns of a hold record. While held the potential is 0, but for a power-up bump at 0.3 ms
     and a glitch 0.5 ms into the second hold, and the probe passes the source; a switch closing
-    30 % into a rise of hold discharges the cell through the probe."""
+    30 % into a rise of hold discharges the cell through the probe. WE strays from VWE by
+    `deviation` at 1 ms."""
     runs = standard_runs() if runs is None else runs
     edges = []
     for run in runs:
@@ -116,7 +125,7 @@ def hold_record(runs=None, stop=20e-3, powerup=8e-3, glitch=50e-3, probe_carries
         setpoints += [before.setpoint, run.setpoint]
         source_corners += [before.rise + 0.5e-3, before.rise + 0.51e-3]
         sources += [before.source, run.source]
-    extra = edge_samples(edges) + setpoint_corners + source_corners + [0.3e-3, glitch_time]
+    extra = edge_samples(edges) + setpoint_corners + source_corners + [0.3e-3, 1e-3, glitch_time]
     extra += [run.release + peak for run in runs for peak in run.peaks]
 
     time = grid(stop, extra)
@@ -137,9 +146,10 @@ def hold_record(runs=None, stop=20e-3, powerup=8e-3, glitch=50e-3, probe_carries
         icell[closing] += math.copysign(400e-6, run.setpoint) * np.exp(-(time[closing] - close) / 2e-6)
 
     vwe = supply_ramp(time)
+    we = vwe + deviation * gaussian(time, 1e-3, 30e-6)
     out = vwe + np.clip(-RF * icell, -RAIL, RAIL)
     return {"time": time, "stop_time": np.full_like(time, stop), "hold": hold, "setpoint": setpoint,
-            "isource": isource, "re": vwe + potential, "we": vwe.copy(), "icell": icell, "out": out, "vwe": vwe}
+            "isource": isource, "re": we + potential, "we": we, "icell": icell, "out": out, "vwe": vwe}
 
 
 def settle_expected(amplitude, tau):
@@ -150,13 +160,21 @@ def arrival_expected(setpoint=-0.2, reach=0.22):
     return 1e-3 * math.log(reach / (reach - abs(setpoint) + 2e-3)) * 1e3
 
 
-def estimate_expected(setpoint=-0.2, current=-300e-9, rail=RAIL, cdl=1e-9):
-    return cdl * abs(setpoint) / (rail / RF - abs(current)) * 1e3
+def estimate_expected(setpoint=-0.2, current=-300e-9, rail=RAIL, cdl=1e-9, rct=RCT):
+    """The exponential of the measurement: the TIA's rail current less the source, into Cdl || Rct."""
+    source = current - setpoint / RCT
+    reach = rct * (rail / RF - math.copysign(1, setpoint) * source)
+    return rct * cdl * math.log(reach / (reach - abs(setpoint) + 2e-3)) * 1e3
 
 
 def cut(columns, end):
     keep = columns["time"] <= end
     return {name: values[keep] for name, values in columns.items()}
+
+
+FULL_SCALE_FIGURES = {"release_full_scale_ms", "release_full_scale_positive_ms", "release_full_scale_negative_ms",
+                      "release_estimate_positive_ms", "release_estimate_negative_ms", "full_scale_current_positive_na",
+                      "full_scale_current_negative_na"}
 
 
 # HOLD
@@ -165,30 +183,81 @@ def cut(columns, end):
 def test_hold_known_figures(overshoots, settles):
     figures = modes.hold_figures(**hold_record(standard_runs(overshoots, settles)))
     positive, negative = (settle_expected(*settle) for settle in settles)
-    assert list(figures) == ["powerup_mv", "overshoot_mv", "overshoot_positive_mv", "overshoot_negative_mv",
+    assert list(figures) == ["powerup_mv", "we_deviation_mv", "overshoot_mv", "overshoot_positive_mv",
+                             "overshoot_negative_mv", "excursion_mv", "excursion_positive_mv", "excursion_negative_mv",
                              "settle_ms", "settle_positive_ms", "settle_negative_ms", "release_full_scale_ms",
-                             "release_estimate_ms", "full_scale_current_na"]
+                             "release_full_scale_positive_ms", "release_estimate_positive_ms",
+                             "full_scale_current_positive_na", "release_full_scale_negative_ms",
+                             "release_estimate_negative_ms", "full_scale_current_negative_na"]
     assert figures == {
         "powerup_mv": pytest.approx(8.0, rel=1e-6),
+        "we_deviation_mv": pytest.approx(25.0, rel=1e-6),
         "overshoot_mv": pytest.approx(12.0, rel=1e-6),
         "overshoot_positive_mv": pytest.approx(overshoots[0] * 1e3, rel=1e-6),
         "overshoot_negative_mv": pytest.approx(overshoots[1] * 1e3, rel=1e-6),
+        "excursion_mv": pytest.approx(6.0, rel=1e-6),
+        "excursion_positive_mv": pytest.approx(3.0, rel=1e-6),
+        "excursion_negative_mv": pytest.approx(6.0, rel=1e-6),
         "settle_ms": pytest.approx(max(positive, negative), rel=1e-3),
         "settle_positive_ms": pytest.approx(positive, rel=1e-3),
         "settle_negative_ms": pytest.approx(negative, rel=1e-3),
-        "release_full_scale_ms": pytest.approx(arrival_expected(), rel=1e-4),
-        "release_estimate_ms": pytest.approx(estimate_expected(), rel=1e-4),
-        "full_scale_current_na": pytest.approx(-300.0, rel=1e-6),
+        "release_full_scale_ms": pytest.approx(arrival_expected(-0.2, 0.22), rel=1e-4),
+        "release_full_scale_positive_ms": pytest.approx(arrival_expected(0.2, 0.3), rel=1e-4),
+        "release_estimate_positive_ms": pytest.approx(estimate_expected(0.2, 300e-9), rel=1e-4),
+        "full_scale_current_positive_na": pytest.approx(300.0, rel=1e-4),
+        "release_full_scale_negative_ms": pytest.approx(arrival_expected(-0.2, 0.22), rel=1e-4),
+        "release_estimate_negative_ms": pytest.approx(estimate_expected(-0.2, -300e-9), rel=1e-4),
+        "full_scale_current_negative_na": pytest.approx(-300.0, rel=1e-4),
     }
 
 
 def test_hold_known_values_by_hand():
-    # ln(150/3) 0.25 ms, ln(80/3) 0.2 ms, ln(10) 1 ms, and 200 pC over 319.5 - 300 nA.
+    # ln(150/3) 0.25 ms, ln(80/3) 0.2 ms, ln(220/22) 1 ms and ln(300/102) 1 ms; the estimate has
+    # 319.55 nA at the rail less the 100 nA source, 219.55 mV across Rct, and needs 198 mV of it.
     figures = modes.hold_figures(**hold_record())
     assert figures["settle_positive_ms"] == pytest.approx(0.978, abs=1e-3)
     assert figures["settle_negative_ms"] == pytest.approx(0.657, abs=1e-3)
+    assert figures["release_full_scale_negative_ms"] == pytest.approx(2.303, abs=1e-3)
+    assert figures["release_full_scale_positive_ms"] == pytest.approx(1.079, abs=1e-3)
     assert figures["release_full_scale_ms"] == pytest.approx(2.303, abs=1e-3)
-    assert figures["release_estimate_ms"] == pytest.approx(10.23, abs=0.01)
+    assert figures["release_estimate_negative_ms"] == pytest.approx(2.321, abs=1e-3)
+    assert figures["release_estimate_positive_ms"] == pytest.approx(2.321, abs=1e-3)
+
+
+@pytest.mark.parametrize("reaches", [(0.3, 0.22), (0.22, 0.3)])
+def test_full_scale_worst_sign_in_both_orders(reaches):
+    figures = modes.hold_figures(**hold_record(standard_runs(reaches=reaches)))
+    positive, negative = arrival_expected(0.2, reaches[0]), arrival_expected(-0.2, reaches[1])
+    assert figures["release_full_scale_positive_ms"] == pytest.approx(positive, rel=1e-4)
+    assert figures["release_full_scale_negative_ms"] == pytest.approx(negative, rel=1e-4)
+    assert figures["release_full_scale_ms"] == pytest.approx(max(positive, negative), rel=1e-4)
+
+
+@pytest.mark.parametrize("aways, expected", [((3e-3, 6e-3), 6.0), ((6e-3, 3e-3), 6.0), ((0.0, 2e-3), 2.0),
+                                             ((0.0, 0.0), 0.0)])
+def test_excursion_worst_sign(aways, expected):
+    figures = modes.hold_figures(**hold_record(standard_runs(aways=aways)))
+    assert figures["excursion_positive_mv"] == pytest.approx(aways[0] * 1e3, rel=1e-6, abs=1e-9)
+    assert figures["excursion_negative_mv"] == pytest.approx(aways[1] * 1e3, rel=1e-6, abs=1e-9)
+    assert figures["excursion_mv"] == pytest.approx(expected, rel=1e-6, abs=1e-9)
+
+
+def test_excursion_counts_the_full_scale_releases():
+    # At 5 us the positive full-scale release has risen by 0.3 V (1 - e^-0.005), 1.496 mV, and
+    # dips 9 mV below it.
+    runs = standard_runs(aways=(1e-3, 1e-3))
+    rise = runs[4].potential
+    runs[4] = runs[4]._replace(potential=lambda after: rise(after) - 9e-3 * gaussian(after, 5e-6, 1e-6), peaks=(5e-6,))
+    figures = modes.hold_figures(**hold_record(runs))
+    assert figures["excursion_positive_mv"] == pytest.approx(9.0 - 300 * (1 - math.exp(-0.005)), rel=1e-3)
+    assert figures["excursion_negative_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("deviation", [25e-3, -40e-3])
+def test_we_deviation_either_sign(deviation):
+    figures = modes.hold_figures(**hold_record(deviation=deviation))
+    assert figures["we_deviation_mv"] == pytest.approx(abs(deviation) * 1e3, rel=1e-6)
+    assert figures["powerup_mv"] == pytest.approx(8.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("powerup, bump, expected", [(8e-3, -3e-3, 8.0), (-3e-3, 11e-3, 11.0), (-6e-3, 2e-3, 6.0)])
@@ -205,51 +274,56 @@ def test_overshoot_zero_when_the_potential_never_passes():
 
 
 def test_schedule_found_from_the_record():
-    # Every release and rise later, and the runs of unequal length.
+    # Every release and rise later, the runs of unequal length, and the signs in another order.
     runs = [powerup_run(2.6e-3, 4.4e-3), step_run(5.3e-3, 8.1e-3, -0.2, 9e-3, -60e-9, 150e-6),
-            step_run(9.2e-3, 12.4e-3, 0.2, 3e-3, 120e-9, 300e-6), full_scale_run(13.4e-3, setpoint=0.2, current=290e-9)]
-    figures = modes.hold_figures(**hold_record(runs, stop=21.5e-3))
+            step_run(9.2e-3, 12.4e-3, 0.2, 3e-3, 120e-9, 300e-6),
+            full_scale_run(13.4e-3, 16.9e-3, setpoint=0.2, current=290e-9, reach=0.25),
+            full_scale_run(17.7e-3, None, setpoint=-0.2, current=-280e-9, reach=0.21)]
+    figures = modes.hold_figures(**hold_record(runs, stop=22.5e-3))
     assert figures["overshoot_negative_mv"] == pytest.approx(9.0, rel=1e-6)
     assert figures["overshoot_positive_mv"] == pytest.approx(3.0, rel=1e-6)
     assert figures["settle_negative_ms"] == pytest.approx(settle_expected(60e-9, 150e-6), rel=1e-3)
     assert figures["settle_positive_ms"] == pytest.approx(settle_expected(120e-9, 300e-6), rel=1e-3)
-    assert figures["release_full_scale_ms"] == pytest.approx(arrival_expected(0.2), rel=1e-4)
-    assert figures["release_estimate_ms"] == pytest.approx(estimate_expected(0.2, 290e-9), rel=1e-4)
-    assert figures["full_scale_current_na"] == pytest.approx(290.0, rel=1e-6)
+    assert figures["release_full_scale_positive_ms"] == pytest.approx(arrival_expected(0.2, 0.25), rel=1e-4)
+    assert figures["release_full_scale_negative_ms"] == pytest.approx(arrival_expected(-0.2, 0.21), rel=1e-4)
+    assert figures["release_estimate_positive_ms"] == pytest.approx(estimate_expected(0.2, 290e-9), rel=1e-4)
+    assert figures["release_estimate_negative_ms"] == pytest.approx(estimate_expected(-0.2, -280e-9), rel=1e-4)
+    assert figures["full_scale_current_positive_na"] == pytest.approx(290.0, rel=1e-4)
+    assert figures["full_scale_current_negative_na"] == pytest.approx(-280.0, rel=1e-4)
 
 
-def test_cdl_scales_the_estimate():
-    figures = modes.hold_figures(**hold_record(), cdl=2.2e-9)
-    assert figures["release_estimate_ms"] == pytest.approx(estimate_expected(cdl=2.2e-9), rel=1e-4)
+def test_cdl_and_rct_scale_the_estimate():
+    figures = modes.hold_figures(**hold_record(), cdl=2.2e-9, rct=1.5e6)
+    assert figures["release_estimate_negative_ms"] == pytest.approx(
+        estimate_expected(cdl=2.2e-9, rct=1.5e6), rel=1e-4)
 
 
 def test_run_intervals_stop_where_hold_starts_to_rise():
     record = hold_record()
     runs = modes.intervals(record["time"], record["hold"], high=False)
-    assert [run.start for run in runs] == pytest.approx([3e-3, 6e-3, 10e-3, 14e-3], abs=1e-12)
-    assert [run.end for run in runs] == pytest.approx([5e-3, 9e-3, 13e-3, 20e-3], abs=1e-12)
+    assert [run.start for run in runs] == pytest.approx([3e-3, 6e-3, 10e-3, 14e-3, 18e-3], abs=1e-12)
+    assert [run.end for run in runs] == pytest.approx([5e-3, 9e-3, 13e-3, 17e-3, 22e-3], abs=1e-12)
     for run in runs[:-1]:
         assert record["time"][run.last] == pytest.approx(run.end - EDGE_TIME / 2, abs=1e-12)
         assert record["hold"][run.last + 1] > modes.LOW
 
 
-def test_lower_rail_leaves_no_estimate():
-    # 0.39 V over 1.33 MOhm is 293 nA, less than the 300 nA that the cell takes.
-    record = hold_record()
-    record["out"] = record["vwe"] + np.clip(record["out"] - record["vwe"], -0.39, 0.39)
+def test_smaller_rct_leaves_no_estimate():
+    # The 219.55 nA left for the cell holds only 197.6 mV across 0.9 MOhm, short of 198 mV.
     with pytest.raises(MeasurementError, match="no estimate"):
-        modes.hold_figures(**record)
+        modes.hold_figures(**hold_record(), rct=0.9e6)
 
 
 def test_full_scale_release_that_never_arrives_fails():
-    # 190 mV (1 - e^-6) at the end of the record
-    with pytest.raises(MeasurementError, match="never comes within 2 mV .* gets to -189.5 mV"):
-        modes.hold_figures(**hold_record(standard_runs(reach=0.19)))
+    # 190 mV (1 - e^-3) at the end of the run
+    with pytest.raises(MeasurementError, match="never comes within 2 mV .* gets to -180.5 mV"):
+        modes.hold_figures(**hold_record(standard_runs(reaches=(0.3, 0.19))))
 
 
 def test_full_scale_release_inside_the_final_window_fails():
+    # ln(209.5/11.5) ms is 2.90 ms, after the 2.8 ms at which the final window of the last run starts.
     with pytest.raises(MeasurementError, match="inside"):
-        modes.hold_figures(**hold_record(stop=16.4e-3))
+        modes.hold_figures(**hold_record(standard_runs(reaches=(0.2095, 0.22)), stop=21e-3))
 
 
 def test_settling_that_never_ends_fails():
@@ -271,24 +345,65 @@ def test_settling_that_never_ends_is_left_out_with_its_reason():
     assert len(missing) == 1 and "not settled" in missing[0]
 
 
-def test_full_scale_release_that_never_arrives_is_left_out_with_its_reason():
+@pytest.mark.parametrize("sign, reaches", [("negative", (0.3, 0.19)), ("positive", (0.19, 0.22))])
+def test_full_scale_release_that_never_arrives_is_left_out_with_its_reason(sign, reaches):
+    # The worst is left out with the sign's own figures, so that its row fails.
     missing = []
-    figures = modes.hold_figures(**hold_record(standard_runs(reach=0.19)), missing=missing)
-    assert not {"release_full_scale_ms", "release_estimate_ms", "full_scale_current_na"} & set(figures)
+    figures = modes.hold_figures(**hold_record(standard_runs(reaches=reaches)), missing=missing)
+    gone = {"release_full_scale_ms", f"release_full_scale_{sign}_ms", f"release_estimate_{sign}_ms",
+            f"full_scale_current_{sign}_na"}
+    assert not gone & set(figures)
+    assert FULL_SCALE_FIGURES - gone <= set(figures)
     assert figures["settle_negative_ms"] == pytest.approx(0.657, abs=1e-3)
-    assert len(missing) == 1 and "gets to -189.5 mV" in missing[0]
+    assert len(missing) == 1 and "never comes within 2 mV" in missing[0]
 
 
 def test_broken_record_still_fails_with_a_missing_list():
     with pytest.raises(MeasurementError, match="before its scheduled stop"):
-        modes.hold_figures(**cut(hold_record(), 17e-3), missing=[])
+        modes.hold_figures(**cut(hold_record(), 20e-3), missing=[])
 
 
-def test_run_too_short_for_the_settling_row_fails():
+# SCHEDULE ERRORS
+# A slip of the bench's schedule fails the run, even with a missing list, and is never left out
+# as a figure that the circuit did not reach.
+def schedule_error(record, match):
+    with pytest.raises(MeasurementError, match=match) as raised:
+        modes.hold_figures(**record, missing=[])
+    assert not isinstance(raised.value, modes.NotReached)
+
+
+def test_step_run_too_short_for_the_settling_row_fails():
     runs = standard_runs()
     runs[2] = runs[2]._replace(rise=12.1e-3)
-    with pytest.raises(MeasurementError, match="shorter than 2 ms"):
-        modes.hold_figures(**hold_record(runs))
+    schedule_error(hold_record(runs), "shorter than 2 ms")
+
+
+def test_full_scale_run_too_short_for_the_release_row_fails():
+    runs = standard_runs()
+    runs[3] = runs[3]._replace(rise=16.1e-3)
+    schedule_error(hold_record(runs), "shorter than 2 ms")
+
+
+def test_source_moving_in_the_run_fails():
+    record = hold_record()
+    moving = (record["time"] > 15e-3) & (record["time"] < 15.1e-3)
+    record["isource"][moving] += 1e-9
+    schedule_error(record, "source moves in the run after the release at 14.000 ms")
+
+
+def test_source_moving_in_the_held_plateau_fails():
+    record = hold_record()
+    moving = (record["time"] > 13.9e-3) & (record["time"] < 13.92e-3)
+    record["isource"][moving] += 1e-9
+    record["icell"][moving] += 1e-9
+    schedule_error(record, "source moves in the last 200 us of the hold")
+
+
+def test_settled_current_too_small_to_read_rf_fails():
+    # The source of the positive full-scale release makes I_WE 5 nA.
+    runs = standard_runs()
+    runs[4] = full_scale_run(18e-3, None, 0.2, 5e-9, 0.3)
+    schedule_error(hold_record(runs), "too small to read Rf")
 
 
 def test_settling_without_a_response_fails():
@@ -300,7 +415,7 @@ def test_settling_without_a_response_fails():
 
 def test_record_cut_short_fails():
     with pytest.raises(MeasurementError, match="before its scheduled stop"):
-        modes.hold_figures(**cut(hold_record(), 17e-3))
+        modes.hold_figures(**cut(hold_record(), 20e-3))
 
 
 def test_record_without_a_release_fails():
@@ -341,10 +456,12 @@ def test_release_missing_at_one_sign_fails(sign, setpoint):
         modes.hold_figures(**hold_record(runs))
 
 
-def test_record_without_a_full_scale_release_fails():
+@pytest.mark.parametrize("sign, index", [("negative", 3), ("positive", 4)])
+def test_record_without_a_full_scale_release_at_one_sign_fails(sign, index):
     runs = standard_runs()
-    runs[3] = step_run(14e-3, None, -0.2, 0.0, -80e-9, 200e-6)
-    with pytest.raises(MeasurementError, match="0 releases with the source on"):
+    run = runs[index]
+    runs[index] = step_run(run.release, run.rise, run.setpoint, 0.0, math.copysign(80e-9, run.setpoint), 200e-6)
+    with pytest.raises(MeasurementError, match=f"0 releases at a {sign} set point with the source on"):
         modes.hold_figures(**hold_record(runs))
 
 
@@ -357,9 +474,9 @@ def test_held_cell_driven_leaves_out_the_full_scale_figures():
     # A faulty switch block that drives the held cell gives every other figure.
     missing = []
     figures = modes.hold_figures(**hold_record(probe_carries_source=False), missing=missing)
-    assert not {"release_full_scale_ms", "release_estimate_ms", "full_scale_current_na"} & set(figures)
+    assert not FULL_SCALE_FIGURES & set(figures)
     assert figures["settle_positive_ms"] == pytest.approx(0.978, abs=1e-3)
-    assert len(missing) == 1 and "not the whole WE current" in missing[0]
+    assert len(missing) == 2 and all("not the whole WE current" in reason for reason in missing)
 
 
 def test_set_point_moving_in_run_fails():
@@ -376,7 +493,7 @@ def test_hold_in_volts_fails():
         modes.hold_figures(**record)
 
 
-@pytest.mark.parametrize("name", ["re", "icell", "time"])
+@pytest.mark.parametrize("name", ["re", "icell", "time", "vwe"])
 def test_hold_not_finite_fails(name):
     record = hold_record()
     record[name][5000] = np.nan
@@ -392,11 +509,13 @@ AWAKE = 3e-6  # A
 
 
 def sleep_record(sleep_edges=SLEEP_EDGES, hold_edges=HOLD_EDGES, stop=9e-3, levels=(4e-9, 7e-9), bumps=BUMPS,
-                 setpoint=0.0, dense=None):
+                 setpoint=0.0, dense=None, deviation=-30e-3):
     """Columns of a sleep record. The header turns on 25 % into a fall of sleep, so an edge's
     samples inside the window would show; each sleep starts with a tail that its last 300 us do
-    not see, the first from the supply ramp."""
+    not see, the first from the supply ramp. WE strays from VWE by `deviation` 2 us after the first
+    wake."""
     extra = edge_samples(sleep_edges) + edge_samples(hold_edges) + [centre for centre, _ in bumps]
+    extra += [sleep_edges[0] + 2e-6]
     time = grid(stop, extra, dense=dense)
     sleep = command(time, sleep_edges)
     hold = command(time, hold_edges)
@@ -407,18 +526,20 @@ def sleep_record(sleep_edges=SLEEP_EDGES, hold_edges=HOLD_EDGES, stop=9e-3, leve
     tails = np.where(number == 0, 50e-6 * np.exp(-time / 30e-6), 1e-6 * np.exp(-(time - starts) / 50e-6))
     idd = np.where(sleep > 0.75, np.asarray(levels)[np.minimum(number, len(levels) - 1)] + tails, AWAKE)
 
-    we = supply_ramp(time)
+    vwe = supply_ramp(time)
+    we = vwe + deviation * gaussian(time, sleep_edges[0] + 2e-6, 1e-6)
     potential = sum(amplitude * gaussian(time, centre, 30e-6) for centre, amplitude in bumps)
     return {"time": time, "stop_time": np.full_like(time, stop), "hold": hold, "sleep": sleep,
-            "setpoint": np.full_like(time, setpoint), "re": we + setpoint + potential, "we": we, "idd": idd}
+            "setpoint": np.full_like(time, setpoint), "re": we + setpoint + potential, "we": we, "idd": idd, "vwe": vwe}
 
 
 @pytest.mark.parametrize("levels", [(4e-9, 7e-9), (7e-9, 4e-9)])
 def test_sleep_known_figures(levels):
     figures = modes.sleep_figures(**sleep_record(levels=levels))
-    assert list(figures) == ["potential_mv", "idd_sleep_na", "idd_sleep_1_na", "idd_sleep_2_na"]
+    assert list(figures) == ["potential_mv", "we_deviation_mv", "idd_sleep_na", "idd_sleep_1_na", "idd_sleep_2_na"]
     assert figures == {
         "potential_mv": pytest.approx(7.0, rel=1e-6),
+        "we_deviation_mv": pytest.approx(30.0, rel=1e-6),
         "idd_sleep_na": pytest.approx(7.0, rel=1e-4),
         "idd_sleep_1_na": pytest.approx(levels[0] * 1e9, rel=1e-4),
         "idd_sleep_2_na": pytest.approx(levels[1] * 1e9, rel=1e-4),
@@ -445,6 +566,20 @@ def test_sleep_current_is_time_weighted():
     record["idd"][(record["time"] >= 5.9e-3) & (record["sleep"] > 0.75)] += 2e-9
     figures = modes.sleep_figures(**record)
     assert figures["idd_sleep_2_na"] == pytest.approx(7.0 + 2.0 / 3, abs=0.02)
+
+
+@pytest.mark.parametrize("deviation", [12e-3, -45e-3])
+def test_sleep_we_deviation_either_sign(deviation):
+    figures = modes.sleep_figures(**sleep_record(deviation=deviation))
+    assert figures["we_deviation_mv"] == pytest.approx(abs(deviation) * 1e3, rel=1e-6)
+    assert figures["potential_mv"] == pytest.approx(7.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels", [(-1.28e-9, 7e-9), (4e-9, -0.2e-9)])
+def test_negative_sleep_current_fails(levels):
+    # A swapped sign must not read as a small current that meets its limit.
+    with pytest.raises(MeasurementError, match="negative"):
+        modes.sleep_figures(**sleep_record(levels=levels))
 
 
 def test_sleep_to_the_end_of_the_record():
@@ -475,7 +610,7 @@ def test_sleep_record_cut_short_fails():
         modes.sleep_figures(**cut(sleep_record(), 7e-3))
 
 
-@pytest.mark.parametrize("name", ["idd", "we", "sleep"])
+@pytest.mark.parametrize("name", ["idd", "we", "sleep", "vwe"])
 def test_sleep_not_finite_fails(name):
     record = sleep_record()
     record[name][3000] = np.inf

@@ -103,15 +103,23 @@ def test_hold(tmp_path):
     positive, negative = settle_expected(150e-9, 250e-6), settle_expected(-80e-9, 200e-6)
     assert figures(post(tmp_path, "hold")) == {
         "powerup_mv": pytest.approx(8.0, rel=1e-4),
+        "we_deviation_mv": pytest.approx(25.0, rel=1e-4),
         "overshoot_mv": pytest.approx(12.0, rel=1e-4),
         "overshoot_positive_mv": pytest.approx(12.0, rel=1e-4),
         "overshoot_negative_mv": pytest.approx(5.0, rel=1e-4),
+        "excursion_mv": pytest.approx(6.0, rel=1e-4),
+        "excursion_positive_mv": pytest.approx(3.0, rel=1e-4),
+        "excursion_negative_mv": pytest.approx(6.0, rel=1e-4),
         "settle_ms": pytest.approx(positive, rel=1e-3),
         "settle_positive_ms": pytest.approx(positive, rel=1e-3),
         "settle_negative_ms": pytest.approx(negative, rel=1e-3),
-        "release_full_scale_ms": pytest.approx(arrival_expected(), rel=1e-4),
-        "release_estimate_ms": pytest.approx(estimate_expected(), rel=1e-4),
-        "full_scale_current_na": pytest.approx(-300.0, rel=1e-4),
+        "release_full_scale_ms": pytest.approx(arrival_expected(-0.2, 0.22), rel=1e-4),
+        "release_full_scale_positive_ms": pytest.approx(arrival_expected(0.2, 0.3), rel=1e-4),
+        "release_estimate_positive_ms": pytest.approx(estimate_expected(0.2, 300e-9), rel=1e-4),
+        "full_scale_current_positive_na": pytest.approx(300.0, rel=1e-4),
+        "release_full_scale_negative_ms": pytest.approx(arrival_expected(-0.2, 0.22), rel=1e-4),
+        "release_estimate_negative_ms": pytest.approx(estimate_expected(-0.2, -300e-9), rel=1e-4),
+        "full_scale_current_negative_na": pytest.approx(-300.0, rel=1e-4),
     }
 
 
@@ -119,6 +127,7 @@ def test_sleep(tmp_path):
     write_table(tmp_path / "sleep.txt", sleep_record(levels=(9e-9, 2.5e-9)))
     assert figures(post(tmp_path, "sleep")) == {
         "potential_mv": pytest.approx(7.0, rel=1e-4),
+        "we_deviation_mv": pytest.approx(30.0, rel=1e-4),
         "idd_sleep_na": pytest.approx(9.0, rel=1e-4),
         "idd_sleep_1_na": pytest.approx(9.0, rel=1e-4),
         "idd_sleep_2_na": pytest.approx(2.5, rel=1e-4),
@@ -213,7 +222,8 @@ def test_unsettled_record(tmp_path):
     assert_failed(post(tmp_path, "step"))
 
 
-@pytest.mark.parametrize("name, column", [("hold", "vwe"), ("hold", "stop_time"), ("sleep", "idd"), ("sleep", "hold")])
+@pytest.mark.parametrize("name, column", [("hold", "vwe"), ("hold", "stop_time"), ("sleep", "idd"), ("sleep", "hold"),
+                                          ("sleep", "vwe")])
 def test_modes_missing_column(tmp_path, name, column):
     columns = hold_record() if name == "hold" else sleep_record()
     del columns[column]
@@ -263,12 +273,13 @@ def test_sleep_without_a_sleep(tmp_path):
 
 def test_hold_full_scale_release_that_never_arrives(tmp_path):
     # Every other figure is printed, so that a fault elsewhere in the circuit is still judged.
-    write_table(tmp_path / "hold.txt", hold_record(standard_runs(reach=0.19)))
+    write_table(tmp_path / "hold.txt", hold_record(standard_runs(reaches=(0.3, 0.19))))
     result = post(tmp_path, "hold")
     values = figures(result)
     assert "never comes within 2 mV" in result.stderr
-    assert not {"release_full_scale_ms", "release_estimate_ms", "full_scale_current_na"} & set(values)
-    assert {"powerup_mv", "overshoot_mv", "settle_ms"} <= set(values)
+    assert not {"release_full_scale_ms", "release_full_scale_negative_ms", "release_estimate_negative_ms",
+                "full_scale_current_negative_na"} & set(values)
+    assert {"powerup_mv", "overshoot_mv", "settle_ms", "excursion_mv", "release_full_scale_positive_ms"} <= set(values)
 
 
 def test_hold_settling_that_never_ends(tmp_path):

@@ -15,8 +15,9 @@ BAND = 3e-9  # A, of the settled cell current
 FINAL_WINDOW = 200e-6  # s
 ARRIVAL = 2e-3  # V, from the set point
 CDL = 1e-9  # F, of the bench cell
+RCT = 1e6  # ohm, of the bench cell
 PROBE_TOLERANCE = 1e-9  # A, between the held cell current and the source
-RF_CURRENT = 10e-9  # A, the least held current that Rf is read from
+RF_CURRENT = 10e-9  # A, the least settled current that Rf is read from
 SLEEP_WINDOW = 300e-6  # s
 
 
@@ -87,6 +88,20 @@ def overshoot_mv(setpoint, re, we, run):
     return float(max(np.max(past), 0.0) * 1e3)
 
 
+def excursion_mv(setpoint, re, we, run):
+    """Largest excursion of the potential beyond the held 0 mV, away from the set point, in mV,
+    0 if it never moves that way."""
+    target = setpoint[run.first]
+    span = slice(run.first, run.last + 1)
+    away = -(re[span] - we[span]) * math.copysign(1, target)
+    return float(max(np.max(away), 0.0) * 1e3)
+
+
+def deviation_mv(we, vwe):
+    """Largest |V(WE) - VWE| over the whole record, in mV: how far the cell's common mode strays."""
+    return float(np.max(np.abs(we - vwe)) * 1e3)
+
+
 def release_settle_ms(time, icell, run, band=BAND, window=FINAL_WINDOW, limit=SETTLING_LIMIT):
     """Time from the release until icell last leaves its final value +- band, in ms."""
     what = _describe(run)
@@ -98,18 +113,28 @@ def release_settle_ms(time, icell, run, band=BAND, window=FINAL_WINDOW, limit=SE
     return (last_exit(time, icell, final, band, slice(run.first, run.last + 1), f"in {what}") - run.start) * 1e3
 
 
-def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, run, cdl=CDL, window=FINAL_WINDOW,
-                       band=BAND):
-    """Release time at a nonzero source, its estimate Cdl |E| / (I_max - |I_WE|) and I_WE, in ms, ms, nA.
+def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, run, cdl=CDL, rct=RCT,
+                       window=FINAL_WINDOW, band=BAND, limit=SETTLING_LIMIT):
+    """Release time at a nonzero source, its estimate and the settled I_WE, in ms, ms, nA.
+
+    The estimate takes the TIA's output at its rail for the whole release, so that it supplies
+    I_max = largest |OUT - VWE| / Rf. The potential then rises as
+    Cdl d|E|/dt = I_max - s I_source - |E|/Rct, with s the sign of the set point, and the estimate
+    is the time that this exponential takes to come within ARRIVAL of |E|. Rf is read from the
+    settled end of the run, where WE carries the whole I_WE through Rf.
 
     I_WE is icell: the probe lies between the cell's node, where the bench source is injected, and
-    WE, so it carries the cell's and the source's current, which is what the TIA carries. The held
-    plateau checks this, since the held cell passes the source current alone.
+    WE, so it carries the cell's and the source's current. The held plateau checks this, since the
+    held cell passes the source current alone.
     """
     target = float(setpoint[run.first])
+    sign = math.copysign(1, target)
     what = _describe(run)
     if abs(target) <= ARRIVAL:
         raise MeasurementError(f"{what} is at {target * 1e3:.3f} mV, within {ARRIVAL * 1e3:g} mV of the held potential")
+    if run.end - run.start < limit + window:
+        raise MeasurementError(f"{what} lasts {(run.end - run.start) * 1e3:.3f} ms, shorter than "
+                               f"{limit * 1e3:g} ms and the {window * 1e6:.0f} us final window")
 
     # HELD PLATEAU
     plateau = _final_window(time, held, window, f"the hold before the release at {run.start * 1e3:.3f} ms")
@@ -121,38 +146,43 @@ def full_scale_release(time, setpoint, isource, re, we, icell, out, vwe, held, r
     # the record's.
     if abs(held_current - held_source) > PROBE_TOLERANCE:
         raise NotReached(f"the held cell passes {held_current * 1e9:.2f} nA where the source gives "
-                               f"{held_source * 1e9:.2f} nA, so icell is not the whole WE current")
-    if abs(held_current) < RF_CURRENT:
-        raise MeasurementError(f"the held current of {held_current * 1e9:.2f} nA is too small to read Rf from")
-    rf = time_mean(time[plateau], vwe[plateau] - out[plateau]) / held_current
-    if rf <= 0:
-        raise NotReached(f"Rf comes out as {rf:g} ohm on the held plateau")
+                         f"{held_source * 1e9:.2f} nA, so icell is not the whole WE current")
 
     # ARRIVAL
     span = slice(run.first, run.last + 1)
     if np.max(np.abs(isource[span] - isource[run.first])) > SOURCE_TOLERANCE:
         raise MeasurementError(f"the source moves in {what}")
-    distance = (re - we - target) * math.copysign(1, target)
+    distance = (re - we - target) * sign
     reached = np.flatnonzero(distance[span] >= -ARRIVAL)
     if reached.size == 0:
-        closest = target + math.copysign(1, target) * np.max(distance[span])
+        closest = target + sign * np.max(distance[span])
         raise NotReached(f"the potential never comes within {ARRIVAL * 1e3:g} mV of the set point of "
-                               f"{target * 1e3:.1f} mV in {what}: it gets to {closest * 1e3:.1f} mV")
+                         f"{target * 1e3:.1f} mV in {what}: it gets to {closest * 1e3:.1f} mV")
     index = run.first + int(reached[0])
     arrival = crossing_time(time, distance, index, -ARRIVAL) if distance[index - 1] < -ARRIVAL else float(time[index])
     arrival = max(arrival, run.start)
 
-    # FINAL CURRENT
+    # FINAL CURRENT AND RF
     final = _final_window(time, run, window, what)
     if time[final.start] <= arrival:
         raise NotReached(f"the potential arrives {(arrival - run.start) * 1e3:.3f} ms into {what}, inside "
-                               f"its {window * 1e6:.0f} us final window")
+                         f"its {window * 1e6:.0f} us final window")
     current = settled_value(time, icell, final, band, f"the last {window * 1e6:.0f} us of {what}")
+    if abs(current) < RF_CURRENT:
+        raise MeasurementError(f"the settled current of {current * 1e9:.2f} nA in {what} is too small to read Rf from")
+    rf = time_mean(time[final], vwe[final] - out[final]) / current
+    if rf <= 0:
+        raise NotReached(f"Rf comes out as {rf:g} ohm at the end of {what}")
+
+    # ESTIMATE
     largest = float(np.max(np.abs(out[span] - vwe[span]))) / rf
-    if largest <= abs(current):
-        raise NotReached(f"no estimate: the TIA carries at most {largest * 1e9:.1f} nA through Rf, no more "
-                               f"than the {abs(current) * 1e9:.1f} nA of the cell in {what}")
-    estimate = cdl * abs(target) / (largest - abs(current))
+    drive = largest - sign * float(isource[run.first])
+    reach = rct * drive
+    needed = abs(target) - ARRIVAL
+    if reach <= needed:
+        raise NotReached(f"no estimate: the TIA carries at most {largest * 1e9:.1f} nA through Rf, which leaves "
+                         f"{drive * 1e9:.1f} nA for the cell, too little to hold {needed * 1e3:.0f} mV across Rct, in {what}")
+    estimate = rct * cdl * math.log(reach / (reach - needed))
     return (arrival - run.start) * 1e3, estimate * 1e3, current * 1e9
 
 
@@ -168,14 +198,15 @@ def _reading(missing, measurement, *arguments):
         return None
 
 
-def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, vwe, cdl=CDL, missing=None):
+def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, vwe, cdl=CDL, rct=RCT, missing=None):
     """Figures of the hold bench, found from the releases in its record.
 
-    The first release gives the power-up figure, every later one at a nonzero set point with the
-    source at 0 the overshoot and settling figures of its sign (the worst, if a sign has several),
-    and the one release with the source on the full-scale figures. Given a list as missing, a
-    figure that the circuit never reached its state for is left out and its reason added there,
-    so that a faulty circuit still gives every other figure.
+    The first release gives the power-up figure. Every later one at a nonzero set point gives the
+    excursion away from the set point of its sign; with the source at 0 it gives the overshoot and
+    settling figures of its sign, and with the source on the full-scale figures of its sign (the
+    worst of each, where a sign has several). Given a list as missing, a figure that the circuit
+    never reached its state for is left out and its reason added there, so that a faulty circuit
+    still gives every other figure.
     """
     arrays = finite_columns(MINIMUM_SAMPLES, time=time, stop_time=stop_time, hold=hold, setpoint=setpoint,
                             isource=isource, re=re, we=we, icell=icell, out=out, vwe=vwe)
@@ -202,27 +233,38 @@ def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, v
     if abs(setpoint[powerup.first]) > SETPOINT_TOLERANCE:
         raise MeasurementError(f"the first release, at {powerup.start * 1e3:.3f} ms, is at "
                                f"{setpoint[powerup.first] * 1e3:.3f} mV, not 0 mV")
-    figures = {"powerup_mv": powerup_mv(re, we, powerup)}
+    figures = {"powerup_mv": powerup_mv(re, we, powerup), "we_deviation_mv": deviation_mv(we, vwe)}
 
     # RELEASES
     # The record starts held, so the held interval before each run has the run's number. A later
-    # release at 0 mV with the source at 0 gives no figure.
-    steps = {"positive": [], "negative": []}
-    full_scale = []
+    # release at 0 mV gives no figure.
+    signs = ("positive", "negative")
+    steps = {sign: [] for sign in signs}
+    full_scale = {sign: [] for sign in signs}
+    excursions = {sign: [] for sign in signs}
     for held, run in list(zip(helds, runs))[1:]:
         span = slice(run.first, run.last + 1)
         target = setpoint[run.first]
+        if abs(target) <= SETPOINT_TOLERANCE:
+            continue
+        sign = "positive" if target > 0 else "negative"
+        excursions[sign].append(excursion_mv(setpoint, re, we, run))
         if np.max(np.abs(isource[span])) >= SOURCE_TOLERANCE:
-            full_scale.append((held, run))
-        elif abs(target) > SETPOINT_TOLERANCE:
-            sign = "positive" if target > 0 else "negative"
+            full_scale[sign].append((held, run))
+        else:
             steps[sign].append((overshoot_mv(setpoint, re, we, run), _reading(missing, release_settle_ms, time, icell, run)))
-    for sign, found in steps.items():
-        if not found:
+    for sign in signs:
+        if not steps[sign]:
             raise MeasurementError(f"no release at a {sign} set point with the source at 0")
+        if len(full_scale[sign]) != 1:
+            raise MeasurementError(f"{len(full_scale[sign])} releases at a {sign} set point with the source on, "
+                                   "where one full-scale release is needed")
     figures["overshoot_mv"] = max(overshoot for found in steps.values() for overshoot, _ in found)
     for sign, found in steps.items():
         figures[f"overshoot_{sign}_mv"] = max(overshoot for overshoot, _ in found)
+    figures["excursion_mv"] = max(max(values) for values in excursions.values())
+    for sign, values in excursions.items():
+        figures[f"excursion_{sign}_mv"] = max(values)
     settles = {sign: [settle for _, settle in found] for sign, found in steps.items()}
     if all(None not in values for values in settles.values()):
         figures["settle_ms"] = max(max(values) for values in settles.values())
@@ -231,24 +273,28 @@ def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, v
             figures[f"settle_{sign}_ms"] = max(values)
 
     # FULL SCALE
-    if len(full_scale) != 1:
-        raise MeasurementError(f"{len(full_scale)} releases with the source on, where one full-scale release is needed")
-    held, run = full_scale[0]
-    reading = _reading(missing, full_scale_release, time, setpoint, isource, re, we, icell, out, vwe, held, run, cdl)
-    if reading is not None:
-        release, estimate, current = reading
-        figures.update({"release_full_scale_ms": release, "release_estimate_ms": estimate,
-                        "full_scale_current_na": current})
+    readings = {}
+    for sign in signs:
+        held, run = full_scale[sign][0]
+        readings[sign] = _reading(missing, full_scale_release, time, setpoint, isource, re, we, icell, out, vwe, held,
+                                  run, cdl, rct)
+    if all(reading is not None for reading in readings.values()):
+        figures["release_full_scale_ms"] = max(reading[0] for reading in readings.values())
+    for sign, reading in readings.items():
+        if reading is not None:
+            release, estimate, current = reading
+            figures.update({f"release_full_scale_{sign}_ms": release, f"release_estimate_{sign}_ms": estimate,
+                            f"full_scale_current_{sign}_na": current})
     return figures
 
 
 # SLEEP
-def sleep_figures(time, stop_time, hold, sleep, setpoint, re, we, idd, window=SLEEP_WINDOW):
-    """Figures of the sleep bench: the potential over the whole record and the supply current in
-    each sleep, numbered from the start of the record."""
+def sleep_figures(time, stop_time, hold, sleep, setpoint, re, we, idd, vwe, window=SLEEP_WINDOW):
+    """Figures of the sleep bench: the potential and the common mode's deviation over the whole
+    record, and the supply current in each sleep, numbered from the start of the record."""
     arrays = finite_columns(MINIMUM_SAMPLES, time=time, stop_time=stop_time, hold=hold, sleep=sleep,
-                            setpoint=setpoint, re=re, we=we, idd=idd)
-    time, stop_time, hold, sleep, setpoint, re, we, idd = arrays
+                            setpoint=setpoint, re=re, we=we, idd=idd, vwe=vwe)
+    time, stop_time, hold, sleep, setpoint, re, we, idd, vwe = arrays
     check_reaches_stop(time, stop_time)
     check_time(time)
     _check_command("hold", hold)
@@ -265,12 +311,16 @@ def sleep_figures(time, stop_time, hold, sleep, setpoint, re, we, idd, window=SL
             if time[0] < moment < time[-1] and np.interp(moment, time, hold) < HIGH:
                 raise MeasurementError(f"sleep moves at {moment * 1e3:.3f} ms with hold low, outside the sequence")
 
-    figures = {"potential_mv": float(np.max(np.abs(re - we - setpoint)) * 1e3)}
+    figures = {"potential_mv": float(np.max(np.abs(re - we - setpoint)) * 1e3), "we_deviation_mv": deviation_mv(we, vwe)}
     currents = []
     for number, interval in enumerate(sleeps, start=1):
         what = f"sleep {number} (from {interval.start * 1e3:.3f} ms)"
         span = _final_window(time, interval, window, what)
-        currents.append(time_mean(time[span], idd[span]) * 1e9)
+        current = time_mean(time[span], idd[span])
+        # idd is the current drawn from VDD, so a negative mean is a swapped sign, not a small current.
+        if current < 0:
+            raise MeasurementError(f"the supply current in {what} comes out as {current * 1e9:.3g} nA, negative")
+        currents.append(current * 1e9)
     figures["idd_sleep_na"] = max(currents)
     for number, current in enumerate(currents, start=1):
         figures[f"idd_sleep_{number}_na"] = current

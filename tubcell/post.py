@@ -46,7 +46,7 @@ def hold(folder):
 
 
 def sleep(folder):
-    names = ["time", "stop_time", "hold", "sleep", "setpoint", "re", "we", "idd"]
+    names = ["time", "stop_time", "hold", "sleep", "setpoint", "re", "we", "idd", "vwe"]
     columns = read_table(folder / "sleep.txt", names)
     return modes.sleep_figures(*(columns[name] for name in names))
 
