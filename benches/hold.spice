@@ -32,7 +32,8 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-option method=gear
+* The planted phase-drive fault stopped at the default reltol (timestep too small at slow, Rs 10 kOhm).
+option method=gear reltol=1e-4
 let stop = 21m
 tran 0.5u $&stop 0 5u
 let stop_time = time*0 + stop
