@@ -34,7 +34,7 @@ xhold_drive_pull hold_gate hold_b VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0
 * S1, RE TO WE, HOLD
 * Transmission gates everywhere, because the cell nodes sit from 0.35 to 0.75 V, where at the slow
 * corner neither device conducts well alone near the middle of that range.
-xs1_n WE hold_gate RE VSS sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; RE follows WE while the held cell's common mode moves against the electrolyte's capacitance, 16 mV at 16 um over the supply ramp at slow; WE on the two inner diffusions
+xs1_n WE hold_gate RE VSS sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 1.3 kOhm at slow, so that RE keeps up with WE while the held cell's common mode rises with the supply against the electrolyte's capacitance (16 mV at 16 um at slow); WE on the two inner diffusions, and its gates beyond the cell nodes when off, so its channel leaks under 0.02 pA
 xs1_p WE hold_b RE VDD sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to the NMOS
 
 * S2, DRIVE TO CE, RUN
