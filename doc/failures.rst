@@ -47,7 +47,8 @@ TIA loop gain at the bottom of the output range
   (gm ro of 58 to 78 at L = 10 um).
 - Fix: thirteen sink units (1.3 uA), which gives 59.2 dB at 0.152 V and at least 61 dB from 0.28 V
   up. The 0.8 dB shortfall at the very end of the range is still open; the nonlinearity row is met
-  with a margin of more than 70 times (0.0069 % at worst).
+  with a margin of more than 70 times (0.0065 % at worst, fast corner, extracted core, sign-off
+  run).
 
 Step bench stepped before the cell had settled
 ----------------------------------------------
@@ -230,3 +231,121 @@ Hold figures lost with a faulty release
   plateau the circuit disturbs, is now left out with its reason on stderr (tubcell.waveform.NotReached), the hold bench lists those figures as may_fail,
   and every other figure is printed. The row of a missing figure fails for want of it, and a broken
   record still fails the whole run. With the fault, hold_powerup reads 81 mV at typical.
+
+Held cell's common mode at a wake
+---------------------------------
+
+- Failure: with 100 pF from RE to VSS in the hold and sleep benches, for the electrolyte's coupling
+  to the body and the patch ground, the potential of the held cell reached 26.1 mV at fast in the
+  sleep bench, against the 20 mV of sleep_potential, and 14.0 mV through the held power-up in the
+  hold bench (`signoff sim` of both benches at fast, extracted core, the landed switch block).
+- Cause: the held cell floats at CE, so nothing sets its common mode. In sleep it sinks with OUT
+  toward VSS through Rf. At the wake the TIA's output goes to its rail within a fraction of a
+  microsecond and throws WE up through Cf (100 pF from OUT to WE). RE follows WE through Cdl and
+  S1, but the capacitance from RE to VSS takes a share of any fast move, about a tenth of it, and
+  that share appears across the cell until S1 equalises it. While the supply ramps, the same
+  happens more slowly, in proportion to S1's resistance, which is high at low gate drive.
+- Attempts, in runs of the sleep and hold benches (`signoff sim`, and scratch copies of their
+  decks for the widths not kept) at Rs of 10 kOhm, extracted core, largest potential:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change to cell_switch
+       - Sleep bench, slow
+       - Sleep bench, fast
+       - Hold bench power-up, slow
+     * - none
+       - not run
+       - 26.1 mV
+       - not run
+     * - S8 (WE to VWE while held), 4 um
+       - 17.5 mV (supply ramp)
+       - 14.4 mV (wake)
+       - not run
+     * - S8 at 1 um by 4 um long, weaker
+       - 20.8 mV
+       - 16.4 mV
+       - not run
+     * - S8 at 4 um, S1 from 4 to 16 um
+       - 8.7 mV
+       - 8.0 mV
+       - 16.1 mV
+     * - S8 at 4 um, S1 at 32 um
+       - 7.1 mV
+       - 4.9 mV
+       - 10.6 mV
+     * - S8 at 4 um, S1 at 64 um
+       - not run
+       - not run
+       - 3.6 mV
+
+  S8 alone holds the level in sleep, but the wake's edge still moves WE: S8 joins WE to the VWE
+  pin, which the bench drives through 10 kOhm, so Cf's charge moves VWE as well (WE within 14 mV of
+  VWE while both rose by 0.22 V at fast). The weaker S8 lets the cell lag the supply ramp further.
+  A wider S1 keeps RE with WE. Making the TIA a follower while held (a switch from OUT to WE) would
+  keep OUT from throwing WE, but needs an OUT pin on cell_switch, whose ports the loop benches
+  instantiate; it was not tried.
+- Fix: S8, a 4 um transmission gate from WE to VWE on the hold phase, and S1 at 32 um. The rows
+  with the capacitor, over the three corners and both Rs (mode runs, that is `signoff sim` of each
+  bench at each corner, extracted core): hold_powerup 5.6 to 10.6 mV, sleep_potential 4.9 to
+  7.1 mV. S8 has only the TIA's offset across it in run, and the junctions of S1 and S8 leak out of
+  WE, so leakage_we moved from 57.8 pA to -26.6 pA at fast. The noise at fast stayed at 14.3 pA.
+
+Sleep current at the fast corner
+--------------------------------
+
+- Failure: the sleep current was 36.6 nA at fast against 20 nA (sleep bench of the sign-off run),
+  judged until then at typical alone.
+- Cause: minimum-length devices on VDD. In a scratch operating-point deck of the header and the
+  switch block in sleep at fast, the 10/0.13 um header leaked 20.0 nA with VDDA at VSS, and the
+  switch block 16.8 nA, most of it in its logic PMOS.
+- Attempts, in the same deck: logic PMOS at 0.3 um, 9.2 nA in the switch block; at 0.5 um,
+  9.3 nA; the logic NMOS at 0.5 um as well, 38.7 nA, since long sg13_lv NMOS sit close to zero
+  threshold; NMOS at 0.18 um, 14.6 nA; the header at 10/0.5 um, 1.39 nA.
+- Fix: the header at 10/0.5 um (823 Ohm at slow against 1500 Ohm, 1.39 nA off at fast against
+  5 nA, switches bench of the mode runs) and every logic PMOS of the switch block at 0.5 um. In a
+  scratch transient of the switch block alone the gaps between the phases grew from 0.12 to 1.2 ns
+  to 0.42 to 2.7 ns over slow and fast, and a gate edge of S2 from 0.5 to 0.8 ns to 1.8 to 2.0 ns.
+  The sleep current is 0.82, 0.11 and 10.6 nA at typical, slow and fast (mode runs), and the row
+  now holds at every corner, with min = 0 so that a swapped sign fails.
+
+Full-scale estimate read Rf from the held plateau
+-------------------------------------------------
+
+- Failure: once S8 closed while held, the estimate of the full-scale release at fast rose from
+  0.32 to 0.55 ms while the release itself stayed at 0.34 ms (hold bench, `signoff sim` at fast,
+  Rs 10 kOhm).
+- Cause: the estimate read Rf on the held plateau before the release, as OUT's offset from VWE over
+  the source current. S8 joins WE to VWE while held, so the TIA's offset drives a current of its own
+  through S8 and Rf, and OUT no longer gives Rf.
+- Fix: Rf is read at the settled end of the run, where WE carries the whole I_WE through Rf, and the
+  estimate became an exponential that counts E/Rct as it rises (see the README's Hold and sleep).
+
+Phase-drive fault stopped the hold bench at slow
+------------------------------------------------
+
+- Failure: with the planted phase-drive fault and the new switch block, the hold bench stopped at
+  slow with Rs of 10 kOhm ("timestep too small" at 9.00003 ms, trouble with node iref), so
+  hold_powerup had no figure there (hold bench on a patched copy, `signoff sim` at slow).
+- Cause: not traced. The faulty circuit runs with the control loop open after each release, and
+  the run stopped at the next rise of HOLD.
+- Fix: the hold bench runs at reltol 1e-4, as the tool notes suggest for such stops. The fault then
+  gives 73.0 to 488 mV on hold_powerup at every corner and Rs, and the figures of the correct
+  circuit moved by at most 0.4 mV.
+
+Release overshoot with the electrolyte's capacitance (open)
+------------------------------------------------------------
+
+- Failure: release_overshoot is 21.2 mV at fast with Rs of 10 kOhm against 20 mV, and 19.1 mV at
+  Rs of 1 kOhm (mode runs). Without the capacitor from RE to VSS it was 17.6 mV (sign-off run).
+- Cause: the control loop's response to the 200 mV step of the release. In a scratch run of the
+  hold deck at fast, RE passes VSET by 17.9 mV and WE sags by 3.3 mV the other way while the TIA's
+  output nears its rail; with 1 pF in place of the 100 pF the overshoot is 17.7 mV in the same deck.
+  The capacitor loads RE directly, outside the path through WE that the TIA limits.
+- Attempts: the changes to S1 and S8 left it where it was (21.15 mV before, 21.18 mV after, hold
+  bench at fast, Rs 10 kOhm). The switch block reaches the control loop only through S2 in series
+  with Rs and through S4 and S6 in series with gates, none of which sets the loop's damping.
+- Open: the row stays missed with this figure. The damping is set by the control OTA's
+  compensation, which the supply rejection work sizes afresh (see Supply rejection above), and
+  the row must hold again after that change.
