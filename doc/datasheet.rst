@@ -162,12 +162,22 @@ Hold and sleep
      - PLUS to VWE (S5), to VSET (S6)
      - held, run
      - CE starts where the held cell is, so the release behaves as a set-point step
+   * - S8
+     - WE and VWE
+     - held
+     - the held cell's common mode stays at VWE in sleep and at the wake
 
 The run switches open before the hold switches close, and the hold switches open before the run
 switches close: each phase's gate waits for the last stage of the other phase's drive. Every
 switch runs from VDD, so the cell is held through the supply ramp and in sleep, while VDDA is
-down. In sleep every node behind the header falls toward VSS, Rf pulls WE toward OUT, and S1 takes
-RE with it, so the cell, floating at CE, keeps its zero potential.
+down. In sleep every node behind the header falls toward VSS, and S8 holds WE at VWE against Rf,
+which pulls it toward OUT. S1 keeps RE with WE, so the cell, floating at CE, keeps its zero
+potential. The electrolyte couples to the body and the patch ground, so a fast move of the held
+cell's common mode divides between Cdl and that capacitance and appears across the cell. Without
+S8 the wake's output edge, coupled into WE through Cf, threw the cell toward VDD and put 26.1 mV
+across it at fast with 100 pF from RE to VSS (sleep bench, `signoff sim` at fast, extracted core,
+switch block before S8). S8 holds the level, and S1 is 32 um wide so that RE keeps up with WE while
+the common mode still moves at a wake and during the supply ramp.
 
 The SoC must keep to this sequence:
 
@@ -182,34 +192,91 @@ powerup_excursion_mv, extracted core), against at most 0.45 mV when held.
 
 The hold bench runs the sequence from a supply ramp with HOLD high and releases the cell at 0 mV,
 then at +200 and -200 mV with the bench source at 0, each set point chosen while held, and last at
--200 mV with I_WE at -300 nA. The sleep bench powers up asleep, wakes and releases, then holds,
-sleeps, wakes and releases once more, at 0 mV, with IREF off whenever SLEEP is high. HOLD and
-SLEEP come from the bench through 1 kOhm with 100 ns edges. Their rows are in the table under
-Figures. The release at full scale, with the TIA's output at its rail, gives (hold bench of the
-sign-off run, extracted core, Rs of 10 kOhm):
+-200 mV with I_WE at -300 nA and at +200 mV with I_WE at +300 nA. The sleep bench powers up asleep,
+wakes and releases, then holds, sleeps, wakes and releases once more, at 0 mV, with IREF off
+whenever SLEEP is high. HOLD and SLEEP come from the bench through 1 kOhm with 100 ns edges, and
+both benches carry 100 pF from RE to VSS and print the largest |V(WE) - VWE| over the record
+(we_deviation_mv) beside the potential. The figures below come from `signoff sim` of each bench at
+the three corners after the change to S1, S8 and the header (extracted core), called the mode runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - hold: potential through power-up and the release at 0 mV
+     - 7.0 mV
+     - 10.6 mV
+     - 5.6 mV
+   * - hold: largest abs(V(WE) - VWE)
+     - 131 mV
+     - 189 mV
+     - 78 mV
+   * - hold: overshoot after the release, Rs 10 kOhm
+     - 17.5 mV
+     - 8.6 mV
+     - 21.2 mV, missed
+   * - hold: excursion beyond 0 mV away from the set point
+     - 0.25 mV
+     - 0.03 mV
+     - 0.34 mV
+   * - sleep: potential
+     - 5.3 mV
+     - 7.1 mV
+     - 4.9 mV
+   * - sleep: largest abs(V(WE) - VWE)
+     - 141 mV
+     - 202 mV
+     - 87 mV
+   * - sleep: supply current, IREF off
+     - 0.82 nA
+     - 0.11 nA
+     - 10.6 nA
+
+The overshoot at fast, Rs of 10 kOhm, misses its 20 mV row; it was 17.6 mV without the capacitor
+from RE to VSS, and doc/failures.rst gives its cause.
+
+The release at full scale, with the TIA's output at its rail, is estimated as an exponential: the
+TIA supplies I_max, the largest abs(OUT - VWE) over Rf, the source takes 100 nA of it, and the rest
+charges Cdl while E/Rct rises, so the potential approaches Rct (I_max - 100 nA) with the time
+constant Rct Cdl. Rf is read at the settled end of the run. The mode runs give, at Rs of 10 kOhm:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Release to within 2 mV
-     - Estimate Cdl abs(E) / (I_max - abs(I_WE))
+     - Release, -200 mV
+     - Estimate, -200 mV
+     - Release, +200 mV
+     - Estimate, +200 mV
    * - typical
-     - 0.43 ms
-     - 0.55 ms
+     - 0.433 ms
+     - 0.450 ms
+     - 0.528 ms
+     - 0.618 ms
    * - slow
-     - 0.90 ms
-     - 1.58 ms
+     - 0.909 ms
+     - 1.108 ms
+     - 0.859 ms
+     - 1.059 ms
    * - fast
-     - 0.33 ms
-     - 0.32 ms
+     - 0.335 ms
+     - 0.285 ms
+     - 0.350 ms
+     - 0.360 ms
 
-I_max is the largest swing of OUT from VWE over Rf, and Rf is read on the held plateau before the
-release. The potential arrives sooner than the estimate where WE itself moves while the TIA's
-output is at its rail.
+Cf passes the charge of OUT's own swing to its rail, 41 to 63 pC against Cdl abs(E) = 200 pC,
+which the estimate leaves out and which speeds the arrival at typical and slow. While the output is
+at its rail the TIA no longer holds WE, which sags toward RE by up to 72 mV (slow) and slows the
+arrival, and OUT needs 110 to 200 us to come within 10 % of its rail, where the estimate puts it
+from the release. At fast, -200 mV, these outweigh Cf's share.
 
-The sleep current from VDD with IREF off is 1.30 nA at typical, 0.12 nA at slow and 36.6 nA at
-fast (sleep bench of the sign-off run); the row holds it to 20 nA at typical, where it is budgeted.
+The sleep current from VDD with IREF off is held to 20 nA at every corner. The header is 0.5 um
+long (1.39 nA off at fast, 823 Ohm on at slow, switches bench of the mode runs), and so are the
+logic PMOS of the switch block, since at minimum length the two leaked most of the 36.6 nA that
+the sleep bench of the sign-off run drew at fast.
 
 Figures
 -------
@@ -323,8 +390,6 @@ supply, the temperature and the case of rhigh and cap_cmim to the process corner
   typical alone. Their twins run at all three corners.
 - Noise, bandwidth, both loops' stability, settling, the hold and release rows, the sleep rows and
   the model's project rows are run at Rs of 1 and 10 kOhm. The locked model row runs at 10 kOhm.
-- The sleep current row and the header's off current are judged at typical alone, where they are
-  budgeted; the sleep bench prints the sleep current at every corner.
 - The leakage row is run at set points of -200, 0 and +200 mV.
 - Mismatch is drawn with fixed seeds at all three corners: 30 samples for the cell potential
   error and 10 for the readout error of the whole function.
@@ -379,8 +444,8 @@ typical, slow and fast, with the 3 nA band and the 2 ms limit marked (step bench
 .. image:: hold.png
 
 The cell held through the supply ramp and released at 0 mV, then at +200 and -200 mV, and last at
--200 mV with I_WE at -300 nA, at Rs of 10 kOhm, at typical, slow and fast; grey where HOLD is high
-(hold bench, extracted core).
+-200 mV with I_WE at -300 nA and at +200 mV with I_WE at +300 nA, at Rs of 10 kOhm, at typical, slow
+and fast, with 100 pF from RE to VSS; grey where HOLD is high (hold bench, extracted core).
 
 .. image:: linearity_residual.png
 

@@ -5,8 +5,9 @@ in IHP SG13G2 (sg13_lv MOS, rhigh and cap_cmim). A control OTA drives the counte
 so that the reference electrode (RE) sits at a set point, and a transimpedance amplifier holds the
 working electrode (WE) at VWE and turns its current into a voltage at OUT. Two logic pins hold the
 cell and put the front end to sleep: HOLD shorts RE to WE and lets CE float, and SLEEP also cuts
-the analog supply. It runs from 1.08 to 1.32 V and 0 to 70 C and draws 3.3 uA at 1.2 V, 1.3 nA in
-sleep (supply and sleep benches of the sign-off run, extracted core, see Results).
+the analog supply. It runs from 1.08 to 1.32 V and 0 to 70 C and draws 3.3 uA at 1.2 V (supply bench
+of the sign-off run) and 0.82 nA in sleep at typical, 10.6 nA at fast (sleep bench, `signoff sim` at
+each corner), both on the extracted core (see Results).
 
 ```
  VDD --[supply_switch]-- VDDA, the supply of bias, ctrl_ota and tia_core
@@ -19,11 +20,11 @@ sleep (supply and sleep benches of the sign-off run, extracted core, see Results
  VWE ---S5--+-- PLUS  INP [ctrl_ota] OUT  DRIVE --S2-- CE             |
  RE ----S4--+-- SENSE INN                   |                  Cdl || Rct
             +-------------S3----------------+                         |
- RE ----S1---- WE                                                     + WE <-- source
+ RE ----S1---- WE ----S8---- VWE                                      + WE <-- source
  VWE ------------------------- INP [tia_core] OUT --- OUT             |
  WE -------------------------- INN, SUM <-----------------------------+
 
- HOLD, SLEEP --> [cell_switch]: S1, S3, S5 closed while held; S2, S4, S6 in run
+ HOLD, SLEEP --> [cell_switch]: S1, S3, S5, S8 closed while held; S2, S4, S6 in run
 ```
 
 ## Results
@@ -56,17 +57,19 @@ gives every row with its source and run, the area, and the corners not run.
 | TIA ratio bench state (project row) | within +-2 % | 0.59 % | fast | extracted core | sign-off run |
 | Cell current move before the step (project row) | at most 0.3 nA | 0.0039 nA | fast, Rs 1 kOhm | extracted core | sign-off run |
 | Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.012 % | slow | extracted core | sign-off run |
-| Current into WE other than the cell's, set points 0 and +-200 mV (project row) | within +-300 pA | 57.8 pA | fast | extracted core | sign-off run |
-| Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 0.45 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.95 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Overshoot past the set point after the release (project row) | at most 20 mV | 17.6 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Potential through sleep, waking and the release (project row) | at most 20 mV | 0.45 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Supply current in sleep, IREF off (project row) | at most 20 nA | 1.30 nA | typical | extracted core | sign-off run |
-| S2 resistance, 0.35 to 0.75 V (project row) | at most 500 Ohm | 230 Ohm | slow | schematic | sign-off run |
-| S1 channel leakage in run, 200 mV across (project row) | within +-10 pA | 0.0016 pA | fast | schematic | sign-off run |
-| S1 discharge of Cdl to 1 % (project row) | at most 100 us | 64 us | slow | schematic | sign-off run |
-| Header resistance (project row) | at most 1500 Ohm | 265 Ohm | slow | schematic | sign-off run |
-| Header off current (project row) | at most 5 nA | 0.37 nA | typical | schematic | sign-off run |
+| Current into WE other than the cell's, set points 0 and +-200 mV (project row) | within +-300 pA | -26.6 pA | fast | extracted core | mode runs |
+| Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 10.6 mV | slow | extracted core | mode runs |
+| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 1.09 ms | slow, Rs 10 kOhm | extracted core | mode runs |
+| Overshoot past the set point after the release (project row) | at most 20 mV | 21.2 mV, missed | fast, Rs 10 kOhm | extracted core | mode runs |
+| Potential within 2 mV of the set point after the release at full scale, both signs (project row) | at most 2 ms | 0.91 ms | slow, Rs 10 kOhm | extracted core | mode runs |
+| Excursion beyond 0 mV away from the set point after the release (project row) | at most 20 mV | 0.34 mV | fast, Rs 1 kOhm | extracted core | mode runs |
+| Potential through sleep, waking and the release (project row) | at most 20 mV | 7.1 mV | slow | extracted core | mode runs |
+| Supply current in sleep, IREF off (project row) | at most 20 nA | 10.6 nA | fast | extracted core | mode runs |
+| S2 resistance, 0.35 to 0.75 V (project row) | at most 500 Ohm | 224 Ohm | slow | schematic | mode runs |
+| S1 channel leakage in run, 200 mV across (project row) | within +-10 pA | 0.010 pA | fast | schematic | mode runs |
+| S1 discharge of Cdl to 1 % (project row) | at most 100 us | 6.2 us | slow | schematic | mode runs |
+| Header resistance (project row) | at most 1500 Ohm | 823 Ohm | slow | schematic | mode runs |
+| Header off current (project row) | at most 5 nA | 1.39 nA | fast | schematic | mode runs |
 | Supply current, stretch | at most 4 uA | 3.27 uA | typical | extracted core | sign-off run |
 | Supply rejection at 100 Hz, stretch | at least 60 dB | 22.9 dB, missed | slow | extracted core | sign-off run |
 | Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.006 dB | fast | model and extracted core | sign-off run |
@@ -77,16 +80,28 @@ gives every row with its source and run, the area, and the corners not run.
 | tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
 | tia_core LVS (netgen) | match | 40 devices and 7 ports match | | drawn layout | tia_core run |
 
+The rows marked "mode runs" come from `signoff sim signoff/tubcell.toml BENCH --corner CORNER` of
+the hold, sleep, leakage and switches benches at the three corners after the switch block gained
+S8 and the hold and sleep benches gained the electrolyte's capacitance (see Hold and sleep), not
+from a whole sign-off run. The supply, noise and both loop benches were run again the same way at
+the corners of their worst figures, which moved by 0.1 % at most (control loop crossover 1943 Hz
+against 1942 Hz at fast, Rs 1 kOhm).
+
 The model's rows compare the model (tubcell/model.py), fitted by the model bench from block runs at
 the same corner and Rs, with the whole circuit's .noise in the same command; doc/error_budget.rst
-gives the figures at each corner. signoff/pending lists what is not met or not built, with its
-reason. The supply rejection row is a stretch row, which gates nothing; doc/failures.rst traces its
-cause to the control OTA's Miller capacitor and lists the attempts.
+gives the figures at each corner. signoff/pending lists every row, cell or fault of the
+specification that is not built or not met, each with its reason, and CI prints it after the
+sign-off run. Where signoff prints a row as met or missed "on the schematic", that label covers
+this project's netlist, in which tia_core is extracted and the other blocks are schematics; it
+names the blocks that are not drawn, not tia_core. The supply rejection row is a stretch row, which
+gates nothing; doc/failures.rst traces its cause to the control OTA's Miller capacitor and lists
+the attempts.
 
 With HOLD tied low and the sequence ignored, the cell potential still swings by 183, 112 and
 279 mV at typical, slow and fast in the first half millisecond after the supply ramp (function
 bench of the sign-off run, powerup_excursion_mv, extracted core), because the two loops wake at
-different times. Held through the ramp, it stays within 0.45 mV (hold bench, above), so the
+different times. Held through the ramp, it stays within 10.6 mV with 100 pF from RE to VSS (hold
+bench, above), so the
 datasheet asks for the sequence below. Against the last sign-off run before the switch block was
 added, the figures agree within 1 %, or to the digits that the table gives, except these:
 
@@ -109,7 +124,7 @@ of its runs (three corners, two Rs), and the layout fault failed DRC:
 |---|---|---|---|
 | miller_cap_to_ground | ctrl_ota's Cc returned to VSS | control_phase_margin | 13.5 to 16.5 deg |
 | control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um | model_potential | 19.5 to 23.9 mV |
-| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 51.5 to 487 mV |
+| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 73.0 to 488 mV (mode runs of the hold bench on a patched copy) |
 | channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | 6 Metal3 spacing errors (M3.b) |
 
 ## Drawn core
@@ -183,6 +198,7 @@ before the hold switches close, and the other way round.
 | S3 | DRIVE and ctrl_ota's INN (SENSE) | held | ctrl_ota is a follower and sits where it must at the release |
 | S4 | RE and SENSE | run | the RE sense |
 | S5, S6 | ctrl_ota's INP (PLUS) to VWE (S5) or VSET (S6) | held, run | CE starts where the held cell is, and the release acts as a set-point step |
+| S8 | WE and VWE | held | the held cell's common mode stays at VWE in sleep and at the wake |
 
 SLEEP also turns off a PMOS header (cells/supply_switch.spice) from VDD to VDDA, the supply of the
 bias block and both OTAs. The SoC should use this sequence:
@@ -192,13 +208,46 @@ bias block and both OTAs. The SoC should use this sequence:
 3. To wake, turn IREF on and drop SLEEP, wait 2 ms, then drop HOLD.
 
 SLEEP holds the cell only while it is high. Dropping SLEEP with HOLD already low puts the cell into
-run while VDDA and the loops restart, which gives the power-up excursion above. The hold bench
-releases at 0, +200 and -200 mV and once at full scale, and the sleep bench runs the sequence twice,
-from power-up and from run, at 0 mV. Their figures are in the results table. At full scale
-(-200 mV with I_WE at -300 nA) the release takes at most 0.90 ms, at the slow corner, where
-Cdl abs(E) / (I_max - abs(I_WE)) estimates 1.58 ms; the potential arrives sooner than the estimate
-because WE itself moves while the TIA's output is at its rail (hold bench of the sign-off run, extracted core,
-release_full_scale_ms and release_estimate_ms).
+run while VDDA and the loops restart, which gives the power-up excursion above.
+
+The held cell floats at CE, so its common mode needs a node of its own: S8 ties WE to VWE while
+held. Without S8 the held cell sank with OUT toward VSS in sleep, and at the wake the TIA's output
+edge, coupled into WE through Cf (100 pF from OUT to WE), threw the whole cell up toward VDD. The
+electrolyte couples to the body and the patch ground, so the hold and sleep benches carry 100 pF
+from RE to VSS, and a fast move of the cell's common mode divides between Cdl and that capacitance
+and appears across the held cell. With the landed switch block this put 26.1 mV across the held
+cell at the fast corner, against 20 mV. S8 holds the level, and S1, widened to 32 um, keeps RE with
+WE while the common mode still moves: S8 joins WE to the VWE pin, which the bench drives through
+10 kOhm, so Cf's charge at a wake moves both, and during the supply ramp the switches have little
+gate drive. The benches print the largest |V(WE) - VWE| beside the potential (we_deviation_mv):
+87 to 202 mV in the sleep bench and 78 to 189 mV in the hold bench over the three corners, with the
+potential within 7.1 and 10.6 mV. doc/failures.rst gives the attempts.
+
+The hold bench releases at 0, +200 and -200 mV with the source at 0, then twice at full scale:
+-200 mV with I_WE at -300 nA and +200 mV with I_WE at +300 nA. The sleep bench runs the sequence
+twice, from power-up and from run, at 0 mV. Their figures are in the results table.
+
+At full scale the TIA's output reaches its rail, and the release is limited by the current that
+the TIA passes through Rf, not by the control loop. The measurement estimates it as an exponential:
+with OUT at its rail the TIA supplies I_max, the largest |OUT - VWE| over Rf, of which the source
+takes 100 nA, and the rest charges Cdl while E/Rct rises, so the potential approaches
+Rct (I_max - 100 nA) with the time constant Rct Cdl = 1 ms. Rf is read at the settled end of the
+run. The hold bench at Rs of 10 kOhm gives (mode runs, extracted core, release_full_scale_*_ms and
+release_estimate_*_ms):
+
+| Corner | Release, -200 mV | Estimate, -200 mV | Release, +200 mV | Estimate, +200 mV |
+|---|---|---|---|---|
+| typical | 0.433 ms | 0.450 ms | 0.528 ms | 0.618 ms |
+| slow | 0.909 ms | 1.108 ms | 0.859 ms | 1.059 ms |
+| fast | 0.335 ms | 0.285 ms | 0.350 ms | 0.360 ms |
+
+The estimate leaves out three effects. Cf passes the charge of OUT's own swing to its rail, 41 to
+63 pC against Cdl |E| = 200 pC, which speeds the arrival, and this is why the release beats the
+estimate at typical and slow. While the output is at its rail the TIA no longer holds WE, which
+sags toward RE by up to 31 to 54 mV at typical, 69 to 72 mV at slow and 4 to 35 mV at fast, and
+that sag slows the arrival. OUT also needs 110 to 200 us to come within 10 % of its rail, where the
+estimate puts it from the release, which matters most at fast, where the release is shortest and
+comes out slower than its estimate at -200 mV.
 
 ![Hold bench](doc/hold.png)
 
