@@ -6,8 +6,11 @@ only the requirements and the plan. A second reading of the plan added one case 
 the drawn core and the model was reviewed the same way before the layout and the model were built
 (L1 to L5), and the plan of the hold and sleep modes and of the whole drawn macro before either was
 built (M1 to M6; M1 and M5 concern the drawing of every block and are not built yet). Each case
-below held for the plan, and the plan, the benches or the layout now carry its fix. No limit was eased. The figures in the failing cases are hand calculations on the plan,
-not simulations.
+below held for the plan, and the plan, the benches or the layout now carry its fix. No limit was
+eased. The figures in the failing cases are hand calculations on the plan, except those that a
+case names as simulated: R1's diode voltage comes from an ngspice sweep of the kit's device, L5's
+noise shares from the whole circuit's .noise, M4's excursion from the function bench, and M6's
+overshoot from a scratch deck with ideal switches.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +22,8 @@ not simulations.
      - Fix
      - Covered by
    * - R1
-     - Fast corner: a local NMOS bias diode sized like its copies sits at Vgs = Vds = 9 mV, out of
+     - Fast corner: a local NMOS bias diode sized like its copies sits at Vgs = Vds = 9 mV (kit
+       sweep in ngspice), out of
        saturation, so tails and sinks run 2 to 4 times their drawn ratio and the control loop's
        crossover passes 5305 Hz.
      - serious
@@ -102,7 +106,8 @@ not simulations.
      - fault control_mirror_length, caught by the project row model_potential (15 mV, the
        specification's limit)
    * - L5
-     - At the fast corner the TIA gives 11.8 pA and the control OTA 7.7 pA of 14.3 pA. A model
+     - At the fast corner the TIA gives 11.8 pA and the control OTA 7.7 pA of 14.3 pA (whole-circuit
+       .noise). A model
        that drops the control term entirely gives 12.0 pA, -1.5 dB, and passes the 1.5 dB row.
      - serious
      - The model bench also sets the model's control OTA share against the transistors' own
@@ -128,22 +133,23 @@ not simulations.
        its rail, about 0.32 uA; with I_WE already at -300 nA the potential would need about 2.4 ms,
        against a 2 ms release row.
      - serious
-     - The release rows run with the bench source at 0. The hold bench also releases once with
-       I_WE at -300 nA and prints the release time beside its estimate Cdl abs(E) / (I_max - abs(I_WE)),
-       with I_max read from the swing of OUT over Rf.
-     - project rows release_settling and release_overshoot at every corner and both Rs; figures
-       release_full_scale_ms and release_estimate_ms of the hold bench
+     - The settling and overshoot rows run with the bench source at 0. The hold bench also
+       releases at -200 mV with I_WE at -300 nA and at +200 mV with I_WE at +300 nA, and prints each
+       release time beside an exponential estimate with OUT at its rail (see the README's Hold and
+       sleep). The simulated release takes at most 0.91 ms (hold bench at slow, extracted core).
+     - project rows release_settling and release_overshoot, and release_full_scale on the worse
+       sign of the full-scale release (at most 2 ms), at every corner and both Rs
    * - M4
      - The SoC raises SLEEP with HOLD low and later drops it: the cell goes straight into run while
-       VDDA and IREF restart, which is the power-up excursion of 113 to 278 mV.
+       VDDA and IREF restart, which is the power-up excursion of 113 to 278 mV (function bench).
      - serious
      - SLEEP holds the cell by itself while high, and the datasheet gives the sequence: HOLD high,
        SLEEP high, IREF off; IREF on, SLEEP low, 2 ms, HOLD low. The sleep bench runs it twice,
        from power-up and from run.
      - project rows sleep_potential at every corner and both Rs, and sleep_current at typical
    * - M6
-     - With ideal switches around the blocks, a release at -200 mV with ctrl_ota following VSET while
-       held reaches -252 mV at the fast corner, because S2 puts the whole step on CE at once and
+     - In a scratch deck with ideal switches around the blocks, a release at -200 mV with ctrl_ota
+       following VSET while held reaches -252 mV at the fast corner, because S2 puts the whole step on CE at once and
        Rs Cdl (10 us) is far faster than the loop.
      - serious
      - S5 and S6 switch ctrl_ota's INP to VWE while held and to VSET in run, so that CE starts where
