@@ -18,8 +18,8 @@ vre RE 0 0.75
 vwe_pin WE 0 0.55
 
 * S1 WITH NOTHING ACROSS
-* S1 is the only switch at WE. The same block with RE at WE gives the junction leakage of WE
-* alone, which is taken off, so what is left is S1's channel.
+* S1 and S8 are the switches at WE, and S8 has VWE at WE's level here. The same block with RE at WE
+* gives the junction leakage of WE alone, which is taken off, so what is left is S1's channel.
 xswitch_level VDD 0 RUN RUN VSET VWE RE_LEVEL WE_LEVEL CE_LEVEL DRIVE_LEVEL SENSE_LEVEL PLUS_LEVEL cell_switch
 vre_level RE_LEVEL 0 0.55
 vwe_level WE_LEVEL 0 0.55

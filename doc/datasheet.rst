@@ -188,7 +188,8 @@ The SoC must keep to this sequence:
 SLEEP holds the cell only while it is high. Dropping SLEEP with HOLD already low puts the cell into
 run while VDDA and the loops restart: with HOLD tied low the potential swings by 183, 112 and
 279 mV at typical, slow and fast after a supply ramp (function bench of the sign-off run,
-powerup_excursion_mv, extracted core), against at most 0.45 mV when held.
+powerup_excursion_mv, extracted core), against at most 10.6 mV when held with 100 pF from RE to
+VSS (hold bench of the mode runs, below).
 
 The hold bench runs the sequence from a supply ramp with HOLD high and releases the cell at 0 mV,
 then at +200 and -200 mV with the bench source at 0, each set point chosen while held, and last at

@@ -202,44 +202,46 @@ density at 100 Hz by 0.5 to 0.6 dB (scratch run of the model bench with the subt
 Input leakage at 70 C
 ---------------------
 
-WE carries the TIA's input gate, one end of Rf and Cf, and one side of S1, the hold switch from
-RE to WE. The budget is 300 pA at 70 C at most for all of them together. S1 is off in run with its
-gates driven beyond the cell nodes, so its channel passes far below a picoampere even with the
-set point across it; its junctions at WE add a few picoamperes.
+WE carries the TIA's input gate, one end of Rf and Cf, and one side of each of S1, the hold switch
+from RE to WE, and S8, the hold switch from WE to VWE. The budget is 300 pA at 70 C at most for all
+of them together. S1 is off in run with its gates driven beyond the cell nodes, so its channel
+passes far below a picoampere even with the set point across it, and S8 has only the TIA's offset
+across it. Their junctions at WE leak out of WE and take off part of the gate current.
 
-Simulated (leakage bench, the sign-off run, extracted core): the DC current into WE from the TIA's
-INN and from S1, each taken through a 0 V source with the whole circuit at its operating point, at
-set points of -200, 0 and +200 mV. The control OTA's figure comes from the control block run of the
-model bench, through a 0 V source at its INN.
+Simulated (leakage bench, mode runs, that is `signoff sim` at each corner after S1 was widened to
+32 um and S8 added, extracted core): the DC current into WE from the TIA's INN and from the switch
+block's WE pin (S1 and S8), each taken through a 0 V source with the whole circuit at its operating
+point, at set points of -200, 0 and +200 mV. The control OTA's figure comes from the control block
+run of the model bench of the sign-off run, through a 0 V source at its INN.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - TIA's INN
-     - S1
+     - S1 and S8
      - WE in all, worst set point
      - Control OTA's INN (RE)
    * - typical, 27 C
      - 18.4 pA
-     - -0.84 pA
-     - 17.6 pA
+     - -7.6 pA
+     - 10.8 pA
      - -0.53 pA
    * - slow, 0 C
      - 4.9 pA
-     - -0.12 pA
-     - 4.8 pA
+     - -1.06 pA
+     - 3.8 pA
      - 0.005 pA
    * - fast, 70 C
-     - 68.2 pA
-     - -10.5 pA
-     - 57.8 pA
+     - 68.3 pA
+     - -94.9 pA
+     - -26.6 pA
      - -12.4 pA
 
 The set point moves each figure by under 0.2 pA. The project row leakage_we holds the WE figure
-within +-300 pA at every corner and set point. The worst, 58 pA at fast, reads as 0.02 % of full
+within +-300 pA at every corner and set point. The worst, -26.6 pA at fast, reads as 0.01 % of full
 scale before calibration and is taken out with the offset by the two-point calibration. The model
-carries the TIA's gate current as I_leak, from its TIA block run, which does not hold S1. The RE figure is drawn through
+carries the TIA's gate current as I_leak, from its TIA block run, which does not hold S1 or S8. The RE figure is drawn through
 the reference electrode; 12 pA through a few kOhm of electrode impedance moves RE by well under
 1 uV.
 
@@ -294,20 +296,24 @@ Simulated (supply bench, the sign-off run, typical, extracted core): 3.27 uA. Th
 1.4 uA line, because its sink was raised to thirteen units for loop gain at the bottom of the
 output range. The control OTA draws 1.22 uA, and the bias block 0.3 uA (IREF and both feeds).
 The switch block's gates sit at the rails in either mode and draw only leakage, and the supply
-header drops under 1 mV at this current (265 Ohm at the slow corner, switches bench of the sign-off
-run).
+header drops under 3 mV at this current (823 Ohm at the slow corner, switches bench of the mode
+runs, after the header was lengthened to 0.5 um for its off current). The supply bench of the mode
+runs still gives 3.27 uA.
 
 Sleep current
 -------------
 
-Limit (project row sleep_current): 20 nA from VDD at typical, in sleep with IREF off.
+Limit (project row sleep_current): 20 nA from VDD at every corner, in sleep with IREF off.
 
 In sleep the header cuts VDDA from VDD, and every node behind it falls toward VSS. What is left
 from VDD is the header's own off current and the leakage of the switch block's gates, whose
 inputs sit at the rails. We budgeted the header at 5 nA, a quarter of the row, because VDDA need
 not collapse fully: it settles where the header's leakage meets that of the blocks behind it.
 
-Simulated (the sign-off run, extracted core):
+With the header and the switch block's logic PMOS at minimum length, the sleep bench of the sign-off
+run drew 1.30, 0.12 and 36.6 nA at typical, slow and fast, and the header alone 20.0 nA at fast
+with VDDA at VSS. Both are now 0.5 um long (doc/failures.rst, Sleep current at the fast corner).
+Simulated (mode runs, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -316,14 +322,11 @@ Simulated (the sign-off run, extracted core):
      - Header alone, VDDA at VSS (switches bench)
      - Whole front end in sleep (sleep bench)
    * - typical
-     - 0.37 nA
-     - 1.30 nA
+     - 0.044 nA
+     - 0.82 nA
    * - slow
-     - 0.005 nA
-     - 0.12 nA
+     - 0.003 nA
+     - 0.11 nA
    * - fast
-     - 20.0 nA
-     - 36.6 nA
-
-The row judges typical alone, where the budget stands; the fast corner's 36.6 nA is printed and
-not judged.
+     - 1.39 nA
+     - 10.6 nA

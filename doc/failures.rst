@@ -198,9 +198,10 @@ Cell potential excursion at power-up (closed by the hold mode)
   closes S1 across RE and WE, opens CE with S2, and makes ctrl_ota a follower of VWE with S3 and
   S5, so that nothing switches on a nanoampere bias node. With HOLD high through the supply ramp and
   released at 3 ms, the potential stays within 0.07 to 0.45 mV over the three corners and both Rs
-  (hold bench, project row hold_powerup, 20 mV). The function bench ties HOLD low and still prints
-  the excursion with the sequence ignored as powerup_excursion_mv: 183, 112 and 279 mV at typical,
-  slow and fast.
+  (hold bench of the sign-off run, project row hold_powerup, 20 mV), with the bench cell floating;
+  with 100 pF from RE to VSS see Held cell's common mode at a wake. The function bench ties HOLD low
+  and still prints the excursion with the sequence ignored as powerup_excursion_mv: 183, 112 and
+  279 mV at typical, slow and fast.
 
 Ideal reference sink drove IREF below VSS at power-up
 ------------------------------------------------------
