@@ -203,10 +203,10 @@ def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, v
 
     The first release gives the power-up figure. Every later one at a nonzero set point gives the
     excursion away from the set point of its sign; with the source at 0 it gives the overshoot and
-    settling figures of its sign, and with the source on the full-scale figures of its sign (the
-    worst of each, where a sign has several). Given a list as missing, a figure that the circuit
-    never reached its state for is left out and its reason added there, so that a faulty circuit
-    still gives every other figure.
+    settling figures of its sign (the worst, where a sign has several), and with the source on the
+    full-scale figures of its sign, which must have exactly one such release. Given a list as
+    missing, a figure that the circuit never reached its state for is left out and its reason added
+    there, so that a faulty circuit still gives every other figure.
     """
     arrays = finite_columns(MINIMUM_SAMPLES, time=time, stop_time=stop_time, hold=hold, setpoint=setpoint,
                             isource=isource, re=re, we=we, icell=icell, out=out, vwe=vwe)
