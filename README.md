@@ -216,7 +216,7 @@ edge, coupled into WE through Cf (100 pF from OUT to WE), threw the whole cell u
 electrolyte couples to the body and the patch ground, so the hold and sleep benches carry 100 pF
 from RE to VSS, and a fast move of the cell's common mode divides between Cdl and that capacitance
 and appears across the held cell. With the landed switch block this put 26.1 mV across the held
-cell at the fast corner, against 20 mV. S8 holds the level, and S1, widened to 32 um, keeps RE with
+cell at the fast corner, against 20 mV (sleep bench, `signoff sim` at fast, extracted core). S8 holds the level, and S1, widened to 32 um, keeps RE with
 WE while the common mode still moves: S8 joins WE to the VWE pin, which the bench drives through
 10 kOhm, so Cf's charge at a wake moves both, and during the supply ramp the switches have little
 gate drive. The benches print the largest |V(WE) - VWE| beside the potential (we_deviation_mv):
