@@ -54,7 +54,7 @@ The top level is the subcircuit tubcell, with its ports in this order.
    * - WE
      - input
      - VWE
-     - the TIA's summing node
+     - the TIA's summing node, joined to VWE by S8 while held
    * - OUT
      - output
      - VWE - Rf I_WE

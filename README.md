@@ -173,7 +173,7 @@ in the first half millisecond.
 | VSET | input | VWE + set point, set point -200 to +200 mV | potential wanted at RE |
 | RE | input | VSET | RE sense: a gate behind S4 in run, joined to WE by S1 while held |
 | CE | output | RE + Rs I | counter electrode drive, floating while held |
-| WE | input | VWE | TIA summing node |
+| WE | input | VWE | TIA summing node, joined to VWE by S8 while held |
 | OUT | output | VWE - Rf I_WE | transimpedance output, next stage 5 pF |
 | HOLD | logic input | VSS or VDD | high: the cell is held |
 | SLEEP | logic input | VSS or VDD | high: the analog supply is cut and the cell is held |
