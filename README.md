@@ -124,7 +124,7 @@ of its runs (three corners, two Rs), and the layout fault failed DRC:
 |---|---|---|---|
 | miller_cap_to_ground | ctrl_ota's Cc returned to VSS | control_phase_margin | 13.5 to 16.5 deg |
 | control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um | model_potential | 19.5 to 23.9 mV |
-| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 73.0 to 488 mV (mode runs of the hold bench on a patched copy) |
+| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 73.0 to 488 mV (`signoff run signoff/tubcell.toml --only faults`) |
 | channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | 6 Metal3 spacing errors (M3.b) |
 
 ## Drawn core
