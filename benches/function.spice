@@ -30,6 +30,8 @@ cload OUT 0 5p
 .control
 * The record carries its stop time, so that a transient cut short fails its measurement.
 let stop = 20.5m
+* Mismatch samples stopped in the supply ramp at the default method (timestep too small at slow).
+option method=gear reltol=1e-4
 tran 0.5u $&stop 0 5u
 let stop_time = time*0 + stop
 let setpoint = v(vset_ideal) - v(xwe.ideal)

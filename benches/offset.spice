@@ -20,6 +20,8 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
+* Mismatch samples stopped in the supply ramp at the default method (timestep too small at slow).
+option method=gear reltol=1e-4
 tran 1u 3m 0 5u
 let error = (v(RE) - v(WE) - v(xset.ideal) + v(xwe.ideal))*1e3
 meas tran potential_error_mv avg error from=2.5m to=3m

@@ -195,7 +195,8 @@ Indirect compensation of the control OTA
   instead of 192/2 um, which quarters the gate load on FIRST and with it the inductance. The TIA
   loop then crosses once, at 9.9 to 11.5 kHz instead of near 60 to 70 kHz, and behind the notch
   its gain stays at least 4.3 dB below 0 dB (fast, Rs 1 kOhm, scratch). Figures from signoff sim
-  of each bench at the three corners and both Rs, schematic ctrl_ota with the extracted core:
+  of each bench at the three corners and both Rs, schematic ctrl_ota with the extracted core, on
+  the switch block with S8 and the 10/0.5 um header:
 
   .. list-table::
      :header-rows: 1
@@ -204,36 +205,36 @@ Indirect compensation of the control OTA
        - Worst
        - Range
      * - Control loop crossover
-       - 3875 Hz (slow, Rs 1 kOhm)
-       - 3168 to 3875 Hz
+       - 3881 Hz (slow, Rs 1 kOhm)
+       - 3170 to 3881 Hz
      * - Control loop phase margin, gain margin, crossings
-       - 114.5 deg, 19.9 dB, one
-       - 114.5 to 131.1 deg, 19.9 to 22.0 dB
+       - 114.5 deg, 19.7 dB, one
+       - 114.5 to 131.1 deg, 19.7 to 21.9 dB
      * - TIA loop phase margin, gain margin, crossings
        - 69.7 deg, 11.7 dB (fast, Rs 1 kOhm), one
-       - 69.7 to 98.9 deg, 11.7 to 13.5 dB
+       - 69.7 to 98.9 deg, 11.7 to 13.4 dB
      * - Kick ratio, TIA and control
-       - 0.0050 and 0.00032
+       - 0.0049 and 0.00033
        -
      * - Supply rejection at 100 Hz (psrr bench)
-       - 64.4 dB (fast)
-       - 68.5, 74.2, 64.4 dB at typical, slow, fast, both Rs alike
+       - 63.0 dB (fast)
+       - 68.5, 74.8, 63.0 dB at typical, slow, fast, both Rs alike
      * - Control OTA alone, TIA supply held clean (scratch psrr deck)
-       - 55.6 dB (slow)
-       - 58.8, 55.6, 60.4 dB
+       - 55.5 dB (slow)
+       - 58.8, 55.5, 60.1 dB
      * - TIA alone, control OTA supply held clean (scratch psrr deck)
-       - 54.6 dB (slow)
-       - 56.4, 54.6, 58.0 dB
+       - 54.7 dB (slow)
+       - 56.4, 54.7, 57.7 dB
      * - Input noise, settling, potential error (30 samples)
-       - 14.5 pA, 0.22 ms, 2.04 mV
+       - 14.5 pA, 0.22 ms, 1.66 mV
        - noise 14.3 pA with the unsplit pair (fast, Rs 10 kOhm)
-     * - Release overshoot, release settling
-       - 14.5 mV, 0.78 ms
+     * - Release overshoot, release settling, hold and sleep potentials
+       - 13.9 mV, 0.79 ms, 10.6 mV, 7.2 mV
        -
 
   The whole circuit's rejection is higher than either OTA's alone because the two residual paths
   partly cancel at OUT, so the 60 dB row is met here by that cancellation and is not yet proven:
-  with a TIA that no longer passes ripple, the figure falls toward the control OTA's own 55.6 dB at
+  with a TIA that no longer passes ripple, the figure falls toward the control OTA's own 55.5 dB at
   slow. What is left in the control OTA is the split node's own motion: FIRST follows VDD, and the
   drain half's output conductance moves the middle node by about -33 dB of the ripple, which Cc
   then carries as before. A drain half of 6 um instead of 3 um gained 1.4 to 1.6 dB at slow
@@ -250,13 +251,16 @@ Transient runs stopped with the split pair at the slow corner
   in the supply ramp ("timestep too small", node iref, the first at 6.8 us), and so did the sleep
   bench at slow with Rs of 1 kOhm at 6.02 ms (node vwe), in signoff sim of each bench. With the
   unsplit pair the sleep bench runs there, and the offset bench runs all its samples in the
-  sign-off run.
+  sign-off run. After the switch block gained S8 and the header went to 10/0.5 um, 4 of the 90
+  samples of the offset bench and 3 of the 30 of the function bench stopped at slow in the same
+  way, and on the unsplit pair 1 of 30 offset samples at slow stopped as well.
 - Cause: not proven. The middle node of the mirror side had only the halves' junctions on it, and
   while the supply ramps or sleeps, both halves are off, so it is nearly undriven.
 - Fix: each middle node carries the estimated wire load of the route between the interleaved
-  halves (30 fF, as the layout of a common-centroid split pair needs). With it the offset bench ran
-  all 30 samples at each corner and the sleep, hold and function benches ran at every corner and
-  Rs. We read it as a numerical hazard that a small change can bring back.
+  halves (30 fF, as the layout of a common-centroid split pair needs), and the offset and function
+  benches run with the gear method at reltol 1e-4, as the hold bench does. With both, every sample
+  of the offset and function benches runs at every corner; the potential error is 1.66 mV at its
+  worst (slow). We read the stops as a numerical hazard that a small change can bring back.
 
 A second operating point with the cell near VDD
 -----------------------------------------------
@@ -474,8 +478,8 @@ Phase-drive fault stopped the hold bench at slow
   gives 73.0 to 488 mV on hold_powerup at every corner and Rs, and the figures of the correct
   circuit moved by at most 0.4 mV.
 
-Release overshoot with the electrolyte's capacitance (open)
-------------------------------------------------------------
+Release overshoot with the electrolyte's capacitance (closed by the control OTA's compensation)
+-----------------------------------------------------------------------------------------------
 
 - Failure: release_overshoot is 21.2 mV at fast with Rs of 10 kOhm against 20 mV, and 19.1 mV at
   Rs of 1 kOhm (mode runs). Without the capacitor from RE to VSS it was 17.6 mV (sign-off run).
@@ -489,3 +493,6 @@ Release overshoot with the electrolyte's capacitance (open)
 - Open: the row stays missed with this figure. The damping is set by the control OTA's
   compensation, which the supply rejection work sizes afresh (see Supply rejection above), and
   the row must hold again after that change.
+- Closed: with the indirect compensation (see Indirect compensation of the control OTA), the
+  overshoot is 7.6 to 13.9 mV over the three corners and both Rs (hold bench, signoff sim of each
+  corner, extracted core).
