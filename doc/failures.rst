@@ -241,7 +241,7 @@ Indirect compensation of the control OTA
   (scratch).
 
   The planted fault miller_cap_to_ground now returns the Cc units to VSS instead of the middle
-  node; loop_control reads 27.0 to 41.8 deg with it (signoff sim on a patched copy). The planted
+  node; loop_control reads 25.8 to 40.4 deg with it (signoff sim on a patched copy). The planted
   mirror fault still reads 19.4 to 24.0 mV in model_potential.
 
 Transient runs stopped with the split pair at the slow corner
