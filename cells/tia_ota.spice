@@ -1,4 +1,4 @@
-.subckt tia_ota VDD VSS INP INN FIRST_OUT OUT IBIAS
+.subckt tia_ota VDD VSS INP INN FIRST_OUT MIDDLE OUT IBIAS
 
 * BIAS
 xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long and narrow, Vgs 0.17 V at 100 nA fast
@@ -9,8 +9,15 @@ xtail2 tail IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=
 xtail3 tail IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three diode units, 0.3 uA
 
 * INPUT PAIR
-xinn mirror INN tail VSS sg13_lv_nmos w=40u l=40u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 3.75 nA/um, gm/ID 28 /V (gm/ID tables), area for 1/f, long L for gain
-xinp FIRST_OUT INP tail VSS sg13_lv_nmos w=40u l=40u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; area for 1/f, long L for gain
+* Each device is drawn as two series devices on one gate, 30 um toward the tail and 10 um above it,
+* so that Cc can return to the middle node, which does not follow VDD. The long lower half keeps its
+* channel conductance (3.4 uS at slow) below the upper half's gm (5.3 uS), so most of the current
+* through Cc reaches FIRST_OUT. A 4 um lower half sends it into the tail, and the TIA loop gain then
+* crosses 0 dB three times.
+xinn_lower middle_mirror INN tail VSS sg13_lv_nmos w=40u l=30u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; gate area and current of the 40/40 um device, 3.75 nA/um, gm/ID 28 /V (gm/ID tables)
+xinn_upper mirror INN middle_mirror VSS sg13_lv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; rest of the 40 um length, long L for gain
+xinp_lower MIDDLE INP tail VSS sg13_lv_nmos w=40u l=30u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as xinn_lower, area for 1/f
+xinp_upper FIRST_OUT INP MIDDLE VSS sg13_lv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as xinn_upper, common gate for the current through Cc
 
 * MIRROR
 xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS flicker 23 uV um/rtHz (gm/ID tables) sets the area, pole above 150 kHz
