@@ -15,6 +15,6 @@ xfeedback OUT SUM VSS tia_feedback
 * margin is only 7 dB, so a small direct Cc2 with a nulling resistor carries the compensation on.
 xcompensation1 middle OUT cap_cmim w=58u l=58u ; half of Cc 10 pF, one unit under the 5625 um2 of MIM.g
 xcompensation2 middle OUT cap_cmim w=58u l=58u ; half of Cc
-xnulling OUT damping VSS rhigh w=1u l=66.54u b=4 ; 0.5 MOhm, zero of Cc2 near 320 kHz, below the -180 deg point of the loop
+xnulling OUT damping VSS rhigh w=1u l=33.27u b=9 ; 0.5 MOhm, zero of Cc2 near 310 kHz, below the -180 deg point of the loop
 xdirect first_out damping cap_cmim w=26u l=26u ; Cc2 1 pF, a fifth of the former Cc on FIRST_OUT, so a fifth of its supply current remains
 .ends tia_core

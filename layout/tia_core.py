@@ -23,10 +23,11 @@ CUTS = {"Metal1": ("Via1", 0.19), "Metal2": ("Via2", 0.19), "Metal3": ("Via3", 0
 
 # SIZES (um)
 W_BIAS, L_BIAS = 2, 16
-W_PAIR, L_PAIR = 10, 40
+W_PAIR, L_LOWER, L_UPPER = 10, 30, 10
 W_PMOS, L_MIRROR, L_DRIVE = 10, 10, 2
-CF_UNIT, CC_SIZE = 64.5, 58
+CF_UNIT, CC_SIZE, CC_DIRECT = 64.5, 58, 26
 CF_PITCH = 65.7         # Metal5 plates of the Cf units abut and merge
+CC_PITCH = 59.2         # as for Cf
 GAP = 0.5               # between fingers, room for a via pad beside each strip
 BUS_PITCH = 1.0
 TRUNK_PITCH = 1.2
@@ -131,7 +132,7 @@ def zone(count):
 # Cf on the left with Rf beside it, then a channel of Metal3 trunks, then the OTA rows over Cc.
 CF_SIDE = 3 * CF_PITCH + CF_UNIT
 CHANNEL = CF_SIDE + 0.6 + 1.8
-NETS = ["OUT", "first_out", "VSS", "VDD", "mirror", "tail", "IBIAS", "INP", "INN"]
+NETS = ["OUT", "first_out", "VSS", "VDD", "mirror", "tail", "IBIAS", "INP", "INN", "middle", "middle_mirror"]
 TRUNK = {net: round(CHANNEL + TRUNK_PITCH * k, 3) for k, net in enumerate(NETS)}
 COLUMN = CHANNEL + TRUNK_PITCH * len(NETS) + 2.0
 
@@ -154,14 +155,36 @@ stack(out_x, 8.5, "Metal1", "Metal5")
 box("Metal5", out_x - 0.3, 8.0, 0.0, 9.0)
 
 # CC
+# Two units with merged plates, top plates on the pair's middle node and bottom plates on OUT.
 cc_x, cc_y = COLUMN + 2.0, 2.0
-place("cmim", cc_x, cc_y, w=f"{CC_SIZE}u", l=f"{CC_SIZE}u")
+for k in range(2):
+    place("cmim", cc_x + CC_PITCH * k, cc_y, w=f"{CC_SIZE}u", l=f"{CC_SIZE}u")
+box("TopMetal1", cc_x + 0.02, cc_y + 0.02, cc_x + CC_PITCH + CC_SIZE - 0.02, cc_y + CC_SIZE - 0.02)
 box("Metal5", CF_SIDE, 9.5, cc_x + 1.0, 10.5)
 stack(TRUNK["OUT"], 10.0, "Metal3", "Metal5")
 join("OUT", 10.0)
-box("TopMetal1", TRUNK["first_out"] - 0.82, 29.18, cc_x + 1.0, 30.82)
-stack(TRUNK["first_out"], 30.0, "Metal3", "TopMetal1")
-join("first_out", 30.0)
+box("TopMetal1", TRUNK["middle"] - 0.82, 29.18, cc_x + 1.0, 30.82)
+stack(TRUNK["middle"], 30.0, "Metal3", "TopMetal1")
+join("middle", 30.0)
+
+# CC2 AND ITS NULLING RESISTOR
+# The resistor runs from OUT on Cc's bottom plates to Cc2's bottom plate; Cc2's top plate reaches
+# first_out by a TopMetal1 strip under Cc, clear of Cc's top plates.
+cc_right = cc_x + CC_PITCH + CC_SIZE + 0.6
+out_end, damping_end = pins(*place("rhigh", cc_right + 4.0, cc_y + 10.0, w="1u", l="33.27u", b=9))
+out_x, damping_x = round(out_end.center().x, 2), round(damping_end.center().x, 2)
+direct_x = damping_x + 5.0
+place("cmim", direct_x, cc_y, w=f"{CC_DIRECT}u", l=f"{CC_DIRECT}u")
+box("Metal1", out_end.left, cc_y + 6.3, out_end.right, out_end.top)
+stack(out_x, cc_y + 6.5, "Metal1", "Metal5")
+box("Metal5", cc_right - 1.0, cc_y + 6.0, out_x + 0.3, cc_y + 7.0)
+box("Metal1", damping_end.left, cc_y + 2.8, damping_end.right, damping_end.top)
+stack(damping_x, cc_y + 3.0, "Metal1", "Metal5")
+box("Metal5", damping_x - 0.3, cc_y + 2.5, direct_x + 1.0, cc_y + 3.5)
+box("TopMetal1", TRUNK["first_out"] - 0.82, -1.52, direct_x + CC_DIRECT / 2 + 0.82, 0.12)
+box("TopMetal1", direct_x + CC_DIRECT / 2 - 0.82, -1.52, direct_x + CC_DIRECT / 2 + 0.82, cc_y + 2.0)
+stack(TRUNK["first_out"], -0.7, "Metal3", "TopMetal1")
+join("first_out", -0.7)
 
 # OTA ROWS
 # Bias units: the diode in the middle, the three tail and thirteen sink units about it.
@@ -173,15 +196,17 @@ for k, unit in enumerate(order):
     bias.append((L_BIAS, "IBIAS", *ends))
 bias.append((L_BIAS, None, "VSS", "VSS"))
 
-# Input pair in two rows, BAAB under ABBA.
-pair_net = {"A": ("INN", "mirror"), "B": ("INP", "first_out")}
+# Input pair in two rows, BAAB under ABBA, each unit a lower and an upper half on one gate, so
+# that each half keeps the pattern. The right half of a row is the mirror image of the left.
+pair_net = {"A": ("INN", "middle_mirror", "mirror"), "B": ("INP", "middle", "first_out")}
 pair_rows = []
 for pattern in ("BAAB", "ABBA"):
-    fingers = [(L_PAIR, None, "tail", "tail")]
+    fingers = [(L_LOWER, None, "tail", "tail")]
     for k, unit in enumerate(pattern):
-        gate, drain_net = pair_net[unit]
-        fingers.append((L_PAIR, gate, *(("tail", drain_net) if k < 2 else (drain_net, "tail"))))
-    fingers.append((L_PAIR, None, "tail", "tail"))
+        gate, middle, drain_net = pair_net[unit]
+        halves = [(L_LOWER, gate, "tail", middle), (L_UPPER, gate, middle, drain_net)]
+        fingers += halves if k < 2 else [(l, g, right, left) for l, g, left, right in reversed(halves)]
+    fingers.append((L_LOWER, None, "tail", "tail"))
     pair_rows.append(fingers)
 
 # Mirror ABBA BAAB between dummies, the output PMOS beside it in the same well.
@@ -200,11 +225,12 @@ below = ["VSS", "IBIAS", "tail", "OUT"]
 bias_y = tie_y[-1] + 2.0 + zone(len(below))
 left, right, upper = row("nmos", COLUMN, bias_y, W_BIAS, bias, ["IBIAS"], below)
 longest = right - left
+below = ["tail", "mirror", "first_out", "middle", "middle_mirror"]
 pair_y = []
 for fingers in pair_rows:
     tie_y.append(upper + 1.0)
-    pair_y.append(upper + 3.0 + zone(3))
-    left, right, upper = row("nmos", COLUMN, pair_y[-1], W_PAIR, fingers, ["INN", "INP"], ["tail", "mirror", "first_out"])
+    pair_y.append(upper + 3.0 + zone(len(below)))
+    left, right, upper = row("nmos", COLUMN, pair_y[-1], W_PAIR, fingers, ["INN", "INP"], below)
     longest = max(longest, right - left)
 tie_y.append(upper + 1.0)
 for y in tie_y:
