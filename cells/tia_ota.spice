@@ -20,12 +20,12 @@ xinp_lower MIDDLE INP tail VSS sg13_lv_nmos w=40u l=30u ng=4 as=10.6p ad=7.6p ps
 xinp_upper FIRST_OUT INP MIDDLE VSS sg13_lv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as xinn_upper, common gate for the current through Cc
 
 * MIRROR
-xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS flicker 23 uV um/rtHz (gm/ID tables) sets the area, pole above 150 kHz
+xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS flicker 23 uV um/rtHz (gm/ID tables) sets the area, pole 206 kHz at fast, 3.3 times the TIA loop's crossover
 xload FIRST_OUT mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode side
 
 * OUTPUT STAGE
 * Fingers stay at 10 um because wider single fingers of the kit model need about 0.15 V more Vsg.
-xdrive OUT FIRST_OUT VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; Vsg of the mirror at 1.3 uA, no systematic offset
+xdrive OUT FIRST_OUT VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; Vsg of the mirror at 1.3 uA, no systematic offset; gm6 36 uS puts the output pole near 1 MHz with 5.8 pF at OUT
 xsink1 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
 xsink2 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
 xsink3 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit

@@ -87,7 +87,9 @@ WE lead together.
        NMOS diode for IBIAS
    * - tia_core
      - VDD VSS INP INN SUM OUT IBIAS
-     - TIA OTA of the same topology, Rf from OUT to SUM, Cf across it, Cc; drawn as one layout
+     - TIA OTA of the same topology with a split-length input pair, Cc on the pair's middle
+       node and a small Cc2 with a nulling resistor on the first stage's output, Rf from OUT to
+       SUM, Cf across it; drawn as one layout
    * - cell_switch
      - VDD VSS HOLD SLEEP VSET VWE RE WE CE DRIVE SENSE PLUS
      - six transmission gates and their two-phase, non-overlapping drive of CMOS gates, on VDD

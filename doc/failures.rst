@@ -131,6 +131,129 @@ Supply rejection (stretch row, open)
   below the 60 dB row, so both OTAs need the change, and the TIA's is drawn. The row is a stretch
   row and gates nothing; it stays printed as missed with its best figure.
 
+TIA loop with a split-length input pair
+---------------------------------------
+
+- Failure: with each pair device split in equal halves and Cc (5 pF) moved to the middle node of
+  the output side, the TIA loop crossed 0 dB near 200 kHz with only 4.8 dB of gain margin. With a
+  4 um lower half it crossed 0 dB three times, and its gain was above 0 dB where its phase passed
+  -180 deg.
+- Cause: at 150 nA the pair works in weak inversion. The upper half, which carries the current
+  through Cc on to FIRST_OUT, has a gm of only 5 uS, and the lower half's channel conductance
+  (2.4 to 3.4 uS at 30 um, several times more at 4 um) takes part of that current into the tail.
+  Above gm_upper / (2 pi Cc) the middle node no longer holds Cc's far end, so Cc stops splitting
+  the poles and the loop gain stays flat a few dB below 0 dB up to the output pole. A short lower
+  half lifts that plateau above 0 dB.
+- Attempts, in scratch copies of the loop_tia deck (a voltage injection only) and of the psrr deck
+  with ctrl_ota on a clean supply, schematic, worst of the three corners and Rs of 1 and 10 kOhm.
+  The rejection is the TIA's own path at the slow corner. Cc2 is a direct capacitor from OUT to
+  FIRST_OUT, and the resistor is in series with Cc or with Cc2.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Lower / upper half
+       - Cc on the middle node
+       - Cc2, resistor
+       - Crossings
+       - Gain margin
+       - Phase margin
+       - Rejection, TIA path
+     * - not split (Cc 5 pF on FIRST_OUT)
+       - none
+       - none
+       - 1
+       - 15.9 dB
+       - 88.1 deg
+       - 54.6 dB
+     * - 20 / 20 um
+       - 5 pF
+       - none
+       - 1
+       - 4.8 dB
+       - 76.1 deg
+       -
+     * - 4 / 36 um
+       - 5 pF
+       - none
+       - 3
+       - below 0 dB
+       - 56.4 deg
+       -
+     * - 4 / 36 um
+       - 10 pF
+       - none
+       - 3
+       - below 0 dB
+       - 73.6 deg
+       -
+     * - 4 / 36 um
+       - 10 pF
+       - 1 pF, 0.5 MOhm
+       - 3
+       - 8.2 dB
+       - 77.5 deg
+       -
+     * - 30 / 10 um
+       - 10 pF
+       - none
+       - 1
+       - 6.9 dB
+       - 108.6 deg
+       -
+     * - 30 / 10 um
+       - 10 pF
+       - 0.3 MOhm in series with Cc, 1 pF
+       - 1
+       - 8.5 dB
+       - 68.7 deg
+       -
+     * - 30 / 10 um
+       - 10 pF
+       - 1 pF
+       - 1
+       - 10.1 dB
+       - 107.0 deg
+       - 68.1 dB
+     * - 30 / 10 um
+       - 10 pF
+       - 2 pF
+       - 1
+       - 11.8 dB
+       - 109.7 deg
+       - 62.2 dB
+     * - 30 / 10 um
+       - 10 pF
+       - 1 pF, 0.5 MOhm
+       - 1
+       - 12.3 dB
+       - 112.5 deg
+       - 67.7 dB
+
+  Cc2 makes the feedback capacitive again above the plateau, but every picofarad of it on FIRST_OUT
+  returns a fifth of the former supply path, and its zero with the resistor near 310 kHz lifts the
+  phase where it passes -180 deg. A 1 MOhm resistor moved the zero too low and gave 9.8 dB.
+- Fix: lower half 30 um, upper half 10 um, Cc 10 pF on the middle node, Cc2 1 pF with 0.5 MOhm of
+  rhigh. On the extracted core (loop_tia bench, three corners, Rs of 1 and 10 kOhm) the loop
+  crosses 0 dB once, at 52 to 72 kHz, with 110.4 to 121.4 deg of phase margin and 12.2 to 14.1 dB
+  of gain margin. The mirror pole, 206 to 237 kHz over the corners with the extracted wiring of the
+  mirror net, stays 3.3 times above the crossover.
+
+Operating point lost with the nulling resistor on FIRST_OUT
+-----------------------------------------------------------
+
+- Failure: with the nulling resistor between FIRST_OUT and Cc2, the loop_tia bench at the typical
+  corner with Rs of 10 kOhm found no operating point by gmin or source stepping. The transient
+  operating point that ngspice fell back on left WE at 0.87 V with FIRST_OUT at the rail, and the
+  bench failed on a loop gain near zero at 1 Hz. The other five runs converged (loop_tia bench,
+  schematic).
+- Cause: not found. The same deck converged with the rhigh replaced by an ideal resistor, or with
+  Cc2 removed, so we suspect the node between the resistor and Cc2, which has no DC path but the
+  rhigh.
+- Fix: the resistor sits on the OUT side of the branch and Cc2 on FIRST_OUT, the same series branch.
+  No run of any bench since then has fallen back on a transient operating point, which we check in
+  each run's log; it is not proven that none will.
+
 Cell potential excursion at power-up (closed by the hold mode)
 --------------------------------------------------------------
 

@@ -115,22 +115,22 @@ of its runs (three corners, two Rs), and the layout fault failed DRC:
 ## Drawn core
 
 tia_core is drawn by layout/tia_core.py (`make layout`), which places the kit's PCells and writes
-build/gds/tia_core.gds. The core measures 623.2 x 262.8 um (0.164 mm2, the area figure of the
+build/gds/tia_core.gds. The core measures 625.6 x 263.7 um (0.165 mm2, the area figure of the
 tia_core run). The picture below is made by the same script with `--picture` (`make plots`). Cf is
 the 4 x 4 cmim array on the left, with Rf beside it. A channel of Metal3 trunks, one a net,
 separates it from the OTA: the NMOS bias row with the diode in the middle, the input pair in two
-common-centroid rows, and the PMOS mirror and output stage in one n-well. Cc sits below the OTA
-rows.
+common-centroid rows, and the PMOS mirror and output stage in one n-well. Cc (two units on the
+pair's middle node), Cc2 and its nulling resistor sit below the OTA rows.
 
 | Part | Matching |
 |---|---|
-| Input pair | two rows, BAAB under ABBA, ten-micron fingers, a dummy at each end of each row |
+| Input pair | two rows, BAAB under ABBA, each finger split into a 30 um lower and a 10 um upper half on one gate, so that each half keeps the pattern, a dummy at each end of each row; the middle nets have their own buses and trunks |
 | PMOS mirror | ABBA BAAB between dummies, the output PMOS beside it in the same well |
 | NMOS bias | one row of 17 equal units, the diode in the middle and tails and sinks centred on it, dummies at the ends |
 | Cf | 16 units at a 65.7 um pitch, bottom plates merged on Metal5 (OUT), top plates joined by one TopMetal1 sheet (SUM) |
 
 Our own measurement of two kit rules on the drawn core (`make rules`, tools/rules.py) gives the
-worst distance from an N+ area outside a well to a substrate tie as 8.95 um against 20 um (LU.b),
+worst distance from an N+ area outside a well to a substrate tie as 9.95 um against 20 um (LU.b),
 and the least spacing beside a wide line as 0.60 um against 0.24 um (Metal2). Every other
 wide-line spacing is more than three times its limit, or its layer has no line wide enough for the
 rule.
