@@ -20,7 +20,7 @@ xinp_lower MIDDLE INP tail VSS sg13_lv_nmos w=40u l=30u ng=4 as=10.6p ad=7.6p ps
 xinp_upper FIRST_OUT INP MIDDLE VSS sg13_lv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as xinn_upper, common gate for the current through Cc
 
 * MIRROR
-xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS flicker 23 uV um/rtHz (gm/ID tables) sets the area, pole 206 kHz at fast, 3.3 times the TIA loop's crossover
+xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS flicker 23 uV um/rtHz (gm/ID tables) sets the area, pole 206 kHz at fast, over three times the TIA loop's crossover
 xload FIRST_OUT mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode side
 
 * OUTPUT STAGE

@@ -235,15 +235,26 @@ TIA loop with a split-length input pair
        - 12.3 dB
        - 112.5 deg
        - 67.7 dB
+     * - 30 / 10 um
+       - 12 pF
+       - 1 pF, 0.5 MOhm
+       - 1
+       - 12.5 dB
+       - 119.6 deg
+       - 67.7 dB
 
   Cc2 makes the feedback capacitive again above the plateau, but every picofarad of it on FIRST_OUT
   returns a fifth of the former supply path, and its zero with the resistor near 310 kHz lifts the
   phase where it passes -180 deg. A 1 MOhm resistor moved the zero too low and gave 9.8 dB.
-- Fix: lower half 30 um, upper half 10 um, Cc 10 pF on the middle node, Cc2 1 pF with 0.5 MOhm of
+  With Cc at 10 pF the loop crossed 0 dB at up to 87.7 kHz at the crossing of slow MOS and fast
+  passives, where the mirror pole (237 kHz) is only 2.7 times higher (loop_tia bench of the
+  crossings configuration, schematic), so Cc went up to 12 pF.
+- Fix: lower half 30 um, upper half 10 um, Cc 12 pF on the middle node, Cc2 1 pF with 0.5 MOhm of
   rhigh. On the extracted core (loop_tia bench, three corners, Rs of 1 and 10 kOhm) the loop
-  crosses 0 dB once, at 52 to 72 kHz, with 110.4 to 121.4 deg of phase margin and 12.2 to 14.1 dB
-  of gain margin. The mirror pole, 206 to 237 kHz over the corners with the extracted wiring of the
-  mirror net, stays 3.3 times above the crossover.
+  crosses 0 dB once, at 38 to 61 kHz, with 117.7 to 132.9 deg of phase margin and 12.4 to 14.3 dB
+  of gain margin. At the four crossings of the specification's ranges it crosses once at 32 to
+  75 kHz with at least 12.9 dB (schematic). The mirror pole, 206 to 237 kHz with the extracted
+  wiring of the mirror net, stays at least 3.2 times above the crossover everywhere.
 
 Operating point lost with the nulling resistor on FIRST_OUT
 -----------------------------------------------------------
