@@ -131,11 +131,11 @@ Supply rejection (stretch row, open)
   below the 60 dB row, so both OTAs need the change, and the TIA's is drawn. The row is a stretch
   row and gates nothing; it stays printed as missed with its best figure.
 - The TIA's own path: with the split-length pair and Cc on its middle node (see the next note), the
-  rejection with only ctrl_ota's supply held clean is 67.9, 69.6 and 71.3 dB at slow, typical and
+  rejection with only ctrl_ota's supply held clean is 67.7, 69.4 and 71.1 dB at slow, typical and
   fast on the extracted core, against 54.6, 56.4 and 58.1 dB before on the schematic (scratch
-  copies of the psrr deck, Rs of 10 kOhm). The whole circuit still gives 25.6, 22.7 and 29.2 dB at
-  typical, slow and fast, with Rs of 1 and 10 kOhm alike (psrr bench, extracted core), since the
-  control OTA's path is unchanged.
+  copies of the psrr deck, Rs of 1 and 10 kOhm). The whole circuit still gives 25.6, 22.7 and
+  29.2 dB at typical, slow and fast, with Rs of 1 and 10 kOhm alike (psrr bench, extracted core),
+  since the control OTA's path is unchanged.
 
 TIA loop with a split-length input pair
 ---------------------------------------
