@@ -25,9 +25,9 @@ CUTS = {"Metal1": ("Via1", 0.19), "Metal2": ("Via2", 0.19), "Metal3": ("Via3", 0
 W_BIAS, L_BIAS = 2, 16
 W_PAIR, L_LOWER, L_UPPER = 10, 30, 10
 W_PMOS, L_MIRROR, L_DRIVE = 10, 10, 2
-CF_UNIT, CC_SIZE, CC_DIRECT = 64.5, 63.5, 26
+CF_UNIT, CC_SIZE, CC_DIRECT = 64.5, 58, 26
 CF_PITCH = 65.7         # Metal5 plates of the Cf units abut and merge
-CC_PITCH = 64.7         # as for Cf
+CC_PITCH = 59.2         # as for Cf
 GAP = 0.5               # between fingers, room for a via pad beside each strip
 BUS_PITCH = 1.0
 TRUNK_PITCH = 1.2
@@ -220,7 +220,7 @@ for k in range(8):
 pmos.append((L_DRIVE, None, "VDD", "VDD"))
 
 # Substrate ties run under, between and over the NMOS rows, each within 20 um of every N+ area.
-tie_y = [cc_y + CC_SIZE + 3.0]
+tie_y = [63.0]
 below = ["VSS", "IBIAS", "tail", "OUT"]
 bias_y = tie_y[-1] + 2.0 + zone(len(below))
 left, right, upper = row("nmos", COLUMN, bias_y, W_BIAS, bias, ["IBIAS"], below)
