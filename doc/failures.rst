@@ -131,7 +131,7 @@ Supply rejection (stretch row, open)
   below the 60 dB row, so both OTAs need the change, and the TIA's is drawn. The row is a stretch
   row and gates nothing; it stays printed as missed with its best figure.
 - The TIA's own path: with the split-length pair and Cc on its middle node (see the next note), the
-  rejection with only ctrl_ota's supply held clean is 67.7, 69.4 and 71.1 dB at slow, typical and
+  rejection with only ctrl_ota's supply held clean is 67.9, 69.6 and 71.3 dB at slow, typical and
   fast on the extracted core, against 54.6, 56.4 and 58.1 dB before on the schematic (scratch
   copies of the psrr deck, Rs of 1 and 10 kOhm). The whole circuit still gives 25.6, 22.7 and
   29.2 dB at typical, slow and fast, with Rs of 1 and 10 kOhm alike (psrr bench, extracted core),
@@ -246,15 +246,24 @@ TIA loop with a split-length input pair
   Cc2 makes the feedback capacitive again above the plateau, but every picofarad of it on FIRST_OUT
   returns a fifth of the former supply path, and its zero with the resistor near 310 kHz lifts the
   phase where it passes -180 deg. A 1 MOhm resistor moved the zero too low and gave 9.8 dB.
-  With Cc at 10 pF the loop crossed 0 dB at up to 87.7 kHz at the crossing of slow MOS and fast
-  passives, where the mirror pole (237 kHz) is only 2.7 times higher (loop_tia bench of the
-  crossings configuration, schematic), so Cc went up to 12 pF.
-- Fix: lower half 30 um, upper half 10 um, Cc 12 pF on the middle node, Cc2 1 pF with 0.5 MOhm of
+  Cc at 12 pF keeps the mirror pole 3.2 times above the crossover at the four crossings of the
+  specification's ranges as well, but it slows the TIA, and the cell potential then overshoots by
+  20.8 mV after the release at -200 mV (hold bench, fast, Rs of 10 kOhm, extracted core), against
+  the 20 mV of the release_overshoot row. 10 pF gives 19.8 mV there, and the former core 17.6 mV
+  (scratch copy of the project, same bench).
+- Fix: lower half 30 um, upper half 10 um, Cc 10 pF on the middle node, Cc2 1 pF with 0.5 MOhm of
   rhigh. On the extracted core (loop_tia bench, three corners, Rs of 1 and 10 kOhm) the loop
-  crosses 0 dB once, at 38 to 61 kHz, with 117.7 to 132.9 deg of phase margin and 12.4 to 14.3 dB
-  of gain margin. At the four crossings of the specification's ranges it crosses once at 32 to
-  75 kHz with at least 12.9 dB (schematic). The mirror pole, 206 to 237 kHz with the extracted
-  wiring of the mirror net, stays at least 3.2 times above the crossover everywhere.
+  crosses 0 dB once, at 52 to 72 kHz, with 110.4 to 121.4 deg of phase margin and 12.2 to 14.1 dB
+  of gain margin. The mirror pole, 206 to 237 kHz over the corners with the extracted wiring of the
+  mirror net, stays 3.3 times above the crossover.
+- Open: at the crossing of slow MOS and fast passives the loop crosses 0 dB at 87.7 kHz, 2.7 times
+  below the mirror pole, where we hold the mirror and output poles at three times the crossover
+  (loop_tia bench of the crossings configuration, schematic, Rs of 10 kOhm). It still crosses once there, with 13.6 dB of
+  gain margin and 105.9 deg of phase margin. A larger Cc would mend it only at the cost of the
+  release overshoot above.
+- The split also raises the gate current of INN at the fast corner from 63.3 to 86.1 pA
+  (schematic, leakage bench at -200 mV), likely through the gate overlap that each half adds at
+  its own source and drain; leakage_we reads 80.4 pA on the extracted core, against 300 pA.
 
 Operating point lost with the nulling resistor on FIRST_OUT
 -----------------------------------------------------------
