@@ -266,6 +266,49 @@ TIA loop with a split-length input pair
   (schematic, leakage bench at -200 mV), likely through the gate overlap that each half adds at
   its own source and drain; leakage_we reads 80.4 pA on the extracted core, against 300 pA.
 
+Release overshoot with the split-pair TIA (open)
+------------------------------------------------
+
+- Failure: with the grounded hold cell, release_overshoot at fast is 21.4 and 23.3 mV at Rs of 1
+  and 10 kOhm against 20 mV, where the former core gave 19.1 and 21.2 mV (hold bench, extracted
+  core, the former core in a scratch copy of the project). The row at Rs of 1 kOhm, met before,
+  is now missed.
+- Cause: at the overshoot's peak, about 435 us after the release at -200 mV, RE sits where it sat
+  before (0.3320 against 0.3322 V), but WE stands 5.3 mV above VWE instead of 3.3 mV. OUT falls at
+  about 2.7 V/ms there, and the TIA's input error under such a ramp is the slope over
+  2 pi gm1 / Cc_eff. With two thirds of Cc's 10 pF and Cc2, Cc_eff is near 7.7 pF, so that
+  frequency is 91 kHz against 140 kHz with the former 5 pF on FIRST_OUT. The loop's crossover
+  hardly moved, because the zero at gm_upper / (2 pi Cc) flattens the loop gain below it.
+- Attempts, hold bench at fast (schematic) with the loop_tia bench and the TIA path's rejection at
+  slow:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Cc on the middle node, Cc2
+       - Overshoot, Rs 1 and 10 kOhm
+       - Crossover, three corners
+       - Mirror pole over crossover
+       - Rejection, TIA path
+     * - 10 pF, 1 pF
+       - 21.4, 23.3 mV
+       - 52 to 72 kHz
+       - 3.3
+       - 67.9 dB
+     * - 6 pF, 1.5 pF
+       - 19.7, 21.7 mV
+       - 75 to 95 kHz
+       - 2.4
+       - 64.7 dB
+
+  Meeting 20 mV at Rs of 1 kOhm again needs nearly the former low-frequency gain, and with it a
+  crossover that the mirror pole no longer clears by three times, and the rejection falls as well.
+  At 10 kOhm not even the former core met the row.
+- Open: we keep 10 pF, since the mirror pole's margin guards the loop at every corner and the row
+  at Rs of 10 kOhm was missed before this change. The control OTA's compensation, which the supply
+  rejection work sizes afresh, sets RE's share of the overshoot, and the row must be judged again
+  after that change.
+
 Operating point lost with the nulling resistor on FIRST_OUT
 -----------------------------------------------------------
 
