@@ -28,6 +28,9 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
+* Gear integration, because with the trapezoidal rule the run stopped during the supply ramp at
+* the slow corner ("timestep too small" at IREF).
+option method=gear
 * The record carries its stop time, so that a transient cut short fails its measurement.
 let stop = 20.5m
 tran 0.5u $&stop 0 5u

@@ -309,6 +309,19 @@ Release overshoot with the split-pair TIA (open)
   rejection work sizes afresh, sets RE's share of the overshoot, and the row must be judged again
   after that change.
 
+Function bench stopped during the supply ramp
+----------------------------------------------
+
+- Failure: with the split-pair TIA and the switch block with S8, the function bench at the slow
+  corner stopped 29 us into the supply ramp ("timestep too small", trouble with node IREF). The
+  former core ran the same bench (function bench, extracted core, the former core in a scratch
+  copy of the project).
+- Cause: not traced. The run stops while VDD is near 0.3 V, before any loop works, and a run of
+  the same deck with gear integration or with reltol at 1e-4 goes through.
+- Fix: the function bench integrates by the gear method, as the step, kick and hold benches do.
+  Its figures at typical and fast moved by less than 1 % of themselves (readout error 0.00275 to
+  0.00273 % at typical).
+
 Operating point lost with the nulling resistor on FIRST_OUT
 -----------------------------------------------------------
 
