@@ -264,7 +264,8 @@ TIA loop with a split-length input pair
   release overshoot above.
 - The split also raises the gate current of INN at the fast corner from 63.3 to 86.1 pA
   (schematic, leakage bench at -200 mV), likely through the gate overlap that each half adds at
-  its own source and drain; leakage_we reads 80.4 pA on the extracted core, against 300 pA.
+  its own source and drain. On the extracted core the gate current reads 90.9 pA at fast, and
+  leakage_we, with S8's leakage of the other sign, -4.0 pA, against +-300 pA (leakage bench).
 
 Release overshoot with the split-pair TIA (open)
 ------------------------------------------------
