@@ -1,4 +1,4 @@
-.subckt tia_ota VDD VSS INP INN FIRST_OUT OUT IBIAS
+.subckt tia_ota VDD VSS INP INN FIRST_OUT MIDDLE OUT IBIAS
 
 * BIAS
 xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long and narrow, Vgs 0.17 V at 100 nA fast
@@ -9,16 +9,23 @@ xtail2 tail IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=
 xtail3 tail IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three diode units, 0.3 uA
 
 * INPUT PAIR
-xinn mirror INN tail VSS sg13_lv_nmos w=40u l=40u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 3.75 nA/um, gm/ID 28 /V (gm/ID tables), area for 1/f, long L for gain
-xinp FIRST_OUT INP tail VSS sg13_lv_nmos w=40u l=40u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; area for 1/f, long L for gain
+* Each device is drawn as two series devices on one gate, 30 um toward the tail and 10 um above it,
+* so that Cc can return to the middle node, which does not follow VDD. The long lower half keeps its
+* channel conductance (3.4 uS at slow) below the upper half's gm (5.3 uS), so most of the current
+* through Cc reaches FIRST_OUT. A 4 um lower half sends it into the tail, and the TIA loop gain then
+* crosses 0 dB three times.
+xinn_lower middle_mirror INN tail VSS sg13_lv_nmos w=40u l=30u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; gate area and current of the 40/40 um device, 3.75 nA/um, gm/ID 28 /V (gm/ID tables)
+xinn_upper mirror INN middle_mirror VSS sg13_lv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; rest of the 40 um length, long L for gain
+xinp_lower MIDDLE INP tail VSS sg13_lv_nmos w=40u l=30u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as xinn_lower, area for 1/f
+xinp_upper FIRST_OUT INP MIDDLE VSS sg13_lv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as xinn_upper, common gate for the current through Cc
 
 * MIRROR
-xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS flicker 23 uV um/rtHz (gm/ID tables) sets the area, pole above 150 kHz
+xload_diode mirror mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS flicker 23 uV um/rtHz (gm/ID tables) sets the area, pole 206 kHz at fast, over three times the TIA loop's crossover
 xload FIRST_OUT mirror VDD VDD sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode side
 
 * OUTPUT STAGE
 * Fingers stay at 10 um because wider single fingers of the kit model need about 0.15 V more Vsg.
-xdrive OUT FIRST_OUT VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; Vsg of the mirror at 1.3 uA, no systematic offset
+xdrive OUT FIRST_OUT VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; Vsg of the mirror at 1.3 uA, no systematic offset; gm6 36 uS puts the output pole near 1 MHz with 5.8 pF at OUT
 xsink1 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
 xsink2 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
 xsink3 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit

@@ -127,9 +127,215 @@ Supply rejection
   A capacitor from FIRST to VDD only makes FIRST follow VDD harder, which it already does; the
   current through Cc is unchanged, and the extra load costs phase margin.
 - Fix: the path goes away only when the compensated node does not follow VDD. An NMOS output
-  stage would need a PMOS pair, which does not fit the 0.35 to 0.75 V input window, so Cc returns
-  to the middle node of a split-length input pair instead (indirect compensation, next note). The
-  TIA's own path, 54.6 to 58.0 dB alone, is the TIA's part of the same change.
+  stage would need a PMOS pair, which does not fit the 0.35 to 0.75 V input window, so both OTAs
+  return Cc to the middle node of a split-length input pair instead (indirect compensation; the
+  control OTA in Indirect compensation of the control OTA, the TIA in the next note).
+- The TIA's own path: with the split-length pair and Cc on its middle node (see the next note), the
+  rejection with only ctrl_ota's supply held clean is 67.9, 69.6 and 71.3 dB at slow, typical and
+  fast on the extracted core, against 54.6, 56.4 and 58.1 dB before on the schematic (scratch
+  copies of the psrr deck, Rs of 1 and 10 kOhm). With the control OTA still unsplit, the whole
+  circuit gave 25.6, 22.7 and 29.2 dB at typical, slow and fast, with Rs of 1 and 10 kOhm alike
+  (psrr bench, extracted core).
+
+TIA loop with a split-length input pair
+---------------------------------------
+
+- Failure: with each pair device split in equal halves and Cc (5 pF) moved to the middle node of
+  the output side, the TIA loop crossed 0 dB near 200 kHz with only 4.8 dB of gain margin. With a
+  4 um lower half it crossed 0 dB three times, and its gain was above 0 dB where its phase passed
+  -180 deg.
+- Cause: at 150 nA the pair works in weak inversion. The upper half, which carries the current
+  through Cc on to FIRST_OUT, has a gm of only 5 uS, and the lower half's channel conductance
+  (2.4 to 3.4 uS at 30 um, several times more at 4 um) takes part of that current into the tail.
+  Above gm_upper / (2 pi Cc) the middle node no longer holds Cc's far end, so Cc stops splitting
+  the poles and the loop gain stays flat a few dB below 0 dB up to the output pole. A short lower
+  half lifts that plateau above 0 dB.
+- Attempts, in scratch copies of the loop_tia deck (a voltage injection only) and of the psrr deck
+  with ctrl_ota on a clean supply, schematic, worst of the three corners and Rs of 1 and 10 kOhm.
+  The rejection is the TIA's own path at the slow corner. Cc2 is a direct capacitor from OUT to
+  FIRST_OUT, and the resistor is in series with Cc or with Cc2.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Lower / upper half
+       - Cc on the middle node
+       - Cc2, resistor
+       - Crossings
+       - Gain margin
+       - Phase margin
+       - Rejection, TIA path
+     * - not split (Cc 5 pF on FIRST_OUT)
+       - none
+       - none
+       - 1
+       - 15.9 dB
+       - 88.1 deg
+       - 54.6 dB
+     * - 20 / 20 um
+       - 5 pF
+       - none
+       - 1
+       - 4.8 dB
+       - 76.1 deg
+       -
+     * - 4 / 36 um
+       - 5 pF
+       - none
+       - 3
+       - below 0 dB
+       - 56.4 deg
+       -
+     * - 4 / 36 um
+       - 10 pF
+       - none
+       - 3
+       - below 0 dB
+       - 73.6 deg
+       -
+     * - 4 / 36 um
+       - 10 pF
+       - 1 pF, 0.5 MOhm
+       - 3
+       - 8.2 dB
+       - 77.5 deg
+       -
+     * - 30 / 10 um
+       - 10 pF
+       - none
+       - 1
+       - 6.9 dB
+       - 108.6 deg
+       -
+     * - 30 / 10 um
+       - 10 pF
+       - 0.3 MOhm in series with Cc, 1 pF
+       - 1
+       - 8.5 dB
+       - 68.7 deg
+       -
+     * - 30 / 10 um
+       - 10 pF
+       - 1 pF
+       - 1
+       - 10.1 dB
+       - 107.0 deg
+       - 68.1 dB
+     * - 30 / 10 um
+       - 10 pF
+       - 2 pF
+       - 1
+       - 11.8 dB
+       - 109.7 deg
+       - 62.2 dB
+     * - 30 / 10 um
+       - 10 pF
+       - 1 pF, 0.5 MOhm
+       - 1
+       - 12.3 dB
+       - 112.5 deg
+       - 67.7 dB
+     * - 30 / 10 um
+       - 12 pF
+       - 1 pF, 0.5 MOhm
+       - 1
+       - 12.5 dB
+       - 119.6 deg
+       - 67.7 dB
+
+  Cc2 makes the feedback capacitive again above the plateau, but every picofarad of it on FIRST_OUT
+  returns a fifth of the former supply path, and its zero with the resistor near 310 kHz lifts the
+  phase where it passes -180 deg. A 1 MOhm resistor moved the zero too low and gave 9.8 dB.
+  Cc at 12 pF keeps the mirror pole 3.2 times above the crossover at the four crossings of the
+  specification's ranges as well, but it slows the TIA, and the cell potential then overshoots by
+  20.8 mV after the release at -200 mV (hold bench, fast, Rs of 10 kOhm, extracted core), against
+  the 20 mV of the release_overshoot row. 10 pF gives 19.8 mV there, and the former core 17.6 mV
+  (scratch copy of the project, same bench).
+- Fix: lower half 30 um, upper half 10 um, Cc 10 pF on the middle node, Cc2 1 pF with 0.5 MOhm of
+  rhigh. On the extracted core (loop_tia bench, three corners, Rs of 1 and 10 kOhm) the loop
+  crosses 0 dB once, at 52 to 72 kHz, with 110.4 to 121.4 deg of phase margin and 12.2 to 14.1 dB
+  of gain margin. The mirror pole, 206 to 237 kHz over the corners with the extracted wiring of the
+  mirror net, stays 3.3 times above the crossover.
+- Open: at the crossing of slow MOS and fast passives the loop crosses 0 dB at 87.7 kHz, 2.7 times
+  below the mirror pole, where we hold the mirror and output poles at three times the crossover
+  (loop_tia bench of the crossings configuration, schematic, Rs of 10 kOhm). It still crosses once there, with 13.6 dB of
+  gain margin and 105.9 deg of phase margin. A larger Cc would mend it only at the cost of the
+  release overshoot above.
+- The split also raises the gate current of INN at the fast corner from 63.3 to 86.1 pA
+  (schematic, leakage bench at -200 mV), likely through the gate overlap that each half adds at
+  its own source and drain. On the extracted core the gate current reads 90.9 pA at fast, and
+  leakage_we, with S8's leakage of the other sign, -4.0 pA, against +-300 pA (leakage bench).
+
+Release overshoot with the split-pair TIA (open)
+------------------------------------------------
+
+- Failure: with the grounded hold cell, release_overshoot at fast is 21.4 and 23.3 mV at Rs of 1
+  and 10 kOhm against 20 mV, where the former core gave 19.1 and 21.2 mV (hold bench, extracted
+  core, the former core in a scratch copy of the project). The row at Rs of 1 kOhm, met before,
+  is now missed.
+- Cause: at the overshoot's peak, about 435 us after the release at -200 mV, RE sits where it sat
+  before (0.3320 against 0.3322 V), but WE stands 5.3 mV above VWE instead of 3.3 mV. OUT falls at
+  about 2.7 V/ms there, and the TIA's input error under such a ramp is the slope over
+  2 pi gm1 / Cc_eff. With two thirds of Cc's 10 pF and Cc2, Cc_eff is near 7.7 pF, so that
+  frequency is 91 kHz against 140 kHz with the former 5 pF on FIRST_OUT. The loop's crossover
+  hardly moved, because the zero at gm_upper / (2 pi Cc) flattens the loop gain below it.
+- Attempts, hold bench at fast (schematic) with the loop_tia bench and the TIA path's rejection at
+  slow:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Cc on the middle node, Cc2
+       - Overshoot, Rs 1 and 10 kOhm
+       - Crossover, three corners
+       - Mirror pole over crossover
+       - Rejection, TIA path
+     * - 10 pF, 1 pF
+       - 21.4, 23.3 mV
+       - 52 to 72 kHz
+       - 3.3
+       - 67.9 dB
+     * - 6 pF, 1.5 pF
+       - 19.7, 21.7 mV
+       - 75 to 95 kHz
+       - 2.4
+       - 64.7 dB
+
+  Meeting 20 mV at Rs of 1 kOhm again needs nearly the former low-frequency gain, and with it a
+  crossover that the mirror pole no longer clears by three times, and the rejection falls as well.
+  At 10 kOhm not even the former core met the row.
+- Open: we keep 10 pF, since the mirror pole's margin guards the loop at every corner and the row
+  at Rs of 10 kOhm was missed before this change. The control OTA's compensation, which the supply
+  rejection work sizes afresh, sets RE's share of the overshoot, and the row must be judged again
+  after that change.
+
+Function bench stopped during the supply ramp
+----------------------------------------------
+
+- Failure: with the split-pair TIA and the switch block with S8, the function bench at the slow
+  corner stopped 29 us into the supply ramp ("timestep too small", trouble with node IREF). The
+  former core ran the same bench (function bench, extracted core, the former core in a scratch
+  copy of the project).
+- Cause: not traced. The run stops while VDD is near 0.3 V, before any loop works, and a run of
+  the same deck with gear integration or with reltol at 1e-4 goes through.
+- Fix: the function bench integrates by the gear method, as the step, kick and hold benches do.
+  Its figures at typical and fast moved by less than 1 % of themselves (readout error 0.00275 to
+  0.00273 % at typical).
+
+Operating point lost with the nulling resistor on FIRST_OUT
+-----------------------------------------------------------
+
+- Failure: with the nulling resistor between FIRST_OUT and Cc2, the loop_tia bench at the typical
+  corner with Rs of 10 kOhm found no operating point by gmin or source stepping. The transient
+  operating point that ngspice fell back on left WE at 0.87 V with FIRST_OUT at the rail, and the
+  bench failed on a loop gain near zero at 1 Hz. The other five runs converged (loop_tia bench,
+  schematic).
+- Cause: not found. The same deck converged with the rhigh replaced by an ideal resistor, or with
+  Cc2 removed, so we suspect the node between the resistor and Cc2, which has no DC path but the
+  rhigh.
+- Fix: the resistor sits on the OUT side of the branch and Cc2 on FIRST_OUT, the same series branch.
+  No run of any bench since then has fallen back on a transient operating point, which we check in
+  each run's log; it is not proven that none will.
 
 Indirect compensation of the control OTA
 ----------------------------------------
@@ -478,8 +684,8 @@ Phase-drive fault stopped the hold bench at slow
   gives 73.0 to 488 mV on hold_powerup at every corner and Rs, and the figures of the correct
   circuit moved by at most 0.4 mV.
 
-Release overshoot with the electrolyte's capacitance (closed by the control OTA's compensation)
------------------------------------------------------------------------------------------------
+Release overshoot with the electrolyte's capacitance (open)
+------------------------------------------------------------
 
 - Failure: release_overshoot is 21.2 mV at fast with Rs of 10 kOhm against 20 mV, and 19.1 mV at
   Rs of 1 kOhm (mode runs). Without the capacitor from RE to VSS it was 17.6 mV (sign-off run).
@@ -493,6 +699,3 @@ Release overshoot with the electrolyte's capacitance (closed by the control OTA'
 - Open: the row stays missed with this figure. The damping is set by the control OTA's
   compensation, which the supply rejection work sizes afresh (see Supply rejection above), and
   the row must hold again after that change.
-- Closed: with the indirect compensation (see Indirect compensation of the control OTA), the
-  overshoot is 7.6 to 13.9 mV over the three corners and both Rs (hold bench, signoff sim of each
-  corner, extracted core).
