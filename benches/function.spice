@@ -28,13 +28,12 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-* Gear integration, because with the trapezoidal rule the run stopped during the supply ramp at
-* the slow corner ("timestep too small" at IREF).
-option method=gear
+* Gear integration at reltol 1e-4, because with the trapezoidal rule, and with the control OTA's
+* split pair at gear alone, runs stopped during the supply ramp at the slow corner ("timestep too
+* small" at IREF).
+option method=gear reltol=1e-4
 * The record carries its stop time, so that a transient cut short fails its measurement.
 let stop = 20.5m
-* Mismatch samples stopped in the supply ramp at the default method (timestep too small at slow).
-option method=gear reltol=1e-4
 tran 0.5u $&stop 0 5u
 let stop_time = time*0 + stop
 let setpoint = v(vset_ideal) - v(xwe.ideal)

@@ -450,6 +450,25 @@ Indirect compensation of the control OTA
   node; loop_control reads 25.8 to 40.4 deg with it (signoff sim on a patched copy). The planted
   mirror fault still reads 19.4 to 24.0 mV in model_potential.
 
+Both OTAs split (open)
+----------------------
+
+- Failure: with the split-pair TIA (10 pF on its middle node and Cc2) and the control OTA above,
+  the TIA loop crosses 0 dB three times at Rs of 1 kOhm at every corner (near 7.4, 87 and 135 kHz
+  at typical), its gain margin is 9.5 dB at slow, and the supply rejection at 100 Hz is 61.7, 57.8
+  and 62.3 dB at typical, slow and fast (loop_tia and psrr benches, signoff sim, extracted core).
+  The hold bench stopped at typical with Rs of 1 kOhm at 9.0 ms ("timestep too small", node iref);
+  its other five runs give release overshoots of 4.7 to 9.3 mV. Every other row is met.
+- Cause: the TIA loop behind its first crossing is the notch of the control OTA's inductive
+  output with Cdl (see Indirect compensation of the control OTA); with the new TIA its gain comes
+  back to +2.2 dB near 100 kHz. The rejection is now the control OTA's own path, 55.5 dB at slow,
+  which the former TIA's path had partly cancelled.
+- Attempts: the output PMOS at 48/0.5 um brings the TIA loop back to one crossing and 10.6 dB of
+  gain margin at every corner and Rs, with the rejection at 57.2 dB at slow (scratch); it stopped
+  the hold bench at slow before (attempt 6 above) and has not been run through the transient
+  benches with the new TIA.
+- Open: the control OTA's output impedance above its crossover and its own rejection at slow.
+
 Transient runs stopped with the split pair at the slow corner
 -------------------------------------------------------------
 
