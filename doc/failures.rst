@@ -447,8 +447,9 @@ Indirect compensation of the control OTA
   (scratch).
 
   The planted fault miller_cap_to_ground now returns the Cc units to VSS instead of the middle
-  node; loop_control reads 25.8 to 40.4 deg with it (signoff sim on a patched copy). The planted
-  mirror fault still reads 19.4 to 24.0 mV in model_potential.
+  node; loop_control reads 25.8 to 40.4 deg with it, and 21.5 to 31.7 deg with the split-pair TIA
+  (signoff sim on a patched copy). The planted mirror fault still reads 19.3 to 24.0 mV in
+  model_potential.
 
 Both OTAs split (open)
 ----------------------
