@@ -12,18 +12,19 @@ XD4 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XT TAIL IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one unit, 25 nA, kept for the pair's noise; Cc is sized to it instead
 * Each pair device is split in two halves on one gate, so that Cc returns to the middle node of the
 * output side, which does not follow VDD as FIRST does (indirect compensation).
-XP1_SOURCE MIRROR_SPLIT INN TAIL VSS sg13_lv_nmos w=24u l=3u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; halves keep 24/6 um and 0.5 nA/um, gm/ID 32 /V (gm/ID tables), area for 0.46 mV pair sigma
-XP1_DRAIN MIRROR INN MIRROR_SPLIT VSS sg13_lv_nmos w=24u l=3u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; equal halves give the least crossover spread over the corners
-XP2_SOURCE SPLIT INP TAIL VSS sg13_lv_nmos w=24u l=3u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; matched to XP1_SOURCE
-XP2_DRAIN FIRST INP SPLIT VSS sg13_lv_nmos w=24u l=3u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; matched to XP1_DRAIN, passes half of Cc's current to FIRST
+XP1_SOURCE MIRROR_SPLIT INN TAIL VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; 24/18 um in all at 0.5 nA/um, gm/ID 32 /V (gm/ID tables), three times the area of a 24/6 um pair for offset and 1/f
+XP1_DRAIN MIRROR INN MIRROR_SPLIT VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; upper half long, so that its gain holds the split node still while FIRST follows VDD
+XP2_SOURCE SPLIT INP TAIL VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; matched to XP1_SOURCE
+XP2_DRAIN FIRST INP SPLIT VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; matched to XP1_DRAIN, passes half of Cc's current to FIRST
 XM1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; largest 1/f source, PMOS flicker 23 uV um/rtHz (gm/ID tables), sized by area
 XM2 FIRST MIRROR VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matched to XM1
 
 * OUTPUT STAGE
 * Above gm/Cc of the split node CE looks inductive to the cell, L = C(FIRST) / (gm6 gm_split), and
-* with Cdl this notches the TIA loop and adds 0 dB crossings. XO is drawn at l=1u, not 2u, to
-* quarter its gate load on FIRST and so the inductance.
-XO OUT FIRST VDD VDD sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.64u pd=99.04u ; w/l 96 matches the mirror current density at 1.2 uA, l=1u as above
+* with Cdl this notches the TIA loop and adds 0 dB crossings. XO is drawn at 40/0.42 um, a twentieth
+* of the 192/2 um gate, to cut its load on FIRST and so the inductance; shorter still, its output
+* conductance costs supply rejection.
+XO OUT FIRST VDD VDD sg13_lv_pmos w=40u l=0.42u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; w/l 96 matches the mirror current density at 1.2 uA, length as above
 XS01 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 42 units, 1.2 uA, gm6 near 30 uS against the 1 nF cell
 XS02 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode unit
 XS03 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode unit
@@ -72,7 +73,7 @@ XS42 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * Miller Compensation", Section IV) against the cell, corrected for the split node: only half of
 * Cc's current reaches FIRST, and above gm/Cc of the split node it stops rising with frequency, so
 * the loop gain levels off near 1/n. Cc = gm1/(2 pi f) is therefore doubled and raised until the
-* crossover sits at 3.2 to 3.9 kHz, under the 5305 Hz row at every corner.
+* crossover sits at 3.2 to 4.2 kHz, under the 5305 Hz row at every corner.
 * Six 8 pF units make Cc = 48 pF, each under the 5625 um2 of MIM.g.
 XC1 SPLIT OUT cap_cmim w=73u l=73u ; unit
 XC2 SPLIT OUT cap_cmim w=73u l=73u ; unit

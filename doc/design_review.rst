@@ -5,12 +5,15 @@ The plan was reviewed once before design work by reviewers who had no part in it
 only the requirements and the plan. A second reading of the plan added one case (S1). The plan of
 the drawn core and the model was reviewed the same way before the layout and the model were built
 (L1 to L5), and the plan of the hold and sleep modes and of the whole drawn macro before either was
-built (M1 to M6; M1 and M5 concern the drawing of every block and are not built yet). Each case
+built (M1 to M6; M1 and M5 concern the drawing of every block and are not built yet), and the
+plan of the supply rejection and of the second current range before either was built (P1 and P2
+here; P3 and P4 belong to the second range, which is not built yet). Each case
 below held for the plan, and the plan, the benches or the layout now carry its fix. No limit was
 eased. The figures in the failing cases are hand calculations on the plan, except those that a
 case names as simulated: R1's diode voltage comes from an ngspice sweep of the kit's device, L5's
-noise shares from the whole circuit's .noise, M4's excursion from the function bench, and M6's
-overshoot from a scratch deck with ideal switches.
+noise shares from the whole circuit's .noise, M4's excursion from the function bench, M6's
+overshoot from a scratch deck with ideal switches, and P1's and P2's figures from scratch copies of
+the landed cells with the pairs split.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +158,27 @@ overshoot from a scratch deck with ideal switches.
      - S5 and S6 switch ctrl_ota's INP to VWE while held and to VSET in run, so that CE starts where
        the held cell is and the release behaves as a set-point step.
      - project row release_overshoot (at most 20 mV) at every corner and both Rs
+   * - P1
+     - Both input pairs split in equal halves, Cc moved to the middle nodes, currents and Cc
+       unchanged, slow, Rs 10 kOhm: the TIA loop gain crosses 0 dB three times and a 10 nA, 1 us
+       kick into WE rings at 182 mV peak to peak, while loop_tia, reading the first crossing only,
+       prints 75 deg.
+     - serious
+     - Before any compensation changed, loop_control and loop_tia read the loop gain by double
+       injection up to 1 GHz, where it must stay below -20 dB, count every 0 dB crossing and read
+       the gain margin, and a kick bench checks that a current pulse into WE and a set-point step
+       die out. Replayed on the new benches (scratch copy, slow, schematic), the review's circuit
+       fails them: three and five crossings, -3.7 dB of gain margin, kick ratios of 1.24 to 1.27
+       (TIA) and 0.92 to 0.99 (control). The TIA's Cc was then sized afresh for its middle node.
+     - project rows control_crossings, tia_crossings, control_gain_margin, tia_gain_margin,
+       tia_kick and control_kick at every corner and both Rs
+   * - P2
+     - With ctrl_ota split alone, the control loop's crossover is 6.0 kHz at slow against the
+       locked 5305 Hz; with both split it is 6.9 kHz, and the rejection at 100 Hz is 50.4 to
+       55.8 dB on the oscillating circuit of P1, so 60 dB was unproven.
+     - serious
+     - ctrl_ota was sized again: Cc of 48 pF in six units on the middle node, longer pair halves
+       and a smaller output PMOS. The attempts and their figures are in the design failures,
+       under Indirect compensation of the control OTA and Both OTAs split.
+     - control_unity_gain at every corner and both Rs; project row supply_rejection (60 dB at
+       100 Hz, both Rs) beside the stretch row
