@@ -28,10 +28,11 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-* Gear integration at reltol 1e-4, because with the trapezoidal rule, and with the control OTA's
-* split pair at gear alone, runs stopped during the supply ramp at the slow corner ("timestep too
-* small" at IREF).
-option method=gear reltol=1e-4
+* Gear integration at reltol 1e-4 and a 1 TOhm shunt from every node, because with the trapezoidal
+* rule, with the split pairs at gear alone, and in one mismatch sample without the shunt, runs
+* stopped during the supply ramp at the slow corner ("timestep too small" at IREF). The shunt adds
+* under 1.4 pA at any node.
+option method=gear reltol=1e-4 rshunt=1e12
 * The record carries its stop time, so that a transient cut short fails its measurement.
 let stop = 20.5m
 tran 0.5u $&stop 0 5u

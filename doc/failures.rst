@@ -136,6 +136,9 @@ Supply rejection
   copies of the psrr deck, Rs of 1 and 10 kOhm). With the control OTA still unsplit, the whole
   circuit gave 25.6, 22.7 and 29.2 dB at typical, slow and fast, with Rs of 1 and 10 kOhm alike
   (psrr bench, extracted core).
+- With both OTAs split and the control OTA of Both OTAs split, the rejection at 100 Hz is 64.8,
+  60.35 and 66.7 dB at typical, slow and fast, Rs of 1 and 10 kOhm alike (psrr bench, signoff sim,
+  extracted core), and the project row and the stretch row are met, the slow corner by 0.35 dB.
 
 TIA loop with a split-length input pair
 ---------------------------------------
@@ -266,8 +269,8 @@ TIA loop with a split-length input pair
   its own source and drain. On the extracted core the gate current reads 90.9 pA at fast, and
   leakage_we, with S8's leakage of the other sign, -4.0 pA, against +-300 pA (leakage bench).
 
-Release overshoot with the split-pair TIA (open)
-------------------------------------------------
+Release overshoot with the split-pair TIA
+-----------------------------------------
 
 - Failure: with the grounded hold cell, release_overshoot at fast is 21.4 and 23.3 mV at Rs of 1
   and 10 kOhm against 20 mV, where the former core gave 19.1 and 21.2 mV (hold bench, extracted
@@ -304,10 +307,9 @@ Release overshoot with the split-pair TIA (open)
   Meeting 20 mV at Rs of 1 kOhm again needs nearly the former low-frequency gain, and with it a
   crossover that the mirror pole no longer clears by three times, and the rejection falls as well.
   At 10 kOhm not even the former core met the row.
-- Open: we keep 10 pF, since the mirror pole's margin guards the loop at every corner and the row
-  at Rs of 10 kOhm was missed before this change. The control OTA's compensation, which the supply
-  rejection work sizes afresh, sets RE's share of the overshoot, and the row must be judged again
-  after that change.
+- Fix: we keep 10 pF, since the mirror pole's margin guards the loop at every corner. The control
+  OTA sized again for indirect compensation (see Both OTAs split) damps the release far more: the
+  overshoot is at most 9.3 mV at every corner and Rs (hold bench, signoff sim, extracted core).
 
 Function bench stopped during the supply ramp
 ----------------------------------------------
@@ -396,7 +398,7 @@ Indirect compensation of the control OTA
   capacitance to VSS cost 2 dB of the control OTA's own rejection (scratch, typical). A capacitor at FIRST also
   holds the wrong voltage after FIRST has slewed to a rail, which is what the release overshoot
   measures.
-- Fix: attempt 7. The pair keeps its gate area and current (halves of 24/3 um, 25 nA tail), Cc is
+- Fix, changed again once the TIA was split (see Both OTAs split): attempt 7. The pair keeps its gate area and current (halves of 24/3 um, 25 nA tail), Cc is
   48 pF in six 8 pF units from OUT to the middle node, and the output PMOS is drawn at 96/1 um
   instead of 192/2 um, which quarters the gate load on FIRST and with it the inductance. The TIA
   loop then crosses once, at 9.9 to 11.5 kHz instead of near 60 to 70 kHz, and behind the notch
@@ -451,24 +453,114 @@ Indirect compensation of the control OTA
   (signoff sim on a patched copy). The planted mirror fault still reads 19.3 to 24.0 mV in
   model_potential.
 
-Both OTAs split (open)
-----------------------
+Both OTAs split
+---------------
 
-- Failure: with the split-pair TIA (10 pF on its middle node and Cc2) and the control OTA above,
-  the TIA loop crosses 0 dB three times at Rs of 1 kOhm at every corner (near 7.4, 87 and 135 kHz
-  at typical), its gain margin is 9.5 dB at slow, and the supply rejection at 100 Hz is 61.7, 57.8
-  and 62.3 dB at typical, slow and fast (loop_tia and psrr benches, signoff sim, extracted core).
-  The hold bench stopped at typical with Rs of 1 kOhm at 9.0 ms ("timestep too small", node iref);
-  its other five runs give release overshoots of 4.7 to 9.3 mV. Every other row is met.
+- Failure: with the split-pair TIA (10 pF on its middle node and Cc2) and the control OTA of
+  attempt 7 above, the TIA loop crosses 0 dB three times at Rs of 1 kOhm at every corner (near
+  7.4, 87 and 135 kHz at typical), its gain margin is 9.5 dB at slow, and the supply rejection at
+  100 Hz is 61.7, 57.8 and 62.3 dB at typical, slow and fast (loop_tia and psrr benches, signoff
+  sim, extracted core). The hold bench stopped at typical with Rs of 1 kOhm at 9.0 ms ("timestep
+  too small", node iref).
 - Cause: the TIA loop behind its first crossing is the notch of the control OTA's inductive
   output with Cdl (see Indirect compensation of the control OTA); with the new TIA its gain comes
-  back to +2.2 dB near 100 kHz. The rejection is now the control OTA's own path, 55.5 dB at slow,
-  which the former TIA's path had partly cancelled.
-- Attempts: the output PMOS at 48/0.5 um brings the TIA loop back to one crossing and 10.6 dB of
-  gain margin at every corner and Rs, with the rejection at 57.2 dB at slow (scratch); it stopped
-  the hold bench at slow before (attempt 6 above) and has not been run through the transient
-  benches with the new TIA.
-- Open: the control OTA's output impedance above its crossover and its own rejection at slow.
+  back to +2.6 dB near 110 kHz. The rejection is now the control OTA's own path, 55.5 dB at slow,
+  which the former TIA's path had partly cancelled. The control loop gain itself levels off just
+  below 0 dB from a few kHz to about 20 kHz, so a change that lifts that level by 1 or 2 dB moves
+  the control crossover from 4 kHz to past 10 kHz at once.
+- Attempts, numbered on from those above, in scratch copies of the project with ctrl_ota changed
+  (loop_tia, loop_control and psrr benches by signoff sim, extracted core; the TIA figures are the
+  worst over the three corners and both Rs, the control crossover the worst over slow and fast at
+  both Rs, the rejection at slow):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - TIA crossings, gain margin
+       - Control crossover
+       - Rejection at slow
+     * - 8. A direct 1 pF Cc from FIRST to OUT beside the 48 pF
+       - three at every corner, 11.8 dB
+       - 3.6 kHz (slow only)
+       - 48.9 dB
+     * - 9. As 8 with 2 pF
+       - three at every corner, 12.0 dB
+       - 3.4 kHz (slow only)
+       - 44.6 dB
+     * - 10. 3 kOhm (and 10 kOhm) between the output stage and OUT
+       - three at Rs of 1 kOhm, 9.5 dB
+       - 3.8 kHz (slow only)
+       - 57.8 dB
+     * - 11. 50 kOhm in series with Cc
+       - three at Rs of 1 kOhm, 9.5 dB
+       - 4.1 kHz (slow only)
+       - 57.8 dB
+     * - 12. Output PMOS 48/0.5 um
+       - one, 10.6 dB
+       - 3.8 kHz (slow only)
+       - 57.2 dB
+     * - 13. Output PMOS 32/0.33 um
+       - one, 11.4 dB
+       - 3.8 kHz (slow only)
+       - 56.0 dB
+     * - 14. Output PMOS 24/0.25 um
+       - one, 11.9 dB
+       - 3.9 kHz (slow only)
+       - 54.5 dB
+     * - 15. As 12, drain halves 24/6 um
+       - one, 10.4 dB
+       - 4.2 kHz (slow only)
+       - 59.6 dB
+     * - 16. As 13, drain halves 24/6 um
+       - one, 11.2 dB
+       - 4.2 kHz (slow only)
+       - 58.3 dB
+     * - 17. As 12, source halves 24/1.5 um and drain halves 24/4.5 um
+       - one, 10.5 dB
+       - 3.6 kHz (slow only)
+       - 58.2 dB
+     * - 18. As 12, drain halves 24/12 um
+       - one, 10.0 dB
+       - 13.9 kHz (fast, Rs 1 kOhm)
+       - 62.4 dB
+     * - 19. As 12, drain halves 24/9 um
+       - one, 10.3 dB
+       - 9.6 kHz (fast, Rs 1 kOhm)
+       - 61.2 dB
+     * - 20. As 12, source halves 24/6 um
+       - one, 10.5 dB
+       - 3.7 kHz
+       - 57.1 dB
+     * - 21. As 12, source halves 24/9 um
+       - one, 10.5 dB
+       - 3.5 kHz
+       - 56.9 dB
+     * - 22. As 12, both halves 24/9 um
+       - one, 10.2 dB
+       - 4.2 kHz
+       - 60.8 dB
+     * - 23. As 22 with the output PMOS at 40/0.42 um
+       - one, 10.5 dB
+       - 4.2 kHz
+       - 60.4 dB
+     * - 24. As 23 with both halves 24/12 um
+       - one, 10.2 dB
+       - 4.2 kHz
+       - 61.3 dB
+
+  A direct Cc gives CE a resistive output but brings back the supply path, and a resistor in
+  series with the output or with Cc leaves the notch as it is. A smaller output PMOS lowers the
+  inductance and keeps one crossing, but its output conductance costs rejection. A longer drain
+  half raises its gain, which holds the middle node still against FIRST, but lifts the control
+  loop's level-off above 0 dB; a longer source half lowers the level-off again, and with both
+  halves long the two effects balance.
+- Fix: attempt 23. Both halves of each pair device are 24/9 um (24/18 um in all, three times the
+  former area), Cc stays at 48 pF on the middle node, and the output PMOS is 40/0.42 um, W/L 96 as
+  before. Every row is met at every corner and Rs (signoff sim of every bench, extracted core;
+  the figures are in the README). The margins are thin where the trade sits: 10.5 dB of TIA gain
+  margin against 10 dB (slow, Rs 1 kOhm), 60.35 dB of rejection against 60 dB (slow), and a
+  control crossover of 4.17 kHz against 5305 Hz.
 
 Transient runs stopped with the split pair at the slow corner
 -------------------------------------------------------------
@@ -487,6 +579,15 @@ Transient runs stopped with the split pair at the slow corner
   benches run with the gear method at reltol 1e-4, as the hold bench does. With both, every sample
   of the offset and function benches runs at every corner; the potential error is 1.66 mV at its
   worst (slow). We read the stops as a numerical hazard that a small change can bring back.
+- With the control OTA of Both OTAs split, a small change brought them back, at slow: the hold
+  bench with Rs of 10 kOhm stopped at the rise of HOLD at 5.0 ms (node iref), the sleep bench with
+  Rs of 10 kOhm at the rise of HOLD at 4.0 ms and, with the first mend below, in the supply ramp
+  (node vwe), and mismatch sample 9 of the function bench in the supply ramp (signoff sim of each
+  bench). Edges of HOLD ten times slower also let the hold bench run, but they would soften the
+  test of the switches' charge. The hold, sleep and function benches now add a 1 TOhm shunt from
+  every node (rshunt), and the sleep bench runs at reltol 1e-4 as the others do; every run then
+  goes through at every corner and Rs. The shunts add under 1.4 pA at any node, and about 26 pA to
+  the sleep current at typical (0.738 against 0.712 nA).
 
 A second operating point with the cell near VDD
 -----------------------------------------------
@@ -704,8 +805,8 @@ Phase-drive fault stopped the hold bench at slow
   gives 73.0 to 488 mV on hold_powerup at every corner and Rs, and the figures of the correct
   circuit moved by at most 0.4 mV.
 
-Release overshoot with the electrolyte's capacitance (open)
-------------------------------------------------------------
+Release overshoot with the electrolyte's capacitance
+----------------------------------------------------
 
 - Failure: release_overshoot is 21.2 mV at fast with Rs of 10 kOhm against 20 mV, and 19.1 mV at
   Rs of 1 kOhm (mode runs). Without the capacitor from RE to VSS it was 17.6 mV (sign-off run).
@@ -716,6 +817,6 @@ Release overshoot with the electrolyte's capacitance (open)
 - Attempts: the changes to S1 and S8 left it where it was (21.15 mV before, 21.18 mV after, hold
   bench at fast, Rs 10 kOhm). The switch block reaches the control loop only through S2 in series
   with Rs and through S4 and S6 in series with gates, none of which sets the loop's damping.
-- Open: the row stays missed with this figure. The damping is set by the control OTA's
-  compensation, which the supply rejection work sizes afresh (see Supply rejection above), and
-  the row must hold again after that change.
+- Fix: the damping is set by the control OTA's compensation. With the control OTA of Both OTAs
+  split the overshoot is at most 9.3 mV at every corner and Rs with the capacitor in place (hold
+  bench, signoff sim, extracted core).
