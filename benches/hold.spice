@@ -32,11 +32,10 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-* The planted phase-drive fault stopped at the default reltol (timestep too small at slow, Rs 10 kOhm).
-* A 1 TOhm shunt from every node gives the nanoampere nodes a path through the edges of HOLD and
-* the supply ramp, where the solver otherwise stops at slow ("timestep too small"); it adds under
-* 1.4 pA at any node.
-option method=gear reltol=1e-4 rshunt=1e12
+* Gear integration at reltol 1e-5 and a 1 TOhm shunt from every node, because with less the solver
+* stopped at edges of HOLD ("timestep too small" at IREF), at slow and at two crossings with the
+* circuit and at slow with the planted phase-drive fault. The shunt adds under 1.4 pA at any node.
+option method=gear reltol=1e-5 rshunt=1e12
 let stop = 21m
 tran 0.5u $&stop 0 5u
 let stop_time = time*0 + stop

@@ -588,6 +588,14 @@ Transient runs stopped with the split pair at the slow corner
   every node (rshunt), and the sleep bench runs at reltol 1e-4 as the others do; every run then
   goes through at every corner and Rs. The shunts add under 1.4 pA at any node, and about 26 pA to
   the sleep current at typical (0.738 against 0.712 nA).
+- The whole CI run then caught the planted phase-drive fault at five of its six runs, but at slow
+  with Rs of 10 kOhm the faulty circuit stopped the hold bench at the rise of HOLD at 5.0 ms (node
+  iref), so the fault was not caught there, and `make crossings` stopped the hold bench with Rs of
+  10 kOhm at fast_hot_low_supply (6.0 ms) and slow_mos_fast_passives (17 ms). Edges of HOLD ten
+  times slower did not cure the faulty run (it stopped at 9.0 ms instead). The hold bench now runs
+  at reltol 1e-5 with the shunt: the fault then reads 86 mV at typical and 453 mV at fast with Rs
+  of 1 kOhm, and 116 mV at slow with Rs of 10 kOhm, and both crossings run (signoff sim of the hold bench on patched and plain
+  copies). A shunt of 100 GOhm instead of 1 TOhm cured both as well, at 10 pA a node.
 
 A second operating point with the cell near VDD
 -----------------------------------------------

@@ -42,79 +42,98 @@ gives every row with its source and run, the area, and the corners not run.
 
 | Figure | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Input-referred current noise, 0.1 to 100 Hz | at most 30 pA | 14.3 pA | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0065 % | fast | extracted core | sign-off run |
-| Transimpedance bandwidth | at least 500 Hz | 1155 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 2.36 mV | fast | extracted core | sign-off run |
+| Input-referred current noise, 0.1 to 100 Hz | at most 30 pA | 14.0 pA | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0036 % | fast | extracted core | sign-off run |
+| Transimpedance bandwidth | at least 500 Hz | 1190 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.38 mV | slow | extracted core | sign-off run |
 | Supply current at 1.2 V, 27 C | at most 8 uA | 3.27 uA | typical | extracted core | sign-off run |
-| Control loop phase margin | at least 45 deg | 62.6 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Control loop unity-gain frequency | at most 5305 Hz | 1942 Hz | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Transimpedance loop phase margin | at least 45 deg | 86.7 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.447 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Whole circuit, cell potential error | at most 15 mV | 1.01 mV | fast | extracted core | sign-off run |
-| Whole circuit, readout error after calibration | at most 0.5 % | 0.010 % | slow | extracted core | sign-off run |
-| Mirror ratio error (project row) | at most 30 % | 15.4 % | fast | extracted core | sign-off run |
-| TIA ratio bench state (project row) | within +-2 % | 0.59 % | fast | extracted core | sign-off run |
-| Cell current move before the step (project row) | at most 0.3 nA | 0.0039 nA | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.012 % | slow | extracted core | sign-off run |
-| Current into WE other than the cell's, set points 0 and +-200 mV (project row) | within +-300 pA | -26.6 pA | fast | extracted core | mode runs |
-| Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 10.6 mV | slow | extracted core | mode runs |
-| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 1.09 ms | slow, Rs 10 kOhm | extracted core | mode runs |
-| Overshoot past the set point after the release (project row) | at most 20 mV | 21.2 mV, missed | fast, Rs 10 kOhm | extracted core | mode runs |
-| Potential within 2 mV of the set point after the release at full scale, both signs (project row) | at most 2 ms | 0.91 ms | slow, Rs 10 kOhm | extracted core | mode runs |
-| Excursion beyond 0 mV away from the set point after the release (project row) | at most 20 mV | 0.34 mV | fast, Rs 1 kOhm | extracted core | mode runs |
-| Potential through sleep, waking and the release (project row) | at most 20 mV | 7.1 mV | slow | extracted core | mode runs |
-| Supply current in sleep, IREF off (project row) | at most 20 nA | 10.6 nA | fast | extracted core | mode runs |
-| S2 resistance, 0.35 to 0.75 V (project row) | at most 500 Ohm | 224 Ohm | slow | schematic | mode runs |
-| S1 channel leakage in run, 200 mV across (project row) | within +-10 pA | 0.010 pA | fast | schematic | mode runs |
-| S1 discharge of Cdl to 1 % (project row) | at most 100 us | 6.2 us | slow | schematic | mode runs |
-| Header resistance (project row) | at most 1500 Ohm | 823 Ohm | slow | schematic | mode runs |
-| Header off current (project row) | at most 5 nA | 1.39 nA | fast | schematic | mode runs |
+| Control loop phase margin | at least 45 deg | 116.0 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Control loop unity-gain frequency | at most 5305 Hz | 4168 Hz | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Transimpedance loop phase margin | at least 45 deg | 73.5 deg | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.291 ms | typical, Rs 10 kOhm | extracted core | sign-off run |
+| Whole circuit, cell potential error | at most 15 mV | 0.44 mV | slow | extracted core | sign-off run |
+| Whole circuit, readout error after calibration | at most 0.5 % | 0.0067 % | slow | extracted core | sign-off run |
+| 0 dB crossings of the control loop gain, 1 Hz to 1 GHz (project row) | exactly one | one | every corner and Rs | extracted core | sign-off run |
+| Control loop gain margin (project row) | at least 10 dB | 26.2 dB | fast, Rs 1 kOhm | extracted core | sign-off run |
+| 0 dB crossings of the transimpedance loop gain (project row) | exactly one | one | every corner and Rs | extracted core | sign-off run |
+| Transimpedance loop gain margin (project row) | at least 10 dB | 10.5 dB | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Kick ratio, current pulse into WE (project row) | at most 0.1 | 0.0067 | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Kick ratio, set-point step (project row) | at most 0.1 | 0.00046 | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Supply rejection at 100 Hz, Rs 1 and 10 kOhm (project row) | at least 60 dB | 60.35 dB | slow | extracted core | sign-off run |
+| Mirror ratio error (project row) | at most 30 % | 15.3 % | fast | extracted core | sign-off run |
+| TIA ratio bench state (project row) | within +-2 % | 0.15 % | typical | extracted core | sign-off run |
+| Cell current move before the step (project row) | at most 0.3 nA | 0.012 nA | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.0076 % | slow | extracted core | sign-off run |
+| Current into WE other than the cell's, set points 0 and +-200 mV (project row) | within +-300 pA | 18.6 pA | typical, +200 mV | extracted core | sign-off run |
+| Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 6.3 mV | slow | extracted core | sign-off run |
+| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.85 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Overshoot past the set point after the release (project row) | at most 20 mV | 9.3 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Potential within 2 mV of the set point after the release at full scale, both signs (project row) | at most 2 ms | 0.82 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Excursion beyond 0 mV away from the set point after the release (project row) | at most 20 mV | 0.044 mV | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Potential through sleep, waking and the release (project row) | at most 20 mV | 6.3 mV | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Supply current in sleep, IREF off (project row) | at most 20 nA | 9.6 nA | fast | extracted core | sign-off run |
+| S2 resistance, 0.35 to 0.75 V (project row) | at most 500 Ohm | 224 Ohm | slow | schematic | sign-off run |
+| S1 channel leakage in run, 200 mV across (project row) | within +-10 pA | 0.010 pA | fast | schematic | sign-off run |
+| S1 discharge of Cdl to 1 % (project row) | at most 100 us | 6.2 us | slow | schematic | sign-off run |
+| Header resistance (project row) | at most 1500 Ohm | 823 Ohm | slow | schematic | sign-off run |
+| Header off current (project row) | at most 5 nA | 1.39 nA | fast | schematic | sign-off run |
 | Supply current, stretch | at most 4 uA | 3.27 uA | typical | extracted core | sign-off run |
-| Supply rejection at 100 Hz, stretch | at least 60 dB | 22.9 dB, missed | slow | extracted core | sign-off run |
-| Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.006 dB | fast | model and extracted core | sign-off run |
-| Model's control OTA share against its devices' own (project row) | at most 0.2 dB | 0.020 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
-| Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.022 dB | slow, 100 Hz, Rs 10 kOhm | model and extracted core | sign-off run |
-| Model's cell potential error (project row) | at most 15 mV | 0.71 mV | fast, Rs 10 kOhm | model | sign-off run |
-| tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1151 Hz | slow | extracted layout | tia_core run |
+| Supply rejection at 100 Hz, stretch | at least 60 dB | 60.35 dB | slow | extracted core | sign-off run |
+| Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.005 dB | slow | model and extracted core | sign-off run |
+| Model's control OTA share against its devices' own (project row) | at most 0.2 dB | 0.007 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
+| Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.018 dB | slow, 100 Hz, Rs 10 kOhm | model and extracted core | sign-off run |
+| Model's cell potential error (project row) | at most 15 mV | 0.37 mV | slow, Rs 10 kOhm | model | sign-off run |
+| tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | TIA_CORE_BW | slow | extracted layout | tia_core run |
 | tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
-| tia_core LVS (netgen) | match | 40 devices and 7 ports match | | drawn layout | tia_core run |
-
-The rows marked "mode runs" come from `signoff sim signoff/tubcell.toml BENCH --corner CORNER` of
-the hold, sleep, leakage and switches benches at the three corners after the switch block gained
-S8 and the hold and sleep benches gained the electrolyte's capacitance (see Hold and sleep), not
-from a whole sign-off run. The supply, noise and both loop benches were run again the same way at
-the corners of their worst figures, which moved by 0.1 % at most (control loop crossover 1943 Hz
-against 1942 Hz at fast, Rs 1 kOhm).
+| tia_core LVS (netgen) | match | TIA_CORE_LVS | | drawn layout | tia_core run |
 
 The model's rows compare the model (tubcell/model.py), fitted by the model bench from block runs at
 the same corner and Rs, with the whole circuit's .noise in the same command; doc/error_budget.rst
 gives the figures at each corner. signoff/pending lists every row, cell or fault of the
 specification that is not built or not met, each with its reason, and CI prints it after the
-sign-off run. Where signoff prints a row as met or missed "on the schematic", that label covers
-this project's netlist, in which tia_core is extracted and the other blocks are schematics; it
-names the blocks that are not drawn, not tia_core. The supply rejection row is a stretch row, which
-gates nothing; doc/failures.rst traces its cause to the control OTA's Miller capacitor and lists
-the attempts.
+sign-off run; it is empty now. Where signoff prints a row as met or missed "on the schematic",
+that label covers this project's netlist, in which tia_core is extracted and the other blocks are
+schematics; it names the blocks that are not drawn, not tia_core.
 
-With HOLD tied low and the sequence ignored, the cell potential still swings by 183, 112 and
-279 mV at typical, slow and fast in the first half millisecond after the supply ramp (function
-bench of the sign-off run, powerup_excursion_mv, extracted core), because the two loops wake at
-different times. Held through the ramp, it stays within 10.6 mV with 100 pF from RE to VSS (hold
-bench, above), so the
-datasheet asks for the sequence below. Against the last sign-off run before the switch block was
-added, the figures agree within 1 %, or to the digits that the table gives, except these:
+With HOLD tied low and the sequence ignored, the cell potential still swings by POWERUP_EXCURSION at
+typical, slow and fast in the first half millisecond after the supply ramp (function bench of the
+sign-off run, powerup_excursion_mv, extracted core), because the two loops wake at different
+times. Held through the ramp, it stays within 6.3 mV with 100 pF from RE to VSS (hold bench,
+above), so the datasheet asks for the sequence below.
 
-- The leakage into WE now counts S1's junctions, 68.2 to 57.8 pA at fast.
-- The mismatch rows moved with their draws, which follow each device's place in the netlist: the
-  cell potential error from 1.57 to 2.36 mV and the readout error from 0.011 to 0.012 %. With the
-  switch block placed after the OTAs, the earlier draws come back to within 0.3 uV, and 300
-  samples give a sigma of 0.51 and 0.54 mV for the two orders (doc/error_budget.rst).
-- The model's worst density difference rose from 0.007 dB (fast) to 0.022 dB (slow, 100 Hz),
-  against 0.2 dB. The model has no term for S4 and S6, whose channel noise adds to the control
-  OTA's input (0.28 pA each at slow in the transistors' .noise), and it shows most at 100 Hz, where
-  the OTAs' own noise is lowest.
-- The cell current's move before the step rose from 0.0012 to 0.0039 nA, against 0.3 nA.
+## Compensation and supply rejection
+
+Both OTAs are two-stage Miller OTAs with an NMOS input pair and a PMOS common-source output, and
+both are compensated indirectly: each pair device is drawn as two series halves on one gate, and
+Cc runs from the output to the middle node of the output-side device. A Miller capacitor on the
+output device's gate, which must follow VDD to hold the output still, made the input pair supply
+jw Cc v_dd, and the rejection was 23 to 29 dB at 100 Hz. The middle node sits behind the upper
+half, whose gain holds it nearly still.
+
+| Block | Pair halves | Cc | Output PMOS |
+|---|---|---|---|
+| ctrl_ota | 24/9 um and 24/9 um, 25 nA tail | 48 pF in six units, to the middle node | 40/0.42 um |
+| tia_ota | 40/30 um toward the tail, 40/10 um toward the drain, 300 nA tail | 10 pF in two units to the middle node, and 1 pF in series with 0.5 MOhm from the output to the output PMOS gate | 80/2 um |
+
+Indirect compensation brings two hazards, both in doc/failures.rst with their attempts. In weak
+inversion the middle node's conductance equals the pair's, so the control loop gain levels off
+near 0 dB above a few kHz instead of falling, and the control OTA's output looks inductive to the
+cell, which notches the TIA loop gain with Cdl and can lift it above 0 dB again near 100 kHz. A
+phase margin read at the first crossing does not see either, so both loop benches read the loop
+gain by double injection up to 1 GHz, count every 0 dB crossing and read the gain margin, and a
+kick bench checks that a current pulse into WE and a set-point step die out (windows 0 to 100 us
+and 600 to 800 us after each). The review's first trial of the split pairs, replayed on these
+benches, fails them with three and five crossings and kick ratios near 1.
+
+The rejection at 100 Hz is 64.8, 60.35 and 66.7 dB at typical, slow and fast, with Rs of 1 and
+10 kOhm alike (psrr bench of the sign-off run, extracted core). It falls with frequency, as the
+picture shows, since the remaining paths are capacitive, to 30 to 36 dB at 1 kHz and 19 to 21 dB
+at 10 kHz. What is left at slow is the middle node's own motion through the upper half's output
+conductance.
+
+![Supply rejection](doc/supply_rejection.png)
+
+The picture is drawn by `make plots` from the psrr bench at the three corners and both Rs.
 
 Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy, where it
 must turn a passing row or check into a failing one. Each circuit fault failed its row at all six
@@ -122,10 +141,10 @@ of its runs (three corners, two Rs), and the layout fault failed DRC:
 
 | Fault | Slip | Caught by | Figures |
 |---|---|---|---|
-| miller_cap_to_ground | ctrl_ota's Cc returned to VSS | control_phase_margin | 13.5 to 16.5 deg |
-| control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um | model_potential | 19.5 to 23.9 mV |
-| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 73.0 to 488 mV (`signoff run signoff/tubcell.toml --only faults`) |
-| channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | 6 Metal3 spacing errors (M3.b) |
+| miller_cap_to_ground | ctrl_ota's Cc units returned to VSS instead of the middle node | control_phase_margin | FAULT_MILLER |
+| control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um | model_potential | FAULT_MIRROR |
+| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | FAULT_PHASE |
+| channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | FAULT_TRUNK |
 
 ## Drawn core
 
