@@ -5,9 +5,10 @@ in IHP SG13G2 (sg13_lv MOS, rhigh and cap_cmim). A control OTA drives the counte
 so that the reference electrode (RE) sits at a set point, and a transimpedance amplifier holds the
 working electrode (WE) at VWE and turns its current into a voltage at OUT. Two logic pins hold the
 cell and put the front end to sleep: HOLD shorts RE to WE and lets CE float, and SLEEP also cuts
-the analog supply. It runs from 1.08 to 1.32 V and 0 to 70 C and draws 3.3 uA at 1.2 V (supply bench
-of the sign-off run) and 0.82 nA in sleep at typical, 10.6 nA at fast (sleep bench, `signoff sim` at
-each corner), both on the extracted core (see Results).
+the analog supply. Both OTAs are compensated through the middle node of a split-length input pair,
+so that the supply reaches OUT 60 dB down at 100 Hz. It runs from 1.08 to 1.32 V and 0 to 70 C and
+draws 3.3 uA at 1.2 V, and 0.74 nA in sleep at typical and 9.6 nA at fast (supply and sleep benches
+of the sign-off run, extracted core, see Results).
 
 ```
  VDD --[supply_switch]-- VDDA, the supply of bias, ctrl_ota and tia_core
@@ -83,9 +84,9 @@ gives every row with its source and run, the area, and the corners not run.
 | Model's control OTA share against its devices' own (project row) | at most 0.2 dB | 0.007 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
 | Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.018 dB | slow, 100 Hz, Rs 10 kOhm | model and extracted core | sign-off run |
 | Model's cell potential error (project row) | at most 15 mV | 0.37 mV | slow, Rs 10 kOhm | model | sign-off run |
-| tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | TIA_CORE_BW | slow | extracted layout | tia_core run |
+| tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1176 Hz | slow | extracted layout | tia_core run |
 | tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
-| tia_core LVS (netgen) | match | TIA_CORE_LVS | | drawn layout | tia_core run |
+| tia_core LVS (netgen) | match | 45 devices and 7 ports match | | drawn layout | tia_core run |
 
 The model's rows compare the model (tubcell/model.py), fitted by the model bench from block runs at
 the same corner and Rs, with the whole circuit's .noise in the same command; doc/error_budget.rst
@@ -95,10 +96,10 @@ sign-off run; it is empty now. Where signoff prints a row as met or missed "on t
 that label covers this project's netlist, in which tia_core is extracted and the other blocks are
 schematics; it names the blocks that are not drawn, not tia_core.
 
-With HOLD tied low and the sequence ignored, the cell potential still swings by POWERUP_EXCURSION at
-typical, slow and fast in the first half millisecond after the supply ramp (function bench of the
-sign-off run, powerup_excursion_mv, extracted core), because the two loops wake at different
-times. Held through the ramp, it stays within 6.3 mV with 100 pF from RE to VSS (hold bench,
+With HOLD tied low and the sequence ignored, the cell potential still swings by 30.2, 51.9 and
+11.0 mV at typical, slow and fast after the supply ramp (function bench of the sign-off run,
+powerup_excursion_mv, extracted core; 183, 112 and 279 mV with the former direct compensation),
+because the two loops wake at different times. Held through the ramp, it stays within 6.3 mV with 100 pF from RE to VSS (hold bench,
 above), so the datasheet asks for the sequence below.
 
 ## Compensation and supply rejection
@@ -141,10 +142,10 @@ of its runs (three corners, two Rs), and the layout fault failed DRC:
 
 | Fault | Slip | Caught by | Figures |
 |---|---|---|---|
-| miller_cap_to_ground | ctrl_ota's Cc units returned to VSS instead of the middle node | control_phase_margin | FAULT_MILLER |
-| control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um | model_potential | FAULT_MIRROR |
-| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | FAULT_PHASE |
-| channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | FAULT_TRUNK |
+| miller_cap_to_ground | ctrl_ota's Cc units returned to VSS instead of the middle node | control_phase_margin | 14.1 to 31.1 deg |
+| control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um | model_potential | 19.5 to 24.1 mV |
+| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 84.6 to 453 mV |
+| channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | 8 Metal3 spacing errors (M3.b) |
 
 ## Drawn core
 
@@ -235,12 +236,14 @@ edge, coupled into WE through Cf (100 pF from OUT to WE), threw the whole cell u
 electrolyte couples to the body and the patch ground, so the hold and sleep benches carry 100 pF
 from RE to VSS, and a fast move of the cell's common mode divides between Cdl and that capacitance
 and appears across the held cell. With the landed switch block this put 26.1 mV across the held
-cell at the fast corner, against 20 mV (sleep bench, `signoff sim` at fast, extracted core). S8 holds the level, and S1, widened to 32 um, keeps RE with
+cell at the fast corner, against 20 mV (sleep bench, `signoff sim` at fast, extracted core, before S8). S8 holds the level, and S1, widened to 32 um, keeps RE with
 WE while the common mode still moves: S8 joins WE to the VWE pin, which the bench drives through
 10 kOhm, so Cf's charge at a wake moves both, and during the supply ramp the switches have little
 gate drive. The benches print the largest |V(WE) - VWE| beside the potential (we_deviation_mv):
-87 to 202 mV in the sleep bench and 78 to 189 mV in the hold bench over the three corners, with the
-potential within 7.1 and 10.6 mV. doc/failures.rst gives the attempts.
+87 to 202 mV in the sleep bench and 78 to 186 mV in the hold bench while held, over the three
+corners, with the potential within 6.3 mV in both (sign-off run, extracted core). The hold bench's
+figure over its whole record is larger, 172 to 652 mV, and comes after the releases at +-200 mV,
+where Cdl's charge arrives faster than the TIA's output can follow. doc/failures.rst gives the attempts.
 
 The hold bench releases at 0, +200 and -200 mV with the source at 0, then twice at full scale:
 -200 mV with I_WE at -300 nA and +200 mV with I_WE at +300 nA. The sleep bench runs the sequence
@@ -251,22 +254,21 @@ the TIA passes through Rf, not by the control loop. The measurement estimates it
 with OUT at its rail the TIA supplies I_max, the largest |OUT - VWE| over Rf, of which the source
 takes 100 nA, and the rest charges Cdl while E/Rct rises, so the potential approaches
 Rct (I_max - 100 nA) with the time constant Rct Cdl = 1 ms. Rf is read at the settled end of the
-run. The hold bench at Rs of 10 kOhm gives (mode runs, extracted core, release_full_scale_*_ms and
-release_estimate_*_ms):
+run. The hold bench at Rs of 10 kOhm gives (sign-off run, extracted core, release_full_scale_*_ms
+and release_estimate_*_ms):
 
 | Corner | Release, -200 mV | Estimate, -200 mV | Release, +200 mV | Estimate, +200 mV |
 |---|---|---|---|---|
-| typical | 0.433 ms | 0.450 ms | 0.528 ms | 0.618 ms |
-| slow | 0.909 ms | 1.108 ms | 0.859 ms | 1.059 ms |
-| fast | 0.335 ms | 0.285 ms | 0.350 ms | 0.360 ms |
+| typical | 0.356 ms | 0.450 ms | 0.444 ms | 0.619 ms |
+| slow | 0.824 ms | 1.105 ms | 0.774 ms | 1.061 ms |
+| fast | 0.213 ms | 0.220 ms | 0.282 ms | 0.360 ms |
 
-The estimate leaves out three effects. Cf passes the charge of OUT's own swing to its rail, 41 to
-63 pC against Cdl |E| = 200 pC, which speeds the arrival, and this is why the release beats the
-estimate at typical and slow. While the output is at its rail the TIA no longer holds WE, which
-sags toward RE by up to 31 to 54 mV at typical, 69 to 72 mV at slow and 4 to 35 mV at fast, and
-that sag slows the arrival. OUT also needs 110 to 200 us to come within 10 % of its rail, where the
-estimate puts it from the release, which matters most at fast, where the release is shortest and
-comes out slower than its estimate at -200 mV.
+The release beats the estimate at every corner and sign. The estimate leaves out Cf, which passes
+the charge of OUT's own swing to its rail (41 to 69 pC on the nominal 100 pF, against
+Cdl |E| = 200 pC) and so speeds the arrival. Two effects that it also leaves out slow the arrival:
+while the output is at its rail the TIA no longer holds WE, which sags by 20 to 173 mV, and OUT
+needs 49 to 115 us to come within 10 % of its rail, where the estimate puts it from the release
+(records of the hold bench at Rs of 10 kOhm, `signoff sim` at each corner, extracted core).
 
 ![Hold bench](doc/hold.png)
 
@@ -292,10 +294,10 @@ pending list.
 | `make check` | runs the tests (pytest), `make rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make gmid` | remakes doc/gmid.rst, the gm/ID and flicker-noise tables of the kit's devices |
 | `make noise-breakdown` | prints the input-referred noise by device group at the fast corner, on the schematic |
-| `make plots` | remakes the datasheet's plots (doc/*.png: function, noise density, transimpedance, step response, linearity residual, hold and release, a ten-minute record) from bench runs at the three corners, and doc/tia_core_layout.png from the drawn core |
+| `make plots` | remakes the datasheet's plots (doc/*.png: function, noise density, transimpedance, step response, linearity residual, hold and release, supply rejection, a ten-minute record) from bench runs at the three corners, and doc/tia_core_layout.png from the drawn core |
 | `make chrono` | fits the model at the three corners (model bench) and makes a ten-minute chronoamperometry record at each, printing how long each took and its figures (doc/chrono.rst) |
 | `make datasheet` | writes doc/datasheet_figures.rst, the datasheet's table, from the reports of the last whole sign-off run in build/signoff/ |
-| `make crossings` | runs the bias, loop and hold benches at the crossings of the specification's ranges (doc/crossings.rst), outside CI |
+| `make crossings` | runs the bias, loop, kick and hold benches at the crossings of the specification's ranges (doc/crossings.rst), outside CI |
 
 Every goal that draws or simulates stops at once with a one-line message when `PDK_ROOT` is unset
 or holds no ihp-sg13g2 folder. CI (.ci/run) installs what is missing and runs `make check`.
@@ -306,7 +308,7 @@ or holds no ihp-sg13g2 folder. CI (.ci/run) installs what is missing and runs `m
 |---|---|
 | cells/ | one subcircuit a file: bias, ctrl_ota, tia_ota, tia_feedback, tia_core, cell_switch, supply_switch, and the top level tubcell |
 | benches/ | ngspice decks, one per figure group, and the bench cell |
-| tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout, hold and sleep in modes.py), the model of the front end (model.py), its bench (model_bench.py, characterise.py) and its records (chrono.py) |
+| tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout, hold and sleep in modes.py, loop gain and kick in stability.py), the model of the front end (model.py), its bench (model_bench.py, characterise.py) and its records (chrono.py) |
 | layout/ | the klayout.db script that draws tia_core |
 | tests/ | pytest tests of the measurement code, the model, its bench and records, the datasheet table and the rule measurement, and planted faults in tests/faults/ |
 | tools/ | gm/ID sweep, noise breakdown, plots, the records, the datasheet table, and the rule measurement |
