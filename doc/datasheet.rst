@@ -83,8 +83,8 @@ WE lead together.
      - PMOS diode for IREF, cascoded PMOS mirror outputs that feed currents to the OTAs
    * - ctrl_ota
      - VDD VSS INP INN OUT IBIAS
-     - two-stage Miller OTA: NMOS pair, PMOS mirror, PMOS common source, NMOS sink, Cc, local
-       NMOS diode for IBIAS
+     - two-stage OTA: split-length NMOS pair, PMOS mirror, PMOS common source, NMOS sink, Cc
+       from the output to the pair's middle node (six units), local NMOS diode for IBIAS
    * - tia_core
      - VDD VSS INP INN SUM OUT IBIAS
      - TIA OTA of the same topology with a split-length input pair, Cc on the pair's middle
@@ -132,6 +132,64 @@ At a set point E the cell's 1 MOhm already carries E/1 MOhm, and the full scale 
 whole. A source on the WE lead is therefore limited at the ends of the set-point range (at
 +200 mV it spans -500 to +100 nA), since a larger I_WE would need more swing at OUT than a 1.08 V
 supply gives at the slow corner. At -200 mV it spans -100 to +500 nA.
+
+Compensation and supply rejection
+--------------------------------
+
+Both OTAs are two-stage OTAs with an NMOS input pair and a PMOS common-source output, compensated
+indirectly: each pair device is two series halves on one gate, and Cc runs from the output to the
+middle node of the output-side device, which the upper half holds nearly still, instead of to the
+output device's gate, which follows VDD. The control OTA's pair halves are 24/9 um, its Cc 48 pF
+in six units, and its output PMOS 40/0.42 um; the TIA's halves are 40/30 um toward the tail and
+40/10 um toward the drain, with 10 pF on the middle node and 1 pF in series with 0.5 MOhm from the
+output to the output PMOS gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (sign-off run, extracted core, Rs 1 and 10 kOhm)
+     - typical
+     - slow
+     - fast
+   * - supply rejection at 100 Hz
+     - 64.8 dB
+     - 60.35 dB
+     - 66.7 dB
+   * - supply rejection at 1 kHz
+     - 32.5 to 32.6 dB
+     - 30.0 to 30.1 dB
+     - 35.8 to 36.0 dB
+   * - supply rejection at 10 kHz
+     - 19.6 to 20.7 dB
+     - 19.4 to 20.4 dB
+     - 19.5 to 20.6 dB
+   * - control loop crossover, phase margin, gain margin
+     - 3310 to 4047 Hz, 118.4 deg, 26.9 dB
+     - 3400 to 4168 Hz, 120.2 deg, 26.6 dB
+     - 3208 to 3892 Hz, 116.0 deg, 26.2 dB
+   * - TIA loop crossover, phase margin, gain margin
+     - 7.5 to 7.7 kHz, 81.6 deg, 11.5 dB
+     - 8.4 to 8.5 kHz, 85.9 deg, 10.5 dB
+     - 6.8 to 7.0 kHz, 73.5 deg, 12.4 dB
+   * - 0 dB crossings of each loop gain, 1 Hz to 1 GHz
+     - one
+     - one
+     - one
+   * - kick ratio, TIA and control
+     - 0.00054 and 0.00043
+     - 0.0067 and 0.00035
+     - 0.00031 and 0.00046
+
+The phase and gain margins are the least over both Rs. Each loop bench reads the loop gain by
+Middlebrook's double injection from 1 Hz to 1 GHz, where it must end below -20 dB, counts every
+0 dB crossing and takes the least phase margin and the highest crossover over them, and reads the
+gain margin where the loop gain crosses the negative real axis above its crossover. The kick bench
+puts 0.2 pC into WE and then steps the set point by 1 mV, and divides the peak-to-peak of OUT, and
+then of RE, 600 to 800 us after each over that in the first 100 us. Indirect compensation in weak
+inversion makes the control loop gain level off near 0 dB above a few kHz and the control OTA's
+output look inductive to the cell, so the margins of the control crossover (4168 Hz against
+5305 Hz), of the TIA's gain margin (10.5 dB against 10 dB) and of the rejection (60.35 dB against
+60 dB) are small; the design failures give the trade.
 
 Hold and sleep
 --------------
@@ -188,10 +246,10 @@ The SoC must keep to this sequence:
 3. To wake, turn IREF on and drop SLEEP. Wait 2 ms, then drop HOLD.
 
 SLEEP holds the cell only while it is high. Dropping SLEEP with HOLD already low puts the cell into
-run while VDDA and the loops restart: with HOLD tied low the potential swings by 183, 112 and
-279 mV at typical, slow and fast after a supply ramp (function bench of the sign-off run,
-powerup_excursion_mv, extracted core), against at most 10.6 mV when held with 100 pF from RE to
-VSS (hold bench of the mode runs, below).
+run while VDDA and the loops restart: with HOLD tied low the potential swings by 30.2, 51.9 and
+11.0 mV at typical, slow and fast after a supply ramp (function bench of the sign-off run,
+powerup_excursion_mv, extracted core), against at most 6.3 mV when held with 100 pF from RE to
+VSS (hold bench of the sign-off run, below).
 
 The hold bench runs the sequence from a supply ramp with HOLD high and releases the cell at 0 mV,
 then at +200 and -200 mV with the bench source at 0, each set point chosen while held, and last at
@@ -199,8 +257,8 @@ then at +200 and -200 mV with the bench source at 0, each set point chosen while
 wakes and releases, then holds, sleeps, wakes and releases once more, at 0 mV, with IREF off
 whenever SLEEP is high. HOLD and SLEEP come from the bench through 1 kOhm with 100 ns edges, and
 both benches carry 100 pF from RE to VSS and print the largest |V(WE) - VWE| over the record
-(we_deviation_mv) beside the potential. The figures below come from `signoff sim` of each bench at
-the three corners after the change to S1, S8 and the header (extracted core), called the mode runs.
+(we_deviation_mv) beside the potential. The figures below come from the sign-off run (extracted
+core); the largest abs(V(WE) - VWE) of the hold bench is given while held, from its records.
 
 .. list-table::
    :header-rows: 1
@@ -210,41 +268,42 @@ the three corners after the change to S1, S8 and the header (extracted core), ca
      - slow
      - fast
    * - hold: potential through power-up and the release at 0 mV
-     - 7.0 mV
-     - 10.6 mV
-     - 5.6 mV
-   * - hold: largest abs(V(WE) - VWE)
+     - 5.8 mV
+     - 6.3 mV
+     - 5.0 mV
+   * - hold: largest abs(V(WE) - VWE) while held
      - 131 mV
-     - 189 mV
+     - 186 mV
      - 78 mV
    * - hold: overshoot after the release, Rs 10 kOhm
-     - 17.5 mV
-     - 8.6 mV
-     - 21.2 mV, missed
+     - 9.2 mV
+     - 5.0 mV
+     - 9.3 mV
    * - hold: excursion beyond 0 mV away from the set point
-     - 0.25 mV
-     - 0.03 mV
-     - 0.34 mV
+     - 0.041 mV
+     - 0.017 mV
+     - 0.045 mV
    * - sleep: potential
-     - 5.3 mV
-     - 7.1 mV
-     - 4.9 mV
+     - 2.7 mV
+     - 6.3 mV
+     - 2.9 mV
    * - sleep: largest abs(V(WE) - VWE)
      - 141 mV
      - 202 mV
      - 87 mV
    * - sleep: supply current, IREF off
-     - 0.82 nA
-     - 0.11 nA
-     - 10.6 nA
+     - 0.74 nA
+     - 0.13 nA
+     - 9.6 nA
 
-The overshoot at fast, Rs of 10 kOhm, misses its 20 mV row; it was 17.6 mV without the capacitor
-from RE to VSS, and doc/failures.rst gives its cause.
+Over the whole record the hold bench's largest abs(V(WE) - VWE) is 172 to 652 mV, after the
+releases at +-200 mV, where Cdl's charge arrives faster than the TIA's output can follow.
 
 The release at full scale, with the TIA's output at its rail, is estimated as an exponential: the
 TIA supplies I_max, the largest abs(OUT - VWE) over Rf, the source takes 100 nA of it, and the rest
 charges Cdl while E/Rct rises, so the potential approaches Rct (I_max - 100 nA) with the time
-constant Rct Cdl. Rf is read at the settled end of the run. The mode runs give, at Rs of 10 kOhm:
+constant Rct Cdl. Rf is read at the settled end of the run. The sign-off run gives, at Rs of
+10 kOhm:
 
 .. list-table::
    :header-rows: 1
@@ -255,31 +314,33 @@ constant Rct Cdl. Rf is read at the settled end of the run. The mode runs give, 
      - Release, +200 mV
      - Estimate, +200 mV
    * - typical
-     - 0.433 ms
+     - 0.356 ms
      - 0.450 ms
-     - 0.528 ms
-     - 0.618 ms
+     - 0.444 ms
+     - 0.619 ms
    * - slow
-     - 0.909 ms
-     - 1.108 ms
-     - 0.859 ms
-     - 1.059 ms
+     - 0.824 ms
+     - 1.105 ms
+     - 0.774 ms
+     - 1.061 ms
    * - fast
-     - 0.335 ms
-     - 0.285 ms
-     - 0.350 ms
+     - 0.213 ms
+     - 0.220 ms
+     - 0.282 ms
      - 0.360 ms
 
-Cf passes the charge of OUT's own swing to its rail, 41 to 63 pC against Cdl abs(E) = 200 pC,
-which the estimate leaves out and which speeds the arrival at typical and slow. While the output is
-at its rail the TIA no longer holds WE, which sags toward RE by up to 72 mV (slow) and slows the
-arrival, and OUT needs 110 to 200 us to come within 10 % of its rail, where the estimate puts it
-from the release. At fast, -200 mV, these outweigh Cf's share.
+The release beats the estimate at every corner and sign. Cf passes the charge of OUT's own swing
+to its rail, 41 to 69 pC on the nominal 100 pF against Cdl abs(E) = 200 pC, which the estimate
+leaves out and which speeds the arrival. While the output is at its rail the TIA no longer holds
+WE, which sags by 20 to 173 mV and slows the arrival, and OUT needs 49 to 115 us to come within
+10 % of its rail, where the estimate puts it from the release (records of the hold bench at Rs of
+10 kOhm, `signoff sim` at each corner, extracted core).
 
 The sleep current from VDD with IREF off is held to 20 nA at every corner. The header is 0.5 um
-long (1.39 nA off at fast, 823 Ohm on at slow, switches bench of the mode runs), and so are the
+long (1.39 nA off at fast, 823 Ohm on at slow, switches bench of the sign-off run), and so are the
 logic PMOS of the switch block, since at minimum length the two leaked most of the 36.6 nA that
-the sleep bench of the sign-off run drew at fast.
+the sleep bench of an earlier sign-off run drew at fast. The hold, sleep and function benches shunt
+every node by 1 TOhm for the solver's sake, which adds a few tens of pA to the sleep current.
 
 Figures
 -------
@@ -449,6 +510,11 @@ typical, slow and fast, with the 3 nA band and the 2 ms limit marked (step bench
 The cell held through the supply ramp and released at 0 mV, then at +200 and -200 mV, and last at
 -200 mV with I_WE at -300 nA and at +200 mV with I_WE at +300 nA, at Rs of 10 kOhm, at typical, slow
 and fast, with 100 pF from RE to VSS; grey where HOLD is high (hold bench, extracted core).
+
+.. image:: supply_rejection.png
+
+Output supply rejection, -20 log10 abs(v(OUT)/v(VDD)), from 10 Hz to 100 kHz at Rs of 1 and
+10 kOhm, at typical, slow and fast, with 60 dB at 100 Hz marked (psrr bench, extracted core).
 
 .. image:: linearity_residual.png
 

@@ -49,17 +49,19 @@ Limit: |mean| + 3 sigma at most 15 mV, untrimmed, over fixed-seed mismatch.
 - Total: 3 + 6 = 9 mV against 15 mV.
 
 Simulated (offset bench, 30 fixed-seed samples a corner, the sign-off run, extracted core):
-|mean| + 3 sigma is 1.99, 2.01 and 2.36 mV at typical, slow and fast, with a sigma of 0.66 mV.
-The whole-circuit function bench, without mismatch, shows at most 0.34, 0.37 and 1.01 mV over its
-plateaus.
+|mean| + 3 sigma is 1.34, 1.38 and 1.24 mV at typical, slow and fast, with a sigma near 0.39 mV.
+The whole-circuit function bench, without mismatch, shows at most 0.37, 0.44 and 0.28 mV over its
+plateaus. The control OTA's split pair has three times the gate area of the former 24/6 um pair,
+which accounts for most of the fall from the 1.99, 2.01 and 2.36 mV of the sign-off run before
+both OTAs were compensated through their pairs' middle nodes.
 
-The sign-off run before the switch block was added gave 1.20, 1.18 and 1.57 mV, with a sigma near
+An earlier sign-off run, before the switch block was added, gave 1.20, 1.18 and 1.57 mV, with a sigma near
 0.39 mV. The switch block does not cause the change. Each fixed seed gives each device its draw by
 the device's place in the netlist, and the new instances moved the draws of the OTAs. With the
 switch block placed after the OTAs in a scratch copy of the top level, fully connected, the
 30 samples at typical gave the earlier draws to within 0.3 uV. Thirty samples pin the sigma
 loosely: 300 samples at typical (scratch runs of the offset bench, extracted core) gave 0.51 mV
-with the earlier order and 0.54 mV with the present one, between the two 30-sample figures.
+with the earlier order and 0.54 mV with the order of that run, between its two 30-sample figures.
 
 Nonlinearity
 ------------
@@ -108,10 +110,10 @@ the control OTA.
      -
      - 24 pA
 
-Simulated (noise bench, the sign-off run, extracted core): 11.9, 10.9 and 14.3 pA rms at
+Simulated (noise bench, the sign-off run, extracted core): 11.6, 10.6 and 14.0 pA rms at
 typical, slow and fast, the same within 0.1 pA for Rs of 1 and 10 kOhm. The breakdown at the fast
 corner with Rs of 10 kOhm, from `make noise-breakdown` (tools/noise_breakdown.py on the noise
-bench, schematic of every block, 14.29 pA in all against 14.29 pA from the extracted core):
+bench, schematic of every block, 14.03 pA in all against 14.02 pA from the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -121,31 +123,32 @@ bench, schematic of every block, 14.29 pA in all against 14.29 pA from the extra
      - Share of power
    * - TIA mirror
      - 11.2
-     - 62 %
+     - 64 %
    * - Control OTA mirror
-     - 6.1
-     - 18 %
-   * - Control OTA input pair
-     - 4.6
-     - 10 %
+     - 6.2
+     - 20 %
    * - TIA input pair
-     - 3.8
+     - 3.9
+     - 8 %
+   * - Control OTA input pair
+     - 3.6
      - 7 %
-   * - Bench cell and references
-     - 1.4
-     - 1 %
    * - Rf (rhigh)
      - 1.7
      - 1 %
-   * - Tails, sinks, diodes, drives and the bias block
-     - 0.4
+   * - Bench cell and references
+     - 1.4
+     - 1 %
+   * - Tails, sinks, diodes, drives, the TIA's nulling resistor and the bias block
+     - 0.2
      - 0 %
    * - Total
-     - 14.3
+     - 14.0
      -
 
-The TIA OTA contributes 11.8 pA (about 4.8 uV rms against its 8 uV budget) and the control OTA
-7.7 pA (about 7.5 uV against 11 uV). The PMOS mirrors dominate both, since the kit's PMOS flicker
+The TIA OTA contributes 11.9 pA (about 4.8 uV rms against its 8 uV budget) and the control OTA
+7.2 pA (about 7.0 uV against 11 uV); the control pair's share fell from 4.6 pA with its threefold
+gate area. The PMOS mirrors dominate both, since the kit's PMOS flicker
 noise is about 1.7 times the NMOS figure for the same gate area (gm/ID and flicker noise tables).
 
 Model of the noise
@@ -208,8 +211,7 @@ of them together. S1 is off in run with its gates driven beyond the cell nodes, 
 passes far below a picoampere even with the set point across it, and S8 has only the TIA's offset
 across it. Their junctions at WE leak out of WE and take off part of the gate current.
 
-Simulated (leakage bench, mode runs, that is `signoff sim` at each corner after S1 was widened to
-32 um and S8 added, extracted core): the DC current into WE from the TIA's INN and from the switch
+Simulated (leakage bench, the sign-off run, extracted core): the DC current into WE from the TIA's INN and from the switch
 block's WE pin (S1 and S8), each taken through a 0 V source with the whole circuit at its operating
 point, at set points of -200, 0 and +200 mV. The control OTA's figure comes from the control block
 run of the model bench of the sign-off run, through a 0 V source at its INN.
@@ -223,23 +225,24 @@ run of the model bench of the sign-off run, through a 0 V source at its INN.
      - WE in all, worst set point
      - Control OTA's INN (RE)
    * - typical, 27 C
-     - 18.4 pA
+     - 26.2 pA
      - -7.6 pA
-     - 10.8 pA
-     - -0.53 pA
+     - 18.6 pA
+     - -0.07 pA
    * - slow, 0 C
-     - 4.9 pA
+     - 8.0 pA
      - -1.06 pA
-     - 3.8 pA
-     - 0.005 pA
+     - 6.9 pA
+     - 0.15 pA
    * - fast, 70 C
-     - 68.3 pA
+     - 91.0 pA
      - -94.9 pA
-     - -26.6 pA
-     - -12.4 pA
+     - -4.0 pA
+     - -11.7 pA
 
-The set point moves each figure by under 0.2 pA. The project row leakage_we holds the WE figure
-within +-300 pA at every corner and set point. The worst, -26.6 pA at fast, reads as 0.01 % of full
+The set point moves each figure by under 1.4 pA. The TIA's gate current at fast was 68.3 pA before
+its pair was split. The project row leakage_we holds the WE
+figure within +-300 pA at every corner and set point. The worst, 18.6 pA at typical, reads as 0.01 % of full
 scale before calibration and is taken out with the offset by the two-point calibration. The model
 carries the TIA's gate current as I_leak, from its TIA block run, which does not hold S1 or S8. The RE figure is drawn through
 the reference electrode; 12 pA through a few kOhm of electrode impedance moves RE by well under
@@ -313,7 +316,8 @@ not collapse fully: it settles where the header's leakage meets that of the bloc
 With the header and the switch block's logic PMOS at minimum length, the sleep bench of the sign-off
 run drew 1.30, 0.12 and 36.6 nA at typical, slow and fast, and the header alone 20.0 nA at fast
 with VDDA at VSS. Both are now 0.5 um long (doc/failures.rst, Sleep current at the fast corner).
-Simulated (mode runs, extracted core):
+Simulated (the sign-off run, extracted core; the hold, sleep and function benches shunt every
+node by 1 TOhm for the solver's sake, which adds a few tens of pA in sleep):
 
 .. list-table::
    :header-rows: 1
@@ -323,10 +327,10 @@ Simulated (mode runs, extracted core):
      - Whole front end in sleep (sleep bench)
    * - typical
      - 0.044 nA
-     - 0.82 nA
+     - 0.74 nA
    * - slow
      - 0.003 nA
-     - 0.11 nA
+     - 0.13 nA
    * - fast
      - 1.39 nA
-     - 10.6 nA
+     - 9.6 nA

@@ -19,10 +19,11 @@ RUNS = WORK / "signoff"
 # schematics even where a block has a layout, because an extracted tia_core is flat with
 # renumbered devices, and its groups would match nothing.
 GROUPS = [
-    ("TIA input pair", r"xtia\.xamplifier\.xin[np]\."),
+    ("TIA input pair", r"xtia\.xamplifier\.xin[np]_(lower|upper)\."),
     ("TIA mirror", r"xtia\.xamplifier\.xload"),
     ("TIA tail, sink, diode and drive", r"xtia\.xamplifier\."),
     ("Rf (rhigh)", r"xtia\.xfeedback\."),
+    ("TIA nulling resistor (rhigh)", r"xtia\.xnulling\."),
     ("control OTA input pair", r"xcontrol\.xp[12]_(source|drain)\."),
     ("control OTA mirror", r"xcontrol\.xm[12]\."),
     ("control OTA tail, sink, diode and drive", r"xcontrol\."),
