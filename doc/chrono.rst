@@ -50,28 +50,28 @@ From `make chrono` (model, parameters from the model bench at each corner):
      - Worst plateau error
      - Worst front-end error
    * - typical
-     - 0.23 s
-     - 12.00 pA
-     - 11.95 pA
-     - -0.163 %
-     - +0.0033 %
-   * - slow
-     - 0.15 s
-     - 10.97 pA
-     - 10.92 pA
-     - -0.163 %
+     - 0.12 s
+     - 11.69 pA
+     - 11.64 pA
+     - -0.164 %
      - +0.0031 %
+   * - slow
+     - 0.07 s
+     - 10.62 pA
+     - 10.58 pA
+     - -0.164 %
+     - +0.0029 %
    * - fast
-     - 0.13 s
-     - 14.37 pA
-     - 14.30 pA
-     - -0.163 %
-     - +0.0040 %
+     - 0.06 s
+     - 14.08 pA
+     - 14.03 pA
+     - -0.164 %
+     - +0.0038 %
 
 Errors are in % of the 300 nA full scale. The plateau error is the same at each corner because it
 is the cell's own decay: over the last quarter of the fourth plateau (90 to 120 s after the step
 to 0 mV) the transient of -5 nA s^0.5 still carries about -0.49 nA. The front end adds at most 0.004 % of full scale,
-inside the 0.5 % readout limit of the specification. The record's noise lies within 0.6 % of the
+inside the 0.5 % readout limit of the specification. The record's noise lies within 0.5 % of the
 model's closed-form integral at each corner; the difference is the scatter of one record.
 
 The fast record is shown in doc/chrono.png (made by `make plots` from the model bench at fast).
