@@ -67,10 +67,10 @@ gives every row with its source and run, the area, and the corners not run.
 | Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.0076 % | slow | extracted core | sign-off run |
 | Current into WE other than the cell's, set points 0 and +-200 mV (project row) | within +-300 pA | 18.6 pA | typical, +200 mV | extracted core | sign-off run |
 | Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 6.3 mV | slow | extracted core | sign-off run |
-| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.85 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.84 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
 | Overshoot past the set point after the release (project row) | at most 20 mV | 9.3 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
 | Potential within 2 mV of the set point after the release at full scale, both signs (project row) | at most 2 ms | 0.82 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Excursion beyond 0 mV away from the set point after the release (project row) | at most 20 mV | 0.044 mV | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Excursion beyond 0 mV away from the set point after the release (project row) | at most 20 mV | 0.045 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
 | Potential through sleep, waking and the release (project row) | at most 20 mV | 6.3 mV | slow, Rs 10 kOhm | extracted core | sign-off run |
 | Supply current in sleep, IREF off (project row) | at most 20 nA | 9.6 nA | fast | extracted core | sign-off run |
 | S2 resistance, 0.35 to 0.75 V (project row) | at most 500 Ohm | 224 Ohm | slow | schematic | sign-off run |
