@@ -74,8 +74,8 @@ def loop_figures(frequency, real, imag, tail_db=TAIL_DB):
 
 # KICK
 # Windows from the kick, in s. Rf Cf is 100 us at typical and 140 us at slow, and the control
-# loop's crossover near 2 kHz gives it a time constant near 80 us, so both responses are read over
-# their first 100 us and again after six to eight Rf Cf.
+# loop's crossover of 3 to 4 kHz gives it a time constant near 50 us, so both responses are read
+# over their first 100 us and again after six to eight Rf Cf.
 EARLY = (0.0, 100e-6)
 LATE = (600e-6, 800e-6)
 
