@@ -28,9 +28,9 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-* A 1 TOhm shunt from every node gives the nanoampere nodes a path through the edges of HOLD and
-* the supply ramp, where the solver otherwise stops at slow ("timestep too small"); it adds under
-* 1.4 pA at any node, and a few tens of pA to the supply current in sleep.
+* Gear integration at reltol 1e-4 and a 1 TOhm shunt from every node, because with less the solver
+* stopped at slow at an edge of HOLD and in the supply ramp ("timestep too small"). The shunt adds
+* under 1.4 pA at any node, and a few tens of pA to the supply current in sleep.
 option method=gear reltol=1e-4 rshunt=1e12
 let stop = 9m
 tran 0.5u $&stop 0 5u

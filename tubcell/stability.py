@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from tubcell.measure import check_reaches_stop, check_time, finite_columns
+from tubcell.measure import check_reaches_stop, check_time, crossing_time, finite_columns, step_edge
 from tubcell.waveform import MeasurementError
 
 TAIL_DB = -20.0  # dB, the loop gain's ceiling over the last decade of a sweep
@@ -87,9 +87,7 @@ def kick_time(time, command):
     if largest == 0:
         raise MeasurementError("the command never moves, so there is no kick")
     index = int(np.argmax(np.abs(move) >= largest / 2))
-    level = math.copysign(largest / 2, move[index])
-    share = (level - move[index - 1]) / (move[index] - move[index - 1])
-    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+    return crossing_time(time, move, index, math.copysign(largest / 2, move[index]))
 
 
 def kick_ratio(time, response, kick, early=EARLY, late=LATE, until=None):
@@ -121,9 +119,8 @@ def kick_figures(time, stop, kick, setpoint, out, re):
     check_time(time)
     check_reaches_stop(time, stop)
     pulse = kick_time(time, kick)
-    step = kick_time(time, setpoint)
+    resting, step = step_edge(time, setpoint)
     if step <= pulse:
         raise MeasurementError("the set point steps before the current pulse")
-    starts = np.flatnonzero(setpoint != setpoint[0])
-    return {"tia_ratio": kick_ratio(time, out, pulse, until=float(time[starts[0] - 1])),
+    return {"tia_ratio": kick_ratio(time, out, pulse, until=float(time[resting])),
             "control_ratio": kick_ratio(time, re, step)}
