@@ -1,7 +1,7 @@
 bias mirror ratios
 .include cells/tubcell.spice
 .include benches/bench_cell.spice
-.param rs=10k
+.param rs=10k range=0
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 10u {vdd})
@@ -13,6 +13,8 @@ xset VSET bench_reference level=0.55 ramp=1 rise=10u
 * CONTROL PINS
 rhold HOLD 0 1k
 rsleep SLEEP 0 1k
+vrange RANGE_LEVEL 0 {range*vdd}
+rrange RANGE_LEVEL RANGE 1k
 
 * CIRCUIT
 * The top level is opened so that every block draws its supply, bias feed and output
@@ -25,9 +27,9 @@ vsupply_tia VDDA VDD_TIA 0
 xbias VDD_BIAS 0 IREF BIAS_CONTROL BIAS_TIA bias
 vfeed_control BIAS_CONTROL FEED_CONTROL 0
 vfeed_tia BIAS_TIA FEED_TIA 0
-xcontrol VDD_CONTROL 0 PLUS SENSE DRIVE FEED_CONTROL ctrl_ota
+xcontrol VDD_CONTROL 0 PLUS SENSE DRIVE FEED_CONTROL RANGE ctrl_ota
 vout_control DRIVE CONTROL_OUT 0
-xtia VDD_TIA 0 VWE WE WE OUT FEED_TIA tia_core
+xtia VDD_TIA 0 VWE WE WE OUT FEED_TIA RANGE tia_core
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p
@@ -45,7 +47,7 @@ vsupply_off VDDA VDD_OFF 0
 xinp_off INP_OFF bench_reference level=0.25 ramp=1 rise=10u
 xinn_off INN_OFF bench_reference level=0.55 ramp=1 rise=10u
 vout_off OUT_OFF_PIN 0 pwl(0 0 10u 0.55)
-xtia_off VDD_OFF 0 INP_OFF INN_OFF OUT_OFF_PIN OUT_OFF_PIN FEED_OFF_PIN tia_core
+xtia_off VDD_OFF 0 INP_OFF INN_OFF OUT_OFF_PIN OUT_OFF_PIN FEED_OFF_PIN RANGE tia_core
 
 .save i(vreference) i(vsupply_bias) i(vsupply_control) i(vsupply_tia) i(vfeed_control) i(vfeed_tia) i(vout_control)
 .save i(vfeed_off) i(vsupply_off) i(vout_off)

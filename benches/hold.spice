@@ -1,7 +1,7 @@
 cell held through the supply ramp and released at 0 and +-200 mV
 .include cells/tubcell.spice
 .include benches/bench_cell.spice
-.param rs=10k
+.param rs=10k range=0
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 100u {vdd})
@@ -24,9 +24,11 @@ gsource 0 CELL_WE command 0 1u
 bhold hold_ideal 0 v=v(VDD)*v(hold_command)
 rhold hold_ideal HOLD 1k
 rsleep SLEEP 0 1k
+vrange RANGE_LEVEL 0 {range*vdd}
+rrange RANGE_LEVEL RANGE 1k
 
 * CIRCUIT
-xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
+xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP RANGE tubcell
 xcell CE RE CELL_WE bench_cell_grounded
 vprobe CELL_WE WE 0
 cload OUT 0 5p

@@ -1,6 +1,6 @@
 current into the WE node other than the cell's
 .include benches/bench_cell.spice
-.param rs=10k setpoint=0
+.param rs=10k setpoint=0 range=0
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 {vdd}
@@ -11,6 +11,8 @@ xset VSET bench_reference level={0.55+setpoint}
 * CONTROL PINS
 rhold HOLD 0 1k
 rsleep SLEEP 0 1k
+vrange RANGE_LEVEL 0 {range*vdd}
+rrange RANGE_LEVEL RANGE 1k
 
 * CIRCUIT
 * The top level is opened so that the TIA's INN and the switch block's WE pin each take their
@@ -19,8 +21,8 @@ xsupply VDD SLEEP VDDA supply_switch
 xswitch VDD 0 HOLD SLEEP VSET VWE RE SWITCH_WE CE DRIVE SENSE PLUS cell_switch
 vleak_switch WE SWITCH_WE 0
 xbias VDDA 0 IREF BIAS_CONTROL BIAS_TIA bias
-xcontrol VDDA 0 PLUS SENSE DRIVE BIAS_CONTROL ctrl_ota
-xtia VDDA 0 VWE WE_GATE WE OUT BIAS_TIA tia_core
+xcontrol VDDA 0 PLUS SENSE DRIVE BIAS_CONTROL RANGE ctrl_ota
+xtia VDDA 0 VWE WE_GATE WE OUT BIAS_TIA RANGE tia_core
 vleak_gate WE WE_GATE 0
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0

@@ -1,7 +1,7 @@
 cell held through sleep, waking and release, in the sequence of the datasheet
 .include cells/tubcell.spice
 .include benches/bench_cell.spice
-.param rs=10k
+.param rs=10k range=0
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 100u {vdd})
@@ -20,9 +20,11 @@ bhold hold_ideal 0 v=v(VDD)*v(hold_command)
 rhold hold_ideal HOLD 1k
 bsleep sleep_ideal 0 v=v(VDD)*v(sleep_command)
 rsleep sleep_ideal SLEEP 1k
+vrange RANGE_LEVEL 0 {range*vdd}
+rrange RANGE_LEVEL RANGE 1k
 
 * CIRCUIT
-xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
+xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP RANGE tubcell
 xcell CE RE CELL_WE bench_cell_grounded
 vprobe CELL_WE WE 0
 cload OUT 0 5p

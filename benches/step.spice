@@ -1,7 +1,7 @@
 cell current after a 20 mV set-point step
 .include cells/tubcell.spice
 .include benches/bench_cell.spice
-.param rs=10k
+.param rs=10k range=0
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 20u {vdd})
@@ -15,9 +15,11 @@ rset vset_ideal VSET 10k
 * CONTROL PINS
 rhold HOLD 0 1k
 rsleep SLEEP 0 1k
+vrange RANGE_LEVEL 0 {range*vdd}
+rrange RANGE_LEVEL RANGE 1k
 
 * CIRCUIT
-xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
+xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP RANGE tubcell
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p

@@ -1,7 +1,7 @@
 transimpedance bandwidth
 .include cells/tubcell.spice
 .include benches/bench_cell.spice
-.param rs=10k
+.param rs=10k range=0
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 {vdd}
@@ -12,9 +12,11 @@ xset VSET bench_reference level=0.55
 * CONTROL PINS
 rhold HOLD 0 1k
 rsleep SLEEP 0 1k
+vrange RANGE_LEVEL 0 {range*vdd}
+rrange RANGE_LEVEL RANGE 1k
 
 * CIRCUIT
-xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP tubcell
+xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP RANGE tubcell
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p

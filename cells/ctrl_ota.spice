@@ -1,4 +1,4 @@
-.subckt ctrl_ota VDD VSS INP INN OUT IBIAS
+.subckt ctrl_ota VDD VSS INP INN OUT IBIAS RANGE
 
 * LOCAL BIAS
 * Every NMOS current source is a repeated instance of the diode's unit, so that each copy
@@ -67,6 +67,12 @@ XS39 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XS40 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode unit
 XS41 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode unit
 XS42 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode unit
+
+* SECOND RANGE SINK
+* In range 2 CE sinks up to 3 uA for a negative cell current, so RANGE switches in 112 more
+* diode units, drawn as fingers of the unit.
+XS_RANGE RANGE_SINK IBIAS VSS VSS sg13_lv_nmos w=112u l=16u ng=112 as=21.58p ad=21.28p ps=157.16u pd=154.56u ; 2.8 uA, 3.85 uA in all against 3 uA at slow
+XS_SWITCH OUT RANGE RANGE_SINK VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a few mV at 2.8 uA
 
 * COMPENSATION
 * Miller procedure (B. Rani and J. K. Dhanoa, "Designing of MOS Transistors in Two Stage OTA with

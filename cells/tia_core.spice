@@ -1,9 +1,9 @@
 .include tia_ota.spice
 .include tia_feedback.spice
 
-.subckt tia_core VDD VSS INP INN SUM OUT IBIAS
-xamplifier VDD VSS INP INN first_out middle OUT IBIAS tia_ota
-xfeedback OUT SUM VSS tia_feedback
+.subckt tia_core VDD VSS INP INN SUM OUT IBIAS RANGE
+xamplifier VDD VSS INP INN first_out middle OUT IBIAS RANGE tia_ota
+xfeedback OUT SUM INP RANGE VDD VSS tia_feedback
 
 * COMPENSATION
 * Cc returns to the middle node of the pair's output side (indirect compensation), so that FIRST_OUT,

@@ -1,4 +1,4 @@
-.subckt tia_ota VDD VSS INP INN FIRST_OUT MIDDLE OUT IBIAS
+.subckt tia_ota VDD VSS INP INN FIRST_OUT MIDDLE OUT IBIAS RANGE
 
 * BIAS
 xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long and narrow, Vgs 0.17 V at 100 nA fast
@@ -39,5 +39,11 @@ xsink10 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=
 xsink11 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
 xsink12 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode unit
 xsink13 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; thirteen diode units, 1.3 uA for gain at 0.15 V out
+
+* SECOND RANGE SINK
+* In range 2 the TIA sinks up to 3 uA through Rf || Rf2 for a positive cell current, so RANGE
+* switches in 28 more diode units, drawn as fingers of the unit.
+xsink_range range_sink IBIAS VSS VSS sg13_lv_nmos w=56u l=16u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u ; 2.8 uA, 4.1 uA in all against 3 uA at slow
+xsink_switch OUT RANGE range_sink VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a few mV at 2.8 uA
 
 .ends tia_ota
