@@ -6,14 +6,15 @@ only the requirements and the plan. A second reading of the plan added one case 
 the drawn core and the model was reviewed the same way before the layout and the model were built
 (L1 to L5), and the plan of the hold and sleep modes and of the whole drawn macro before either was
 built (M1 to M6; M1 and M5 concern the drawing of every block and are not built yet), and the
-plan of the supply rejection and of the second current range before either was built (P1 and P2
-here; P3 and P4 belong to the second range, which is not built yet). Each case
+plan of the supply rejection and of the second current range before either was built (P1 to P7,
+of which P5 to P7 are lesser remarks). Each case
 below held for the plan, and the plan, the benches or the layout now carry its fix. No limit was
 eased. The figures in the failing cases are hand calculations on the plan, except those that a
 case names as simulated: R1's diode voltage comes from an ngspice sweep of the kit's device, L5's
 noise shares from the whole circuit's .noise, M4's excursion from the function bench, M6's
-overshoot from a scratch deck with ideal switches, and P1's and P2's figures from scratch copies of
-the landed cells with the pairs split.
+overshoot from a scratch deck with ideal switches, P1's and P2's figures from scratch copies of
+the landed cells with the pairs split, and P3's and P4's from scratch decks of the kit's devices and
+of the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +183,44 @@ the landed cells with the pairs split.
        under Indirect compensation of the control OTA and Both OTAs split.
      - control_unity_gain at every corner and both Rs; project row supply_rejection (60 dB at
        100 Hz, both Rs) beside the stretch row
+   * - P3
+     - A transmission gate sized like S2 (180 um) for S7, off, with F2 behind 111 kOhm to SUM at
+       0.55 V, leaks 475 pA into SUM over OUT from 0.25 to 0.95 V at the fast corner and 2.4 nA at
+       0.15 V, against 10 pA, and the leakage bench reads only the TIA's INN gate and the switch
+       block's WE pin, so the current would go unseen.
+     - serious
+     - S7 moved to the SUM end of Rf2 as a T-switch whose middle node is held at VWE in range 1 (the
+       design failures, under S7 at the OUT end of Rf2, give the figures of a 4 um gate at the OUT
+       end). The leakage bench adds the current that the feedback network draws out of SUM other
+       than Rf's own, read against a copy of Rf at the same node voltages.
+     - project row leakage_we (RANGE low, set points 0 and +-200 mV, every corner), now with S7;
+       range2_nonlinearity at every corner and both Rs
+   * - P4
+     - With a 100 nF double layer the control loop has 16 to 19 deg of phase margin at every
+       corner and both Rs, because the cell pole falls to 159 Hz. Replayed on the built circuit
+       (loop_control with Cdl of 100 nF, scratch copy of the deck, schematic): 26.0 to 27.2 deg in
+       range 2 at Rs of 10 kOhm, and three 0 dB crossings at several other corners and Rs.
+     - serious
+     - Range 2 is specified on the bench cell (Cdl 1 nF), and the datasheet says so; a control
+       compensation for large double layers is later work.
+     - the datasheet's operating range; no row, since no bench cell of 100 nF is specified
+   * - P5
+     - The plan gave ctrl_ota's pair as 40 um long; it is 6 um long, and its split halves carry
+       12.5 nA each.
+     - lesser
+     - The control OTA was sized again for the split (24/9 um halves, 25 nA tail); cells/ctrl_ota.spice
+       gives each size with its reason.
+     - control rows at every corner and both Rs
+   * - P6
+     - tia_core runs on VDDA and has no VDD pin, so S7's drive cannot sit in the VDD domain.
+     - lesser
+     - S7's drive sits in tia_feedback on tia_core's own supply, and tia_core gains the RANGE pin
+       only; S7 matters only while the TIA runs.
+     - tia_core's LVS (8 ports); sleep_current at every corner
+   * - P7
+     - The range-1 bench source sits on the WE lead, so CE never carries it, and range-2 rows
+       written the same way would not exercise the control OTA's sink.
+     - lesser
+     - In range 2 the benches put the source across the cell, from RE to WE, so that CE carries the
+       full 3 uA and both output stages work at both signs.
+     - range2 loop rows at 0 and +-3 uA; range2_nonlinearity over +-3 uA

@@ -828,3 +828,54 @@ Release overshoot with the electrolyte's capacitance
 - Fix: the damping is set by the control OTA's compensation. With the control OTA of Both OTAs
   split the overshoot is at most 9.3 mV at every corner and Rs with the capacitor in place (hold
   bench, signoff sim, extracted core).
+
+S7 at the OUT end of Rf2
+------------------------
+
+- Failure: with Rf2 from SUM to F2 and S7 from F2 to OUT, as first planned, a transmission gate of
+  2 um NMOS and 2 um PMOS at minimum length, off, with F2 at 0.55 V, took 19 pA through the NMOS
+  at OUT = 0.15 V and 6 pA through the PMOS drain junction at the fast corner, all of it into SUM
+  through Rf2, against 10 pA. Longer devices leaked more (84 pA at 0.5 um), because long sg13_lv
+  NMOS are close to zero threshold. On, the same gate peaked at 32 kOhm at the slow corner with
+  OUT at 0.55 V (81 kOhm with 1 um devices), where neither device is well on at 1.08 V, so its
+  resistance would swing by tens of kOhm over range 2's output swing (scratch decks of the kit
+  devices, not kept).
+- Cause: S7 saw the whole output swing on one side, both across it when off and as its common
+  mode when on.
+- Fix: Rf2 runs from OUT to F2 and S7 from F2 to SUM, so that both sides of S7 stay within a few
+  tens of mV of VWE in range 2 and its resistance adds gain, not nonlinearity. S7 is a T-switch of
+  two halves (16 um NMOS, 32 um PMOS each); in range 1 a small NMOS holds the middle node at VWE,
+  so the inner half has no voltage across it, and the inner PMOS sits in a well on the middle node,
+  so that no well junction leaks into SUM. Both halves together are 2.75 to 3.16 kOhm at slow over
+  +-40 mV about VWE, 0.38 to 0.43 kOhm at typical and 0.16 kOhm at fast (scratch deck). Range 2's
+  nonlinearity is 0.029 to 0.038 % of 3 uA at the three corners (linearity bench, signoff sim,
+  schematic).
+
+Range 2's TIA loop with Cf alone
+--------------------------------
+
+- Failure: in range 2 the TIA loop's phase margin was 39.2 deg at fast with Rs of 1 kOhm (47.1 deg
+  at typical, 55.8 deg at slow), against 45 deg (loop_tia, signoff sim, schematic, no source).
+- Cause: with Rf || Rf2 = R and the cell's Cdl at SUM, the feedback factor has a pole at
+  1/(2 pi R (Cf + Cdl)) and a zero at 1/(2 pi R Cf). In range 1 they sit at 145 Hz and 1.6 kHz,
+  below the loop's crossover of 7 kHz. In range 2 they move up tenfold, to 1.45 and 16 kHz, the
+  loop gain is 12 dB higher in between, and the loop crossed at 13 to 14 kHz, inside the dip, at
+  -141 deg.
+- Fix: Cf2 across Rf2, in units of Cf's 6.25 pF, moves the zero down. 50 pF gave 49.8 deg at
+  fast, Rs 1 kOhm, too thin for the output current and the extracted core; 75 pF gives 54.5 deg
+  without source and 50.7 deg at +3 uA (loop_tia, signoff sim, schematic). Range 2's bandwidth
+  becomes 1/(2 pi 100 kOhm 175 pF) = 9.1 kHz. In range 1 Cf2 hangs on F2, which floats behind the
+  open S7.
+
+False operating point of the loop benches at 3 uA
+-------------------------------------------------
+
+- Failure: loop_control in range 2 with 3 uA across the cell printed a loop gain of 0.013 at 1 Hz
+  at typical with Rs of 1 kOhm, and 0.0009 at slow with -3 uA (signoff sim, schematic).
+- Cause: the .op converged to a state with RE, WE and CE near VDD, where the ideal bench source
+  pushes its current into the top of both OTAs' input ranges. It is a solution of the deck, not a
+  state that the circuit reaches: transients of the same decks from a supply ramp (scratch copies)
+  settle with RE at 0.549 V and OUT at 0.251 V (typical, Rs 1 kOhm, +3 uA) and with RE at
+  0.550 V and OUT at 0.954 V (slow, Rs 1 kOhm, -3 uA).
+- Fix: the loop benches give a .nodeset of RE, WE, CE and OUT near their working values; the same
+  deck then finds RE at 0.549 V.
