@@ -233,3 +233,40 @@ def test_potential_error_with_the_amplifiers_swapped():
     swapped = replace(subject, tia=subject.control, control=subject.tia)
     errors = model.potential_error(swapped, [0.0, 200e-9, -200e-9])
     assert errors == pytest.approx([-0.75e-3, -1.25e-3, -0.25e-3], rel=1e-9)
+
+
+# RANGE 2
+def test_full_scales():
+    assert model.FULL_SCALES == {0: 300e-9, 1: 3e-6}
+
+
+def test_admittance_tia_with_the_range_2_feedback():
+    # 1/10 MOhm + 1/100 kOhm, and w (Cdl + Cf + Cf2) = 2 pi 100 Hz 1.175 nF
+    subject = front_end(rf=100e3, cf=175e-12)
+    assert model.admittance_tia(subject, 0.0) == pytest.approx(1.01e-5 + 0j, rel=1e-12)
+    assert model.admittance_tia(subject, 100.0) == pytest.approx(1.01e-5 + 7.3827427359e-7j, rel=1e-9)
+
+
+def test_rf_noise_term_with_the_range_2_feedback():
+    assert model.noise_terms(front_end(rf=100e3), 100.0)["rf"] == pytest.approx(1.6567788e-25, rel=1e-6)
+
+
+def test_readout_error_cubic_in_range_2():
+    # a3 a hundred times smaller over ten times the current gives the range-1 errors of the same shape
+    currents = [-1.5e-6, 0.0, 1.5e-6, 3e-6, -3e-6]
+    errors = model.readout_error_pct(front_end(rf=100e3, a3=3e9), currents, full_scale=3e-6)
+    assert errors[:3] == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+    assert errors[3:] == pytest.approx([2.0114229, -2.0114229], rel=1e-6)
+
+
+def test_readout_error_square_in_range_2():
+    # Reading I + a2 (I^2 - c^2) with c = 1.5 uA: -1.5 % at zero, +4.5 % at full scale
+    errors = model.readout_error_pct(front_end(rf=100e3, a2=2e4), [0.0, 3e-6, -3e-6], full_scale=3e-6)
+    assert errors == pytest.approx([-1.5, 4.5, 4.5], rel=1e-6)
+
+
+def test_readout_error_takes_range_1_by_default():
+    subject = front_end(a2=2e5, a3=3e11)
+    currents = [-300e-9, 50e-9, 300e-9]
+    assert model.readout_error_pct(subject, currents) == pytest.approx(
+        model.readout_error_pct(subject, currents, full_scale=300e-9), rel=1e-12)

@@ -22,6 +22,8 @@ WRITTEN = {
     "circuit_noise": {"circuit_noise.txt": "model_circuit_noise.txt"},
 }
 LOGS = {"circuit_noise": "model_noise_print.txt"}
+# The range-2 records, RANGE high, at the same corner and Rs, stand in the same way.
+RANGE2_PREFIX = "model_range2_"
 NETLIST = """.subckt bias VDD VSS IREF BIAS_CONTROL BIAS_TIA
 .ends
 .subckt ctrl_ota VDD VSS INP INN OUT BIAS
@@ -43,26 +45,34 @@ def recorded_table(name):
     return {column: data[:, index] for index, column in enumerate(names)}
 
 
-class Recorded:
-    """Stands in for model_bench.run: writes the recorded files into the folder and returns the
-    recorded log. edits maps a written file name to a function of its lines."""
+def recorded_name(source, level):
+    return source if level == 0 else RANGE2_PREFIX + source.removeprefix("model_")
 
-    def __init__(self):
+
+class Recorded:
+    """Stands in for model_bench.run: writes the recorded files of the level of RANGE that it is
+    called with, or of served where that is set, into the folder and returns the recorded log.
+    edits maps a written file name to a function of its lines."""
+
+    def __init__(self, served=None):
         self.calls = []
         self.edits = {}
         self.left_out = set()
-        self.logs = {name: (CASES / file).read_text() for name, file in LOGS.items()}
+        self.served = served
+        self.logs = {level: {name: (CASES / recorded_name(file, level)).read_text() for name, file in LOGS.items()}
+                     for level in (0, 1)}
 
-    def __call__(self, name, folder, header, netlist, rs):
-        self.calls.append((name, Path(folder), header, netlist, rs))
+    def __call__(self, name, folder, header, netlist, rs, level):
+        self.calls.append((name, Path(folder), header, netlist, rs, level))
+        served = level if self.served is None else self.served
         for written, source in WRITTEN[name].items():
             if written in self.left_out:
                 continue
-            lines = (CASES / source).read_text().splitlines()[1:]
+            lines = (CASES / recorded_name(source, served)).read_text().splitlines()[1:]
             if written in self.edits:
                 lines = self.edits[written](lines)
             (Path(folder) / written).write_text("\n".join(lines) + "\n")
-        return self.logs.get(name, "")
+        return self.logs[served].get(name, "")
 
 
 @pytest.fixture
@@ -79,8 +89,8 @@ def fitted(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(model_bench, "run", stand_in)
         front_end, re_leakage = model_bench.characterise_blocks(folder, "header.spice", "netlist.spice",
-                                                                TEMPERATURE, RS)
-        figures = model_bench.compare(front_end, folder, "header.spice", "netlist.spice", RS)
+                                                                TEMPERATURE, RS, 0)
+        figures = model_bench.compare(front_end, folder, "header.spice", "netlist.spice", RS, 0)
     return front_end, re_leakage, figures, folder, stand_in
 
 
@@ -178,10 +188,11 @@ def test_decks():
     assert set(model_bench.DECKS) == {"tia_block", "control_block", "circuit_noise"}
 
 
+@pytest.mark.parametrize("level", [0, 1])
 @pytest.mark.parametrize("name", list(model_bench.DECKS))
-def test_compose(name):
+def test_compose(name, level):
     deck = model_bench.DECKS[name].read_text().splitlines()
-    lines = model_bench.compose(name, "/run/header.spice", "/run/netlist.spice", 1000.0).splitlines()
+    lines = model_bench.compose(name, "/run/header.spice", "/run/netlist.spice", 1000.0, level).splitlines()
     assert lines[0] == deck[0]
     assert lines[1:3] == [".include /run/header.spice", ".include /run/netlist.spice"]
     assert len(lines) == len(deck) + 2
@@ -191,7 +202,9 @@ def test_compose(name):
             assert path.is_absolute() and path.is_file(), composed
             assert path == ROOT / original.split()[1]
         elif original.lower().startswith(".param rs"):
-            assert composed == ".param rs=1000"
+            assert composed == f".param rs=1000 range={level}"
+        elif original.lower().startswith(".param range"):
+            assert composed == f".param range={level}"
         else:
             assert composed == original
 
@@ -199,20 +212,48 @@ def test_compose(name):
 @pytest.mark.parametrize("name, lines", [("tia_block", 0), ("control_block", 1), ("circuit_noise", 1)])
 def test_compose_sets_rs_where_the_deck_has_a_cell(name, lines):
     # The TIA block has no cell and no Rs; the other two carry the decks' one .param rs.
-    composed = model_bench.compose(name, "/run/header.spice", "/run/netlist.spice", 1000.0).splitlines()
-    assert composed.count(".param rs=1000") == lines
+    composed = model_bench.compose(name, "/run/header.spice", "/run/netlist.spice", 1000.0, 0).splitlines()
+    assert len([line for line in composed if line.startswith(".param rs=1000 ")]) == lines
     assert not [line for line in composed if line.startswith(".param rs=10k")]
+
+
+@pytest.mark.parametrize("name", list(model_bench.DECKS))
+def test_compose_sets_the_range_in_every_deck(name):
+    composed = model_bench.compose(name, "/run/header.spice", "/run/netlist.spice", 1000.0, 1)
+    assert len(re.findall(r"\brange=1\b", composed)) == 1
+    assert not re.search(r"\brange=0\b", composed)
 
 
 def test_compose_any_case_of_include_and_param(tmp_path, monkeypatch):
     deck = tmp_path / "deck.spice"
     deck.write_text("a title\n.INCLUDE benches/bench_cell.spice\n* .include in a comment\n.PARAM RS = 10k\n"
-                    ".param rsource=10k\nr1 a 0 1k\n.end\n")
+                    ".param rsource=10k\n.Param Range=0\nr1 a 0 1k\n.end\n")
     monkeypatch.setitem(model_bench.DECKS, "tia_block", deck)
-    lines = model_bench.compose("tia_block", "/run/header.spice", "/run/netlist.spice", 2200.0).splitlines()
+    lines = model_bench.compose("tia_block", "/run/header.spice", "/run/netlist.spice", 2200.0, 1).splitlines()
     assert lines == ["a title", ".include /run/header.spice", ".include /run/netlist.spice",
                      f".include {ROOT / 'benches' / 'bench_cell.spice'}", "* .include in a comment",
-                     ".param rs=2200", ".param rsource=10k", "r1 a 0 1k", ".end"]
+                     ".param rs=2200", ".param rsource=10k", ".param range=1", "r1 a 0 1k", ".end"]
+
+
+def test_compose_keeps_the_other_parameters_of_a_line(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("a title\n.param cload=5p rs=10k range=0 rsense=1k\n.end\n")
+    monkeypatch.setitem(model_bench.DECKS, "tia_block", deck)
+    lines = model_bench.compose("tia_block", "/run/header.spice", "/run/netlist.spice", 1000.0, 1).splitlines()
+    assert lines[3] == ".param cload=5p rs=1000 range=1 rsense=1k"
+
+
+@pytest.mark.parametrize("text", ["a title\n.param rs=10k\n.end\n",
+                                  "a title\n.param range=0\n.param range=1\n.end\n",
+                                  "a title\n* .param range=0\nvrange RANGE 0 0\n.end\n"],
+                         ids=["none", "two", "comment"])
+def test_compose_without_one_range_fails(tmp_path, monkeypatch, text):
+    # A deck that does not take the range would run range 1 whatever the row asks.
+    deck = tmp_path / "deck.spice"
+    deck.write_text(text)
+    monkeypatch.setitem(model_bench.DECKS, "tia_block", deck)
+    with pytest.raises(MeasurementError, match="'.param range=' lines"):
+        model_bench.compose("tia_block", "/run/header.spice", "/run/netlist.spice", 1000.0, 1)
 
 
 # SOURCE RESISTANCE
@@ -243,11 +284,45 @@ def test_deck_without_one_rs_line_fails(tmp_path, monkeypatch, lines):
         model_bench.source_resistance()
 
 
+# LEVEL OF RANGE
+@pytest.mark.parametrize("text, level", [("0", 0), ("1", 1), ("1.0", 1), (" 1 ", 1), ("0.0", 0)])
+def test_range_from_the_environment(monkeypatch, text, level):
+    monkeypatch.setenv("SIGNOFF_RANGE", text)
+    assert model_bench.range_level() == level
+
+
+def test_range_from_the_deck_without_the_environment(monkeypatch):
+    # A row that names no range runs range 1, as the decks' own .param range=0 does.
+    monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
+    assert model_bench.range_level() == 0
+
+
+@pytest.mark.parametrize("text", ["", "2", "0.5", "-1", "high", "1k"])
+def test_garbled_range_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RANGE", text)
+    with pytest.raises(MeasurementError):
+        model_bench.range_level()
+
+
+@pytest.mark.parametrize("lines", ["", ".param range=0\n.param range=1\n", ".param range=2\n"])
+def test_deck_without_one_good_range_fails(tmp_path, monkeypatch, lines):
+    monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
+    deck = tmp_path / "control_block.spice"
+    deck.write_text(f"a title\n.param rs=10k\n{lines}vrange RANGE 0 {{range*vdd}}\n.end\n")
+    monkeypatch.setitem(model_bench.DECKS, "control_block", deck)
+    with pytest.raises(MeasurementError, match="'.param range=' lines|not 0 or 1"):
+        model_bench.range_level()
+
+
+def test_full_scales_of_both_ranges():
+    assert model.FULL_SCALES == {0: 300e-9, 1: 3e-6}
+
+
 # BLOCK PARAMETERS
 def test_blocks_run_in_order(fitted):
     _, _, _, folder, stand_in = fitted
     assert [call[0] for call in stand_in.calls] == ["tia_block", "control_block", "circuit_noise"]
-    assert {call[1:] for call in stand_in.calls} == {(folder, "header.spice", "netlist.spice", RS)}
+    assert {call[1:] for call in stand_in.calls} == {(folder, "header.spice", "netlist.spice", RS, 0)}
 
 
 def test_fitted_rf_from_the_dc_slope(fitted):
@@ -368,7 +443,7 @@ def test_compare_writes_both_densities(fitted):
 def test_compare_density_point_is_its_own_frequency(fitted, recorded, tmp_path):
     # Doubling the circuit's density at 10 Hz moves that figure by 6.02 dB and no other.
     recorded.edits["circuit_noise.txt"] = scale_row_at(10.0, 2.0)
-    figures = model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
+    figures = model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS, 0)
     assert figures["density_error_10hz_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
     for name in ("density_error_0_1hz_db", "density_error_1hz_db", "density_error_100hz_db"):
         assert figures[name] == pytest.approx(fitted[2][name], rel=1e-9)
@@ -376,10 +451,10 @@ def test_compare_density_point_is_its_own_frequency(fitted, recorded, tmp_path):
 
 def test_compare_noise_error_in_both_directions(fitted, recorded, tmp_path):
     for factor in (2.0, 0.5):
-        recorded.logs["circuit_noise"] = re.sub(
+        recorded.logs[0]["circuit_noise"] = re.sub(
             r"^inoise_total = (\S+)$", lambda match: f"inoise_total = {float(match.group(1)) * factor:.10e}",
             (CASES / "model_noise_print.txt").read_text(), flags=re.MULTILINE)
-        figures = model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
+        figures = model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS, 0)
         signed = 20 * math.log10(fitted[2]["input_noise_pa"] / fitted[2]["transistor_noise_pa"])
         assert figures["noise_error_db"] == pytest.approx(abs(signed - 20 * math.log10(factor)), abs=1e-6)
 
@@ -387,19 +462,94 @@ def test_compare_noise_error_in_both_directions(fitted, recorded, tmp_path):
 def test_compare_missing_density_point_fails(fitted, recorded, tmp_path):
     recorded.edits["circuit_noise.txt"] = remove_row_at(1.0)
     with pytest.raises(MeasurementError, match="no single point at 1 Hz"):
-        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
+        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS, 0)
 
 
 def test_compare_missing_spectrum_fails(fitted, recorded, tmp_path):
     recorded.left_out.add("circuit_noise.txt")
     with pytest.raises(MeasurementError, match="circuit_noise.txt"):
-        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
+        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS, 0)
 
 
 def test_compare_log_without_device_noise_fails(fitted, recorded, tmp_path):
-    recorded.logs["circuit_noise"] = "Circuit: input-referred current noise of the whole circuit\n"
+    recorded.logs[0]["circuit_noise"] = "Circuit: input-referred current noise of the whole circuit\n"
     with pytest.raises(MeasurementError, match="per-device"):
-        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS)
+        model_bench.compare(fitted[0], tmp_path, "header.spice", "netlist.spice", RS, 0)
+
+
+# RANGE 2
+@pytest.fixture(scope="module")
+def fitted_range2(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_range2")
+    stand_in = Recorded()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(model_bench, "run", stand_in)
+        front_end, re_leakage = model_bench.characterise_blocks(folder, "header.spice", "netlist.spice",
+                                                                TEMPERATURE, RS, 1)
+        figures = model_bench.compare(front_end, folder, "header.spice", "netlist.spice", RS, 1)
+    return front_end, re_leakage, figures, stand_in
+
+
+def test_range2_blocks_run_with_range_high(fitted_range2):
+    assert [(call[0], call[5]) for call in fitted_range2[3].calls] == [
+        ("tia_block", 1), ("control_block", 1), ("circuit_noise", 1)]
+
+
+def test_range2_rf_is_the_whole_feedback(fitted_range2, fitted):
+    # Rf || (Rf2 + S7) from the slope over +-3 uA, a tenth of Rf within the corner's spread
+    static = recorded_table("model_range2_tia_dc.txt")
+    assert (static["current"][0], static["current"][-1]) == (-3e-6, 3e-6)
+    through = static["current"] - static["gate"]
+    slope = np.polyfit(through, static["out"] - static["inp"], 1)[0]
+    assert slope == pytest.approx(-67.60e3, rel=1e-3)
+    assert fitted_range2[0].rf == pytest.approx(-slope, rel=1e-3)
+    assert fitted[0].rf / fitted_range2[0].rf == pytest.approx(10.0, rel=0.05)
+
+
+def test_range2_cf_holds_both_capacitors(fitted_range2):
+    # Cf + Cf2 with the loop's finite-gain share: 187 pF against 92 pF in range 1
+    transfer = recorded_table("model_range2_tia_ac.txt")
+    impedance = -(transfer["impedance_real"][-1] + 1j * transfer["impedance_imaginary"][-1])
+    capacitance = (1 / impedance).imag / (2 * math.pi * transfer["frequency"][-1])
+    assert capacitance == pytest.approx(187.25e-12, rel=1e-3)
+    assert fitted_range2[0].cf == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_range2_leakages(fitted_range2):
+    # 85.72 pA into the TIA's INN and -11.77 pA into the control OTA's, where the sweep crosses zero
+    front_end, re_leakage = fitted_range2[:2]
+    assert front_end.leakage == pytest.approx(85.7158e-12, rel=1e-5)
+    assert re_leakage == pytest.approx(-11.7664e-12, rel=1e-4)
+
+
+def test_range2_noise_agreement(fitted_range2):
+    figures = fitted_range2[2]
+    assert figures["transistor_noise_pa"] == pytest.approx(76.000021764, rel=1e-9)
+    assert figures["input_noise_pa"] == pytest.approx(76.0, rel=5e-3)
+    assert figures["noise_error_db"] < 0.05
+    assert figures["control_share_error_db"] < 0.05
+    assert all(figures[name] < 0.05 for name in figures if name.startswith("density_error_"))
+
+
+def test_range2_noise_is_not_range1s(fitted_range2, fitted):
+    # Rf2 across the TIA's input noise raises the noise about five times.
+    assert fitted_range2[2]["input_noise_pa"] / fitted[2]["input_noise_pa"] == pytest.approx(5.3, rel=0.05)
+
+
+@pytest.mark.parametrize("served, level, full_scale", [(0, 1, "3000"), (1, 0, "300")])
+def test_block_run_in_the_other_range_fails(tmp_path, monkeypatch, served, level, full_scale):
+    monkeypatch.setattr(model_bench, "run", Recorded(served=served))
+    with pytest.raises(MeasurementError, match=f"tia_block: .* full scale of \\+-{full_scale} nA"):
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS, level)
+
+
+def test_control_run_in_the_other_range_fails(tmp_path, monkeypatch):
+    stand_in = Recorded()
+    stand_in.edits["control_dc.txt"] = lambda lines: [lines[0]] + [
+        " ".join([f"{float(line.split()[0]) / 10:.10e}", *line.split()[1:]]) for line in lines[1:]]
+    monkeypatch.setattr(model_bench, "run", stand_in)
+    with pytest.raises(MeasurementError, match="control_block: .* full scale of \\+-3000 nA"):
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS, 1)
 
 
 # STATIC FIGURES
@@ -443,13 +593,28 @@ def test_static_readout_worst_negative(fitted):
         3 * abs(a2) * c**2 / 300e-9 * 100, rel=1e-9)
 
 
+@pytest.mark.parametrize("full_scale, worst", [(3e-6, 2.25), (300e-9, 0.225)])
+def test_static_readout_over_the_range(fitted, full_scale, worst):
+    # 3 a2 c^2 at +-2c over the full scale, c half the full scale: ten times apart
+    front_end = with_amplifiers(fitted[0], 0.0, 0.0, 0.0, 0.0)
+    front_end = model.FrontEnd(**{**vars(front_end), "a2": 1e4})
+    assert model_bench.static_figures(front_end, full_scale)["readout_error_pct"] == pytest.approx(worst, rel=1e-9)
+
+
+def test_static_potential_over_the_range(fitted):
+    # The control OTA's shift of 2000 V/A reaches 6 mV at 3 uA and 0.6 mV at 300 nA.
+    front_end = with_amplifiers(fitted[0], 0.0, 0.0, 0.0, 2000.0)
+    assert model_bench.static_figures(front_end, 3e-6)["potential_error_mv"] == pytest.approx(6.0, rel=1e-9)
+    assert model_bench.static_figures(front_end)["potential_error_mv"] == pytest.approx(0.6, rel=1e-9)
+
+
 # FAILURES OF THE BLOCK RUNS
 @pytest.mark.parametrize("written", ["tia_dc.txt", "tia_ac.txt", "tia_noise.txt", "control_dc.txt",
                                      "control_noise.txt"])
 def test_missing_file_fails(recorded, tmp_path, written):
     recorded.left_out.add(written)
     with pytest.raises(MeasurementError, match=written):
-        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS, 0)
 
 
 @pytest.mark.parametrize("written, damage", [("tia_dc.txt", "garbled"), ("control_dc.txt", "0.5.5"),
@@ -461,13 +626,13 @@ def test_garbled_line_fails(recorded, tmp_path, written, damage):
         return lines[:12] + [" ".join(fields)] + lines[13:]
     recorded.edits[written] = edit
     with pytest.raises(MeasurementError, match=f"{written}, line 13"):
-        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS, 0)
 
 
 def test_noise_off_the_transimpedance_grid_fails(recorded, tmp_path):
     recorded.edits["tia_noise.txt"] = lambda lines: lines[:5] + lines[6:] + [lines[-1]]
     with pytest.raises(MeasurementError, match="different frequency grids"):
-        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS, 0)
 
 
 @pytest.mark.parametrize("written", ["tia_dc.txt", "control_dc.txt"])
@@ -477,14 +642,14 @@ def test_record_without_gate_current_fails(recorded, tmp_path, written):
         return [" ".join(field for number, field in enumerate(line.split()) if number != index) for line in lines]
     recorded.edits[written] = edit
     with pytest.raises(MeasurementError, match=f"{written}: missing columns gate"):
-        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS, 0)
 
 
 def test_control_sweep_short_of_zero_fails(recorded, tmp_path):
     # A sweep that stops short of zero current leaves neither offset nor leakage to read.
     recorded.edits["control_dc.txt"] = lambda lines: lines[:20]
     with pytest.raises(MeasurementError, match="rise through zero"):
-        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS)
+        model_bench.characterise_blocks(tmp_path, "header.spice", "netlist.spice", TEMPERATURE, RS, 0)
 
 
 # MAIN
@@ -500,6 +665,7 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "70")
     monkeypatch.setenv("SIGNOFF_CORNER", "fast")
     monkeypatch.delenv("SIGNOFF_RS", raising=False)
+    monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
     return tmp_path
 
 
@@ -578,4 +744,35 @@ def test_main_garbled_temperature_fails(environment, recorded, monkeypatch, caps
     monkeypatch.setenv("SIGNOFF_TEMP", "hot")
     assert model_bench.main() == 1
     assert "incomplete" in capsys.readouterr().err
+    assert recorded.calls == []
+
+
+def test_main_without_a_range_runs_range_1(environment, recorded, capsys):
+    assert model_bench.main() == 0
+    assert [call[5] for call in recorded.calls] == [0] * 3
+    parameters = json.loads((environment / "run" / "parameters.json").read_text())
+    assert (parameters["range"], parameters["full_scale"]) == (0, 300e-9)
+
+
+def test_main_in_range_2(environment, recorded, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    assert model_bench.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert [call[5] for call in recorded.calls] == [1] * 3
+    assert figures["rf_mohm"] == pytest.approx(0.06760, rel=1e-3)
+    assert figures["cf_pf"] == pytest.approx(187.25, rel=1e-3)
+    assert figures["transistor_noise_pa"] == pytest.approx(76.0, rel=1e-4)
+    assert figures["noise_error_db"] < 0.05
+    parameters = json.loads((environment / "run" / "parameters.json").read_text())
+    assert (parameters["range"], parameters["full_scale"]) == (1, 3e-6)
+    assert parameters["rf"] == pytest.approx(figures["rf_mohm"] * 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("text", ["2", "", "high"])
+def test_main_garbled_range_fails(environment, recorded, monkeypatch, capsys, text):
+    monkeypatch.setenv("SIGNOFF_RANGE", text)
+    assert model_bench.main() == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "model:" in output.err
     assert recorded.calls == []

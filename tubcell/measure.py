@@ -1,4 +1,5 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -268,3 +269,138 @@ def integrated_noise(frequency, density, low=0.1, high=100.0):
         else:
             total += level * lower * (ratio ** (exponent + 1) - 1) / (exponent + 1)
     return math.sqrt(total)
+
+
+# RANGE CHANGE
+RANGE_FULL_SCALES = {0: FULL_SCALE, 1: 3e-6}  # A, of the WE-lead current with RANGE low and high
+RANGE_BAND = 0.01  # of the new range's full scale
+RANGE_SETTLING_LIMIT = 1e-3  # s, of the range-change row
+RANGE_FINAL_WINDOW = 200e-6  # s
+RANGE_EDGE = 0.5  # of the command's swing, where a switch is timed
+RANGE_RESTING = 0.1  # of the command's swing, from a level
+RANGE_SWING_TOLERANCE = 0.05  # of the command's swing, outside 0 to 1
+RANGE_LEAST_CURRENT = 10e-9  # A, the least settled I_WE that a transimpedance is read from
+RANGE_MINIMUM_SAMPLES = 10
+
+
+class RangeSwitch(NamedTuple):
+    """One switch of RANGE. Its span runs from first, the last sample at the old level, up to stop
+    (not included): the start of the next switch, a change of the source, or the record's end."""
+    time: float  # s, at half swing
+    level: int  # the new level of RANGE
+    first: int
+    stop: int
+
+
+def range_switches(time, command, isource):
+    """Every switch of a 0 to 1 RANGE command, each with the span in which it is judged."""
+    if command.min() < -RANGE_SWING_TOLERANCE or command.max() > 1 + RANGE_SWING_TOLERANCE:
+        raise MeasurementError(f"range spans {command.min():.3g} to {command.max():.3g}, not a command of 0 to 1")
+    high = command >= RANGE_EDGE
+    changes = np.flatnonzero(high[1:] != high[:-1]) + 1
+    firsts = []
+    for change in changes:
+        resting = command[:change] >= 1 - RANGE_RESTING if high[change - 1] else command[:change] <= RANGE_RESTING
+        found = np.flatnonzero(resting)
+        firsts.append(int(found[-1]) if found.size else 0)
+
+    switches = []
+    for number, change in enumerate(changes):
+        first = firsts[number]
+        stop = firsts[number + 1] if number + 1 < len(changes) else len(time)
+        moved = np.flatnonzero(np.abs(isource[first:stop] - isource[first]) > SOURCE_TOLERANCE)
+        if moved.size:
+            if first + int(moved[0]) <= change:
+                raise MeasurementError(f"the source moves during the switch of range at "
+                                       f"{time[change] * 1e3:.4g} ms")
+            stop = first + int(moved[0])
+        switches.append(RangeSwitch(crossing_time(time, command, int(change), RANGE_EDGE), int(high[change]),
+                                    first, stop))
+    return switches
+
+
+def range_settle_ms(time, out, iwe, vwe, switch, window=RANGE_FINAL_WINDOW, limit=RANGE_SETTLING_LIMIT):
+    """Time from a switch of RANGE until OUT last leaves its final value +- 1 % of the new full
+    scale, in ms. The band in volts takes the new range's transimpedance from the settled end of
+    the span, (VWE - OUT) / I_WE."""
+    what = f"the span after the switch of range at {switch.time * 1e3:.4g} ms"
+    end = time[switch.stop - 1]
+    if end - switch.time < limit + window:
+        raise MeasurementError(f"{what} lasts {(end - switch.time) * 1e3:.3f} ms, shorter than {limit * 1e3:g} ms "
+                               f"and the {window * 1e6:.0f} us final window")
+    final = slice(int(np.searchsorted(time, end - window)), switch.stop)
+    if final.stop - final.start < RANGE_MINIMUM_SAMPLES:
+        raise MeasurementError(f"fewer than {RANGE_MINIMUM_SAMPLES} samples in the last "
+                               f"{window * 1e6:.0f} us of {what}")
+
+    current = time_mean(time[final], iwe[final])
+    if abs(current) < RANGE_LEAST_CURRENT:
+        raise MeasurementError(f"I_WE settles at {current * 1e9:.2f} nA in {what}, too little to read the "
+                               "transimpedance from")
+    settled = time_mean(time[final], out[final])
+    transimpedance = (time_mean(time[final], vwe[final]) - settled) / current
+    if transimpedance <= 0:
+        raise NotReached(f"OUT does not fall with I_WE at the end of {what}: the transimpedance comes out as "
+                         f"{transimpedance:g} ohm")
+    band = RANGE_BAND * RANGE_FULL_SCALES[switch.level] * transimpedance
+    drift = float(np.max(np.abs(out[final] - settled)))
+    if drift > band:
+        raise NotReached(f"not settled: OUT strays {drift * 1e3:.3f} mV from its final value in the last "
+                         f"{window * 1e6:.0f} us of {what}, beyond the band of {band * 1e3:.3f} mV")
+
+    after = int(np.searchsorted(time, switch.time, side="right"))
+    outside = after + np.flatnonzero(np.abs(out[after:switch.stop] - settled) > band)
+    if outside.size == 0:
+        raise NotReached(f"OUT never leaves +-{band * 1e3:.3f} mV of its final value in {what}, "
+                         "so the range did not change")
+    index = int(outside[-1])
+    exit_time = crossing_time(time, out, index + 1, settled + math.copysign(band, out[index] - settled))
+    return (exit_time - switch.time) * 1e3
+
+
+def range_figures(time, stop_time, command, setpoint, isource, re, we, iwe, out, vwe, missing=None):
+    """Worst potential excursion in mV and worst settling time in ms over every switch of RANGE,
+    and the worst of each direction.
+
+    The excursion is the largest |V(RE) - V(WE) - set point| over a switch's span. The record must
+    switch both ways at both signs of the source. Given a list as missing, a settling time that
+    the circuit never reached its state for is left out and its reason added there, so that the
+    excursion is still given.
+    """
+    arrays = finite_columns(RANGE_MINIMUM_SAMPLES, time=time, stop_time=stop_time, command=command,
+                            setpoint=setpoint, isource=isource, re=re, we=we, iwe=iwe, out=out, vwe=vwe)
+    time, stop_time, command, setpoint, isource, re, we, iwe, out, vwe = arrays
+    check_time(time)
+    check_reaches_stop(time, stop_time)
+
+    switches = range_switches(time, command, isource)
+    cases = {(switch.level, isource[switch.first] > 0) for switch in switches if abs(isource[switch.first]) > 0}
+    for level in (1, 0):
+        for positive in (True, False):
+            if (level, positive) not in cases:
+                raise MeasurementError(f"no switch of range {'up' if level else 'down'} with the source "
+                                       f"{'positive' if positive else 'negative'}")
+
+    excursions = {0: [], 1: []}
+    settles = {0: [], 1: []}
+    for switch in switches:
+        span = slice(switch.first, switch.stop)
+        excursions[switch.level].append(float(np.max(np.abs(re[span] - we[span] - setpoint[span]))) * 1e3)
+        try:
+            settles[switch.level].append(range_settle_ms(time, out, iwe, vwe, switch))
+        except NotReached as error:
+            if missing is None:
+                raise
+            missing.append(str(error))
+            settles[switch.level].append(None)
+
+    names = {1: "range2", 0: "range1"}
+    figures = {"excursion_mv": max(max(values) for values in excursions.values())}
+    for level, name in names.items():
+        figures[f"excursion_to_{name}_mv"] = max(excursions[level])
+    if all(None not in values for values in settles.values()):
+        figures["settle_ms"] = max(max(values) for values in settles.values())
+    for level, name in names.items():
+        if None not in settles[level]:
+            figures[f"settle_to_{name}_ms"] = max(settles[level])
+    return figures

@@ -8,6 +8,7 @@ from tubcell.measure import FULL_SCALE
 BOLTZMANN = 1.380649e-23  # J/K
 ZERO_CELSIUS = 273.15  # K
 BAND = (0.1, 100.0)  # Hz
+FULL_SCALES = {0: FULL_SCALE, 1: 3e-6}  # A, of the WE-lead current, by the level of RANGE
 
 
 # PARAMETERS
@@ -36,8 +37,8 @@ class FrontEnd:
     cell: Cell
     tia: Amplifier
     control: Amplifier
-    rf: float  # ohm, at the corner
-    cf: float  # F, at the corner
+    rf: float  # ohm, of the feedback at the corner: Rf, or Rf || (Rf2 + S7) in range 2
+    cf: float  # F, of the feedback at the corner: Cf, or Cf + Cf2 in range 2
     a2: float  # 1/A, Rf(I) = Rf (1 + a2 I + a3 I^2)
     a3: float  # 1/A^2
     leakage: float  # A, current that the TIA's INN draws out of WE
@@ -133,11 +134,12 @@ def calibrate(model, low=-FULL_SCALE / 2, high=FULL_SCALE / 2):
     return gain, out_low - gain * low
 
 
-def readout_error_pct(model, current):
-    """Error of the calibrated reading of each current, in % of full scale."""
-    gain, offset = calibrate(model)
+def readout_error_pct(model, current, full_scale=FULL_SCALE):
+    """Error of the calibrated reading of each current, in % of the range's full scale, calibrated
+    at half the full scale of either sign."""
+    gain, offset = calibrate(model, -full_scale / 2, full_scale / 2)
     reading = (readout(model, current) - offset) / gain
-    return 100 * (reading - np.asarray(current, dtype=float)) / FULL_SCALE
+    return 100 * (reading - np.asarray(current, dtype=float)) / full_scale
 
 
 def potential_error(model, current):

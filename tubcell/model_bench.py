@@ -20,7 +20,9 @@ DECKS = {
 CELLS = ["bias", "ctrl_ota", "tia_core", "cell_switch", "supply_switch"]
 DENSITY_POINTS = [0.1, 1.0, 10.0, 100.0]  # Hz
 TIMEOUT = 900  # s, for one ngspice run
-RS_LINE = re.compile(r"^\.param\s+rs\s*=\s*(\S+)\s*$", re.IGNORECASE)
+PARAMETER_LINE = re.compile(r"^\.param\s", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
+SET_BY_RUN = ("rs", "range")  # .param names that compose sets
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
                 "t": 1e12, "mil": 25.4e-6}
 
@@ -45,39 +47,74 @@ def bench_cell():
     return model.Cell(rct=values["rct"], cdl=values["cdl"], reference_resistance=values["rsource"])
 
 
+def assignments(line):
+    """The name=value pairs of a .param line, names in lower case; none for any other line."""
+    if not PARAMETER_LINE.match(line):
+        return []
+    return [(match.group(1).lower(), match.group(2)) for match in ASSIGNMENT.finditer(line)]
+
+
+def deck_parameter(name, deck="control_block"):
+    """The value that the deck's own .param gives name, which must be given exactly once."""
+    values = [value for line in DECKS[deck].read_text().splitlines() for key, value in assignments(line)
+              if key == name]
+    if len(values) != 1:
+        raise MeasurementError(f"{deck}: {len(values)} '.param {name}=' lines where one was expected")
+    return values[0]
+
+
 def source_resistance():
     """Rs of the run, in ohms: SIGNOFF_RS where a row sets it, else the control block deck's own
     .param rs, which every bench shares."""
     text = os.environ.get("SIGNOFF_RS")
     if text is None:
-        matches = [RS_LINE.match(line) for line in DECKS["control_block"].read_text().splitlines()]
-        values = [match.group(1) for match in matches if match]
-        if len(values) != 1:
-            raise MeasurementError(f"control_block: {len(values)} '.param rs=' lines where one was expected")
-        text = values[0]
+        text = deck_parameter("rs")
     value = spice_number(text.strip())
     if not value > 0:
         raise MeasurementError(f"Rs comes out as {value:g} ohm")
     return value
 
 
-def compose(name, header, netlist, rs):
-    """The deck NAME with the run's models and cells, project files by absolute path and Rs set."""
+def range_level():
+    """Level of RANGE in the run, 0 (range 1) or 1 (range 2): SIGNOFF_RANGE where a row sets it,
+    else the control block deck's own .param range, which every bench shares.
+
+    signoff sets SIGNOFF_RANGE only for a row that names the range, and the locked noise agreement
+    row names none, so a run without it takes the level that every deck bench takes then.
+    """
+    text = os.environ.get("SIGNOFF_RANGE")
+    if text is None:
+        text = deck_parameter("range")
+    value = spice_number(text.strip())
+    if value not in (0, 1):
+        raise MeasurementError(f"the level of RANGE comes out as {text.strip()!r}, not 0 or 1")
+    return int(value)
+
+
+def compose(name, header, netlist, rs, level):
+    """The deck NAME with the run's models and cells, project files by absolute path, Rs where the
+    deck has a cell, and the level of RANGE, which every deck must take."""
     title, *body = DECKS[name].read_text().splitlines()
     lines = [title, f".include {header}", f".include {netlist}"]
+    values = {"rs": f"{rs:.10g}", "range": str(level)}
+    range_count = 0
     for line in body:
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        pairs = assignments(line)
         if match:
             line = f".include {ROOT / match.group(1)}"
-        elif RS_LINE.match(line):
-            line = f".param rs={rs:.10g}"
+        elif any(key in SET_BY_RUN for key, _ in pairs):
+            range_count += sum(key == "range" for key, _ in pairs)
+            line = ".param " + " ".join(f"{key}={values.get(key, value)}" for key, value in pairs)
         lines.append(line)
+    if range_count != 1:
+        raise MeasurementError(f"{name}: {range_count} '.param range=' lines where one was expected")
     return "\n".join(lines) + "\n"
 
 
-def run(name, folder, header, netlist, rs):
+def run(name, folder, header, netlist, rs, level):
     deck = folder / f"{name}.sp"
-    deck.write_text(compose(name, header, netlist, rs))
+    deck.write_text(compose(name, header, netlist, rs, level))
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                               timeout=TIMEOUT)
@@ -92,12 +129,23 @@ def run(name, folder, header, netlist, rs):
 
 
 # PARAMETERS
-def characterise_blocks(folder, header, netlist, temperature, rs):
+def check_sweep(name, current, full_scale):
+    """Fail a DC sweep that does not span the range's full scale of either sign, as a block run
+    left in the other range would."""
+    low, high = float(np.min(current)), float(np.max(current))
+    if not (abs(low + full_scale) <= 0.01 * full_scale and abs(high - full_scale) <= 0.01 * full_scale):
+        raise MeasurementError(f"{name}: the sweep spans {low * 1e9:.1f} to {high * 1e9:.1f} nA, not the full scale "
+                               f"of +-{full_scale * 1e9:.0f} nA of the range")
+
+
+def characterise_blocks(folder, header, netlist, temperature, rs, level):
     """The model's FrontEnd and the gate current into the control OTA's INN, both from block runs
-    at the corner; the leakages are the gate currents at zero cell current."""
-    run("tia_block", folder, header, netlist, rs)
+    at the corner with RANGE at level; the leakages are the gate currents at zero cell current."""
+    full_scale = model.FULL_SCALES[level]
+    run("tia_block", folder, header, netlist, rs, level)
     static = read_table(folder / "tia_dc.txt", ["current", "gate", "we", "out", "inp"])
     leakage = characterise.value_at_zero(static["current"], static["gate"])
+    check_sweep("tia_block", static["current"], full_scale)
     through = static["current"] - static["gate"]
     tia_offset, rf, a2, a3 = characterise.fit_transimpedance(through, static["out"] - static["inp"])
     tia_shift = characterise.slope(static["current"], static["we"])
@@ -111,9 +159,10 @@ def characterise_blocks(folder, header, netlist, temperature, rs):
                                                       impedance, temperature)
     tia_flicker, tia_white = characterise.fit_flicker_white(spectrum["frequency"], tia_density)
 
-    run("control_block", folder, header, netlist, rs)
+    run("control_block", folder, header, netlist, rs, level)
     static = read_table(folder / "control_dc.txt", ["current", "re", "inp", "gate"])
     control_offset = characterise.value_at_zero(static["current"], static["re"] - static["inp"])
+    check_sweep("control_block", static["current"], full_scale)
     re_leakage = characterise.value_at_zero(static["current"], static["gate"])
     control_shift = characterise.slope(static["current"], static["re"])
     spectrum = read_table(folder / "control_noise.txt", ["frequency", "inoise_spectrum"])
@@ -135,8 +184,8 @@ def decibels(model_value, transistor_value):
     return 20 * math.log10(model_value / transistor_value)
 
 
-def compare(front_end, folder, header, netlist, rs):
-    log = run("circuit_noise", folder, header, netlist, rs)
+def compare(front_end, folder, header, netlist, rs, level):
+    log = run("circuit_noise", folder, header, netlist, rs, level)
     totals, transistors = characterise.device_noise(log)
     control = characterise.group_noise(totals, r"\.xdut\.xcontrol\.")
     spectrum = read_table(folder / "circuit_noise.txt", ["frequency", "inoise_spectrum"])
@@ -164,11 +213,11 @@ def compare(front_end, folder, header, netlist, rs):
     return figures
 
 
-def static_figures(front_end):
-    currents = np.linspace(-model.FULL_SCALE, model.FULL_SCALE, 61)
+def static_figures(front_end, full_scale=model.FULL_SCALE):
+    currents = np.linspace(-full_scale, full_scale, 61)
     return {
         "potential_error_mv": float(np.max(np.abs(model.potential_error(front_end, currents)))) * 1e3,
-        "readout_error_pct": float(np.max(np.abs(model.readout_error_pct(front_end, currents)))),
+        "readout_error_pct": float(np.max(np.abs(model.readout_error_pct(front_end, currents, full_scale)))),
     }
 
 
@@ -192,9 +241,10 @@ def main():
 
     try:
         rs = source_resistance()
-        front_end, re_leakage = characterise_blocks(folder, header, netlist, temperature, rs)
-        figures = compare(front_end, folder, header, netlist, rs)
-        figures.update(static_figures(front_end))
+        level = range_level()
+        front_end, re_leakage = characterise_blocks(folder, header, netlist, temperature, rs, level)
+        figures = compare(front_end, folder, header, netlist, rs, level)
+        figures.update(static_figures(front_end, model.FULL_SCALES[level]))
     except (MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -211,7 +261,8 @@ def main():
         print(f"model: {', '.join(bad)} came out as not a number", file=sys.stderr)
         return 1
 
-    parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "rs": rs, "temperature": temperature,
+    parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "rs": rs, "range": level,
+                  "full_scale": model.FULL_SCALES[level], "temperature": temperature,
                   "cell": vars(front_end.cell), "tia": vars(front_end.tia), "control": vars(front_end.control),
                   "rf": front_end.rf, "cf": front_end.cf, "a2": front_end.a2, "a3": front_end.a3,
                   "leakage": front_end.leakage}

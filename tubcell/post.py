@@ -64,9 +64,20 @@ def kick(folder):
     return stability.kick_figures(*(columns[name] for name in names))
 
 
+def range_change(folder):
+    names = ["time", "stop_time", "range", "setpoint", "isource", "re", "we", "iwe", "out", "vwe"]
+    columns = read_table(folder / "range.txt", names)
+    missing = []
+    figures = measure.range_figures(*(columns[name] for name in names), missing=missing)
+    for reason in missing:
+        print(f"range: not measured, {reason}", file=sys.stderr)
+    return figures
+
+
 MEASUREMENTS = {"linearity": linearity, "step": step, "function": function, "noise": noise, "hold": hold,
                 "sleep": sleep,
-                "loop_control": loop("loop_control"), "loop_tia": loop("loop_tia"), "kick": kick}
+                "loop_control": loop("loop_control"), "loop_tia": loop("loop_tia"), "kick": kick,
+                "range": range_change}
 
 
 def main(arguments):

@@ -22,7 +22,14 @@ xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP RANGE tubcell
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p
-iin 0 CELL_WE dc 0 ac 1
+
+* BENCH SOURCE
+* In range 1 the source sits on the WE lead and in range 2 across the cell, from RE to WE, as in
+* the linearity bench. Both copies follow one input through a 0 V ammeter and add no noise.
+iin 0 SOURCE dc 0 ac 1
+vsource SOURCE 0 0
+flead 0 CELL_WE vsource {1-range}
+fcell RE CELL_WE vsource {range}
 
 .control
 noise v(OUT) iin dec 20 0.1 100 1

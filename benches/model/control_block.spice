@@ -19,10 +19,13 @@ vleak RE INN 0
 rs CE RE {rs}
 isource RE 0 dc 0
 cdl RE 0 1n
+.csparam full_scale={300n*(1+9*range)}
+.csparam source_step={10n*(1+9*range)}
 
 .control
 * STATIC
-dc isource -300n 300n 10n
+let lowest = -full_scale
+dc isource $&lowest $&full_scale $&source_step
 let current = "i-sweep"
 let ce = v(CE)
 let re = v(RE)

@@ -17,10 +17,13 @@ xtia VDD 0 INP INN SUM OUT BIAS_TIA RANGE tia_core
 vleak SUM INN 0
 isource 0 SUM dc 0 ac 1
 cload OUT 0 5p
+.csparam full_scale={300n*(1+9*range)}
+.csparam source_step={10n*(1+9*range)}
 
 .control
 * STATIC
-dc isource -300n 300n 10n
+let lowest = -full_scale
+dc isource $&lowest $&full_scale $&source_step
 let current = "i-sweep"
 let gate = i(vleak)
 let we = v(INN)
