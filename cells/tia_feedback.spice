@@ -23,36 +23,40 @@ xcap15 SUM OUT cap_cmim w=64.5u l=64.5u ; unit
 xcap16 SUM OUT cap_cmim w=64.5u l=64.5u ; unit
 
 * SECOND RANGE
-xresistor2 OUT f2 VSS rhigh w=1u l=36.7u b=1 ; 110.5 kOhm, with S7's 0.4 kOhm at typical 111 kOhm, so that Rf || Rf2 is 100 kOhm
-
-* CF2
-* With Cf alone the range-2 feedback zero sits at 16 kHz, above the TIA loop's crossover of 14 kHz,
-* and the loop crossed at -141 deg (39 deg of margin at fast, Rs 1 kOhm). Twelve units of Cf's
-* 6.25 pF across Rf2 put the zero at 9 kHz. In range 1 they hang on F2, which floats.
-xcap_range1 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range2 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range3 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range4 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range5 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range6 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range7 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range8 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range9 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range10 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range11 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
-xcap_range12 f2 OUT cap_cmim w=64.5u l=64.5u ; unit
+xresistor2 OUT f2 VSS rhigh w=1u l=36.7u b=1 ; 110.5 kOhm, with S7's 0.5 kOhm at typical 111 kOhm, so that Rf || Rf2 is 100 kOhm
 
 * S7
 * S7 sits at the SUM end of Rf2, where both its sides stay near VWE in range 2, so its resistance
 * does not follow OUT and adds gain, not nonlinearity. At the OUT end a 4 um transmission gate
 * leaked 19 pA through Rf2 into SUM at OUT = 0.15 V (fast), and any size peaked at mid-supply at
 * the slow corner (32 kOhm for 2 um). S7 is a T-switch: in range 1 its middle node is held at VWE,
-* so the inner half has no voltage across it and the outer half's leakage flows into VWE.
-xswitch_outer_n f2 RANGE tee VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 3 kOhm for both halves at slow, flat within 0.4 kOhm over +-40 mV
+* so the inner half has no voltage across it and the outer half's leakage flows into VWE. The inner
+* half's gate overlaps leak into SUM, about 7 pA from each device at fast and of opposite sign, so
+* its PMOS is small.
+xswitch_outer_n f2 RANGE tee VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; both halves 4.2 to 5.5 kOhm at slow over +-40 mV about VWE, 0.5 kOhm at typical
 xswitch_outer_p f2 range_bar tee VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; twice the NMOS, so that the resistance is symmetric about VWE at slow
-xswitch_inner_n SUM RANGE tee VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; as the outer half, drain strips on SUM
-xswitch_inner_p SUM range_bar tee tee sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; well on the middle node, so that no well junction leaks into SUM
-xtie tee range_bar REFERENCE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the middle node at VWE in range 1, carrying only the outer half's leakage
+xswitch_inner_n SUM RANGE tee VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; drain strips on SUM
+xswitch_inner_p SUM range_bar tee tee sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a 32 um PMOS leaked 57 pA into SUM from its gate at fast; well on the middle node, so that no well junction leaks into SUM
+xtie tee range_bar REFERENCE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the middle node and Cf2 at VWE in range 1
+
+* CF2
+* With Cf alone the range-2 feedback zero sits at 16 kHz, above the TIA loop's crossover of 14 kHz,
+* and the loop crossed at -141 deg (39 deg of margin at fast, Rs 1 kOhm). Twelve units of Cf's
+* 6.25 pF from OUT to S7's middle node put the zero at 9 kHz. The middle node sits at VWE in range 1,
+* so that S7 closes onto charged plates; on F2, which follows OUT in range 1, Cf2 dumped its charge
+* into WE at the switch and moved the cell by 30 mV. In range 1 Cf2 loads OUT toward VWE.
+xcap_range1 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range2 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range3 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range4 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range5 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range6 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range7 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range8 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range9 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range10 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range11 tee OUT cap_cmim w=64.5u l=64.5u ; unit
+xcap_range12 tee OUT cap_cmim w=64.5u l=64.5u ; unit
 
 * RANGE DRIVE
 xinvert_n range_bar RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic

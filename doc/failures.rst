@@ -879,3 +879,30 @@ False operating point of the loop benches at 3 uA
   0.550 V and OUT at 0.954 V (slow, Rs 1 kOhm, -3 uA).
 - Fix: the loop benches give a .nodeset of RE, WE, CE and OUT near their working values; the same
   deck then finds RE at 0.549 V.
+
+Cell potential at a range change
+--------------------------------
+
+- Failure: with Cf2 across Rf2, from OUT to F2, the potential moved by up to 30.0 mV after a
+  switch into range 2 at +-300 nA (slow, Rs 1 kOhm; 24.5 mV at typical), against 20 mV (range
+  bench, signoff sim, schematic).
+- Cause: in range 1 F2 follows OUT through Rf2, so Cf2 has no voltage across it. At the switch S7
+  joins F2 to SUM while OUT is still 0.3 V away, and Cf2's charge, about 0.3 V x 75 pF, is shared
+  with Cdl and Cf (about 19 mV).
+- Fix: Cf2 runs from OUT to S7's middle node, which the tie holds at VWE in range 1, so that S7
+  closes onto plates that already hold the range-1 voltage. The excursion is now 12.8 to 15.9 mV at
+  every corner and Rs; what remains is Rf2's current while OUT moves to its range-2 level (range
+  bench, signoff sim, schematic).
+
+Gate leakage of S7 into SUM
+---------------------------
+
+- Failure: the leakage bench read 50 pA out of SUM into the feedback network at fast, RANGE low,
+  against S7's budget of 10 pA (leakage bench, signoff sim, schematic). A scratch copy with
+  ammeters inside tia_feedback put 57.3 pA on the inner half's 32 um PMOS and 7.2 pA on its NMOS.
+- Cause: the inner half's channel has no voltage across it, but its PMOS gate sits at VDDA, 0.77 V
+  above SUM at fast, and its gate overlap tunnels into SUM.
+- Fix: the inner PMOS is 4 um. Each inner device now passes about 7 pA at fast, of opposite sign,
+  and the bench reads 0.03 pA or less (leakage bench, signoff sim, schematic). S7 with both halves
+  is 4.2 to 5.5 kOhm at slow, where it was 2.75 to 3.16 kOhm; the range-2 nonlinearity at slow
+  rises from 0.038 to 0.111 % of 3 uA (linearity bench, signoff sim, schematic).
