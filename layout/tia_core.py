@@ -198,7 +198,7 @@ stack(out_x, 8.5, "Metal1", "Metal5")
 box("Metal5", out_x - 0.3, 8.0, 0.0, 9.0)
 
 # CF2
-# Twelve units drawn as Cf's, top plates on f2. Cf's bottom plates reach them by the Metal5 strip to Cc.
+# Twelve units drawn as Cf's, top plates on tee. Cf's bottom plates reach them by the Metal5 strip to Cc.
 for i in range(3):
     for j in range(4):
         place("cmim", CF2_X + CF_PITCH * i, CF_PITCH * j, w=f"{CF_UNIT}u", l=f"{CF_UNIT}u")
@@ -212,7 +212,7 @@ switch = [("nmos", 0.5, L_SWITCH, 1, "RANGE", "VSS", "range_bar", "VSS"),
           ("nmos", 4, L_SWITCH, 4, "RANGE", "tee", "f2", "VSS"),
           ("pmos", 4, L_SWITCH, 8, "range_bar", "tee", "f2", "VDD"),
           ("nmos", 4, L_SWITCH, 4, "RANGE", "tee", "SUM", "VSS"),
-          ("pmos", 4, L_SWITCH, 8, "range_bar", "tee", "SUM", "tee")]
+          ("pmos", 4, L_SWITCH, 1, "range_bar", "tee", "SUM", "tee")]
 upper = 10.5
 for kind, w, l, fingers, gate, outer, inner, tie in switch:
     device_y = upper + 1.0 + zone(2 if tie in (outer, inner) else 3)
@@ -227,13 +227,13 @@ box("Metal1", out_end.left, rf2_y - 1.2, out_end.right, out_end.top)
 stack(out_x, rf2_y - 1.0, "Metal1", "Metal5")
 box("Metal5", out_x - 0.31, rf2_y - 1.5, CF2_X, rf2_y - 0.5)
 
-# SUM into Cf's top plates and f2 into Cf2's on TopMetal1; the rest from the channel on Metal2.
+# SUM into Cf's top plates and tee into Cf2's on TopMetal1; the rest from the channel on Metal2.
 stack(LOCAL["SUM"], 20.0, "Metal3", "TopMetal1")
 box("TopMetal1", CF_SIDE - 1.0, 19.18, LOCAL["SUM"] + 0.82, 20.82)
 join(LOCAL["SUM"], 20.0)
-stack(LOCAL["f2"], 30.0, "Metal3", "TopMetal1")
-box("TopMetal1", LOCAL["f2"] - 0.82, 29.18, CF2_X + 1.0, 30.82)
-join(LOCAL["f2"], 30.0)
+stack(LOCAL["tee"], 30.0, "Metal3", "TopMetal1")
+box("TopMetal1", LOCAL["tee"] - 0.82, 29.18, CF2_X + 1.0, 30.82)
+join(LOCAL["tee"], 30.0)
 for k, net in enumerate(["RANGE", "INP", "VDD", "VSS"]):
     y = 2.0 + BUS_PITCH * k
     box("Metal2", LOCAL[net] - 0.3, y - 0.2, TRUNK[net] + 0.3, y + 0.2)
