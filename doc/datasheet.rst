@@ -371,14 +371,14 @@ Area
 ----
 
 tia_core is drawn. `python3 layout/tia_core.py` writes build/gds/tia_core.gds, and the bounding box
-of its top cell, read with the klayout Python module, is 623.2 x 262.8 um, or 0.164 mm2. The
-TIA OTA (tia_ota) lies inside this box.
+of its top cell, as the script prints it, is 844.8 x 263.7 um, or 0.223 mm2 (the area figure of the
+tia_core run). The TIA OTA (tia_ota), Cf, Cf2, Rf, Rf2 and S7 lie inside this box.
 
 The bias block, the control OTA, the switch block and the header are not drawn, so their areas are
 estimates. We sum the gate
 area W x L of every MOS and the plate area of every cap_cmim in each netlist, and scale the sum by
-2.18, the ratio of the drawn tia_core's bounding box to the same sum over its own netlist
-(75,300 um2). The estimates leave out the top-level wiring and any guard ring between blocks.
+1.72, the ratio of the drawn tia_core's bounding box to the same sum over its own netlist
+(129,500 um2). The estimates leave out the top-level wiring and any guard ring between blocks.
 
 .. list-table::
    :header-rows: 1
@@ -389,29 +389,34 @@ area W x L of every MOS and the plate area of every cap_cmim in each netlist, an
      - Area
      - Source
    * - tia_core
-     - 75,300 um2
-     - 163,800 um2
+     - 129,500 um2 (Cf, Cf2, Cc and Cc2 123,900 um2)
+     - 222,800 um2
      - drawn layout
    * - ctrl_ota
-     - 23,250 um2 (Cc 21,320 um2)
-     - about 50,600 um2
+     - 35,900 um2 (Cc 32,000 um2)
+     - about 61,800 um2
      - estimate
    * - bias
      - 240 um2
-     - about 500 um2
+     - about 410 um2
      - estimate
    * - cell_switch
-     - 53 um2
+     - 69 um2
      - about 120 um2
      - estimate
    * - supply_switch
-     - 1.3 um2
-     - about 3 um2
+     - 5 um2
+     - about 9 um2
      - estimate
    * - Total
      -
-     - about 0.21 mm2
+     - about 0.29 mm2
      - drawn and estimated
+
+The kit's recommended rule MIM.gR allows at most 174,800 um2 of MIM on a whole chip. The front end
+holds about 155,900 um2 of it (Cf, Cf2, Cc and Cc2 in tia_core, and ctrl_ota's Cc, from the plate
+areas of the netlists), 89 % of that figure, so an SoC that places it has little MIM left for its
+own use. The DRC of the tia_core run does not check MIM.gR, which applies to a chip.
 
 The scale factor comes from a block of large analog devices, so it understates the switch block and
 the header, whose area is mostly wiring, ties and spacing around small devices. Either is small
