@@ -31,6 +31,11 @@ flead 0 CELL_WE vsource {1-range}
 fcell RE CELL_WE vsource {range}
 .csparam full_scale={300n*(1+9*range)}
 .csparam source_step={10n*(1+9*range)}
+.csparam range_parameter={range}
+
+* Guesses for the sweep's first point, because at -3 uA in range 2 its .op settled in a false state
+* at slow, Rs 1 kOhm.
+.nodeset v(RE)=0.55 v(WE)=0.55 v(CE)={0.55-range*3u*rs} v(OUT)=0.85
 
 .control
 let lowest = -full_scale
@@ -38,9 +43,10 @@ dc isource $&lowest $&full_scale $&source_step
 let isource = "i-sweep"
 let iwe = i(vprobe)
 let out = v(OUT)
+let bench_range = out*0 + range_parameter
 setscale isource
 set wr_singlescale
 set wr_vecnames
-wrdata linearity.txt iwe out
+wrdata linearity.txt iwe out bench_range
 .endc
 .end

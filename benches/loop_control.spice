@@ -38,6 +38,11 @@ vsource SOURCE 0 0
 flead 0 CELL_WE vsource {1-range}
 fcell RE CELL_WE vsource {range}
 
+* At +-3 uA in range 2 the .op can otherwise settle with RE near VDD; with RE, WE, CE and OUT alone
+* it still did at +3 uA in loop_tia, typical.
+.nodeset v(RE)=0.55 v(WE)=0.55 v(CE)={0.55+range*source*rs} v(OUT)={0.55-source*1e6/(1+9*range)}
++ v(DRIVE)={0.55+range*source*rs} v(SENSE)=0.55 v(SENSE_GATE)=0.55
+
 .control
 * Middlebrook's double injection, a voltage run and then a current run at the break. A voltage
 * source alone reads the gain high above 1 MHz, up to +11 dB in the control loop at 100 MHz,

@@ -20,10 +20,18 @@ xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP RANGE tubcell
 xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p
-iin 0 CELL_WE dc 0 ac 1
+
+* BENCH SOURCE
+* In range 1 the source sits on the WE lead, so that CE never carries it. In range 2 it sits across
+* the cell, from RE to WE, so that CE carries the full current and both output stages work at both
+* signs. The two copies follow one source through a 0 V ammeter.
+isource 0 SOURCE dc 0 ac 1
+vsource SOURCE 0 0
+flead 0 CELL_WE vsource {1-range}
+fcell RE CELL_WE vsource {range}
 
 .control
-noise v(OUT) iin dec 20 0.1 100 1
+noise v(OUT) isource dec 20 0.1 100 1
 setplot noise2
 let input_noise = inoise_total*1e12
 echo "input_noise_pa = $&input_noise"

@@ -1,7 +1,7 @@
 cell current after a 20 mV set-point step
 .include cells/tubcell.spice
 .include benches/bench_cell.spice
-.param rs=10k range=0
+.param rs=10k range=0 source=0
 
 * SUPPLY AND REFERENCES
 vdd VDD 0 pwl(0 0 20u {vdd})
@@ -24,6 +24,17 @@ xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p
 
+* BENCH SOURCE
+* In range 1 the source sits on the WE lead, so that CE never carries it. In range 2 it sits across
+* the cell, from RE to WE, so that CE carries the full current and both output stages work at both
+* signs. The two copies follow one source through a 0 V ammeter.
+isource 0 SOURCE dc {source}
+vsource SOURCE 0 0
+flead 0 CELL_WE vsource {1-range}
+fcell RE CELL_WE vsource {range}
+
+.csparam range_parameter={range}
+
 .control
 * Gear integration, because the trapezoidal rule leaves a 0.15 nA alternation from one time
 * step to the next in the cell current at the slow corner, which the pre-step figure would read.
@@ -34,8 +45,9 @@ tran 0.2u $&stop 0 2u
 let stop_time = time*0 + stop
 let setpoint = v(vset_ideal) - v(xwe.ideal)
 let icell = i(vprobe)
+let bench_range = time*0 + range_parameter
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt setpoint icell stop_time
+wrdata step.txt setpoint icell stop_time bench_range
 .endc
 .end

@@ -198,6 +198,9 @@ def test_source_is_schematic_where_the_core_run_has_no_layout(root):
     ("slow, 3sigma of 30 samples", "slow", "|mean| + 3 sigma of 30 mismatch samples"),
     ("fast sample 3", "fast", "mismatch sample 3 of 10"),
     ("typical", "typical", ""),
+    ("fast range=1.0 rs=1000 source=-3e-06", "fast", "range 2, Rs 1 kOhm, source -3 uA"),
+    ("slow range=0 rs=10000 source=0.0", "slow", "range 1, Rs 10 kOhm, source 0 uA"),
+    ("typical setpoint=-0.2", "typical", "setpoint -0.2"),
 ])
 def test_place(where, corner, condition):
     assert datasheet.place(where, 10) == (corner, condition)

@@ -13,6 +13,18 @@ CASES = Path(__file__).parent / "cases"
 FULL_SCALE = 300e-9
 
 
+# RANGES
+@pytest.mark.parametrize("level, scale", [(0, 1), (1, 10)])
+def test_range_scale(level, scale):
+    assert measure.range_scale(level) == scale
+
+
+@pytest.mark.parametrize("level", [2, -1, 0.5, None])
+def test_range_scale_of_no_range(level):
+    with pytest.raises(MeasurementError, match="neither 0"):
+        measure.range_scale(level)
+
+
 # LINEARITY
 def sweep(points=601):
     isource = np.linspace(-FULL_SCALE, FULL_SCALE, points)
@@ -275,9 +287,10 @@ def test_prestep_sparse_record_fails():
 GAIN, OFFSET = 0.8, 4e-9  # true iwe = GAIN * iread + OFFSET
 
 
-def function_record(plateaus, duration=1e-3, edge=10e-6, sample=2e-6):
+def function_record(plateaus, duration=1e-3, edge=10e-6, sample=2e-6, feedback=1e6):
     """Plateaus of (setpoint V, isource A, potential error V, readout error A), with edges between,
-    and the stop column that the deck writes, at the end of the last plateau.
+    and the stop column that the deck writes, at the end of the last plateau. OUT reads the current
+    through `feedback`.
 
     The first 70 % of every plateau carries a large disturbance on every measured column, which
     the last quarter must not see.
@@ -302,7 +315,7 @@ def function_record(plateaus, duration=1e-3, edge=10e-6, sample=2e-6):
     iwe = isource + (re - we) / 1e6
     iread = (iwe - OFFSET) / GAIN + readout_error / GAIN + np.where(early, 100e-9, 0)
     vwe = np.full_like(time, 0.55)
-    out = vwe - 1e6 * iread
+    out = vwe - feedback * iread
     return time, setpoint, isource, re, we, iwe, out, vwe, np.full_like(time, corners_time[-1])
 
 
@@ -329,6 +342,16 @@ def test_worst_potential_first_or_last(first, last):
     judged = [(0.1, 50e-9, 0.2e-3, 0.0), (-0.1, -50e-9, last, 0.0)]
     _, potential = measure.function_errors(*function_record(calibration + judged))
     assert potential == pytest.approx(3.0, rel=1e-3)
+
+
+def test_function_errors_in_range_2():
+    # Ten times the currents through a tenth of Rf, judged in % of 3 uA.
+    calibration = [(0.0, -2e-6, 0.4e-3, 0.0), (0.0, 2e-6, -0.3e-3, 0.0)]
+    judged = [(0.2, 1e-6, 1.1e-3, 6e-9), (0.2, -3e-6, -0.5e-3, -9e-9)]
+    record = function_record(calibration + judged, feedback=1e5)
+    readout, potential = measure.function_errors(*record, full_scale=3e-6, feedback=1e5)
+    assert readout == pytest.approx(100 * 9e-9 / 3e-6, rel=1e-3)
+    assert potential == pytest.approx(1.1, rel=1e-3)
 
 
 def test_judged_against_the_probe_not_the_source():

@@ -21,8 +21,12 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def post(folder, name):
+def post(folder, name, signoff_range=None):
+    """Run the post on folder, with SIGNOFF_RANGE set as a row that names the range sets it."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_RANGE", None)
+    if signoff_range is not None:
+        environment["SIGNOFF_RANGE"] = signoff_range
     return subprocess.run([sys.executable, "-m", "tubcell.post", name], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
@@ -43,24 +47,35 @@ def assert_failed(result):
     assert result.stderr.strip()
 
 
-def linearity_columns():
-    isource = np.linspace(-FULL_SCALE, FULL_SCALE, 601)
-    out = 0.55 - 1e6 * isource + 3e-3 * (isource / FULL_SCALE) ** 3
-    return {"isource": isource, "iwe": isource, "out": out}
+def linearity_columns(level=0):
+    full_scale = FULL_SCALE * (1 + 9 * level)
+    isource = np.linspace(-full_scale, full_scale, 601)
+    out = 0.55 - 1e6 / (1 + 9 * level) * isource + 3e-3 * (isource / full_scale) ** 3
+    return {"isource": isource, "iwe": isource, "out": out, "bench_range": np.full_like(isource, level)}
 
 
 STEP_NAMES = ["time", "setpoint", "icell", "stop_time"]
 FUNCTION_NAMES = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe", "stop_time"]
 
 
-def step_columns():
+def step_columns(level=0):
+    """A settling of 100 nA in range 1, and ten times every current in range 2."""
     record = step_record(lambda after: 100e-9 * np.exp(-after / 100e-6), before=decay(100e-9))
-    return dict(zip(STEP_NAMES, record))
+    columns = dict(zip(STEP_NAMES, record))
+    columns["icell"] = columns["icell"] * (1 + 9 * level)
+    columns["bench_range"] = np.full_like(columns["time"], level)
+    return columns
 
 
-def function_columns():
+def function_columns(level=0):
+    """Plateaus of range 1, and ten times every current through a tenth of Rf in range 2."""
+    scale = 1 + 9 * level
     judged = [(0.2, 100e-9, 1.1e-3, 0.6e-9), (-0.2, 0.0, 0.2e-3, -0.9e-9)]
-    return dict(zip(FUNCTION_NAMES, function_record(CALIBRATION + judged)))
+    plateaus = [(setpoint, source * scale, potential, readout * scale)
+                for setpoint, source, potential, readout in CALIBRATION + judged]
+    columns = dict(zip(FUNCTION_NAMES, function_record(plateaus, feedback=1e6 / scale)))
+    columns["bench_range"] = np.full_like(columns["time"], level)
+    return columns
 
 
 def cut_columns(columns, share):
@@ -132,6 +147,87 @@ def test_sleep(tmp_path):
         "idd_sleep_1_na": pytest.approx(9.0, rel=1e-4),
         "idd_sleep_2_na": pytest.approx(2.5, rel=1e-4),
     }
+
+
+# RANGES
+# Range 2 reads ten times the current through a tenth of Rf, so records of range 2 scaled from
+# those of range 1 give the same figures in % of their own full scale, and the settling band is
+# 30 nA.
+@pytest.mark.parametrize("signoff_range", [None, "1", "1.0"])
+def test_linearity_in_range_2(tmp_path, signoff_range):
+    write_table(tmp_path / "linearity.txt", linearity_columns(level=1))
+    assert figures(post(tmp_path, "linearity", signoff_range)) == {"nonlinearity_pct": pytest.approx(0.4024, rel=0.01)}
+
+
+@pytest.mark.parametrize("signoff_range", [None, "0"])
+def test_range_1_row(tmp_path, signoff_range):
+    write_table(tmp_path / "linearity.txt", linearity_columns())
+    assert figures(post(tmp_path, "linearity", signoff_range)) == {"nonlinearity_pct": pytest.approx(0.4024, rel=0.01)}
+
+
+def test_step_in_range_2(tmp_path):
+    write_table(tmp_path / "step.txt", step_columns(level=1))
+    assert figures(post(tmp_path, "step", "1")) == {
+        "settle_ms": pytest.approx(0.3507, rel=2e-3),
+        "prestep_na": pytest.approx(75.35, rel=1e-3),
+    }
+
+
+def test_step_band_follows_the_range(tmp_path):
+    # The same 1 uA settling read in range 1 leaves a 3 nA band: 100 us ln(1 uA / 3 nA).
+    columns = step_columns(level=1)
+    columns["bench_range"] = np.zeros_like(columns["time"])
+    write_table(tmp_path / "step.txt", columns)
+    assert figures(post(tmp_path, "step"))["settle_ms"] == pytest.approx(0.1 * np.log(1e-6 / 3e-9), rel=2e-3)
+
+
+def test_function_in_range_2(tmp_path):
+    write_table(tmp_path / "function.txt", function_columns(level=1))
+    assert figures(post(tmp_path, "function", "1")) == {
+        "readout_error_pct": pytest.approx(0.3, rel=1e-3),
+        "potential_error_mv": pytest.approx(1.1, rel=1e-3),
+        "powerup_excursion_mv": pytest.approx(50.4, rel=1e-3),
+    }
+
+
+@pytest.mark.parametrize("text", ["2", "-1", "0.5", "high", "", "nan"])
+@pytest.mark.parametrize("name, columns", [("linearity", linearity_columns), ("step", step_columns),
+                                           ("function", function_columns)])
+def test_bad_signoff_range(tmp_path, name, columns, text):
+    write_table(tmp_path / f"{name}.txt", columns())
+    result = post(tmp_path, name, text)
+    assert_failed(result)
+    assert "SIGNOFF_RANGE" in result.stderr
+
+
+def test_bad_signoff_range_fails_every_post(tmp_path):
+    write_table(tmp_path / "sleep.txt", sleep_record(levels=(9e-9, 2.5e-9)))
+    result = post(tmp_path, "sleep", "2")
+    assert_failed(result)
+    assert "SIGNOFF_RANGE" in result.stderr
+
+
+@pytest.mark.parametrize("level, signoff_range", [(0, "1"), (1, "0")])
+def test_signoff_range_against_the_record(tmp_path, level, signoff_range):
+    write_table(tmp_path / "linearity.txt", linearity_columns(level))
+    result = post(tmp_path, "linearity", signoff_range)
+    assert_failed(result)
+    assert "the deck ran at RANGE level" in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["missing", "mixed", "other level"])
+def test_bad_range_record(tmp_path, damage):
+    columns = step_columns()
+    if damage == "missing":
+        del columns["bench_range"]
+    elif damage == "mixed":
+        columns["bench_range"][len(columns["time"]) // 2:] = 1
+    else:
+        columns["bench_range"][:] = 2
+    write_table(tmp_path / "step.txt", columns)
+    result = post(tmp_path, "step")
+    assert_failed(result)
+    assert "bench_range" in result.stderr
 
 
 # BROKEN INPUTS

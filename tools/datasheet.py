@@ -184,6 +184,15 @@ def condition_text(name, value):
         return f"{value} C"
     if name == "vdd":
         return f"VDD {value} V"
+    try:
+        number = float(value)
+    except ValueError:
+        return f"{name} {value}"
+    # The range parameter is the RANGE level: 0 is range 1, 1 is range 2.
+    if name == "range" and number in (0, 1):
+        return f"range {int(number) + 1}"
+    if name == "source":
+        return f"source {number * 1e6:g} uA"
     return f"{name} {value}"
 
 

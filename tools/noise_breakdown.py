@@ -40,7 +40,9 @@ def run_deck(corner, rs):
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if run.returncode != 0:
         sys.exit(f"{' '.join(command)} failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    folders = [folder for folder in (RUNS / "spec" / "noise").glob(f"{corner}_*") if folder.is_dir()]
+    # The range-2 noise row runs in a folder of its own, which names the range.
+    folders = [folder for folder in (RUNS / "spec" / "noise").glob(f"{corner}_*")
+               if folder.is_dir() and "_range_" not in folder.name]
     if len(folders) != 1:
         sys.exit(f"{len(folders)} noise runs at the {corner} corner in {RUNS}, where one was asked for")
     source = folders[0]

@@ -58,9 +58,10 @@ class Runs:
         return folder
 
     def files(self, bench, corner, name):
-        """The files NAME of the run, one for each point (such as each Rs), in sorted order."""
+        """The files NAME of the run in range 1, one for each point (such as each Rs), in sorted order."""
         folder = self.folder(bench, corner)
-        found = sorted(folder.rglob(name))
+        # The rows of range 2 run the same benches, in folders that name the range.
+        found = sorted(path for path in folder.rglob(name) if "_range_" not in path.parent.name)
         if not found:
             raise MeasurementError(f"{folder.relative_to(ROOT)}: no {name} from the {bench} bench at {corner}")
         return found

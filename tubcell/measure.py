@@ -4,11 +4,25 @@ import numpy as np
 
 from tubcell.waveform import MeasurementError, NotReached
 
-FULL_SCALE = 300e-9  # A, of the WE-lead current
-RF_NOMINAL = 1e6  # ohm, for the raw reading
+FULL_SCALE = 300e-9  # A, of the WE-lead current, range 1
+RF_NOMINAL = 1e6  # ohm, for the raw reading, range 1
+SETTLING_BAND = 3e-9  # A, of the settling row, range 1
 SETPOINT_TOLERANCE = 1e-6  # V
 SOURCE_TOLERANCE = 1e-12  # A
 SETTLING_LIMIT = 2e-3  # s, of the settling row
+
+
+# RANGES
+def range_scale(level):
+    """Full scale of the range that the RANGE level selects against that of range 1.
+
+    Level 0 (RANGE low) is range 1 and level 1 (RANGE high) range 2, which reads ten times the
+    current through a tenth of the feedback resistance, so its full scale, raw reading and
+    settling band scale by ten.
+    """
+    if level not in (0, 1):
+        raise MeasurementError(f"RANGE level {level!r} is neither 0 (range 1) nor 1 (range 2)")
+    return 10 if level else 1
 
 
 # HELPERS
@@ -113,7 +127,7 @@ def step_edge(time, setpoint):
     return int(np.flatnonzero(resting)[-1]), step
 
 
-def settle_ms(time, setpoint, icell, stop, band=3e-9, window=200e-6, longest=SETTLING_LIMIT):
+def settle_ms(time, setpoint, icell, stop, band=SETTLING_BAND, window=200e-6, longest=SETTLING_LIMIT):
     """Time from the set-point step until icell last leaves final +- band, in ms.
 
     The record must run on past the step for `longest`, the longest settling time that can be
@@ -192,7 +206,8 @@ def plateau_means(time, columns, plateaus, fraction=0.25, minimum_samples=10):
     return means
 
 
-def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, stop, full_scale=FULL_SCALE):
+def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, stop, full_scale=FULL_SCALE,
+                    feedback=RF_NOMINAL):
     """Readout error in % of full scale after a two-plateau calibration, and potential error in mV.
 
     Every plateau that the deck schedules ends by its stop time, so a record that reaches the stop
@@ -208,7 +223,7 @@ def function_errors(time, setpoint, isource, re, we, iwe, out, vwe, stop, full_s
     if len(plateaus) < 3:
         raise MeasurementError(f"{len(plateaus)} plateaus found, where two calibration plateaus and at least "
                                "one judged plateau are needed")
-    columns = {"setpoint": setpoint, "re": re, "we": we, "iwe": iwe, "iread": (vwe - out) / RF_NOMINAL}
+    columns = {"setpoint": setpoint, "re": re, "we": we, "iwe": iwe, "iread": (vwe - out) / feedback}
     means = plateau_means(time, columns, plateaus)
 
     # CALIBRATION

@@ -3,27 +3,68 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from tubcell import measure, modes, stability
 from tubcell.waveform import MeasurementError, read_table
 
 
+# RANGE
+def signoff_range():
+    """RANGE level that signoff set for the row, or None for a row that names no range."""
+    text = os.environ.get("SIGNOFF_RANGE")
+    if text is None:
+        return None
+    try:
+        level = float(text)
+    except ValueError:
+        level = math.nan
+    if level not in (0, 1):
+        raise MeasurementError(f"SIGNOFF_RANGE is {text!r}, neither 0 (range 1) nor 1 (range 2)")
+    return int(level)
+
+
+def run_scale(recorded):
+    """Full-scale factor of the range that the deck recorded in its bench_range column.
+
+    signoff sets SIGNOFF_RANGE only for a row that names the range, so the specification's rows run
+    without it at the decks' own level 0. Where it is set, the record must agree with it.
+    """
+    levels = np.unique(recorded)
+    if levels.size != 1:
+        raise MeasurementError(f"bench_range changes within the record, from {levels[0]:g} to {levels[-1]:g}")
+    if levels[0] not in (0, 1):
+        raise MeasurementError(f"bench_range is {levels[0]:g}, not the RANGE level 0 or 1")
+    level = int(levels[0])
+    expected = signoff_range()
+    if expected is not None and expected != level:
+        raise MeasurementError(f"SIGNOFF_RANGE is {expected}, but the deck ran at RANGE level {level}")
+    return measure.range_scale(level)
+
+
 # MEASUREMENTS
 def linearity(folder):
-    columns = read_table(folder / "linearity.txt", ["isource", "iwe", "out"])
-    return {"nonlinearity_pct": measure.nonlinearity_pct(columns["isource"], columns["iwe"], columns["out"])}
+    columns = read_table(folder / "linearity.txt", ["isource", "iwe", "out", "bench_range"])
+    full_scale = measure.FULL_SCALE * run_scale(columns["bench_range"])
+    return {"nonlinearity_pct": measure.nonlinearity_pct(columns["isource"], columns["iwe"], columns["out"],
+                                                         full_scale=full_scale)}
 
 
 def step(folder):
     names = ["time", "setpoint", "icell", "stop_time"]
-    columns = read_table(folder / "step.txt", names)
+    columns = read_table(folder / "step.txt", names + ["bench_range"])
+    band = measure.SETTLING_BAND * run_scale(columns["bench_range"])
     record = [columns[name] for name in names]
-    return {"settle_ms": measure.settle_ms(*record), "prestep_na": measure.prestep_na(*record)}
+    return {"settle_ms": measure.settle_ms(*record, band=band), "prestep_na": measure.prestep_na(*record)}
 
 
 def function(folder):
     names = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe", "stop_time"]
-    columns = read_table(folder / "function.txt", names)
-    readout, potential = measure.function_errors(*(columns[name] for name in names))
+    columns = read_table(folder / "function.txt", names + ["bench_range"])
+    scale = run_scale(columns["bench_range"])
+    readout, potential = measure.function_errors(*(columns[name] for name in names),
+                                                 full_scale=measure.FULL_SCALE * scale,
+                                                 feedback=measure.RF_NOMINAL / scale)
     excursion = measure.powerup_excursion_mv(*(columns[name] for name in
                                                ["time", "setpoint", "isource", "re", "we", "stop_time"]))
     return {"readout_error_pct": readout, "potential_error_mv": potential, "powerup_excursion_mv": excursion}
@@ -81,6 +122,8 @@ def main(arguments):
         return 1
 
     try:
+        # A bad SIGNOFF_RANGE fails every post, not only those that scale with the range.
+        signoff_range()
         figures = MEASUREMENTS[name](Path(folder))
     except MeasurementError as error:
         print(f"{name}: {error}", file=sys.stderr)
