@@ -83,6 +83,47 @@ def test_worst_keeps_its_sign():
     assert row[3:8] == ["within ±15", "-2.4812", "mV", "slow", "\\|mean\\| + 3 sigma of 30 mismatch samples"]
 
 
+def add_magnitude_row(root, values):
+    """A row from 0 to 20, as a current whose sign is checked, with its table line and figures."""
+    with open(root / "signoff" / "tubcell.toml", "a") as handle:
+        handle.write('\n[[spec]]\nname = "sleep_current"\nfigure = "supply.idd_sleep_na"\nmin = 0\nmax = 20\n'
+                     'unit = "nA"\nabout = "supply current in sleep"\nat = { rs = [1000, 10000] }\n')
+    with open(table(root, "tubcell"), "a") as handle:
+        handle.write("| supply current in sleep | at least 0, at most 20 | 0.12905 | nA | slow rs=10000 | 0.12905 | "
+                     "9.648 | met on the schematic |\n")
+    if values is not None:
+        (root / "runs" / "signoff" / "tubcell" / "spec" / "values.csv").write_text(values)
+
+
+MAGNITUDE_VALUES = ("noise,fast rs=10000,14.294,pA,schematic\n"
+                    "sleep_current,typical rs=1000,0.742,nA,schematic\n"
+                    "sleep_current,slow rs=10000,0.12905,nA,schematic\n"
+                    "sleep_current,fast rs=10000,9.64801,nA,schematic\n")
+
+
+def test_magnitude_row_gives_its_largest_figure_and_its_place(root):
+    add_magnitude_row(root, MAGNITUDE_VALUES)
+    assert cells(make(root), "sleep_current")[3:8] == ["0 to 20", "9.648", "nA", "fast", "Rs 10 kOhm"]
+
+
+def test_magnitude_row_without_figures_fails(root, capsys):
+    add_magnitude_row(root, None)
+    with pytest.raises(datasheet.DatasheetError, match="values.csv: cannot be read"):
+        make(root)
+
+
+def test_magnitude_row_whose_figures_disagree_with_the_table_fails(root):
+    add_magnitude_row(root, MAGNITUDE_VALUES.replace("9.64801", "8.1"))
+    with pytest.raises(datasheet.DatasheetError, match="largest figure of row sleep_current is 8.1"):
+        make(root)
+
+
+def test_magnitude_row_with_a_garbled_figure_fails(root):
+    add_magnitude_row(root, MAGNITUDE_VALUES.replace("0.742", "low"))
+    with pytest.raises(datasheet.DatasheetError, match="not a figure of row sleep_current"):
+        make(root)
+
+
 def test_twin_rows_take_their_own_lines():
     text = make(KNOWN)
     assert cells(text, "function_potential_typical")[4:7] == ["0.34334", "mV", "typical"]

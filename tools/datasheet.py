@@ -244,6 +244,31 @@ def pending_reason(items, row_name):
     return None
 
 
+def greatest_entry(path, row_name, greatest):
+    """Where the row's largest figure, the table's Greatest, was made, from a spec/values.csv."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot be read ({error.strerror})") from None
+    found = []
+    for number, line in enumerate(lines, start=1):
+        cells = line.split(",")
+        if cells[0] != row_name:
+            continue
+        if len(cells) != 5 or not re.fullmatch(NUMBER, cells[2]):
+            raise DatasheetError(f"{path}, line {number}: not a figure of row {row_name}: {line!r}")
+        found.append((float(cells[2]), cells[1], cells[2]))
+    if not found:
+        raise DatasheetError(f"{path}: no figure of row {row_name}")
+    value, where, text = max(found)
+    if not math.isclose(value, float(greatest), rel_tol=1e-4, abs_tol=0):
+        raise DatasheetError(f"{path}: the largest figure of row {row_name} is {text}, "
+                             f"where the table gives {greatest}")
+    if not WHERE.match(where):
+        raise DatasheetError(f"{path}: place {where!r} of row {row_name} cannot be read")
+    return where
+
+
 def run_rows(root, build, name, label, checks):
     settings, configured = configuration_rows(root, name)
     folder = build / "signoff" / name
@@ -274,13 +299,19 @@ def run_rows(root, build, name, label, checks):
         # A row without words of its own, such as a stretch limit, borrows those of its figure's first row.
         twin = row if "about" in row else next(
             (other for other, _ in configured if other["figure"] == row["figure"] and "about" in other), row)
-        corner, condition = place(line["Where"], row.get("samples"))
+        # A row from 0 to a positive limit holds a magnitude whose sign is checked, so its worst is
+        # its largest figure, not the one nearest 0 that the table gives.
+        worst, where = line["Worst"], line["Where"]
+        if state != "not measured" and row.get("min") == 0 and row.get("max", 0) > 0:
+            worst = line["Greatest"]
+            where = greatest_entry(folder / "spec" / "values.csv", row_name, worst)
+        corner, condition = place(where, row.get("samples"))
         rows.append(Row(
             name=row_name,
             figure=twin.get("about", row_name),
             kind=kind + (", stretch" if row.get("stretch") else ""),
             limit=limit_text(line["Limit"]),
-            worst=line["Worst"],
+            worst=worst,
             unit=line["Unit"],
             corner=corner,
             condition=condition,
