@@ -67,6 +67,10 @@ The top level is the subcircuit tubcell, with its ports in this order.
      - logic input
      - VSS or VDD
      - high: VDDA is cut and the cell is held, whatever HOLD is
+   * - RANGE
+     - logic input
+     - VSS or VDD
+     - low: range 1, +-300 nA through Rf; high: range 2, +-3 uA through Rf || (Rf2 + S7)
 
 The set point is V(RE) - V(WE). I_WE is the current into WE from the cell and any source on the
 WE lead together.
@@ -82,14 +86,16 @@ WE lead together.
      - VDD VSS IREF IB_CTRL IB_TIA
      - PMOS diode for IREF, cascoded PMOS mirror outputs that feed currents to the OTAs
    * - ctrl_ota
-     - VDD VSS INP INN OUT IBIAS
-     - two-stage OTA: split-length NMOS pair, PMOS mirror, PMOS common source, NMOS sink, Cc
-       from the output to the pair's middle node (six units), local NMOS diode for IBIAS
+     - VDD VSS INP INN OUT IBIAS RANGE
+     - two-stage OTA: split-length NMOS pair, PMOS mirror, PMOS common source, NMOS sink with
+       range sink units behind a switch on RANGE, Cc from the output to the pair's middle node
+       (six units), local NMOS diode for IBIAS
    * - tia_core
-     - VDD VSS INP INN SUM OUT IBIAS
+     - VDD VSS INP INN SUM OUT IBIAS RANGE
      - TIA OTA of the same topology with a split-length input pair, Cc on the pair's middle
-       node and a small Cc2 with a nulling resistor on the first stage's output, Rf from OUT to
-       SUM, Cf across it; drawn as one layout
+       node and a small Cc2 with a nulling resistor on the first stage's output, range sink
+       units; Rf from OUT to SUM with Cf across it, and Rf2 and Cf2 joined to SUM by S7 in
+       range 2, with S7's drive on VDDA; drawn as one layout
    * - cell_switch
      - VDD VSS HOLD SLEEP VSET VWE RE WE CE DRIVE SENSE PLUS
      - six transmission gates and their two-phase, non-overlapping drive of CMOS gates, on VDD
@@ -99,7 +105,7 @@ WE lead together.
 
 In the top level, INN and SUM of tia_core are joined at WE. DRIVE, SENSE and PLUS are ctrl_ota's
 OUT, INN and INP, which reach CE, RE and VSET through the switch block. The bias block and both
-OTAs run from VDDA.
+OTAs run from VDDA. RANGE reaches tia_core and ctrl_ota directly.
 
 Operating range
 ---------------
@@ -117,21 +123,27 @@ Operating range
    * - Reference current
      - 100 nA out of IREF
    * - Full scale
-     - -300 to +300 nA of I_WE
+     - -300 to +300 nA of I_WE in range 1, -3 to +3 uA in range 2
    * - Set point
      - -200 to +200 mV
    * - Cell
      - Rs from 1 to 10 kOhm between CE and RE, 1 nF of double-layer capacitance in parallel with
-       1 MOhm between RE and WE
+       1 MOhm between RE and WE, in both ranges
    * - Load at OUT
      - 5 pF
-   * - HOLD, SLEEP
+   * - HOLD, SLEEP, RANGE
      - logic levels of VDD, each driven through up to 1 kOhm with edges of 100 ns or faster
 
 At a set point E the cell's 1 MOhm already carries E/1 MOhm, and the full scale holds for I_WE as a
 whole. A source on the WE lead is therefore limited at the ends of the set-point range (at
 +200 mV it spans -500 to +100 nA), since a larger I_WE would need more swing at OUT than a 1.08 V
 supply gives at the slow corner. At -200 mV it spans -100 to +500 nA.
+
+In range 2 the benches place the source across the cell, from RE to WE, so that CE carries it and
+both output stages sink and source the full 3 uA. Range 2 is specified on the cell above only: with
+a double layer of 100 nF the control loop keeps 26 to 27 deg of phase margin in range 2 at Rs of
+10 kOhm (loop_control with Cdl of 100 nF, scratch copy of the deck, schematic), so larger
+electrodes need a control compensation of their own, which is not built.
 
 Compensation and supply rejection
 --------------------------------
@@ -153,32 +165,32 @@ output to the output PMOS gate.
      - fast
    * - supply rejection at 100 Hz
      - 64.8 dB
-     - 60.35 dB
-     - 66.7 dB
+     - 60.36 dB
+     - 66.6 dB
    * - supply rejection at 1 kHz
-     - 32.5 to 32.6 dB
-     - 30.0 to 30.1 dB
-     - 35.8 to 36.0 dB
+     - 32.6 to 32.8 dB
+     - 30.1 to 30.3 dB
+     - 36.0 to 36.1 dB
    * - supply rejection at 10 kHz
-     - 19.6 to 20.7 dB
-     - 19.4 to 20.4 dB
-     - 19.5 to 20.6 dB
+     - 17.1 to 18.2 dB
+     - 16.9 to 18.3 dB
+     - 17.0 to 18.3 dB
    * - control loop crossover, phase margin, gain margin
-     - 3310 to 4047 Hz, 118.4 deg, 26.9 dB
-     - 3400 to 4168 Hz, 120.2 deg, 26.6 dB
-     - 3208 to 3892 Hz, 116.0 deg, 26.2 dB
+     - 3456 to 4111 Hz, 118.1 deg, 22.9 dB
+     - 3512 to 4222 Hz, 119.1 deg, 26.8 dB
+     - 3331 to 3940 Hz, 116.2 deg, 19.9 dB
    * - TIA loop crossover, phase margin, gain margin
-     - 7.5 to 7.7 kHz, 81.6 deg, 11.5 dB
-     - 8.4 to 8.5 kHz, 85.9 deg, 10.5 dB
-     - 6.8 to 7.0 kHz, 73.5 deg, 12.4 dB
+     - 12.2 to 12.4 kHz, 81.5 deg, 15.7 dB
+     - 10.4 kHz, 71.0 deg, 11.2 dB
+     - 9.9 to 10.0 kHz, 76.7 deg, 15.8 dB
    * - 0 dB crossings of each loop gain, 1 Hz to 1 GHz
      - one
      - one
      - one
    * - kick ratio, TIA and control
-     - 0.00054 and 0.00043
-     - 0.0067 and 0.00035
-     - 0.00031 and 0.00046
+     - 0.0012 and 0.00035
+     - 0.0076 and 0.00044
+     - 0.000069 and 0.00024
 
 The phase and gain margins are the least over both Rs. Each loop bench reads the loop gain by
 Middlebrook's double injection from 1 Hz to 1 GHz, where it must end below -20 dB, counts every
@@ -187,9 +199,96 @@ gain margin where the loop gain crosses the negative real axis above its crossov
 puts 0.2 pC into WE and then steps the set point by 1 mV, and divides the peak-to-peak of OUT, and
 then of RE, 600 to 800 us after each over that in the first 100 us. Indirect compensation in weak
 inversion makes the control loop gain level off near 0 dB above a few kHz and the control OTA's
-output look inductive to the cell, so the margins of the control crossover (4168 Hz against
-5305 Hz), of the TIA's gain margin (10.5 dB against 10 dB) and of the rejection (60.35 dB against
-60 dB) are small; the design failures give the trade.
+output look inductive to the cell, so the margins of the control crossover (4222 Hz against
+5305 Hz), of the TIA's gain margin (11.2 dB against 10 dB) and of the rejection (60.36 dB against
+60 dB) are small; the design failures give the trade. In range 1, Cf2 of the second range loads OUT
+with 75 pF toward VWE (Second current range, below); against the sign-off run before it was built,
+the TIA loop's crossover rose from about 7 kHz to 10 to 12 kHz, and the control loop's least gain
+margin fell from 26.2 to 19.9 dB, with every row still met.
+
+Second current range
+--------------------
+
+RANGE high joins Rf2 (110.5 kOhm of rhigh, 111 kOhm with S7 at typical) and Cf2 (75 pF) across Rf
+and Cf through S7, and switches 2.8 uA of further sink units into each OTA. Range 1 is unchanged
+with RANGE low. The benches of range 2 place the source across the cell, from RE to WE, so that
+both output stages sink and source the full current, and the loop rows hold at 0 and +-3 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range 2 (sign-off run, extracted core, Rs 1 and 10 kOhm)
+     - typical
+     - slow
+     - fast
+   * - transimpedance (slope of OUT against I_WE)
+     - 99.8 kOhm
+     - 136.4 kOhm
+     - 67.6 kOhm
+   * - input-referred noise, 0.1 to 100 Hz
+     - 51.5 pA
+     - 38.9 pA
+     - 76.0 pA
+   * - nonlinearity over +-3 uA, % of 3 uA
+     - 0.029 %
+     - 0.111 %
+     - 0.035 %
+   * - bandwidth
+     - 9.8 to 11.5 kHz
+     - 7.3 to 7.9 kHz
+     - 12.9 to 16.0 kHz
+   * - settling after a 20 mV step, to 30 nA
+     - 0.097 ms
+     - 0.096 ms
+     - 0.104 ms
+   * - readout error after calibration, % of 3 uA
+     - 0.031 %
+     - 0.111 %
+     - 0.036 %
+   * - control loop, least phase margin and gain margin, at 0 and +-3 uA
+     - 117.5 deg, 24.6 dB
+     - 118.7 deg, 23.6 dB
+     - 116.6 deg, 25.3 dB
+   * - TIA loop, least phase margin and gain margin, at 0 and +-3 uA
+     - 60.3 deg, 12.4 dB
+     - 67.0 deg, 11.7 dB
+     - 49.9 deg, 13.9 dB
+   * - 0 dB crossings of each loop gain
+     - one
+     - one
+     - one
+   * - potential at a range change, +-300 nA
+     - 15.7 mV
+     - 15.9 mV
+     - 15.2 mV
+   * - readout within 1 % of the new full scale after a range change
+     - 0.413 ms
+     - 0.634 ms
+     - 0.213 ms
+   * - model noise agreement
+     - 0.0011 dB
+     - 0.0004 dB
+     - 0.0011 dB
+
+The supply current in range 2 is 9.52 uA at 1.2 V and 27 C (supply bench with RANGE high,
+`signoff sim` at typical, extracted core), against 12 uA. The transimpedance is read from the
+linearity bench's records; the ratio of the ranges is 9.75 to 10.04 over the corners, because S7
+adds 0.5 kOhm at typical and about 5 kOhm at slow in series with Rf2, so each range is calibrated
+on its own. The least TIA phase margin comes at fast with Rs of 1 kOhm and +3 uA, where the TIA's
+output stage carries the least current.
+
+- S7 is a T-switch at the SUM end of Rf2. In range 1 its middle node is held at VWE by a small
+  NMOS, so its inner half has no voltage across it; only the gate-overlap leakage of the inner
+  devices reaches SUM, about 7 pA from each at fast and of opposite sign. The leakage bench reads
+  the feedback network's current out of SUM, less Rf's own read on a copy of Rf at the same node
+  voltages, and leakage_we includes it (0.46 pA at most, at fast, sign-off run, extracted core).
+- Cf2's top plates sit on S7's middle node. In range 1 Cf2 therefore loads OUT with 75 pF toward
+  VWE through the tie, and the VWE pin carries OUT's AC current through it; the benches drive VWE
+  through 10 kOhm.
+- RANGE may be switched in run. After a switch into range 2, Rf2 carries the difference between
+  OUT's old level and SUM until the TIA moves OUT, and the cell potential moves by up to 15.9 mV;
+  after a switch into range 1 it moves by under 5 mV.
+- Range 2 is specified on the bench cell (Cdl 1 nF); see Operating range for larger electrodes.
 
 Hold and sleep
 --------------
@@ -459,7 +558,10 @@ supply, the temperature and the case of rhigh and cap_cmim to the process corner
   typical alone. Their twins run at all three corners.
 - Noise, bandwidth, both loops' stability, settling, the hold and release rows, the sleep rows and
   the model's project rows are run at Rs of 1 and 10 kOhm. The locked model row runs at 10 kOhm.
-- The leakage row is run at set points of -200, 0 and +200 mV.
+- The leakage row is run at set points of -200, 0 and +200 mV, with RANGE low.
+- The range-2 rows run with RANGE high at all three corners and both Rs, the loop rows at 0 and
+  +-3 uA; the range-2 supply row at typical alone. The range bench runs at all three corners and
+  both Rs.
 - Mismatch is drawn with fixed seeds at all three corners: 30 samples for the cell potential
   error and 10 for the readout error of the whole function.
 - The tia_core run checks DRC and LVS of the drawn core, and the bandwidth of tia_core alone at the
@@ -472,8 +574,12 @@ the schematic of every block, as described in the note Crossings of the corners:
 
 Not run at all:
 
-- the noise, linearity, tia_ac, offset, supply, step, function, sleep, switches, psrr, leakage and
-  model benches at any crossing
+- the noise, linearity, tia_ac, offset, supply, step, function, sleep, switches, psrr, leakage,
+  range and model benches at any crossing, and any bench with RANGE high at a crossing
+- mismatch with RANGE high, the leakage bench with RANGE high, and the hold and sleep benches with
+  RANGE high
+- a cell with a double layer other than 1 nF, except the scratch run of the control loop with
+  100 nF named under Operating range
 - the extracted core and mismatch at any crossing
 - typical MOS away from 1.2 V and 27 C
 - slow MOS above 1.08 V or above 0 C

@@ -151,6 +151,11 @@ The TIA OTA contributes 11.9 pA (about 4.8 uV rms against its 8 uV budget) and t
 gate area. The PMOS mirrors dominate both, since the kit's PMOS flicker
 noise is about 1.7 times the NMOS figure for the same gate area (gm/ID and flicker noise tables).
 
+In range 2 the TIA's voltage noise, about 8 uV over the band, drives a current through
+1/Rct + 1/Rf2 + jw(Cdl + Cf), near 90 pA, and Rf2's own thermal noise adds 4 pA, against a limit of
+300 pA. Simulated (noise bench with RANGE high, the sign-off run, extracted core, both Rs): 51.5,
+38.9 and 76.0 pA at typical, slow and fast.
+
 Model of the noise
 ------------------
 
@@ -205,15 +210,18 @@ density at 100 Hz by 0.5 to 0.6 dB (scratch run of the model bench with the subt
 Input leakage at 70 C
 ---------------------
 
-WE carries the TIA's input gate, one end of Rf and Cf, and one side of each of S1, the hold switch
-from RE to WE, and S8, the hold switch from WE to VWE. The budget is 300 pA at 70 C at most for all
+WE carries the TIA's input gate, one end of Rf and Cf, one side of each of S1, the hold switch
+from RE to WE, and S8, the hold switch from WE to VWE, and, with RANGE low, the open S7 of the
+second range. The budget is 300 pA at 70 C at most for all
 of them together. S1 is off in run with its gates driven beyond the cell nodes, so its channel
 passes far below a picoampere even with the set point across it, and S8 has only the TIA's offset
 across it. Their junctions at WE leak out of WE and take off part of the gate current.
 
 Simulated (leakage bench, the sign-off run, extracted core): the DC current into WE from the TIA's INN and from the switch
 block's WE pin (S1 and S8), each taken through a 0 V source with the whole circuit at its operating
-point, at set points of -200, 0 and +200 mV. The control OTA's figure comes from the control block
+point, at set points of -200, 0 and +200 mV, and the current that the feedback network draws out
+of SUM besides Rf's own: SUM joins WE through a 0 V source, and Rf's current is read on a copy of
+Rf driven to the same node voltages. The control OTA's figure comes from the control block
 run of the model bench of the sign-off run, through a 0 V source at its INN.
 
 .. list-table::
@@ -222,25 +230,31 @@ run of the model bench of the sign-off run, through a 0 V source at its INN.
    * - Corner
      - TIA's INN
      - S1 and S8
+     - Feedback network (S7)
      - WE in all, worst set point
      - Control OTA's INN (RE)
    * - typical, 27 C
      - 26.2 pA
      - -7.6 pA
+     - 0.08 pA
      - 18.6 pA
      - -0.07 pA
    * - slow, 0 C
      - 8.0 pA
      - -1.06 pA
+     - -0.02 pA
      - 6.9 pA
      - 0.15 pA
    * - fast, 70 C
-     - 91.0 pA
+     - 90.4 pA
      - -94.9 pA
+     - 0.46 pA
      - -4.0 pA
      - -11.7 pA
 
-The set point moves each figure by under 1.4 pA. The TIA's gate current at fast was 68.3 pA before
+The set point moves each figure by under 1.4 pA. S7's inner devices each pass about 7 pA of
+gate-overlap leakage at fast, of opposite sign, so the feedback network's figure stays under 1 pA;
+a 32 um inner PMOS gave 57 pA (design failures, Gate leakage of S7 into SUM). The TIA's gate current at fast was 68.3 pA before
 its pair was split. The project row leakage_we holds the WE
 figure within +-300 pA at every corner and set point. The worst, 18.6 pA at typical, reads as 0.01 % of full
 scale before calibration and is taken out with the offset by the two-point calibration. The model
@@ -302,6 +316,10 @@ The switch block's gates sit at the rails in either mode and draw only leakage, 
 header drops under 3 mV at this current (823 Ohm at the slow corner, switches bench of the mode
 runs, after the header was lengthened to 0.5 um for its off current). The supply bench of the mode
 runs still gives 3.27 uA.
+
+In range 2 each OTA switches in 2.8 uA of further sink units, so that the TIA can sink +3 uA and
+the control OTA -3 uA at the slow corner with margin. The budget was 12 uA, with 9 uA estimated.
+Simulated (supply bench with RANGE high, typical, extracted core): 9.52 uA.
 
 Sleep current
 -------------

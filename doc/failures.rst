@@ -877,8 +877,10 @@ False operating point of the loop benches at 3 uA
   state that the circuit reaches: transients of the same decks from a supply ramp (scratch copies)
   settle with RE at 0.549 V and OUT at 0.251 V (typical, Rs 1 kOhm, +3 uA) and with RE at
   0.550 V and OUT at 0.954 V (slow, Rs 1 kOhm, -3 uA).
-- Fix: the loop benches give a .nodeset of RE, WE, CE and OUT near their working values; the same
-  deck then finds RE at 0.549 V.
+- Fix: the loop benches give a .nodeset near the working values of RE, WE, CE and OUT, and of
+  DRIVE, SENSE and the node where the loop is broken: with the first four alone, loop_tia still
+  settled with RE near VDD at typical with +3 uA. The linearity bench's first point at -3 uA (slow,
+  Rs 1 kOhm) was false in the same way and printed 180 %; a .nodeset at that point mends it.
 
 Cell potential at a range change
 --------------------------------
@@ -906,3 +908,36 @@ Gate leakage of S7 into SUM
   and the bench reads 0.03 pA or less (leakage bench, signoff sim, schematic). S7 with both halves
   is 4.2 to 5.5 kOhm at slow, where it was 2.75 to 3.16 kOhm; the range-2 nonlinearity at slow
   rises from 0.038 to 0.111 % of 3 uA (linearity bench, signoff sim, schematic).
+
+Range-2 transients stopped in the supply ramp
+---------------------------------------------
+
+- Failure: the range bench, and the supply bench with RANGE high at Rs of 1 kOhm, stopped with
+  "timestep too small" at IREF during the supply ramp (typical and slow), with the trapezoidal rule
+  and, for the supply bench at slow, with gear alone (signoff sim, schematic).
+- Cause: not found; it is the same stop that the hold and function benches met at the supply ramp
+  (Transient runs stopped with the split pair at the slow corner).
+- Fix: the range bench runs as the hold bench does (gear, reltol 1e-5, 1 TOhm shunt), and the
+  supply bench at gear and reltol 1e-4; each deck says why.
+
+Leakage bench printed a fallback state
+--------------------------------------
+
+- Failure: with reltol 1e-7, or 1e-6 with abstol of 1 fA, the leakage bench's operating point
+  failed at fast, and ngspice fell back to a transient without an error and printed hundreds of nA
+  (signoff sim, schematic).
+- Cause: the tolerances asked for more than the Newton iteration could reach, and ngspice's
+  fallback hid the failure.
+- Fix: reltol 1e-6, enough for picoamperes of a 200 nA current through Rf and its copy, with the
+  fallback turned off (optran), so that a failed operating point fails the run.
+
+Bench source moved the range-1 figures
+--------------------------------------
+
+- Failure: when the function and kick benches' sources became a PWL current source placed by range,
+  the range-1 readout error moved in its third digit and the kick ratios in their second (signoff
+  sim, schematic, typical).
+- Cause: the new element changed the time steps, and in the kick bench the operating point that the
+  solver found.
+- Fix: the benches keep their voltage command and drive the source through a VCCS placed just before
+  the ammeter and the two copies; the range-1 figures are then the same as before to the last digit.

@@ -5,10 +5,11 @@ in IHP SG13G2 (sg13_lv MOS, rhigh and cap_cmim). A control OTA drives the counte
 so that the reference electrode (RE) sits at a set point, and a transimpedance amplifier holds the
 working electrode (WE) at VWE and turns its current into a voltage at OUT. Two logic pins hold the
 cell and put the front end to sleep: HOLD shorts RE to WE and lets CE float, and SLEEP also cuts
-the analog supply. Both OTAs are compensated through the middle node of a split-length input pair,
-so that the supply reaches OUT 60 dB down at 100 Hz. It runs from 1.08 to 1.32 V and 0 to 70 C and
-draws 3.3 uA at 1.2 V, and 0.74 nA in sleep at typical and 9.6 nA at fast (supply and sleep benches
-of the sign-off run, extracted core, see Results).
+the analog supply. A third, RANGE, selects a second current range of +-3 uA beside the first of
++-300 nA. Both OTAs are compensated through the middle node of a split-length input pair, so that
+the supply reaches OUT 60 dB down at 100 Hz. It runs from 1.08 to 1.32 V and 0 to 70 C and draws
+3.3 uA at 1.2 V in range 1, 9.5 uA in range 2, and 0.74 nA in sleep at typical and 9.6 nA at fast
+(supply and sleep benches of the sign-off run, extracted core, see Results).
 
 ```
  VDD --[supply_switch]-- VDDA, the supply of bias, ctrl_ota and tia_core
@@ -26,6 +27,7 @@ of the sign-off run, extracted core, see Results).
  WE -------------------------- INN, SUM <-----------------------------+
 
  HOLD, SLEEP --> [cell_switch]: S1, S3, S5, S8 closed while held; S2, S4, S6 in run
+ RANGE --> [tia_core]: S7 joins Rf2 and Cf2 across Rf and Cf; RANGE --> both OTAs: range sink units
 ```
 
 ## Results
@@ -33,8 +35,9 @@ of the sign-off run, extracted core, see Results).
 tia_core (the TIA OTA, Rf, Cf and Cc) is drawn. Every bench of the whole circuit simulates it from
 its extracted layout (capacitance only), while the bias block, the control OTA, the switch block and
 the supply header, which are not drawn, are simulated from their schematics with estimated wire
-loads. Every row of the specification is judged with HOLD and SLEEP low. The source "extracted core"
-below means exactly that mix. The whole-circuit figures are made by
+loads. Every row of the specification is judged with HOLD, SLEEP and RANGE low; the range-2 rows
+(see Second current range) with RANGE high. The source "extracted core" below means exactly that
+mix. The whole-circuit figures are made by
 `signoff run signoff/tubcell.toml` (the sign-off run) over the typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, 0 C, rhigh and cmim worst case) and fast (ff, 1.32 V, 70 C, best case) corners, with
 Rs of 1 and 10 kOhm where the row names it. The drawn core's own checks come from
@@ -44,34 +47,34 @@ gives every row with its source and run, the area, and the corners not run.
 | Figure | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Input-referred current noise, 0.1 to 100 Hz | at most 30 pA | 14.0 pA | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0036 % | fast | extracted core | sign-off run |
-| Transimpedance bandwidth | at least 500 Hz | 1190 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0035 % | fast | extracted core | sign-off run |
+| Transimpedance bandwidth | at least 500 Hz | 1153 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
 | Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.38 mV | slow | extracted core | sign-off run |
 | Supply current at 1.2 V, 27 C | at most 8 uA | 3.27 uA | typical | extracted core | sign-off run |
-| Control loop phase margin | at least 45 deg | 116.0 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Control loop unity-gain frequency | at most 5305 Hz | 4168 Hz | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Transimpedance loop phase margin | at least 45 deg | 73.5 deg | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.291 ms | typical, Rs 10 kOhm | extracted core | sign-off run |
+| Control loop phase margin | at least 45 deg | 116.2 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Control loop unity-gain frequency | at most 5305 Hz | 4222 Hz | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Transimpedance loop phase margin | at least 45 deg | 71.0 deg | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.226 ms | fast, Rs 10 kOhm | extracted core | sign-off run |
 | Whole circuit, cell potential error | at most 15 mV | 0.44 mV | slow | extracted core | sign-off run |
-| Whole circuit, readout error after calibration | at most 0.5 % | 0.0067 % | slow | extracted core | sign-off run |
+| Whole circuit, readout error after calibration | at most 0.5 % | 0.0094 % | slow | extracted core | sign-off run |
 | 0 dB crossings of the control loop gain, 1 Hz to 1 GHz (project row) | exactly one | one | every corner and Rs | extracted core | sign-off run |
-| Control loop gain margin (project row) | at least 10 dB | 26.2 dB | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Control loop gain margin (project row) | at least 10 dB | 19.9 dB | fast, Rs 1 kOhm | extracted core | sign-off run |
 | 0 dB crossings of the transimpedance loop gain (project row) | exactly one | one | every corner and Rs | extracted core | sign-off run |
-| Transimpedance loop gain margin (project row) | at least 10 dB | 10.5 dB | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Kick ratio, current pulse into WE (project row) | at most 0.1 | 0.0067 | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Kick ratio, set-point step (project row) | at most 0.1 | 0.00046 | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Supply rejection at 100 Hz, Rs 1 and 10 kOhm (project row) | at least 60 dB | 60.35 dB | slow | extracted core | sign-off run |
-| Mirror ratio error (project row) | at most 30 % | 15.3 % | fast | extracted core | sign-off run |
-| TIA ratio bench state (project row) | within +-2 % | 0.15 % | typical | extracted core | sign-off run |
-| Cell current move before the step (project row) | at most 0.3 nA | 0.012 nA | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.0076 % | slow | extracted core | sign-off run |
-| Current into WE other than the cell's, set points 0 and +-200 mV (project row) | within +-300 pA | 18.6 pA | typical, +200 mV | extracted core | sign-off run |
+| Transimpedance loop gain margin (project row) | at least 10 dB | 11.2 dB | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Kick ratio, current pulse into WE (project row) | at most 0.1 | 0.0076 | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Kick ratio, set-point step (project row) | at most 0.1 | 0.00044 | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Supply rejection at 100 Hz, Rs 1 and 10 kOhm (project row) | at least 60 dB | 60.36 dB | slow | extracted core | sign-off run |
+| Mirror ratio error (project row) | at most 30 % | 15.0 % | fast | extracted core | sign-off run |
+| TIA ratio bench state (project row) | within +-2 % | 0.20 % | slow | extracted core | sign-off run |
+| Cell current move before the step (project row) | at most 0.3 nA | 0.0079 nA | typical, Rs 1 kOhm | extracted core | sign-off run |
+| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.010 % | slow | extracted core | sign-off run |
+| Current into WE other than the cell's, S7 included, set points 0 and +-200 mV (project row) | within +-300 pA | 18.6 pA | typical, -200 mV | extracted core | sign-off run |
 | Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 6.3 mV | slow | extracted core | sign-off run |
-| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.84 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Overshoot past the set point after the release (project row) | at most 20 mV | 9.3 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.77 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Overshoot past the set point after the release (project row) | at most 20 mV | 8.9 mV | typical, Rs 10 kOhm | extracted core | sign-off run |
 | Potential within 2 mV of the set point after the release at full scale, both signs (project row) | at most 2 ms | 0.82 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Excursion beyond 0 mV away from the set point after the release (project row) | at most 20 mV | 0.045 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Potential through sleep, waking and the release (project row) | at most 20 mV | 6.3 mV | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Excursion beyond 0 mV away from the set point after the release (project row) | at most 20 mV | 0.037 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
+| Potential through sleep, waking and the release (project row) | at most 20 mV | 6.9 mV | slow, Rs 1 kOhm | extracted core | sign-off run |
 | Supply current in sleep, IREF off (project row) | at most 20 nA | 9.6 nA | fast | extracted core | sign-off run |
 | S2 resistance, 0.35 to 0.75 V (project row) | at most 500 Ohm | 224 Ohm | slow | schematic | sign-off run |
 | S1 channel leakage in run, 200 mV across (project row) | within +-10 pA | 0.010 pA | fast | schematic | sign-off run |
@@ -79,16 +82,31 @@ gives every row with its source and run, the area, and the corners not run.
 | Header resistance (project row) | at most 1500 Ohm | 823 Ohm | slow | schematic | sign-off run |
 | Header off current (project row) | at most 5 nA | 1.39 nA | fast | schematic | sign-off run |
 | Supply current, stretch | at most 4 uA | 3.27 uA | typical | extracted core | sign-off run |
-| Supply rejection at 100 Hz, stretch | at least 60 dB | 60.35 dB | slow | extracted core | sign-off run |
+| Supply rejection at 100 Hz, stretch | at least 60 dB | 60.36 dB | slow | extracted core | sign-off run |
 | Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.005 dB | slow | model and extracted core | sign-off run |
 | Model's control OTA share against its devices' own (project row) | at most 0.2 dB | 0.007 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
 | Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.018 dB | slow, 100 Hz, Rs 10 kOhm | model and extracted core | sign-off run |
 | Model's cell potential error (project row) | at most 15 mV | 0.37 mV | slow, Rs 10 kOhm | model | sign-off run |
-| tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1176 Hz | slow | extracted layout | tia_core run |
+| Range 2: input-referred current noise | at most 300 pA | 76.0 pA | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Range 2: nonlinearity over +-3 uA, source across the cell | at most 0.5 % of 3 uA | 0.111 % | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Range 2: transimpedance bandwidth | at least 500 Hz | 7304 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Range 2: control loop phase margin at 0 and +-3 uA | at least 45 deg | 116.6 deg | fast, Rs 10 kOhm, -3 uA | extracted core | sign-off run |
+| Range 2: transimpedance loop phase margin at 0 and +-3 uA | at least 45 deg | 49.9 deg | fast, Rs 1 kOhm, +3 uA | extracted core | sign-off run |
+| Range 2: 0 dB crossings of either loop | exactly one | one | every corner, Rs and current | extracted core | sign-off run |
+| Range 2: control loop gain margin | at least 10 dB | 23.6 dB | slow, Rs 1 kOhm, +3 uA | extracted core | sign-off run |
+| Range 2: transimpedance loop gain margin | at least 10 dB | 11.7 dB | slow, Rs 1 kOhm, -3 uA | extracted core | sign-off run |
+| Range 2: settling after a 20 mV step, to 30 nA | at most 2 ms | 0.104 ms | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Range 2: readout error after calibration, % of 3 uA | at most 0.5 % | 0.111 % | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Range 2: supply current at 1.2 V, 27 C | at most 12 uA | 9.52 uA | typical | extracted core | sign-off run |
+| Range change at +-300 nA: cell potential | within +-20 mV | 15.9 mV | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Range change at +-300 nA: readout within 1 % of the new full scale | at most 1 ms | 0.634 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Range 2: model noise agreement | at most 0.2 dB | 0.0011 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
+| tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1146 Hz | slow | extracted layout | tia_core run |
 | tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
-| tia_core LVS (netgen) | match | 45 devices and 7 ports match | | drawn layout | tia_core run |
+| tia_core LVS (netgen) | match | 67 devices and 8 ports match | | drawn layout | tia_core run |
 
-The model's rows compare the model (tubcell/model.py), fitted by the model bench from block runs at
+The range-2 and range-change rows are project rows, from the table of rows for range 2 in the
+tubcell-readout architecture, section Second current range. The model's rows compare the model (tubcell/model.py), fitted by the model bench from block runs at
 the same corner and Rs, with the whole circuit's .noise in the same command; doc/error_budget.rst
 gives the figures at each corner. signoff/pending lists every row, cell or fault of the
 specification that is not built or not met, each with its reason, and CI prints it after the
@@ -96,8 +114,8 @@ sign-off run; it is empty now. Where signoff prints a row as met or missed "on t
 that label covers this project's netlist, in which tia_core is extracted and the other blocks are
 schematics; it names the blocks that are not drawn, not tia_core.
 
-With HOLD tied low and the sequence ignored, the cell potential still swings by 30.2, 51.9 and
-11.0 mV at typical, slow and fast after the supply ramp (function bench of the sign-off run,
+With HOLD tied low and the sequence ignored, the cell potential still swings by 33.1, 50.5 and
+13.7 mV at typical, slow and fast after the supply ramp (function bench of the sign-off run,
 powerup_excursion_mv, extracted core; 183, 112 and 279 mV with the former direct compensation),
 because the two loops wake at different times. Held through the ramp, it stays within 6.3 mV with 100 pF from RE to VSS (hold bench,
 above), so the datasheet asks for the sequence below.
@@ -126,9 +144,9 @@ kick bench checks that a current pulse into WE and a set-point step die out (win
 and 600 to 800 us after each). The review's first trial of the split pairs, replayed on these
 benches, fails them with three and five crossings and kick ratios near 1.
 
-The rejection at 100 Hz is 64.8, 60.35 and 66.7 dB at typical, slow and fast, with Rs of 1 and
+The rejection at 100 Hz is 64.8, 60.36 and 66.6 dB at typical, slow and fast, with Rs of 1 and
 10 kOhm alike (psrr bench of the sign-off run, extracted core). It falls with frequency, as the
-picture shows, since the remaining paths are capacitive, to 30 to 36 dB at 1 kHz and 19 to 21 dB
+picture shows, since the remaining paths are capacitive, to 30 to 36 dB at 1 kHz and 17 to 18 dB
 at 10 kHz. What is left at slow is the middle node's own motion through the upper half's output
 conductance.
 
@@ -138,24 +156,29 @@ The picture is drawn by `make plots` from the psrr bench at the three corners an
 
 Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy, where it
 must turn a passing row or check into a failing one. Each circuit fault failed its row at all six
-of its runs (three corners, two Rs), and the layout fault failed DRC:
+of its runs (three corners, two Rs), and the layout fault failed DRC (sign-off run and tia_core
+run):
 
 | Fault | Slip | Caught by | Figures |
 |---|---|---|---|
-| miller_cap_to_ground | ctrl_ota's Cc units returned to VSS instead of the middle node | control_phase_margin | 14.1 to 31.1 deg |
+| miller_cap_to_ground | ctrl_ota's Cc units returned to VSS instead of the middle node | control_phase_margin | 9.0 to 27.4 deg |
 | control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um | model_potential | 19.5 to 24.1 mV |
-| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 84.6 to 453 mV |
-| channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | 8 Metal3 spacing errors (M3.b) |
+| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 88.1 to 452 mV |
+| range_switch_inverted | S7's four gates on the inverted RANGE, in the schematic and the layout alike, so range 1 reads through Rf and Rf2 with SUM tied toward VWE | noise | 65.2 to 2626 pA |
+| channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | 18 Metal3 spacing errors (M3.b) |
 
 ## Drawn core
 
 tia_core is drawn by layout/tia_core.py (`make layout`), which places the kit's PCells and writes
-build/gds/tia_core.gds. The core measures 625.6 x 263.7 um (0.165 mm2, the area figure of the
+build/gds/tia_core.gds. The core measures 844.8 x 263.7 um (0.223 mm2, the area figure of the
 tia_core run). The picture below is made by the same script with `--picture` (`make plots`). Cf is
-the 4 x 4 cmim array on the left, with Rf beside it. A channel of Metal3 trunks, one a net,
-separates it from the OTA: the NMOS bias row with the diode in the middle, the input pair in two
-common-centroid rows, and the PMOS mirror and output stage in one n-well. Cc (two units on the
-pair's middle node), Cc2 and its nulling resistor sit below the OTA rows.
+the 4 x 4 cmim array on the left, with Rf beside it. A lane with trunks of its own holds S7's two
+halves, the tie of its middle node, the RANGE inverter and Rf2, one above another, and Cf2, a 3 x 4
+array drawn as Cf, follows it. A channel of Metal3 trunks, one a net, separates them from the OTA:
+the NMOS bias row with the diode in the middle, the range sink units in two rows above it, the
+input pair in two common-centroid rows, and the PMOS mirror and output stage in one n-well. Cc (two
+units on the pair's middle node), Cc2 and its nulling resistor sit below the OTA rows. RANGE, like
+the other ports, is labelled where its trunk reaches the block's lower edge.
 
 | Part | Matching |
 |---|---|
@@ -163,6 +186,9 @@ pair's middle node), Cc2 and its nulling resistor sit below the OTA rows.
 | PMOS mirror | ABBA BAAB between dummies, the output PMOS beside it in the same well |
 | NMOS bias | one row of 17 equal units, the diode in the middle and tails and sinks centred on it, dummies at the ends |
 | Cf | 16 units at a 65.7 um pitch, bottom plates merged on Metal5 (OUT), top plates joined by one TopMetal1 sheet (SUM) |
+| Cf2 | 12 units drawn as Cf's, bottom plates on OUT, top plates on S7's middle node |
+| Range sink units | two rows of 14 fingers of the 2/16 um unit between dummies, on the bias row's IBIAS trunk; their current need only pass 3 uA, so they share no centroid with the bias row |
+| S7 | each half one device of 4 um fingers; the inner PMOS in its own n-well on the middle node |
 
 Our own measurement of two kit rules on the drawn core (`make rules`, tools/rules.py) gives the
 worst distance from an N+ area outside a well to a substrate tie as 9.95 um against 20 um (LU.b),
@@ -197,12 +223,58 @@ in the first half millisecond.
 | OUT | output | VWE - Rf I_WE | transimpedance output, next stage 5 pF |
 | HOLD | logic input | VSS or VDD | high: the cell is held |
 | SLEEP | logic input | VSS or VDD | high: the analog supply is cut and the cell is held |
+| RANGE | logic input | VSS or VDD | low: range 1, +-300 nA; high: range 2, +-3 uA |
 
 The set point is V(RE) - V(WE). Full scale is +-300 nA of I_WE, the current into WE from the cell
 and the source together. At a set point E the cell's Rct already carries E/1 MOhm, so at +200 mV
 the source can span -500 to +100 nA, and at -200 mV from -100 to +500 nA. Rf is 1 MOhm at typical, and the transimpedance moves by -32 %
 (fast) to +33 % (slow) with the rhigh spread and temperature. The gain and offset are calibrated
 off chip with two known currents injected into WE while the cell is disconnected.
+
+## Second current range
+
+RANGE high selects a second range of +-3 uA. Rf2 (111 kOhm with S7, rhigh like Rf, so that the two
+ranges track over corners) and Cf2 (75 pF) join Rf and Cf through S7, and each OTA switches in
+2.8 uA of further sink units, so that the TIA can sink a positive full-scale current and the
+control OTA a negative one. Range 1 is untouched with RANGE low: Rf2 then hangs on OUT with no
+current through it, and every row of the specification holds as before.
+
+| | Range 1, RANGE low | Range 2, RANGE high |
+|---|---|---|
+| Full scale of I_WE | +-300 nA | +-3 uA |
+| Transimpedance, typical (fast to slow) | 1000 kOhm (679 to 1329) | 99.8 kOhm (67.6 to 136.4) |
+| Bandwidth, worst | 1153 Hz | 7304 Hz |
+| Input-referred noise, 0.1 to 100 Hz, worst | 14.0 pA | 76.0 pA |
+| Nonlinearity, worst, % of full scale | 0.0035 % | 0.111 % |
+| Supply current at 1.2 V, 27 C | 3.27 uA | 9.52 uA |
+
+The transimpedance is the slope of OUT against I_WE in the linearity bench's records; every other
+figure is that of the rows above (sign-off run, extracted core). The ratio of the two ranges is
+9.75 to 10.04 over the corners, since S7 adds 0.5 kOhm at typical and about 5 kOhm at slow to Rf2;
+each range is calibrated on its own.
+
+Design points, each with its attempts in doc/failures.rst:
+
+- S7 sits at the SUM end of Rf2, where both of its sides stay near VWE, so its resistance does not
+  follow OUT. It is a T-switch: in range 1 its middle node is held at VWE, so the inner half has no
+  voltage across it and leaks nothing through its channel. What reaches SUM is the gate-overlap
+  leakage of its inner devices, about 7 pA each at fast and of opposite sign; the leakage bench
+  reads the feedback network's current out of SUM, less Rf's own, as part of leakage_we.
+- Cf2 moves range 2's feedback zero to 9 kHz, below the TIA loop's crossover; with Cf alone the
+  loop had 39 deg of phase margin at fast.
+- Cf2's top plates sit on S7's middle node, which is at VWE in range 1, so that closing S7 moves
+  no charge into WE. In range 1 Cf2 therefore loads OUT with 75 pF toward VWE through the tie, and
+  the VWE pin carries OUT's AC current through it; the benches drive VWE through 10 kOhm.
+
+RANGE may be switched in run. The range bench switches it both ways at +300 and -300 nA, with the
+source across the cell: the potential moves by at most 15.9 mV (slow, Rs 1 kOhm), always after a
+switch into range 2, while OUT travels to its new level and Rf2 carries the difference, and OUT is
+within 1 % of the new full scale after at most 0.634 ms (sign-off run, extracted core).
+
+Range 2 is specified on the bench cell, whose double layer is 1 nF. Large electrodes with a double
+layer near 100 nF leave the control loop 26 to 27 deg of phase margin in range 2 at Rs of 10 kOhm,
+and three 0 dB crossings at other corners and Rs (loop_control with Cdl of 100 nF, scratch copy of
+the deck, schematic), so they need a control compensation of their own, which is not built.
 
 ## Hold and sleep
 
