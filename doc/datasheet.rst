@@ -567,15 +567,16 @@ supply, the temperature and the case of rhigh and cap_cmim to the process corner
 - The tia_core run checks DRC and LVS of the drawn core, and the bandwidth of tia_core alone at the
   same three corners.
 
-Outside CI, `make crossings` runs the bias, loop_control, loop_tia and hold benches at four crossings on
-the schematic of every block, as described in the note Crossings of the corners: slow_cold (ss,
+Outside CI, `make crossings` runs the bias, loop_control, loop_tia, kick and hold benches at four
+crossings on the schematic of every block, the loop benches in both current ranges, as described in the note Crossings of the corners: slow_cold (ss,
 1.08 V, 0 C, wcs), fast_hot_low_supply (ff, 1.08 V, 70 C, bcs), slow_mos_fast_passives (ss,
 1.08 V, 0 C, bcs) and fast_mos_slow_passives (ff, 1.32 V, 70 C, wcs).
 
 Not run at all:
 
 - the noise, linearity, tia_ac, offset, supply, step, function, sleep, switches, psrr, leakage,
-  range and model benches at any crossing, and any bench with RANGE high at a crossing
+  range and model benches at any crossing, and any bench but the loop benches with RANGE high at a
+  crossing
 - mismatch with RANGE high, the leakage bench with RANGE high, and the hold and sleep benches with
   RANGE high
 - a cell with a double layer other than 1 nF, except the scratch run of the control loop with
@@ -626,6 +627,12 @@ and fast, with 100 pF from RE to VSS; grey where HOLD is high (hold bench, extra
 
 Output supply rejection, -20 log10 abs(v(OUT)/v(VDD)), from 10 Hz to 100 kHz at Rs of 1 and
 10 kOhm, at typical, slow and fast, with 60 dB at 100 Hz marked (psrr bench, extracted core).
+
+.. image:: range_change.png
+
+The potential error V(RE) - V(WE) less the set point, and OUT, while RANGE switches up and down at
++300 nA and then at -300 nA, at Rs of 10 kOhm, at typical, slow and fast (range bench, extracted
+core). The step at 7 ms is the source turning from +300 to -300 nA in range 1.
 
 .. image:: linearity_residual.png
 

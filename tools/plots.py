@@ -249,6 +249,33 @@ def hold(runs):
     save(figure, "hold")
 
 
+# RANGE CHANGE
+def range_change(runs):
+    names = ["time", "range", "setpoint", "re", "we", "out"]
+    figure, (potential, out) = new_figure(2)
+    for corner, colour in CORNERS:
+        paths = [path for path in runs.files("range", corner, "range.txt") if point_of(path) >= 10]
+        if len(paths) != 1:
+            raise MeasurementError(f"range at {corner}: {len(paths)} records at Rs 10 kOhm where one was expected")
+        record = read_table(paths[0], names)
+        milliseconds = record["time"] * 1e3
+        potential.plot(milliseconds, (record["re"] - record["we"] - record["setpoint"]) * 1e3, color=colour, lw=1,
+                       label=corner)
+        out.plot(milliseconds, record["out"], color=colour, lw=1, label=corner)
+    high = record["range"] > 0.5
+    for axes in (potential, out):
+        axes.fill_between(milliseconds, 0, 1, where=high, color="0.9", transform=axes.get_xaxis_transform(), zorder=0,
+                          label="RANGE high" if axes is potential else None)
+    potential.set_ylabel("potential error (mV)")
+    potential.set_ylim(-25, 25)  # clips the supply ramp
+    potential.legend(fontsize=6, ncol=4, loc="upper right")
+    out.set_ylabel("OUT (V)")
+    out.set_xlabel("time (ms)")
+    potential.set_title(f"range bench, {core_source()}, Rs 10 kOhm, +300 nA then -300 nA, typical, slow and fast",
+                        fontsize=9)
+    save(figure, "range_change")
+
+
 # SUPPLY REJECTION
 def supply_rejection(runs):
     figure, axes = new_figure()
@@ -298,6 +325,7 @@ PLOTS = {
     "linearity_residual": linearity_residual,
     "hold": hold,
     "supply_rejection": supply_rejection,
+    "range_change": range_change,
     "chrono": chronoamperometry,
 }
 

@@ -271,6 +271,12 @@ source across the cell: the potential moves by at most 15.9 mV (slow, Rs 1 kOhm)
 switch into range 2, while OUT travels to its new level and Rf2 carries the difference, and OUT is
 within 1 % of the new full scale after at most 0.634 ms (sign-off run, extracted core).
 
+![Range change](doc/range_change.png)
+
+The picture is drawn by `make plots` from the range bench at Rs of 10 kOhm (extracted core). The
+source turns from +300 to -300 nA at 7 ms in range 1, which is a step of the source, not of the
+range; the potential is clipped during the supply ramp.
+
 Range 2 is specified on the bench cell, whose double layer is 1 nF. Large electrodes with a double
 layer near 100 nF leave the control loop 26 to 27 deg of phase margin in range 2 at Rs of 10 kOhm,
 and three 0 dB crossings at other corners and Rs (loop_control with Cdl of 100 nF, scratch copy of
@@ -366,10 +372,10 @@ pending list.
 | `make check` | runs the tests (pytest), `make rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make gmid` | remakes doc/gmid.rst, the gm/ID and flicker-noise tables of the kit's devices |
 | `make noise-breakdown` | prints the input-referred noise by device group at the fast corner, on the schematic |
-| `make plots` | remakes the datasheet's plots (doc/*.png: function, noise density, transimpedance, step response, linearity residual, hold and release, supply rejection, a ten-minute record) from bench runs at the three corners, and doc/tia_core_layout.png from the drawn core |
+| `make plots` | remakes the datasheet's plots (doc/*.png: function, noise density, transimpedance, step response, linearity residual, hold and release, supply rejection, range change, a ten-minute record) from bench runs at the three corners, and doc/tia_core_layout.png from the drawn core |
 | `make chrono` | fits the model at the three corners (model bench) and makes a ten-minute chronoamperometry record at each, printing how long each took and its figures (doc/chrono.rst) |
 | `make datasheet` | writes doc/datasheet_figures.rst, the datasheet's table, from the reports of the last whole sign-off run in build/signoff/ |
-| `make crossings` | runs the bias, loop, kick and hold benches at the crossings of the specification's ranges (doc/crossings.rst), outside CI |
+| `make crossings` | runs the bias, loop, kick and hold benches at the crossings of the specification's ranges, the loop benches in both current ranges (doc/crossings.rst), outside CI |
 
 Every goal that draws or simulates stops at once with a one-line message when `PDK_ROOT` is unset
 or holds no ihp-sg13g2 folder. CI (.ci/run) installs what is missing and runs `make check`.
