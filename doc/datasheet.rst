@@ -210,8 +210,8 @@ Second current range
 --------------------
 
 RANGE high joins Rf2 (110.5 kOhm of rhigh, 111 kOhm with S7 at typical) and Cf2 (75 pF) across Rf
-and Cf through S7, and switches 2.8 uA of further sink units into each OTA. Range 1 is unchanged
-with RANGE low. The benches of range 2 place the source across the cell, from RE to WE, so that
+and Cf through S7, and switches 2.8 uA of further sink units into each OTA. With RANGE low, Rf2
+carries no current and Cf2 loads OUT toward VWE. The benches of range 2 place the source across the cell, from RE to WE, so that
 both output stages sink and source the full current, and the loop rows hold at 0 and +-3 uA.
 
 .. list-table::
@@ -345,8 +345,8 @@ The SoC must keep to this sequence:
 3. To wake, turn IREF on and drop SLEEP. Wait 2 ms, then drop HOLD.
 
 SLEEP holds the cell only while it is high. Dropping SLEEP with HOLD already low puts the cell into
-run while VDDA and the loops restart: with HOLD tied low the potential swings by 30.2, 51.9 and
-11.0 mV at typical, slow and fast after a supply ramp (function bench of the sign-off run,
+run while VDDA and the loops restart: with HOLD tied low the potential swings by 33.1, 50.5 and
+13.7 mV at typical, slow and fast after a supply ramp (function bench of the sign-off run,
 powerup_excursion_mv, extracted core), against at most 6.3 mV when held with 100 pF from RE to
 VSS (hold bench of the sign-off run, below).
 
@@ -371,21 +371,21 @@ core); the largest abs(V(WE) - VWE) of the hold bench is given while held, from 
      - 6.3 mV
      - 5.0 mV
    * - hold: largest abs(V(WE) - VWE) while held
-     - 131 mV
+     - 130 mV
      - 186 mV
-     - 78 mV
+     - 77 mV
    * - hold: overshoot after the release, Rs 10 kOhm
-     - 9.2 mV
-     - 5.0 mV
-     - 9.3 mV
+     - 8.9 mV
+     - 4.9 mV
+     - 7.6 mV
    * - hold: excursion beyond 0 mV away from the set point
-     - 0.041 mV
+     - 0.034 mV
      - 0.017 mV
-     - 0.045 mV
+     - 0.037 mV
    * - sleep: potential
-     - 2.7 mV
-     - 6.3 mV
-     - 2.9 mV
+     - 2.8 mV
+     - 6.9 mV
+     - 2.8 mV
    * - sleep: largest abs(V(WE) - VWE)
      - 141 mV
      - 202 mV
@@ -395,7 +395,7 @@ core); the largest abs(V(WE) - VWE) of the hold bench is given while held, from 
      - 0.13 nA
      - 9.6 nA
 
-Over the whole record the hold bench's largest abs(V(WE) - VWE) is 172 to 652 mV, after the
+Over the whole record the hold bench's largest abs(V(WE) - VWE) is 180 to 529 mV, after the
 releases at +-200 mV, where Cdl's charge arrives faster than the TIA's output can follow.
 
 The release at full scale, with the TIA's output at its rail, is estimated as an exponential: the
@@ -415,25 +415,25 @@ constant Rct Cdl. Rf is read at the settled end of the run. The sign-off run giv
    * - typical
      - 0.356 ms
      - 0.450 ms
-     - 0.444 ms
+     - 0.471 ms
      - 0.619 ms
    * - slow
      - 0.824 ms
-     - 1.105 ms
-     - 0.774 ms
+     - 1.108 ms
+     - 0.789 ms
      - 1.061 ms
    * - fast
-     - 0.213 ms
-     - 0.220 ms
-     - 0.282 ms
-     - 0.360 ms
+     - 0.215 ms
+     - 0.221 ms
+     - 0.307 ms
+     - 0.361 ms
 
 The release beats the estimate at every corner and sign. Cf passes the charge of OUT's own swing
 to its rail, 41 to 69 pC on the nominal 100 pF against Cdl abs(E) = 200 pC, which the estimate
 leaves out and which speeds the arrival. While the output is at its rail the TIA no longer holds
-WE, which sags by 20 to 173 mV and slows the arrival, and OUT needs 49 to 115 us to come within
+WE, which sags by 21 to 183 mV and slows the arrival, and OUT needs 49 to 124 us to come within
 10 % of its rail, where the estimate puts it from the release (records of the hold bench at Rs of
-10 kOhm, `signoff sim` at each corner, extracted core).
+10 kOhm, sign-off run, extracted core).
 
 The sleep current from VDD with IREF off is held to 20 nA at every corner. The header is 0.5 um
 long (1.39 nA off at fast, 823 Ohm on at slow, switches bench of the sign-off run), and so are the
@@ -450,13 +450,16 @@ configurations (`make signoff`, which runs `signoff run signoff/tubcell.toml` an
 and condition come from each run's table of the specification rows, and the verdict and the reason
 of each pending row from its report. The tool fails, and writes nothing, where a report, table or
 bench deck is missing or cannot be read, or where the rows of the table and of the configuration differ.
+For a row held between 0 and a positive limit, a magnitude whose sign is checked, the worst is its
+largest figure, with its place from the run's list of every figure, where the run's table gives
+the figure nearest 0.
 
 The source column reads as follows.
 
 - extracted core: the whole circuit, with tia_core simulated from its drawn layout after
   extraction (capacitance only) and the bias block, the control OTA, the switch block and the
   header from their schematics, with estimated wire loads. Every row of the specification runs
-  with HOLD and SLEEP low.
+  with HOLD, SLEEP and RANGE low; the range-2 rows run with RANGE high.
 - model: the Python model of the front end, fitted by the model bench from block runs at the same
   corner and set against the transistors of the whole circuit.
 - drawn layout: tia_core alone, from its drawn layout, in its own run.

@@ -113,7 +113,8 @@ the control OTA.
 Simulated (noise bench, the sign-off run, extracted core): 11.6, 10.6 and 14.0 pA rms at
 typical, slow and fast, the same within 0.1 pA for Rs of 1 and 10 kOhm. The breakdown at the fast
 corner with Rs of 10 kOhm, from `make noise-breakdown` (tools/noise_breakdown.py on the noise
-bench, schematic of every block, 14.03 pA in all against 14.02 pA from the extracted core):
+bench, schematic of every block, rerun with the second range built, 14.03 pA in all against 14.03 pA
+from the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -287,8 +288,9 @@ fast corner where Rf is lowest:
      - 1.3 nA
 
 Simulated (function bench, the sign-off run, extracted core): the largest readout error over the
-judged plateaus is 0.0050, 0.010 and 0.0061 % of full scale at typical, slow and fast, and at most
-0.012 % over ten mismatch samples at each of the three corners (project row readout_mismatch).
+judged plateaus is 0.0026, 0.0094 and 0.0034 % of full scale at typical, slow and fast, and at most
+0.010 % over ten mismatch samples at each of the three corners (project row readout_mismatch). In
+range 2 the same bench gives 0.031, 0.111 and 0.036 % of 3 uA.
 
 Supply current
 --------------

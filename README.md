@@ -236,8 +236,8 @@ off chip with two known currents injected into WE while the cell is disconnected
 RANGE high selects a second range of +-3 uA. Rf2 (111 kOhm with S7, rhigh like Rf, so that the two
 ranges track over corners) and Cf2 (75 pF) join Rf and Cf through S7, and each OTA switches in
 2.8 uA of further sink units, so that the TIA can sink a positive full-scale current and the
-control OTA a negative one. Range 1 is untouched with RANGE low: Rf2 then hangs on OUT with no
-current through it, and every row of the specification holds as before.
+control OTA a negative one. With RANGE low, Rf2 hangs on OUT with no current through it and Cf2
+loads OUT toward VWE, and every row of the specification holds with the figures above.
 
 | | Range 1, RANGE low | Range 2, RANGE high |
 |---|---|---|
@@ -318,10 +318,10 @@ cell at the fast corner, against 20 mV (sleep bench, `signoff sim` at fast, extr
 WE while the common mode still moves: S8 joins WE to the VWE pin, which the bench drives through
 10 kOhm, so Cf's charge at a wake moves both, and during the supply ramp the switches have little
 gate drive. The benches print the largest |V(WE) - VWE| beside the potential (we_deviation_mv):
-87 to 202 mV in the sleep bench and 78 to 186 mV in the hold bench while held, over the three
-corners, with the potential within 6.3 mV in both (sign-off run, extracted core). The hold bench's
-figure over its whole record is larger, 172 to 652 mV, and comes after the releases at +-200 mV,
-where Cdl's charge arrives faster than the TIA's output can follow. doc/failures.rst gives the attempts.
+87 to 202 mV in the sleep bench over the three corners, with the potential within 6.9 mV (sign-off
+run, extracted core). The hold bench's figure covers its whole record, 180 to 529 mV, and comes
+after the releases at +-200 mV, where Cdl's charge arrives faster than the TIA's output can follow;
+while held it is 77 to 186 mV (records of the same runs). doc/failures.rst gives the attempts.
 
 The hold bench releases at 0, +200 and -200 mV with the source at 0, then twice at full scale:
 -200 mV with I_WE at -300 nA and +200 mV with I_WE at +300 nA. The sleep bench runs the sequence
@@ -337,16 +337,16 @@ and release_estimate_*_ms):
 
 | Corner | Release, -200 mV | Estimate, -200 mV | Release, +200 mV | Estimate, +200 mV |
 |---|---|---|---|---|
-| typical | 0.356 ms | 0.450 ms | 0.444 ms | 0.619 ms |
-| slow | 0.824 ms | 1.105 ms | 0.774 ms | 1.061 ms |
-| fast | 0.213 ms | 0.220 ms | 0.282 ms | 0.360 ms |
+| typical | 0.356 ms | 0.450 ms | 0.471 ms | 0.619 ms |
+| slow | 0.824 ms | 1.108 ms | 0.789 ms | 1.061 ms |
+| fast | 0.215 ms | 0.221 ms | 0.307 ms | 0.361 ms |
 
 The release beats the estimate at every corner and sign. The estimate leaves out Cf, which passes
 the charge of OUT's own swing to its rail (41 to 69 pC on the nominal 100 pF, against
 Cdl |E| = 200 pC) and so speeds the arrival. Two effects that it also leaves out slow the arrival:
-while the output is at its rail the TIA no longer holds WE, which sags by 20 to 173 mV, and OUT
-needs 49 to 115 us to come within 10 % of its rail, where the estimate puts it from the release
-(records of the hold bench at Rs of 10 kOhm, `signoff sim` at each corner, extracted core).
+while the output is at its rail the TIA no longer holds WE, which sags by 21 to 183 mV, and OUT
+needs 49 to 124 us to come within 10 % of its rail, where the estimate puts it from the release
+(records of the hold bench at Rs of 10 kOhm, sign-off run, extracted core).
 
 ![Hold bench](doc/hold.png)
 
