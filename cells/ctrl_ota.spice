@@ -71,7 +71,7 @@ XS42 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * SECOND RANGE SINK
 * In range 2 CE sinks up to 3 uA for a negative cell current, so RANGE switches in 112 more
 * diode units, drawn as fingers of the unit.
-XS_RANGE RANGE_SINK IBIAS VSS VSS sg13_lv_nmos w=112u l=16u ng=112 as=21.58p ad=21.28p ps=157.16u pd=154.56u ; 2.8 uA, 3.85 uA in all against 3 uA at slow
+XS_RANGE RANGE_SINK IBIAS VSS VSS sg13_lv_nmos w=112u l=16u ng=112 as=21.58p ad=21.28p ps=157.16u pd=154.56u ; 2.8 uA drawn; at slow 3.1 uA, 4.3 uA in all against 3 uA
 XS_SWITCH OUT RANGE RANGE_SINK VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a few mV at 2.8 uA
 
 * COMPENSATION

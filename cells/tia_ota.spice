@@ -43,7 +43,7 @@ xsink13 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=
 * SECOND RANGE SINK
 * In range 2 the TIA sinks up to 3 uA through Rf || Rf2 for a positive cell current, so RANGE
 * switches in 28 more diode units, drawn as fingers of the unit.
-xsink_range range_sink IBIAS VSS VSS sg13_lv_nmos w=56u l=16u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u ; 2.8 uA, 4.1 uA in all against 3 uA at slow
+xsink_range range_sink IBIAS VSS VSS sg13_lv_nmos w=56u l=16u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u ; 2.8 uA drawn; at slow 3.0 uA, 4.5 uA in all against 3 uA
 xsink_switch OUT RANGE range_sink VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a few mV at 2.8 uA
 
 .ends tia_ota

@@ -386,7 +386,7 @@ or holds no ihp-sg13g2 folder. CI (.ci/run) installs what is missing and runs `m
 |---|---|
 | cells/ | one subcircuit a file: bias, ctrl_ota, tia_ota, tia_feedback, tia_core, cell_switch, supply_switch, and the top level tubcell |
 | benches/ | ngspice decks, one per figure group, and the bench cell |
-| tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout, hold and sleep in modes.py, loop gain and kick in stability.py), the model of the front end (model.py), its bench (model_bench.py, characterise.py) and its records (chrono.py) |
+| tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout, range change, hold and sleep in modes.py, loop gain and kick in stability.py), the model of the front end (model.py), its bench (model_bench.py, characterise.py) and its records (chrono.py) |
 | layout/ | the klayout.db script that draws tia_core |
 | tests/ | pytest tests of the measurement code, the model, its bench and records, the datasheet table and the rule measurement, and planted faults in tests/faults/ |
 | tools/ | gm/ID sweep, noise breakdown, plots, the records, the datasheet table, and the rule measurement |
