@@ -270,8 +270,8 @@ both output stages sink and source the full current, and the loop rows hold at 0
      - 0.0004 dB
      - 0.0011 dB
 
-The supply current in range 2 is 9.52 uA at 1.2 V and 27 C (supply bench with RANGE high,
-`signoff sim` at typical, extracted core), against 12 uA. The transimpedance is read from the
+The supply current in range 2 is 9.52 uA at 1.2 V and 27 C (supply bench with RANGE high, sign-off
+run, extracted core), against 12 uA. The transimpedance is read from the
 linearity bench's records; the ratio of the ranges is 9.75 to 10.04 over the corners, because S7
 adds 0.5 kOhm at typical and about 5 kOhm at slow in series with Rf2, so each range is calibrated
 on its own. The least TIA phase margin comes at fast with Rs of 1 kOhm and +3 uA, where the TIA's

@@ -321,7 +321,7 @@ runs still gives 3.27 uA.
 
 In range 2 each OTA switches in 2.8 uA of further sink units, so that the TIA can sink +3 uA and
 the control OTA -3 uA at the slow corner with margin. The budget was 12 uA, with 9 uA estimated.
-Simulated (supply bench with RANGE high, typical, extracted core): 9.52 uA.
+Simulated (supply bench with RANGE high, the sign-off run, typical, extracted core): 9.52 uA.
 
 Sleep current
 -------------
