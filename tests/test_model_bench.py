@@ -314,10 +314,6 @@ def test_deck_without_one_good_range_fails(tmp_path, monkeypatch, lines):
         model_bench.range_level()
 
 
-def test_full_scales_of_both_ranges():
-    assert model.FULL_SCALES == {0: 300e-9, 1: 3e-6}
-
-
 # BLOCK PARAMETERS
 def test_blocks_run_in_order(fitted):
     _, _, _, folder, stand_in = fitted

@@ -72,6 +72,13 @@ class Runs:
             raise MeasurementError(f"{bench} at {corner}: {len(found)} files {name} where one was expected")
         return found[0]
 
+    def file_at_rs(self, bench, corner, name, rs):
+        """The file NAME of the run at Rs, in kOhm."""
+        found = [path for path in self.files(bench, corner, name) if point_of(path) == rs]
+        if len(found) != 1:
+            raise MeasurementError(f"{bench} at {corner}: {len(found)} records at Rs {rs:g} kOhm where one was expected")
+        return found[0]
+
     def default_file(self, bench, corner, name):
         """The file NAME of the run at the decks' own parameters, whose folder is named after the
         corner alone, where rows of the bench run at other points as well."""
@@ -228,10 +235,7 @@ def hold(runs):
     names = ["time", "hold", "setpoint", "re", "we", "icell"]
     figure, (potential, current) = new_figure(2)
     for corner, colour in CORNERS:
-        paths = [path for path in runs.files("hold", corner, "hold.txt") if point_of(path) >= 10]
-        if len(paths) != 1:
-            raise MeasurementError(f"hold at {corner}: {len(paths)} records at Rs 10 kOhm where one was expected")
-        record = read_table(paths[0], names)
+        record = read_table(runs.file_at_rs("hold", corner, "hold.txt", 10), names)
         milliseconds = record["time"] * 1e3
         potential.plot(milliseconds, (record["re"] - record["we"]) * 1e3, color=colour, lw=1, label=corner)
         current.plot(milliseconds, record["icell"] * 1e9, color=colour, lw=1, label=corner)
@@ -254,10 +258,7 @@ def range_change(runs):
     names = ["time", "range", "setpoint", "re", "we", "out"]
     figure, (potential, out) = new_figure(2)
     for corner, colour in CORNERS:
-        paths = [path for path in runs.files("range", corner, "range.txt") if point_of(path) >= 10]
-        if len(paths) != 1:
-            raise MeasurementError(f"range at {corner}: {len(paths)} records at Rs 10 kOhm where one was expected")
-        record = read_table(paths[0], names)
+        record = read_table(runs.file_at_rs("range", corner, "range.txt", 10), names)
         milliseconds = record["time"] * 1e3
         potential.plot(milliseconds, (record["re"] - record["we"] - record["setpoint"]) * 1e3, color=colour, lw=1,
                        label=corner)

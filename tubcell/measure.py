@@ -1,4 +1,5 @@
 import math
+import os
 from typing import NamedTuple
 
 import numpy as np
@@ -24,6 +25,23 @@ def range_scale(level):
     if level not in (0, 1):
         raise MeasurementError(f"RANGE level {level!r} is neither 0 (range 1) nor 1 (range 2)")
     return 10 if level else 1
+
+
+FULL_SCALES = {level: FULL_SCALE * range_scale(level) for level in (0, 1)}  # A, by the level of RANGE
+
+
+def signoff_range():
+    """RANGE level that signoff set for the row, or None for a row that names no range."""
+    text = os.environ.get("SIGNOFF_RANGE")
+    if text is None:
+        return None
+    try:
+        level = float(text)
+    except ValueError:
+        level = math.nan
+    if level not in (0, 1):
+        raise MeasurementError(f"SIGNOFF_RANGE is {text!r}, neither 0 (range 1) nor 1 (range 2)")
+    return int(level)
 
 
 # HELPERS
@@ -287,7 +305,6 @@ def integrated_noise(frequency, density, low=0.1, high=100.0):
 
 
 # RANGE CHANGE
-RANGE_FULL_SCALES = {0: FULL_SCALE, 1: 3e-6}  # A, of the WE-lead current with RANGE low and high
 RANGE_BAND = 0.01  # of the new range's full scale
 RANGE_SETTLING_LIMIT = 1e-3  # s, of the range-change row
 RANGE_FINAL_WINDOW = 200e-6  # s
@@ -357,7 +374,7 @@ def range_settle_ms(time, out, iwe, vwe, switch, window=RANGE_FINAL_WINDOW, limi
     if transimpedance <= 0:
         raise NotReached(f"OUT does not fall with I_WE at the end of {what}: the transimpedance comes out as "
                          f"{transimpedance:g} ohm")
-    band = RANGE_BAND * RANGE_FULL_SCALES[switch.level] * transimpedance
+    band = RANGE_BAND * FULL_SCALES[switch.level] * transimpedance
     drift = float(np.max(np.abs(out[final] - settled)))
     if drift > band:
         raise NotReached(f"not settled: OUT strays {drift * 1e3:.3f} mV from its final value in the last "

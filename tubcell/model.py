@@ -3,12 +3,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from tubcell.measure import FULL_SCALE
+from tubcell.measure import FULL_SCALE, FULL_SCALES
 
 BOLTZMANN = 1.380649e-23  # J/K
 ZERO_CELSIUS = 273.15  # K
 BAND = (0.1, 100.0)  # Hz
-FULL_SCALES = {0: FULL_SCALE, 1: 3e-6}  # A, of the WE-lead current, by the level of RANGE
 
 
 # PARAMETERS

@@ -82,9 +82,10 @@ def range_level():
     signoff sets SIGNOFF_RANGE only for a row that names the range, and the locked noise agreement
     row names none, so a run without it takes the level that every deck bench takes then.
     """
-    text = os.environ.get("SIGNOFF_RANGE")
-    if text is None:
-        text = deck_parameter("range")
+    level = measure.signoff_range()
+    if level is not None:
+        return level
+    text = deck_parameter("range")
     value = spice_number(text.strip())
     if value not in (0, 1):
         raise MeasurementError(f"the level of RANGE comes out as {text.strip()!r}, not 0 or 1")

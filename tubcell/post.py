@@ -10,20 +10,6 @@ from tubcell.waveform import MeasurementError, read_table
 
 
 # RANGE
-def signoff_range():
-    """RANGE level that signoff set for the row, or None for a row that names no range."""
-    text = os.environ.get("SIGNOFF_RANGE")
-    if text is None:
-        return None
-    try:
-        level = float(text)
-    except ValueError:
-        level = math.nan
-    if level not in (0, 1):
-        raise MeasurementError(f"SIGNOFF_RANGE is {text!r}, neither 0 (range 1) nor 1 (range 2)")
-    return int(level)
-
-
 def run_scale(recorded):
     """Full-scale factor of the range that the deck recorded in its bench_range column.
 
@@ -36,7 +22,7 @@ def run_scale(recorded):
     if levels[0] not in (0, 1):
         raise MeasurementError(f"bench_range is {levels[0]:g}, not the RANGE level 0 or 1")
     level = int(levels[0])
-    expected = signoff_range()
+    expected = measure.signoff_range()
     if expected is not None and expected != level:
         raise MeasurementError(f"SIGNOFF_RANGE is {expected}, but the deck ran at RANGE level {level}")
     return measure.range_scale(level)
@@ -76,14 +62,18 @@ def noise(folder):
     return {"input_noise_pa": rms * 1e12}
 
 
+def leaving_out(name, measurement, columns, names):
+    """The figures of a record from which a figure never reached is left out, with each reason."""
+    missing = []
+    figures = measurement(*(columns[column] for column in names), missing=missing)
+    for reason in missing:
+        print(f"{name}: not measured, {reason}", file=sys.stderr)
+    return figures
+
+
 def hold(folder):
     names = ["time", "stop_time", "hold", "setpoint", "isource", "re", "we", "icell", "out", "vwe"]
-    columns = read_table(folder / "hold.txt", names)
-    missing = []
-    figures = modes.hold_figures(*(columns[name] for name in names), missing=missing)
-    for reason in missing:
-        print(f"hold: not measured, {reason}", file=sys.stderr)
-    return figures
+    return leaving_out("hold", modes.hold_figures, read_table(folder / "hold.txt", names), names)
 
 
 def sleep(folder):
@@ -107,12 +97,7 @@ def kick(folder):
 
 def range_change(folder):
     names = ["time", "stop_time", "range", "setpoint", "isource", "re", "we", "iwe", "out", "vwe"]
-    columns = read_table(folder / "range.txt", names)
-    missing = []
-    figures = measure.range_figures(*(columns[name] for name in names), missing=missing)
-    for reason in missing:
-        print(f"range: not measured, {reason}", file=sys.stderr)
-    return figures
+    return leaving_out("range", measure.range_figures, read_table(folder / "range.txt", names), names)
 
 
 MEASUREMENTS = {"linearity": linearity, "step": step, "function": function, "noise": noise, "hold": hold,
@@ -134,7 +119,7 @@ def main(arguments):
 
     try:
         # A bad SIGNOFF_RANGE fails every post, not only those that scale with the range.
-        signoff_range()
+        measure.signoff_range()
         figures = MEASUREMENTS[name](Path(folder))
     except MeasurementError as error:
         print(f"{name}: {error}", file=sys.stderr)
