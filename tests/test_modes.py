@@ -172,7 +172,7 @@ def cut(columns, end):
     return {name: values[keep] for name, values in columns.items()}
 
 
-FULL_SCALE_FIGURES = {"release_full_scale_ms", "release_full_scale_positive_ms", "release_full_scale_negative_ms",
+FULL_SCALE_FIGURES = {"release_full_scale_ms", "release_full_scale_us", "release_full_scale_positive_ms", "release_full_scale_negative_ms",
                       "release_estimate_positive_ms", "release_estimate_negative_ms", "full_scale_current_positive_na",
                       "full_scale_current_negative_na"}
 
@@ -186,7 +186,7 @@ def test_hold_known_figures(overshoots, settles):
     assert list(figures) == ["powerup_mv", "we_deviation_mv", "overshoot_mv", "overshoot_positive_mv",
                              "overshoot_negative_mv", "excursion_mv", "excursion_positive_mv", "excursion_negative_mv",
                              "settle_ms", "settle_positive_ms", "settle_negative_ms", "release_full_scale_ms",
-                             "release_full_scale_positive_ms", "release_estimate_positive_ms",
+                             "release_full_scale_us", "release_full_scale_positive_ms", "release_estimate_positive_ms",
                              "full_scale_current_positive_na", "release_full_scale_negative_ms",
                              "release_estimate_negative_ms", "full_scale_current_negative_na"]
     assert figures == {
@@ -202,6 +202,7 @@ def test_hold_known_figures(overshoots, settles):
         "settle_positive_ms": pytest.approx(positive, rel=1e-3),
         "settle_negative_ms": pytest.approx(negative, rel=1e-3),
         "release_full_scale_ms": pytest.approx(arrival_expected(-0.2, 0.22), rel=1e-4),
+        "release_full_scale_us": pytest.approx(1e3 * arrival_expected(-0.2, 0.22), rel=1e-4),
         "release_full_scale_positive_ms": pytest.approx(arrival_expected(0.2, 0.3), rel=1e-4),
         "release_estimate_positive_ms": pytest.approx(estimate_expected(0.2, 300e-9), rel=1e-4),
         "full_scale_current_positive_na": pytest.approx(300.0, rel=1e-4),
@@ -220,6 +221,7 @@ def test_hold_known_values_by_hand():
     assert figures["release_full_scale_negative_ms"] == pytest.approx(2.303, abs=1e-3)
     assert figures["release_full_scale_positive_ms"] == pytest.approx(1.079, abs=1e-3)
     assert figures["release_full_scale_ms"] == pytest.approx(2.303, abs=1e-3)
+    assert figures["release_full_scale_us"] == pytest.approx(2303, abs=1)
     assert figures["release_estimate_negative_ms"] == pytest.approx(2.321, abs=1e-3)
     assert figures["release_estimate_positive_ms"] == pytest.approx(2.321, abs=1e-3)
 
@@ -350,7 +352,7 @@ def test_full_scale_release_that_never_arrives_is_left_out_with_its_reason(sign,
     # The worst is left out with the sign's own figures, so that its row fails.
     missing = []
     figures = modes.hold_figures(**hold_record(standard_runs(reaches=reaches)), missing=missing)
-    gone = {"release_full_scale_ms", f"release_full_scale_{sign}_ms", f"release_estimate_{sign}_ms",
+    gone = {"release_full_scale_ms", "release_full_scale_us", f"release_full_scale_{sign}_ms", f"release_estimate_{sign}_ms",
             f"full_scale_current_{sign}_na"}
     assert not gone & set(figures)
     assert FULL_SCALE_FIGURES - gone <= set(figures)

@@ -129,6 +129,7 @@ def test_hold(tmp_path):
         "settle_positive_ms": pytest.approx(positive, rel=1e-3),
         "settle_negative_ms": pytest.approx(negative, rel=1e-3),
         "release_full_scale_ms": pytest.approx(arrival_expected(-0.2, 0.22), rel=1e-4),
+        "release_full_scale_us": pytest.approx(1e3 * arrival_expected(-0.2, 0.22), rel=1e-4),
         "release_full_scale_positive_ms": pytest.approx(arrival_expected(0.2, 0.3), rel=1e-4),
         "release_estimate_positive_ms": pytest.approx(estimate_expected(0.2, 300e-9), rel=1e-4),
         "full_scale_current_positive_na": pytest.approx(300.0, rel=1e-4),
@@ -373,7 +374,7 @@ def test_hold_full_scale_release_that_never_arrives(tmp_path):
     result = post(tmp_path, "hold")
     values = figures(result)
     assert "never comes within 2 mV" in result.stderr
-    assert not {"release_full_scale_ms", "release_full_scale_negative_ms", "release_estimate_negative_ms",
+    assert not {"release_full_scale_ms", "release_full_scale_us", "release_full_scale_negative_ms", "release_estimate_negative_ms",
                 "full_scale_current_negative_na"} & set(values)
     assert {"powerup_mv", "overshoot_mv", "settle_ms", "excursion_mv", "release_full_scale_positive_ms"} <= set(values)
 

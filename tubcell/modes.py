@@ -280,6 +280,9 @@ def hold_figures(time, stop_time, hold, setpoint, isource, re, we, icell, out, v
                                   run, cdl, rct)
     if all(reading is not None for reading in readings.values()):
         figures["release_full_scale_ms"] = max(reading[0] for reading in readings.values())
+        # The same in us, for RANGE high, where the TIA drives ten times the current and the
+        # release at 300 nA takes tens of us.
+        figures["release_full_scale_us"] = 1e3 * figures["release_full_scale_ms"]
     for sign, reading in readings.items():
         if reading is not None:
             release, estimate, current = reading
