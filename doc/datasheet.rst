@@ -269,6 +269,34 @@ both output stages sink and source the full current, and the loop rows hold at 0
      - 0.0011 dB
      - 0.0004 dB
      - 0.0011 dB
+   * - cell potential error, \|mean\| + 3 sigma of 30 mismatch samples
+     - 1.42 mV
+     - 1.42 mV
+     - 1.39 mV
+   * - supply rejection at 100 Hz
+     - 67.2 dB
+     - 64.7 dB
+     - 69.5 dB
+   * - hold: potential through power-up and the release at 0 mV
+     - 10.3 mV
+     - 13.7 mV
+     - 6.5 mV
+   * - hold: overshoot after the release at +-200 mV
+     - 18.4 mV
+     - 15.8 mV
+     - 18.7 mV
+   * - hold: release at +-200 mV with I_WE at +-300 nA, to 2 mV
+     - 0.058 ms
+     - 0.061 ms
+     - 0.057 ms
+   * - sleep: potential
+     - 3.7 mV
+     - 7.6 mV
+     - 3.4 mV
+   * - sleep: supply current, IREF off
+     - 0.77 nA
+     - 0.14 nA
+     - 9.9 nA
 
 The supply current in range 2 is 9.52 uA at 1.2 V and 27 C (supply bench with RANGE high, sign-off
 run, extracted core), against 12 uA. The transimpedance is read from the
@@ -563,7 +591,9 @@ supply, the temperature and the case of rhigh and cap_cmim to the process corner
   the model's project rows are run at Rs of 1 and 10 kOhm. The locked model row runs at 10 kOhm.
 - The leakage row is run at set points of -200, 0 and +200 mV, with RANGE low.
 - The range-2 rows run with RANGE high at all three corners and both Rs, the loop rows at 0 and
-  +-3 uA; the range-2 supply row at typical alone. The range bench runs at all three corners and
+  +-3 uA; the range-2 supply row at typical alone, and the range-2 potential error with 30
+  mismatch samples at each corner. The hold, sleep and kick benches run with RANGE high on their
+  range-1 schedules, the kick's pulse ten times larger. The range bench runs at all three corners and
   both Rs.
 - Mismatch is drawn with fixed seeds at all three corners: 30 samples for the cell potential
   error and 10 for the readout error of the whole function.
@@ -580,8 +610,9 @@ Not run at all:
 - the noise, linearity, tia_ac, offset, supply, step, function, sleep, switches, psrr, leakage,
   range and model benches at any crossing, and any bench but the loop benches with RANGE high at a
   crossing
-- mismatch with RANGE high, the leakage bench with RANGE high, and the hold and sleep benches with
-  RANGE high
+- mismatch with RANGE high except the potential error's 30 samples, the leakage bench with RANGE
+  high, and the hold and sleep benches with a range-2 schedule (they run with RANGE high on their
+  range-1 schedule)
 - a cell with a double layer other than 1 nF, except the scratch run of the control loop with
   100 nF named under Operating range
 - the extracted core and mismatch at any crossing

@@ -101,6 +101,17 @@ gives every row with its source and run, the area, and the corners not run.
 | Range change at +-300 nA: cell potential | within +-20 mV | 15.9 mV | slow, Rs 1 kOhm | extracted core | sign-off run |
 | Range change at +-300 nA: readout within 1 % of the new full scale | at most 1 ms | 0.634 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
 | Range 2: model noise agreement | at most 0.2 dB | 0.0011 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
+| Range 2: cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.42 mV | slow | extracted core | sign-off run |
+| Range 2: whole circuit, cell potential error | at most 15 mV | 1.31 mV | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Range 2: supply rejection at 100 Hz | at least 60 dB | 64.7 dB | slow | extracted core | sign-off run |
+| Range 2: kick ratios, current pulse and set-point step | at most 0.1 | 0.00038 | typical, Rs 1 kOhm | extracted core | sign-off run |
+| Range 2: potential through power-up held and the release at 0 mV | at most 20 mV | 13.7 mV | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Range 2: cell current within 3 nA after the release at +-200 mV | at most 2 ms | 0.435 ms | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Range 2: overshoot past the set point after the release | at most 20 mV | 18.7 mV | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Range 2: release at +-200 mV with I_WE at +-300 nA, to 2 mV | at most 2 ms | 0.061 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
+| Range 2: excursion beyond 0 mV after the release | at most 20 mV | 0.14 mV | fast, Rs 1 kOhm | extracted core | sign-off run |
+| Range 2: potential through sleep, waking and the release | at most 20 mV | 7.6 mV | slow, Rs 1 kOhm | extracted core | sign-off run |
+| Range 2: supply current in sleep, IREF off | at most 20 nA | 9.9 nA | fast, Rs 1 kOhm | extracted core | sign-off run |
 | tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1146 Hz | slow | extracted layout | tia_core run |
 | tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
 | tia_core LVS (netgen) | match | 67 devices and 8 ports match | | drawn layout | tia_core run |
@@ -265,6 +276,12 @@ Design points, each with its attempts in doc/failures.rst:
 - Cf2's top plates sit on S7's middle node, which is at VWE in range 1, so that closing S7 moves
   no charge into WE. In range 1 Cf2 therefore loads OUT with 75 pF toward VWE through the tie, and
   the VWE pin carries OUT's AC current through it; the benches drive VWE through 10 kOhm.
+
+The range sink units change both output stages, so the rows that they move are held with RANGE
+high as well: the potential error with mismatch, the supply rejection, the kicks, and the hold and
+sleep modes. The hold and sleep benches keep their range-1 schedule, with the source on the WE
+lead. The release overshoot is the thinnest of them, 18.7 mV against 20 mV at fast with Rs of
+1 kOhm, where range 1 gives 5.8 mV; its cause in range 2 is not traced yet.
 
 RANGE may be switched in run. The range bench switches it both ways at +300 and -300 nA, with the
 source across the cell: the potential moves by at most 15.9 mV (slow, Rs 1 kOhm), always after a
