@@ -1,5 +1,13 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so two builds at once race there; each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells.")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
