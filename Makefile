@@ -31,12 +31,15 @@ sim: layout
 		signoff sim signoff/tubcell.toml $$bench --corner typical --samples 0 || exit 1; \
 	done
 
-# DRAWN CORE
+# DRAWN BLOCKS
+# Every script in layout/ but the shared primitives draws one block into build/gds/.
+BLOCKS := $(basename $(notdir $(filter-out layout/draw.py,$(wildcard layout/*.py))))
+
 layout: setup
-	$(PYTHON) layout/tia_core.py
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 rules: layout
-	$(PYTHON) tools/rules.py build/gds/tia_core.gds
+	@for block in $(BLOCKS); do $(PYTHON) tools/rules.py build/gds/$$block.gds || exit 1; done
 
 # TESTS AND SIGN-OFF
 test: setup
@@ -59,7 +62,7 @@ noise-breakdown: setup
 
 plots: layout
 	$(PYTHON) tools/plots.py
-	$(PYTHON) layout/tia_core.py --picture
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py --picture || exit 1; done
 
 # DATASHEET TABLE FROM THE LAST WHOLE SIGN-OFF RUN
 datasheet: setup
