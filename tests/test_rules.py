@@ -165,7 +165,9 @@ CASES = [
     ("M4.e", rules.METAL4, 1.0, 5.0, 0.3, 0.22),
     ("M5.e", rules.METAL5, 1.0, 5.0, 0.3, 0.22),
     ("M1.f", rules.METAL1, 12.0, 20.0, 0.8, 0.5),
+    ("M2.f", rules.METAL2, 12.0, 20.0, 0.8, 0.5),
     ("M3.f", rules.METAL3, 12.0, 20.0, 0.8, 0.5),
+    ("M4.f", rules.METAL4, 12.0, 20.0, 0.8, 0.5),
     ("M5.f", rules.METAL5, 12.0, 20.0, 0.8, 0.5),
     ("TM2.bR", rules.TOPMETAL2, 6.0, 60.0, 6.0, 4.0),
 ]
@@ -243,6 +245,24 @@ def test_wide_rule_needs_width_and_run(tmp_path, width, run, expected):
     else:
         assert expected in wide.line
         assert wide.passed
+
+
+@pytest.mark.parametrize("width, run, expected", [
+    (6.0, 60.0, 4.0),  # wider than 5 um over more than 50 um
+    (4.9, 60.0, "no TopMetal2 line wider than 5 um"),
+    (6.0, 49.0, "least >"),
+])
+def test_topmetal2_rule_needs_width_and_run(tmp_path, width, run, expected):
+    sketch = Sketch()
+    sketch.box(rules.TOPMETAL2, 0, 0, width, 70)
+    sketch.box(rules.TOPMETAL2, width + 4.0, 0, width + 8.0, run)
+    figure = spacing(sketch, tmp_path, "TM2.bR")
+    if isinstance(expected, float):
+        assert figure.value == pytest.approx(expected, abs=0.0005)
+        assert not figure.passed
+    else:
+        assert expected in figure.line
+        assert figure.passed
 
 
 def test_inductor_area_is_not_judged_on_topmetal2(tmp_path):
