@@ -5,7 +5,7 @@ The plan was reviewed once before design work by reviewers who had no part in it
 only the requirements and the plan. A second reading of the plan added one case (S1). The plan of
 the drawn core and the model was reviewed the same way before the layout and the model were built
 (L1 to L5), and the plan of the hold and sleep modes and of the whole drawn macro before either was
-built (M1 to M6; M1 and M5 concern the drawing of every block and are not built yet), and the
+built (M1 to M6), and the
 plan of the supply rejection and of the second current range before either was built (P1 to P7,
 of which P5 to P7 are lesser remarks). Each case
 below held for the plan, and the plan, the benches or the layout now carry its fix. No limit was
@@ -119,6 +119,18 @@ of the loop bench.
        against the transistors' at 0.1, 1, 10 and 100 Hz.
      - project rows model_control_share and model_density_0_1hz, _1hz, _10hz and _100hz, each at
        most 0.2 dB, at every corner and Rs of 1 and 10 kOhm
+   * - M1
+     - Once ctrl_ota is drawn and its layout key lands, every row simulates its extraction, so the
+       two circuit faults that patch cells/ctrl_ota.spice move no figure, and the bias bench's
+       probe of the tail device finds nothing in the renumbered extraction.
+     - serious
+     - Each fault patch changes the schematic and the layout script alike, a slip made in the
+       design that LVS still matches, and the fault rebuilds the layout before its row runs. The
+       bias bench reads ctrl_ota's tail and sink through the pins of a second ctrl_ota whose output
+       stage is held off, as it does for the TIA.
+     - faults miller_cap_to_ground (spec:control_phase_margin) and control_mirror_length
+       (spec:model_potential) on the extracted ctrl_ota; project rows bias_ratio and
+       bias_control_state (the second ctrl_ota's state within +-2 %)
    * - M2
      - The benches that open the top level (loop_control, loop_tia, leakage, bias) build the circuit
        from bias, ctrl_ota and tia_core by hand, so S2 inside the control loop, S4, S1's leakage and
@@ -151,6 +163,16 @@ of the loop bench.
        SLEEP high, IREF off; IREF on, SLEEP low, 2 ms, HOLD low. The sleep bench runs it twice,
        from power-up and from run.
      - project rows sleep_potential at every corner and both Rs, and sleep_current at typical
+   * - M5
+     - The bias block's mirror devices and cascodes were single 8 um fingers; in one row the copies'
+       centroids sit a finger pitch, about 9 um, from the reference's, against 0.5 um.
+     - serious
+     - Each device and each cascode is two 4 um units, placed CTRL R TIA TIA R CTRL with dummies
+       at the ends. Nothing in DRC or LVS sees matching, so a script of ours measures the distance
+       between the gate centroids of the halves of every input pair and PMOS mirror on the built
+       GDS, held to the extracted netlist.
+     - project row centroid_distance (at most 0.5 um) in the configurations of bias, ctrl_ota and
+       tia_core; fault pair_drawn_aabb (tia_core's pair drawn AABB)
    * - M6
      - In a scratch deck with ideal switches around the blocks, a release at -200 mV with ctrl_ota
        following VSET while held reaches -252 mV at the fast corner, because S2 puts the whole step on CE at once and

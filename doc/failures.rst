@@ -941,3 +941,12 @@ Bench source moved the range-1 figures
   solver found.
 - Fix: the benches keep their voltage command and drive the source through a VCCS placed just before
   the ammeter and the two copies; the range-1 figures are then the same as before to the last digit.
+
+Two layout builds at once
+-------------------------
+
+- Failure: two layout scripts run at the same time drew a broken via stack or stopped in the
+  kit's PCell code (one build of tia_core beside another).
+- Cause: the kit's PCell library writes its preprocessed modules under fixed names in the
+  temporary folder, so two builds read each other's half-written files.
+- Fix: layout/draw.py gives each build a temporary folder of its own before it loads the PCells.
