@@ -945,8 +945,9 @@ Bench source moved the range-1 figures
 Two layout builds at once
 -------------------------
 
-- Failure: two layout scripts run at the same time drew a broken via stack or stopped in the
-  kit's PCell code (one build of tia_core beside another).
-- Cause: the kit's PCell library writes its preprocessed modules under fixed names in the
-  temporary folder, so two builds read each other's half-written files.
-- Fix: layout/draw.py gives each build a temporary folder of its own before it loads the PCells.
+- Failure: two layout builds at once, as a fault's rebuild beside a working build, share the files
+  that the kit's PCell library writes in the temporary folder (via_stack_code_pre.py and the like),
+  so one build can load the other's half-written module.
+- Cause: the library names those files after the module alone.
+- Fix: layout/draw.py points the temporary folder at a fresh one of its own before it loads the
+  PCells, and removes it at exit.
