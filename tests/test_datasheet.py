@@ -61,10 +61,10 @@ def replace_line(path, old, new):
 def test_known_rows_render_to_known_lines():
     text = make(KNOWN)
     assert cells(text, "noise") == ["``noise``", "input noise, 0.1 to 100 Hz", "specification", "at most 30",
-                                    "14.294", "pA", "fast", "Rs 10 kOhm", "extracted core", "sign-off run", "met"]
+                                    "14.294", "pA", "fast", "Rs 10 kOhm", "extracted leaves", "sign-off run", "met"]
     assert cells(text, "readout_mismatch") == [
         "``readout_mismatch``", "readout error on every mismatch sample", "project", "at most 0.5", "0.011297",
-        "%", "slow", "mismatch sample 7 of 10", "extracted core", "sign-off run", "met"]
+        "%", "slow", "mismatch sample 7 of 10", "extracted leaves", "sign-off run", "met"]
     assert cells(text, "core_bandwidth") == [
         "``core_bandwidth``", "bandwidth of tia\\_core alone", "project", "at least 500", "1150.7", "Hz", "slow",
         "", "drawn layout", "tia_core run", "met"]
@@ -184,7 +184,7 @@ def test_no_pending_section_without_pending_rows(root):
 def test_source_for_each_kind():
     text = make(KNOWN)
     assert cells(text, "model_potential")[8] == "model"
-    assert cells(text, "noise")[8] == "extracted core"
+    assert cells(text, "noise")[8] == "extracted leaves"
     assert cells(text, "core_bandwidth")[8] == "drawn layout"
     assert cells(text, "drc")[8] == "drawn layout"
 
@@ -201,7 +201,7 @@ def test_source_is_schematic_without_a_drawn_core(root):
                                       "XDUT VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP TUBCELL"])
 def test_source_is_extracted_where_the_deck_holds_the_core(root, instance):
     (root / "benches" / "noise.spice").write_text(f"noise\n{instance}\n.end\n")
-    assert cells(make(root), "noise")[8] == "extracted core"
+    assert cells(make(root), "noise")[8] == "extracted leaves"
 
 
 @pytest.mark.parametrize("instance", ["xswitch VDD 0 RUN RUN VSET VWE RE WE CE DRIVE SENSE PLUS cell_switch",
@@ -211,7 +211,7 @@ def test_source_is_schematic_where_the_deck_holds_no_core(root, instance):
     (root / "benches" / "noise.spice").write_text(f"noise\n{instance}\n.end\n")
     text = make(root)
     assert cells(text, "noise")[8] == "schematic"
-    assert cells(text, "supply_current")[8] == "extracted core"
+    assert cells(text, "supply_current")[8] == "extracted leaves"
 
 
 def test_missing_deck_fails(root, capsys):
@@ -377,3 +377,28 @@ def test_table_without_rows_fails(root, capsys):
     path = table(root, "tia_core")
     path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
     fails(root, "no rows", capsys)
+
+
+# DRAWN LEAVES
+def test_bench_of_a_drawn_switch_reads_extracted(root):
+    path = root / "signoff" / "tubcell.toml"
+    path.write_text(path.read_text() + '\n[[cell]]\nname = "cell_switch"\nlayout = "build/gds/cell_switch.gds"\n')
+    (root / "benches" / "noise.spice").write_text(
+        "noise\nxswitch VDD 0 RUN RUN VSET VWE RE WE CE DRIVE SENSE PLUS cell_switch\n.end\n")
+    text = make(root)
+    assert cells(text, "noise")[8] == "extracted leaves"
+    assert "In the sign-off run the extracted leaves are cell_switch, tia_core; any other leaf" in text
+
+
+def test_known_table_names_its_extracted_leaves():
+    assert "In the sign-off run the extracted leaves are tia_core; any other leaf" in make(KNOWN)
+
+
+def test_every_block_configuration_needs_its_run(root, capsys):
+    shutil.copy(root / "signoff" / "tia_core.toml", root / "signoff" / "bias.toml")
+    fails(root, "bias", capsys)
+
+
+def test_missing_whole_circuit_configuration_fails(root, capsys):
+    (root / "signoff" / "tubcell.toml").unlink()
+    fails(root, "no tubcell.toml", capsys)
