@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import BUS_PITCH, Block, db, zone  # noqa: E402
+from draw import BUS_PITCH, GAP, Block, db, zone  # noqa: E402
 
 # SIZES (um)
 W_BIAS, L_BIAS = 2, 16
@@ -18,11 +18,12 @@ block = Block("tia_core")
 
 
 # FLOOR PLAN
-# Cf on the left with Rf beside it, a lane for the range switch, Cf2, then a channel of Metal3
-# trunks, then the OTA rows over Cc. The lane has trunks of its own beside Cf.
+# Cf on the left, a lane for the range switch and Rf, Cf2, then a channel of Metal3 trunks, then
+# one column of Cc under the OTA rows. The lane has trunks of its own beside Cf. Every port is a
+# trunk that ends on the lower edge, INN beside SUM, where the macro joins them.
 CF_SIDE = 3 * CF_PITCH + CF_UNIT
 CF2_WIDTH = 2 * CF_PITCH + CF_UNIT
-LOCAL_NETS = ["SUM", "f2", "tee", "range_bar", "RANGE", "INP", "VDD", "VSS"]
+LOCAL_NETS = ["SUM", "INN", "f2", "tee", "range_bar", "RANGE", "INP", "VDD", "VSS"]
 LOCAL = {net: round(CF_SIDE + 1.8 + TRUNK_PITCH * k, 3) for k, net in enumerate(LOCAL_NETS)}
 LANE = CF_SIDE + 1.8 + TRUNK_PITCH * len(LOCAL_NETS) + 1.0
 CF2_X = LANE + 8.5
@@ -38,17 +39,6 @@ for i in range(4):
         block.place("cmim", CF_PITCH * i, CF_PITCH * j, w=f"{CF_UNIT}u", l=f"{CF_UNIT}u")
 block.box("TopMetal1", 0.12, 0.12, CF_SIDE - 0.12, CF_SIDE - 0.12)
 block.label("TopMetal1", "SUM", CF_SIDE / 2, CF_SIDE / 2)
-
-# RF
-# Its left end goes up to TopMetal1 and into the Cf top plates, its right end to Metal5 and the bottom plates.
-sum_end, out_end = block.pins(*block.place("rhigh", -20, 10, w="1u", l="66.54u", b=9))
-sum_x, out_x = round(sum_end.center().x, 2), round(out_end.center().x, 2)
-block.box("Metal1", sum_end.left, 4.8, sum_end.right, sum_end.top)
-block.stack(sum_x, 5.0, "Metal1", "TopMetal1")
-block.box("TopMetal1", sum_x - 0.82, 4.18, 1.0, 5.82)
-block.box("Metal1", out_end.left, 8.3, out_end.right, out_end.top)
-block.stack(out_x, 8.5, "Metal1", "Metal5")
-block.box("Metal5", out_x - 0.3, 8.0, 0.0, 9.0)
 
 # CF2
 # Twelve units drawn as Cf's, top plates on tee. Cf's bottom plates reach them by the Metal5 strip to Cc.
@@ -80,6 +70,19 @@ block.box("Metal1", out_end.left, rf2_y - 1.2, out_end.right, out_end.top)
 block.stack(out_x, rf2_y - 1.0, "Metal1", "Metal5")
 block.box("Metal5", out_x - 0.31, rf2_y - 1.5, CF2_X, rf2_y - 0.5)
 
+# RF
+# Above Rf2; its left end goes up to TopMetal1 and into Cf's top plates, its right end to Metal5
+# and Cf2's bottom plates.
+rf_y = rf2_y + 45.0
+sum_end, out_end = block.pins(*block.place("rhigh", CF_SIDE + 2.5, rf_y, w="1u", l="66.54u", b=9))
+sum_x, out_x = round(sum_end.center().x, 2), round(out_end.center().x, 2)
+block.box("Metal1", sum_end.left, rf_y - 5.2, sum_end.right, sum_end.top)
+block.stack(sum_x, rf_y - 5.0, "Metal1", "TopMetal1")
+block.box("TopMetal1", CF_SIDE - 1.0, rf_y - 5.82, sum_x + 0.82, rf_y - 4.18)
+block.box("Metal1", out_end.left, rf_y - 1.7, out_end.right, out_end.top)
+block.stack(out_x, rf_y - 1.5, "Metal1", "Metal5")
+block.box("Metal5", out_x - 0.31, rf_y - 2.0, CF2_X, rf_y - 1.0)
+
 # SUM into Cf's top plates and tee into Cf2's on TopMetal1; the rest from the channel on Metal2.
 block.stack(LOCAL["SUM"], 20.0, "Metal3", "TopMetal1")
 block.box("TopMetal1", CF_SIDE - 1.0, 19.18, LOCAL["SUM"] + 0.82, 20.82)
@@ -87,7 +90,7 @@ block.join(LOCAL["SUM"], 20.0)
 block.stack(LOCAL["tee"], 30.0, "Metal3", "TopMetal1")
 block.box("TopMetal1", LOCAL["tee"] - 0.82, 29.18, CF2_X + 1.0, 30.82)
 block.join(LOCAL["tee"], 30.0)
-for k, net in enumerate(["RANGE", "INP", "VDD", "VSS"]):
+for k, net in enumerate(["RANGE", "INP", "VDD", "VSS", "INN"]):
     y = 2.0 + BUS_PITCH * k
     block.box("Metal2", LOCAL[net] - 0.3, y - 0.2, TRUNK[net] + 0.3, y + 0.2)
     for x in (LOCAL[net], TRUNK[net]):
@@ -127,38 +130,44 @@ block.stack(TRUNK["first_out"], -0.7, "Metal3", "TopMetal1")
 block.join(TRUNK["first_out"], -0.7)
 
 # OTA ROWS
-# Bias units: the diode in the middle, the three tail and thirteen sink units about it.
+# Bias units in three rows about the diode, the middle row one unit longer at each end, so that the
+# tail and sink units share the diode's centroid. The right half of a row is the mirror image of
+# the left.
 drain = {"S": "OUT", "T": "tail", "D": "IBIAS"}
-order = "SSSSTSSSDTSTSSSSS"
-bias = [(L_BIAS, None, "VSS", "VSS")]
-for k, unit in enumerate(order):
-    ends = ("VSS", drain[unit]) if k < len(order) // 2 else (drain[unit], "VSS")
-    bias.append((L_BIAS, "IBIAS", *ends))
-bias.append((L_BIAS, None, "VSS", "VSS"))
+UNIT_PITCH = L_BIAS + 0.68 + GAP
+bias_rows = []
+for shift, order in ((1, "STSSS"), (0, "SSSDSTS"), (1, "STSSS")):
+    fingers = [(L_BIAS, None, "VSS", "VSS")]
+    for k, unit in enumerate(order):
+        ends = ("VSS", drain[unit]) if k < len(order) // 2 else (drain[unit], "VSS")
+        fingers.append((L_BIAS, "IBIAS", *ends))
+    fingers.append((L_BIAS, None, "VSS", "VSS"))
+    bias_rows.append((COLUMN + shift * UNIT_PITCH, fingers))
 
 # Input pair in two rows, BAAB under ABBA, each unit a lower and an upper half on one gate, so
-# that each half keeps the pattern. The right half of a row is the mirror image of the left.
+# that each half keeps the pattern. The right half of a row is the mirror image of the left. The
+# dummies sit on VSS, off the tail.
 pair_net = {"A": ("INN", "middle_mirror", "mirror"), "B": ("INP", "middle", "first_out")}
 pair_rows = []
 for pattern in ("BAAB", "ABBA"):
-    fingers = [(L_LOWER, None, "tail", "tail")]
+    fingers = [(L_LOWER, None, "VSS", "VSS")]
     for k, unit in enumerate(pattern):
         gate, middle, drain_net = pair_net[unit]
         halves = [(L_LOWER, gate, "tail", middle), (L_UPPER, gate, middle, drain_net)]
         fingers += halves if k < 2 else [(l, g, right, left) for l, g, left, right in reversed(halves)]
-    fingers.append((L_LOWER, None, "tail", "tail"))
+    fingers.append((L_LOWER, None, "VSS", "VSS"))
     pair_rows.append(fingers)
 
-# Range units in two rows of fourteen above the bias row, between dummies; the second row ends in
-# the switch that joins them to OUT, two fingers of half its width.
+# Range units in three rows above the bias rows, between dummies; the last row ends in the switch
+# that joins them to OUT, two fingers of half its width.
 range_rows = []
-for k in range(2):
+for count in (10, 9, 9):
     fingers = [(L_BIAS, None, "VSS", "VSS")]
-    for j in range(14):
-        fingers.append((L_BIAS, "IBIAS", *(("VSS", "range_sink") if j < 7 else ("range_sink", "VSS"))))
+    for j in range(count):
+        fingers.append((L_BIAS, "IBIAS", *(("VSS", "range_sink") if j < count // 2 else ("range_sink", "VSS"))))
     fingers.append((L_BIAS, None, "VSS", "VSS"))
-    range_rows.append(fingers)
-range_rows[1] += [(L_SWITCH, "RANGE", "range_sink", "OUT"), (L_SWITCH, "RANGE", "OUT", "range_sink")]
+    range_rows.append((COLUMN, fingers))
+range_rows[-1][1].extend([(L_SWITCH, "RANGE", "range_sink", "OUT"), (L_SWITCH, "RANGE", "OUT", "range_sink")])
 
 # Mirror ABBA BAAB between dummies, the output PMOS beside it in the same well.
 mirror_net = {"A": "mirror", "B": "first_out"}
@@ -172,23 +181,23 @@ pmos.append((L_DRIVE, None, "VDD", "VDD"))
 
 # Substrate ties run under, between and over the NMOS rows, each within 20 um of every N+ area.
 tie_y = [63.0]
-below = ["VSS", "IBIAS", "tail", "OUT"]
-bias_y = tie_y[-1] + 2.0 + zone(len(below))
-left, right, upper = block.row("nmos", COLUMN, bias_y, W_BIAS, bias, ["IBIAS"], below, TRUNK)
-longest = right - left
-below = ["VSS", "range_sink", "OUT"]
-for fingers in range_rows:
-    tie_y.append(upper + 1.0)
-    range_y = upper + 3.0 + zone(len(below))
-    left, right, upper = block.row("nmos", COLUMN, range_y, W_BIAS, fingers, ["IBIAS", "RANGE"], below, TRUNK)
-    longest = max(longest, right - left)
-below = ["tail", "mirror", "first_out", "middle", "middle_mirror"]
-pair_y = []
+upper = tie_y[0] - 1.0
+longest = 0.0
+rows = [(bias_rows, ["IBIAS"], ["VSS", "IBIAS", "tail", "OUT"]),
+        (range_rows, ["IBIAS", "RANGE"], ["VSS", "range_sink", "OUT"])]
+for placed, above, below in rows:
+    for x, fingers in placed:
+        if upper + 1.0 > tie_y[-1]:
+            tie_y.append(upper + 1.0)
+        row_y = upper + 3.0 + zone(len(below))
+        left, right, upper = block.row("nmos", x, row_y, W_BIAS, fingers, above, below, TRUNK)
+        longest = max(longest, right - COLUMN)
+below = ["VSS", "tail", "mirror", "first_out", "middle", "middle_mirror"]
 for fingers in pair_rows:
     tie_y.append(upper + 1.0)
-    pair_y.append(upper + 3.0 + zone(len(below)))
-    left, right, upper = block.row("nmos", COLUMN, pair_y[-1], W_PAIR, fingers, ["INN", "INP"], below, TRUNK)
-    longest = max(longest, right - left)
+    pair_y = upper + 3.0 + zone(len(below))
+    left, right, upper = block.row("nmos", COLUMN, pair_y, W_PAIR, fingers, ["INN", "INP"], below, TRUNK)
+    longest = max(longest, right - COLUMN)
 tie_y.append(upper + 1.0)
 for y in tie_y:
     block.tap("ptap1", "VSS", COLUMN, y, round(longest, 1), TRUNK["VSS"])
@@ -200,19 +209,15 @@ block.box("pSD", left - 0.18, pmos_y - 0.3, right + 0.18, pmos_y + W_PMOS + 0.3)
 block.tap("ntap1", "VDD", COLUMN, upper + 0.8, round(right - left, 1), TRUNK["VDD"])
 block.box("NWell", left - 1.0, pmos_y - 1.0, right + 1.0, upper + 2.8)
 
-# BUSES AND TRUNKS
-# RANGE's trunk runs down to the block's lower edge for its port.
-edge = block.top.dbbox().bottom
-block.join(TRUNK["RANGE"], edge + 0.3)
-block.finish()
-
 # PORTS
-block.label("Metal2", "VSS", COLUMN + 1.0, bias_y - 1.2)
-block.label("Metal2", "OUT", COLUMN + 1.0, bias_y - 4.2)
-block.label("Metal2", "IBIAS", COLUMN + 8.0, bias_y + W_BIAS + 1.3)
-block.label("Metal2", "INN", COLUMN + 20.0, pair_y[1] + W_PAIR + 1.3)
-block.label("Metal2", "INP", COLUMN + 20.0, pair_y[1] + W_PAIR + 2.3)
-block.label("Metal2", "VDD", COLUMN + 1.0, pmos_y - 1.2)
-block.label("Metal3", "RANGE", TRUNK["RANGE"], edge + 0.3)
+# Each port's trunk runs down to the block's lower edge and is labelled there.
+edge = block.top.dbbox().bottom
+ports = {"SUM": LOCAL["SUM"], "INN": LOCAL["INN"]}
+ports.update({net: TRUNK[net] for net in ("OUT", "VSS", "VDD", "IBIAS", "INP", "RANGE")})
+for net, x in ports.items():
+    block.join(x, edge + 0.3)
+block.finish()
+for net, x in ports.items():
+    block.label("Metal3", net, x, edge + 0.3)
 
 block.picture(block.write(), 800, 280)
