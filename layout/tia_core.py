@@ -180,15 +180,14 @@ for k in range(8):
 pmos.append((L_DRIVE, None, "VDD", "VDD"))
 
 # Substrate ties run under, between and over the NMOS rows, each within 20 um of every N+ area.
-tie_y = [63.0]
-upper = tie_y[0] - 1.0
+tie_y = []
+upper = 62.0
 longest = 0.0
 rows = [(bias_rows, ["IBIAS"], ["VSS", "IBIAS", "tail", "OUT"]),
         (range_rows, ["IBIAS", "RANGE"], ["VSS", "range_sink", "OUT"])]
 for placed, above, below in rows:
     for x, fingers in placed:
-        if upper + 1.0 > tie_y[-1]:
-            tie_y.append(upper + 1.0)
+        tie_y.append(upper + 1.0)
         row_y = upper + 3.0 + zone(len(below))
         left, right, upper = block.row("nmos", x, row_y, W_BIAS, fingers, above, below, TRUNK)
         longest = max(longest, right - COLUMN)
