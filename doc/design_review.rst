@@ -126,11 +126,11 @@ of the loop bench.
      - serious
      - Each fault patch changes the schematic and the layout script alike, a slip made in the
        design that LVS still matches, and the fault rebuilds the layout before its row runs. The
-       bias bench reads ctrl_ota's tail and sink through the pins of a second ctrl_ota whose output
-       stage is held off, as it does for the TIA.
+       bias bench reads ctrl_ota's tail through the supply pin of a second ctrl_ota whose output is
+       held at VDDA, so that its drive carries nothing, and the sink from the first one's supply
+       less that tail and its CE current, all through pins, as it does for the TIA.
      - faults miller_cap_to_ground (spec:control_phase_margin) and control_mirror_length
-       (spec:model_potential) on the extracted ctrl_ota; project rows bias_ratio and
-       bias_control_state (the second ctrl_ota's state within +-2 %)
+       (spec:model_potential) on the extracted ctrl_ota; project row bias_ratio
    * - M2
      - The benches that open the top level (loop_control, loop_tia, leakage, bias) build the circuit
        from bias, ctrl_ota and tia_core by hand, so S2 inside the control loop, S4, S1's leakage and

@@ -951,3 +951,15 @@ Two layout builds at once
 - Cause: the library names those files after the module alone.
 - Fix: layout/draw.py points the temporary folder at a fresh one of its own before it loads the
   PCells, and removes it at exit.
+
+Control OTA's tail read through a leaking drive
+-----------------------------------------------
+
+- Failure: with ctrl_ota's tail read from the supply pin of a second ctrl_ota whose output was held
+  at 0.55 V, the tail ratio read 1.36 and bias_ratio 36.2 % at fast against 30 % (bias bench, signoff
+  sim, schematic and extracted alike).
+- Cause: that instance's drive, 40/0.42 um with Vsg = 0, leaked about 6 nA from VDD into its output,
+  a fifth of the 28 nA tail.
+- Fix: the second instance's output is held at VDDA, so the drive has no voltage across it; the
+  ratio reads 1.1355 and bias_ratio 14.97 % at fast, the figure of the former probe of the tail
+  device.
