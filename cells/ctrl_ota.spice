@@ -91,9 +91,4 @@ xcompensation4 middle OUT cap_cmim w=73u l=73u ; unit
 xcompensation5 middle OUT cap_cmim w=73u l=73u ; unit
 xcompensation6 middle OUT cap_cmim w=73u l=73u ; unit
 
-* WIRE LOADS
-xwire_out OUT VSS cparasitic c=300f ; CE route and the Cc bottom plates
-xwire_middle middle VSS cparasitic c=30f ; route between the pair's interleaved halves, Cc top plates
-xwire_middle_mirror middle_mirror VSS cparasitic c=30f ; route between the pair's interleaved halves
-xwire_first first VSS cparasitic c=20f ; xdrive gate
 .ends ctrl_ota
