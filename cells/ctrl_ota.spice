@@ -1,5 +1,8 @@
 .subckt ctrl_ota VDD VSS INP INN OUT IBIAS RANGE
 
+* Every device is drawn in single fingers, each with both strips of its own; the junction areas
+* are those of the drawing.
+
 * LOCAL BIAS
 * Every NMOS current source is a repeated instance of the diode's unit, so that each copy
 * draws its own mismatch and sits at the diode's current density at every corner.
@@ -12,21 +15,21 @@ xdiode4 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.
 xtail tail IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one unit, 25 nA, kept for the pair's noise; Cc is sized to it instead
 * Each pair device is split in two halves on one gate, so that Cc returns to the middle node of the
 * output side, which does not follow VDD as first does (indirect compensation).
-xinn_lower middle_mirror INN tail VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; 24/18 um in all at 0.5 nA/um, gm/ID 32 /V (gm/ID tables), three times the area of a 24/6 um pair for offset and 1/f
-xinn_upper mirror INN middle_mirror VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; upper half long, so that its gain holds the middle node still while first follows VDD
-xinp_lower middle INP tail VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; matched to xinn_lower
-xinp_upper first INP middle VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; matched to xinn_upper, passes half of Cc's current to first
+xinn_lower middle_mirror INN tail VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=8.16p ps=49.36u pd=49.36u ; 24/18 um in all at 0.5 nA/um, gm/ID 32 /V (gm/ID tables), three times the area of a 24/6 um pair for offset and 1/f
+xinn_upper mirror INN middle_mirror VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=8.16p ps=49.36u pd=49.36u ; upper half long, so that its gain holds the middle node still while first follows VDD
+xinp_lower middle INP tail VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=8.16p ps=49.36u pd=49.36u ; matched to xinn_lower
+xinp_upper first INP middle VSS sg13_lv_nmos w=24u l=9u ng=2 as=8.16p ad=8.16p ps=49.36u pd=49.36u ; matched to xinn_upper, passes half of Cc's current to first
 
 * MIRROR
-xload_diode mirror mirror VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; largest 1/f source, PMOS flicker 23 uV um/rtHz (gm/ID tables), sized by area
-xload first mirror VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matched to xload_diode
+xload_diode mirror mirror VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; largest 1/f source, PMOS flicker 23 uV um/rtHz (gm/ID tables), sized by area
+xload first mirror VDD VDD sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; matched to xload_diode
 
 * OUTPUT STAGE
 * Above gm/Cc of the middle node CE looks inductive to the cell, L = C(first) / (gm6 gm_middle), and
 * with Cdl this notches the TIA loop and adds 0 dB crossings. xdrive is drawn at 40/0.42 um, a twentieth
 * of the 192/2 um gate, to cut its load on first and so the inductance; shorter still, its output
 * conductance costs supply rejection.
-xdrive OUT first VDD VDD sg13_lv_pmos w=40u l=0.42u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; w/l 96 matches the mirror current density at 1.2 uA, length as above
+xdrive OUT first VDD VDD sg13_lv_pmos w=40u l=0.42u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u ; w/l 96 matches the mirror current density at 1.2 uA, length as above
 * 42 diode units, 1.2 uA, gm6 near 30 uS against the 1 nF cell
 xsink1 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsink2 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -74,8 +77,8 @@ xsink42 OUT IBIAS VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68
 * SECOND RANGE SINK
 * In range 2 CE sinks up to 3 uA for a negative cell current, so RANGE switches in 112 more
 * diode units, drawn as fingers of the unit.
-xsink_range range_sink IBIAS VSS VSS sg13_lv_nmos w=112u l=16u ng=112 as=21.58p ad=21.28p ps=157.16u pd=154.56u ; 2.8 uA drawn; at slow 3.1 uA, 4.3 uA in all against 3 uA
-xsink_switch OUT RANGE range_sink VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a few mV at 2.8 uA
+xsink_range range_sink IBIAS VSS VSS sg13_lv_nmos w=112u l=16u ng=112 as=38.08p ad=38.08p ps=300.16u pd=300.16u ; 2.8 uA drawn; at slow 3.1 uA, 4.3 uA in all against 3 uA
+xsink_switch OUT RANGE range_sink VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=10.72u pd=10.72u ; a few mV at 2.8 uA
 
 * COMPENSATION
 * Miller procedure (B. Rani and J. K. Dhanoa, "Designing of MOS Transistors in Two Stage OTA with
