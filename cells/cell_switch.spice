@@ -62,8 +62,4 @@ xs6_p VSET run_b PLUS VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * output edge through Cf at the wake.
 xs8_n WE hold_gate VWE VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds WE within a few mV of VWE against Rf in sleep; in run it has only the TIA's offset across, so its channel neither leaks nor adds noise
 xs8_p WE hold_b VWE VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to the NMOS
-
-* WIRE LOADS
-XWCE CE VSS cparasitic c=100f ; CE route to the pin
-XWDRIVE DRIVE VSS cparasitic c=50f ; from ctrl_ota's output
 .ends cell_switch

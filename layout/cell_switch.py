@@ -1,0 +1,103 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Block, zone  # noqa: E402
+
+# SIZES (um)
+L_SWITCH, L_LOGIC_PMOS = 0.13, 0.5
+W_LOGIC_NMOS, W_LOGIC_PMOS, W_SMALL = 0.5, 1, 2
+TRUNK_PITCH = 1.2
+STRIP = 32.0            # tie strips span the widest row
+
+block = Block("cell_switch")
+
+# FLOOR PLAN
+# A channel of Metal3 trunks on the left. Beside it, from the bottom: the NMOS halves of S2, S1
+# and S8, the small NMOS switches, the logic NMOS; then in one NWell the logic PMOS, the small PMOS
+# switches and the PMOS halves of S8, S1 and S2. Tie strips run between the rows.
+PORTS = ["VDD", "VSS", "HOLD", "SLEEP", "VSET", "VWE", "RE", "WE", "CE", "DRIVE", "SENSE", "PLUS"]
+LOGIC = ["run_request", "request_series", "hold_request", "run_raw", "run_series", "hold_raw", "hold_series",
+         "run_b", "run_gate", "hold_b", "hold_gate"]
+TRUNK = {net: round(1.0 + TRUNK_PITCH * k, 3) for k, net in enumerate(PORTS + LOGIC)}
+COLUMN = 1.0 + TRUNK_PITCH * len(TRUNK) + 1.0
+
+# LOGIC
+# Wider logic devices are drawn as parallel fingers of the narrowest one, so that each row has one
+# width; LVS merges them.
+LOGIC_NMOS = [("HOLD", "run_request"), ("SLEEP", "run_request"), ("run_request", "hold_request"),
+              ("hold_request", "run_raw"), ("hold_gate", "run_raw"), ("run_request", "hold_raw"),
+              ("run_gate", "hold_raw"), ("run_raw", "run_b"), ("run_raw", "run_b"), ("run_b", "run_gate"),
+              ("run_b", "run_gate"), ("hold_raw", "hold_b"), ("hold_b", "hold_gate")]
+LOGIC_PMOS = [("HOLD", "VDD", "request_series")] * 2 + [("SLEEP", "request_series", "run_request")] * 2 \
+    + [("run_request", "VDD", "hold_request")] \
+    + [("hold_request", "VDD", "run_series")] * 2 + [("hold_gate", "run_series", "run_raw")] * 2 \
+    + [("run_request", "VDD", "hold_series")] * 2 + [("run_gate", "hold_series", "hold_raw")] * 2 \
+    + [("run_raw", "VDD", "run_b")] * 2 + [("run_b", "VDD", "run_gate")] * 2 \
+    + [("hold_raw", "VDD", "hold_b")] + [("hold_b", "VDD", "hold_gate")]
+GATES = ["HOLD", "SLEEP", "run_request", "hold_request", "hold_gate", "run_gate", "run_raw", "run_b",
+         "hold_raw", "hold_b"]
+
+# SMALL SWITCHES
+# S3, S4, S5 and S6, one finger each. S4 has RE on one small diffusion.
+SMALL = [("hold", "DRIVE", "SENSE"), ("run", "RE", "SENSE"), ("hold", "VWE", "PLUS"), ("run", "VSET", "PLUS")]
+SMALL_BELOW = ["DRIVE", "SENSE", "RE", "VWE", "PLUS", "VSET"]
+NMOS_GATE = {"hold": "hold_gate", "run": "run_gate"}
+PMOS_GATE = {"hold": "hold_b", "run": "run_b"}
+
+# BIG SWITCHES
+# (phase, finger width, fingers, outer, inner). S1 has WE on its two inner diffusions and RE on
+# the three others; S2 has CE outside and DRIVE inside.
+BIG = [("run", 10, 18, "CE", "DRIVE"), ("hold", 8, 4, "RE", "WE"), ("hold", 4, 1, "VWE", "WE")]
+
+
+def big(kind, y, phase, w, fingers, outer, inner):
+    gate = (NMOS_GATE if kind == "nmos" else PMOS_GATE)[phase]
+    tie = "VSS" if kind == "nmos" else "VDD"
+    return block.device(kind, COLUMN, y, w, L_SWITCH, fingers, gate, outer, inner, tie, TRUNK)
+
+
+# NMOS
+y = 0.0
+block.tap("ptap1", "VSS", COLUMN, y, STRIP, TRUNK["VSS"])
+upper = y + 1.0
+for switch in BIG:
+    upper = big("nmos", upper + 1.0 + zone(3), *switch)
+small = [(L_SWITCH, NMOS_GATE[phase], left, right) for phase, left, right in SMALL]
+small_y = upper + 1.0 + zone(len(SMALL_BELOW))
+left, right, upper = block.row("nmos", COLUMN, small_y, W_SMALL, small, ["hold_gate", "run_gate"], SMALL_BELOW, TRUNK)
+block.tap("ptap1", "VSS", COLUMN, upper + 1.0, STRIP, TRUNK["VSS"])
+below = ["VSS", "run_request", "hold_request", "run_raw", "hold_raw", "run_b", "run_gate", "hold_b", "hold_gate"]
+logic = [(L_SWITCH, gate, "VSS", drain) for gate, drain in LOGIC_NMOS]
+logic_y = upper + 3.0 + zone(len(below))
+left, right, upper = block.row("nmos", COLUMN, logic_y, W_LOGIC_NMOS, logic, GATES, below, TRUNK)
+block.tap("ptap1", "VSS", COLUMN, upper + 1.0, STRIP, TRUNK["VSS"])
+
+# PMOS
+well_bottom = upper + 3.0
+block.tap("ntap1", "VDD", COLUMN, well_bottom + 1.0, STRIP, TRUNK["VDD"])
+below = ["VDD", "request_series", "run_request", "hold_request", "run_series", "run_raw", "hold_series", "hold_raw",
+         "run_b", "run_gate", "hold_b", "hold_gate"]
+logic = [(L_LOGIC_PMOS, gate, source, drain) for gate, source, drain in LOGIC_PMOS]
+logic_y = well_bottom + 3.0 + zone(len(below))
+left, right, upper = block.row("pmos", COLUMN, logic_y, W_LOGIC_PMOS, logic, GATES, below, TRUNK)
+block.box("pSD", left - 0.18, logic_y - 0.3, right + 0.18, logic_y + W_LOGIC_PMOS + 0.3)
+small = [(L_SWITCH, PMOS_GATE[phase], left, right) for phase, left, right in SMALL]
+small_y = upper + 1.0 + zone(len(SMALL_BELOW))
+left, right, upper = block.row("pmos", COLUMN, small_y, W_SMALL, small, ["hold_b", "run_b"], SMALL_BELOW, TRUNK)
+block.box("pSD", left - 0.18, small_y - 0.3, right + 0.18, small_y + W_SMALL + 0.3)
+for switch in reversed(BIG):
+    upper = big("pmos", upper + 1.0 + zone(3), *switch)
+block.tap("ntap1", "VDD", COLUMN, upper + 0.8, STRIP, TRUNK["VDD"])
+block.box("NWell", COLUMN - 1.0, well_bottom, COLUMN + STRIP + 1.0, upper + 2.8)
+
+# PORTS
+# Each port is labelled on its trunk, at one of its bus vias.
+for net in PORTS:
+    points = [bus for x, bus in block.buses if x == TRUNK[net]] + block.trunk_points.get(TRUNK[net], [])
+    block.label("Metal3", net, TRUNK[net], min(points))
+
+# BUSES AND TRUNKS
+block.finish()
+
+block.picture(block.write(), 300, 600)
