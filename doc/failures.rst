@@ -941,3 +941,13 @@ Bench source moved the range-1 figures
   solver found.
 - Fix: the benches keep their voltage command and drive the source through a VCCS placed just before
   the ammeter and the two copies; the range-1 figures are then the same as before to the last digit.
+
+Two layout builds at once
+-------------------------
+
+- Failure: two layout builds at once, as a fault's rebuild beside a working build, share the files
+  that the kit's PCell library writes in the temporary folder (via_stack_code_pre.py and the like),
+  so one build can load the other's half-written module.
+- Cause: the library names those files after the module alone.
+- Fix: layout/draw.py points the temporary folder at a fresh one of its own before it loads the
+  PCells, and removes it at exit.
