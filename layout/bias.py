@@ -62,12 +62,15 @@ for y in (well_tie_y, upper + 0.8):
 block.box("NWell", left - 1.0, well_bottom, right + 1.0, upper + 2.8)
 
 # BUSES AND TRUNKS
+# Every port's trunk runs down to the block's lower edge, where it is labelled.
+edge = block.top.dbbox().bottom
+PORTS = ["VDD", "VSS", "IREF", "IB_CTRL", "IB_TIA"]
+for net in PORTS:
+    block.join(TRUNK[net], edge + 0.3)
 block.finish()
 
 # PORTS
-block.label("Metal1", "VSS", COLUMN + 0.2, tie_y + 0.5)
-block.label("Metal2", "VDD", COLUMN + 1.0, mirror_y - 1.2)
-for k, net in enumerate(["IREF", "IB_CTRL", "IB_TIA"]):
-    block.label("Metal2", net, cascode_x + 0.5, cascode_y - 1.2 - (3 + k))
+for net in PORTS:
+    block.label("Metal3", net, TRUNK[net], edge + 0.3)
 
 block.picture(block.write(), 400, 300)

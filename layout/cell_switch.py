@@ -91,13 +91,15 @@ for switch in reversed(BIG):
 block.tap("ntap1", "VDD", COLUMN, upper + 0.8, STRIP, TRUNK["VDD"])
 block.box("NWell", COLUMN - 1.0, well_bottom, COLUMN + STRIP + 1.0, upper + 2.8)
 
-# PORTS
-# Each port is labelled on its trunk, at one of its bus vias.
-for net in PORTS:
-    points = [bus for x, bus in block.buses if x == TRUNK[net]] + block.trunk_points.get(TRUNK[net], [])
-    block.label("Metal3", net, TRUNK[net], min(points))
-
 # BUSES AND TRUNKS
+# Every port's trunk runs down to the block's lower edge, where it is labelled.
+edge = block.top.dbbox().bottom
+for net in PORTS:
+    block.join(TRUNK[net], edge + 0.3)
 block.finish()
+
+# PORTS
+for net in PORTS:
+    block.label("Metal3", net, TRUNK[net], edge + 0.3)
 
 block.picture(block.write(), 300, 600)
