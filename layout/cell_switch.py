@@ -13,13 +13,16 @@ STRIP = 32.0            # tie strips span the widest row
 block = Block("cell_switch")
 
 # FLOOR PLAN
-# A channel of Metal3 trunks on the left. Beside it, from the bottom: the NMOS halves of S2, S1
-# and S8, the small NMOS switches, the logic NMOS; then in one NWell the logic PMOS, the small PMOS
-# switches and the PMOS halves of S8, S1 and S2. Tie strips run between the rows.
+# A channel of Metal3 trunks on the left. Beside it, from the bottom: S2's halves next to each
+# other and to the ports, since S2 sits in series with Rs; the NMOS halves of S1 and S8, the small
+# NMOS switches, the logic NMOS; then in one NWell the logic PMOS, the small PMOS switches and the
+# PMOS halves of S8 and S1. Tie strips run between the rows.
 PORTS = ["VDD", "VSS", "HOLD", "SLEEP", "VSET", "VWE", "RE", "WE", "CE", "DRIVE", "SENSE", "PLUS"]
 LOGIC = ["run_request", "request_series", "hold_request", "run_raw", "run_series", "hold_raw", "hold_series",
          "run_b", "run_gate", "hold_b", "hold_gate"]
-TRUNK = {net: round(1.0 + TRUNK_PITCH * k, 3) for k, net in enumerate(PORTS + LOGIC)}
+# CE and DRIVE take the trunks next to the devices, which keeps S2's buses short.
+CHANNEL = [net for net in PORTS + LOGIC if net not in ("CE", "DRIVE")] + ["CE", "DRIVE"]
+TRUNK = {net: round(1.0 + TRUNK_PITCH * k, 3) for k, net in enumerate(CHANNEL)}
 COLUMN = 1.0 + TRUNK_PITCH * len(TRUNK) + 1.0
 
 # LOGIC
@@ -57,11 +60,15 @@ def big(kind, y, phase, w, fingers, outer, inner):
     return block.device(kind, COLUMN, y, w, L_SWITCH, fingers, gate, outer, inner, tie, TRUNK)
 
 
-# NMOS
+# S2
 y = 0.0
 block.tap("ptap1", "VSS", COLUMN, y, STRIP, TRUNK["VSS"])
-upper = y + 1.0
-for switch in BIG:
+upper = big("pmos", y + 2.0 + zone(3), *BIG[0])
+upper = big("nmos", upper + 4.0 + zone(3), *BIG[0])
+s2_top = upper
+
+# NMOS
+for switch in BIG[1:]:
     upper = big("nmos", upper + 1.0 + zone(3), *switch)
 small = [(L_SWITCH, NMOS_GATE[phase], left, right) for phase, left, right in SMALL]
 small_y = upper + 1.0 + zone(len(SMALL_BELOW))
@@ -86,10 +93,22 @@ small = [(L_SWITCH, PMOS_GATE[phase], left, right) for phase, left, right in SMA
 small_y = upper + 1.0 + zone(len(SMALL_BELOW))
 left, right, upper = block.row("pmos", COLUMN, small_y, W_SMALL, small, ["hold_b", "run_b"], SMALL_BELOW, TRUNK)
 block.box("pSD", left - 0.18, small_y - 0.3, right + 0.18, small_y + W_SMALL + 0.3)
-for switch in reversed(BIG):
+for switch in reversed(BIG[1:]):
     upper = big("pmos", upper + 1.0 + zone(3), *switch)
 block.tap("ntap1", "VDD", COLUMN, upper + 0.8, STRIP, TRUNK["VDD"])
 block.box("NWell", COLUMN - 1.0, well_bottom, COLUMN + STRIP + 1.0, upper + 2.8)
+
+# S2'S JUNCTIONS
+# Each of S2's buses meets its trunk through three Via2 cuts in a row instead of one, since one cut
+# is 9 Ohm in the kit's extraction.
+for net in ("CE", "DRIVE"):
+    x = TRUNK[net]
+    for trunk_x, y in list(block.buses):
+        if trunk_x == x and y < s2_top:
+            block.box("Metal2", x - 0.62, y - 0.2, x + 0.62, y + 0.2)
+            block.box("Metal3", x - 0.62, y - 0.2, x + 0.62, y + 0.2)
+            for offset in (-0.41, 0.41):
+                block.square("Via2", x + offset, y, 0.19)
 
 # BUSES AND TRUNKS
 # Every port's trunk runs down to the block's lower edge, where it is labelled.
