@@ -38,8 +38,15 @@ BLOCKS := $(basename $(notdir $(filter-out layout/draw.py,$(wildcard layout/*.py
 layout: setup
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
+# bias and the header hold PMOS alone, so LU.b has no N+ area to measure there.
+PMOS_ONLY := bias supply_switch
+
 rules: layout
-	@for block in $(BLOCKS); do $(PYTHON) tools/rules.py build/gds/$$block.gds || exit 1; done
+	@for block in $(BLOCKS); do \
+		option=; case " $(PMOS_ONLY) " in *" $$block "*) option=--pmos-only;; esac; \
+		echo "== rules $$block"; \
+		$(PYTHON) tools/rules.py build/gds/$$block.gds $$option || exit 1; \
+	done
 
 # TESTS AND SIGN-OFF
 test: setup

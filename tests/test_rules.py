@@ -146,6 +146,25 @@ def test_no_nplus_cannot_run(tmp_path):
         latchup(sketch, tmp_path)
 
 
+def test_pmos_only_block_without_nplus_passes(tmp_path):
+    sketch = Sketch()
+    sketch.tie(0, 0, 1, 1)
+    layout, cell = rules.load(sketch.write(tmp_path / "case.gds"))
+    figure = rules.latchup(layout, cell, pmos_only=True)
+    assert figure.passed
+    assert "no N+ area outside a well" in figure.line
+
+
+def test_pmos_only_block_with_nplus_fails(tmp_path):
+    sketch = Sketch()
+    sketch.tie(-1, -5, 0, 5)
+    sketch.nplus(3, -1, 4, 1)
+    layout, cell = rules.load(sketch.write(tmp_path / "case.gds"))
+    figure = rules.latchup(layout, cell, pmos_only=True)
+    assert not figure.passed
+    assert figure.place == pytest.approx((3.5, 0.0), abs=0.01)
+
+
 # SPACING BESIDE WIDE LINES
 @pytest.mark.parametrize("gap, passed", [(0.2, False), (0.25, True)])
 def test_wide_metal1_neighbour(tmp_path, gap, passed):

@@ -124,7 +124,7 @@ def where(place):
 
 
 # DISTANCE TO SUBSTRATE TIES
-def latchup(layout, cell):
+def latchup(layout, cell, pmos_only=False):
     activ = shapes(layout, cell, ACTIV)
     psd = shapes(layout, cell, PSD)
 
@@ -136,8 +136,19 @@ def latchup(layout, cell):
     # VSS; the kit's deck takes any P+ Activ in PWell.
     ties = ((activ & psd) & pwell).merged().overlapping(shapes(layout, cell, CONT))
 
+    # A block of PMOS alone has no N+ area to tie; that must be said, so that a layout that has
+    # lost its NMOS does not pass unseen, and is then held to it.
+    if pmos_only:
+        if nplus.is_empty():
+            return Figure("LU.b", LATCHUP_LIMIT,
+                          line=f"LU.b    no N+ area outside a well, as in a block of PMOS alone  "
+                               f"limit {LATCHUP_LIMIT:g} um")
+        place = point_um(layout, nplus.bbox().center())
+        return Figure("LU.b", LATCHUP_LIMIT, place=place, passed=False,
+                      line=f"LU.b    N+ area outside a well in a block of PMOS alone  at {where(place)}")
     if nplus.is_empty():
-        raise RuleError(f"no N+ area outside a well in {cell.name}, so LU.b has nothing to measure")
+        raise RuleError(f"no N+ area outside a well in {cell.name}, so LU.b has nothing to measure "
+                        "(give --pmos-only for a block of PMOS alone)")
     if ties.is_empty():
         place = point_um(layout, nplus.bbox().center())
         return Figure("LU.b", LATCHUP_LIMIT, place=place, passed=False,
@@ -212,19 +223,20 @@ def wide_spacing(layout, cell, rule):
                   f"{name}least {least:.3f} um  {limit}  margin {margin:.3f} um  at {where(place)}")
 
 
-def measure(path, cell_name=None):
+def measure(path, cell_name=None, pmos_only=False):
     layout, cell = load(path, cell_name)
-    return [latchup(layout, cell)] + [wide_spacing(layout, cell, rule) for rule in SPACING_RULES]
+    return [latchup(layout, cell, pmos_only)] + [wide_spacing(layout, cell, rule) for rule in SPACING_RULES]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and the spacing beside wide metal.")
     parser.add_argument("gds", nargs="?", default=str(DEFAULT_GDS))
     parser.add_argument("--cell", help="top cell (found automatically when there is one)")
+    parser.add_argument("--pmos-only", action="store_true", help="a block of PMOS alone, with no N+ area to tie")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = measure(arguments.gds, arguments.cell)
+        figures = measure(arguments.gds, arguments.cell, arguments.pmos_only)
     except RuleError as error:
         print(f"rules: cannot run: {error}", file=sys.stderr)
         return 2
