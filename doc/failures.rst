@@ -963,3 +963,43 @@ Control OTA's tail read through a leaking drive
 - Fix: the second instance's output is held at VDDA, so the drive has no voltage across it; the
   ratio reads 1.1355 and bias_ratio 14.97 % at fast, the figure of the former probe of the tail
   device.
+
+Fault patches lost with the drawing primitives
+----------------------------------------------
+
+- Failure: once tia_core.py's primitives moved into layout/draw.py, the trunk fault's patch no
+  longer applied, since its context named constants that had moved, and the range-switch fault's
+  layout part applied only 157 lines away from its place.
+- Cause: a layout fault is a patch to the script, so it follows every edit of that script.
+- Fix: each layout fault was written again against the redrawn script and checked to apply before
+  its commit; a fault whose patch does not apply fails its run.
+
+Notch on the joined plate of Cc
+-------------------------------
+
+- Failure: ctrl_ota's six Cc units joined by a TopMetal1 plate inset by 0.02 um, as tia_core's are,
+  gave six TM1.b errors (kit DRC of the ctrl_ota run while drawing).
+- Cause: the cmim PCell's TopMetal1 plate reaches 0.04 um beyond the MIM, so the inset joining
+  plate left 0.06 um notches at the gaps between units along the array's outer edge.
+- Fix: the joining plate is drawn flush with the units' own plates, 0.04 um beyond the MIM.
+
+Bias block's mirror row beyond its well tie
+-------------------------------------------
+
+- Failure: with one ntap strip above the cascode row, the kit's LU.a flagged eight places of the
+  mirror row's P+ (kit DRC of the bias run while drawing).
+- Cause: the mirror row's P+ sat about 20 um from the only tie of its well.
+- Fix: a second ntap strip under the mirror row, inside the same well.
+
+S2's wiring resistance
+----------------------
+
+- Failure: with S2's PMOS half at the top of the switch block, about 160 um of 0.4 um Metal3 from
+  the ports with single Via2 cuts, S2 read 269.6 Ohm at slow with resistive extraction, against
+  229.7 Ohm for the devices alone and the 250 Ohm of drive_switch_resistance (cell_switch run while
+  drawing).
+- Cause: capacitance-only extraction hides the wiring's resistance, which the first floor plan
+  made long.
+- Fix: S2's halves sit side by side next to the ports, CE and DRIVE take the trunks nearest the
+  devices, each S2 junction has three Via2 cuts, and the row extracts resistance: 237.7 Ohm at
+  slow.
