@@ -472,85 +472,79 @@ every node by 1 TOhm for the solver's sake, which adds a few tens of pA to the s
 Figures
 -------
 
-The table below is written by `python3 tools/datasheet.py` after a whole sign-off run of both
-configurations (`make signoff`, which runs `signoff run signoff/tubcell.toml` and
-`signoff run signoff/tia_core.toml`). Every figure in it is that run's own: limit, worst, corner
-and condition come from each run's table of the specification rows, and the verdict and the reason
-of each pending row from its report. The tool fails, and writes nothing, where a report, table or
-bench deck is missing or cannot be read, or where the rows of the table and of the configuration differ.
-For a row held between 0 and a positive limit, a magnitude whose sign is checked, the worst is its
-largest figure, with its place from the run's list of every figure, where the run's table gives
-the figure nearest 0.
+The table below is written by `python3 tools/datasheet.py` after a whole sign-off run of every
+configuration (`make signoff`, which runs `signoff run` on signoff/tubcell.toml and on the
+configuration of each drawn block: bias, cell_switch, ctrl_ota, supply_switch and tia_core). Every
+figure in it is that run's own: limit, worst, corner and condition come from each run's table of
+the specification rows, and the verdict and the reason of each pending row from its report. The
+tool fails, and writes nothing, where a report, table or bench deck is missing or cannot be read,
+or where the rows of the table and of the configuration differ. For a row held between 0 and a
+positive limit, a magnitude whose sign is checked, the worst is its largest figure, with its place
+from the run's list of every figure, where the run's table gives the figure nearest 0.
 
 The source column reads as follows.
 
-- extracted core: the whole circuit, with tia_core simulated from its drawn layout after
-  extraction (capacitance only) and the bias block, the control OTA, the switch block and the
-  header from their schematics, with estimated wire loads. Every row of the specification runs
-  with HOLD, SLEEP and RANGE low; the range-2 rows run with RANGE high.
+- extracted leaves: the whole circuit, with every leaf (bias, ctrl_ota, tia_core, cell_switch and
+  supply_switch) simulated from its drawn layout after extraction, capacitance only; the wires
+  between the leaves are not drawn yet. Every row of the specification runs with HOLD, SLEEP and
+  RANGE low; the range-2 rows run with RANGE high.
 - model: the Python model of the front end, fitted by the model bench from block runs at the same
   corner and set against the transistors of the whole circuit.
-- drawn layout: tia_core alone, from its drawn layout, in its own run.
-- schematic: every block from its schematic, where no layout is configured, or where the row's
-  bench holds no tia_core, as the switches bench of the switch block and the header alone does.
-  The tool reads each bench's deck for an instance of tia_core or the top level.
+- drawn layout: one block alone, from its drawn layout, in its own run; the runs of cell_switch
+  and supply_switch extract resistance as well.
+- schematic: a block from its schematic, where no layout is configured. The tool reads each
+  bench's deck for an instance of a drawn leaf or the top level.
+
+Magic's extraction with the kit's technology counts each gate area as poly-to-substrate
+capacitance as well (about 40 fF on a 10 x 40 um finger), on top of the model's own gate
+capacitance, so the wiring figures overstate and every row is judged pessimistically.
 
 .. include:: datasheet_figures.rst
 
 Area
 ----
 
-tia_core is drawn. `python3 layout/tia_core.py` writes build/gds/tia_core.gds, and the bounding box
-of its top cell, as the script prints it, is 844.8 x 263.7 um, or 0.223 mm2 (the area figure of the
-tia_core run). The TIA OTA (tia_ota), Cf, Cf2, Rf, Rf2 and S7 lie inside this box.
-
-The bias block, the control OTA, the switch block and the header are not drawn, so their areas are
-estimates. We sum the gate
-area W x L of every MOS and the plate area of every cap_cmim in each netlist, and scale the sum by
-1.72, the ratio of the drawn tia_core's bounding box to the same sum over its own netlist
-(129,500 um2). The estimates leave out the top-level wiring and any guard ring between blocks.
+Every block is drawn by its script in layout/ (`make layout`), and the bounding box of its top
+cell, as the script prints it, is the area figure of its own run. The blocks are not assembled
+yet, so the total leaves out the wiring between them and any guard ring.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 20 30 25 25
 
    * - Block
-     - Device area in the netlist
+     - Size
      - Area
      - Source
    * - tia_core
-     - 129,500 um2 (Cf, Cf2, Cc and Cc2 123,900 um2)
-     - 222,800 um2
+     - 731.7 x 263.7 um
+     - 192,950 um2
      - drawn layout
    * - ctrl_ota
-     - 35,900 um2 (Cc 32,000 um2)
-     - about 61,800 um2
-     - estimate
-   * - bias
-     - 240 um2
-     - about 410 um2
-     - estimate
+     - 246.1 x 306.8 um
+     - 75,520 um2
+     - drawn layout
    * - cell_switch
-     - 69 um2
-     - about 120 um2
-     - estimate
+     - 61.9 x 163.3 um
+     - 10,110 um2
+     - drawn layout
+   * - bias
+     - 84.7 x 32.1 um
+     - 2,720 um2
+     - drawn layout
    * - supply_switch
-     - 5 um2
-     - about 9 um2
-     - estimate
+     - 9.2 x 9.1 um
+     - 84 um2
+     - drawn layout
    * - Total
      -
-     - about 0.29 mm2
-     - drawn and estimated
+     - 281,380 um2, about 0.28 mm2
+     - sum of the drawn blocks
 
 The kit's recommended rule MIM.gR allows at most 174,800 um2 of MIM on a whole chip. The front end
 holds about 155,900 um2 of it (Cf, Cf2, Cc and Cc2 in tia_core, and ctrl_ota's Cc, from the plate
 areas of the netlists), 89 % of that figure, so an SoC that places it has little MIM left for its
-own use. The DRC of the tia_core run does not check MIM.gR, which applies to a chip.
-
-The scale factor comes from a block of large analog devices, so it understates the switch block and
-the header, whose area is mostly wiring, ties and spacing around small devices. Either is small
-against the total.
+own use. The DRC of the block runs does not check MIM.gR, which applies to a chip.
 
 Corners and crossings
 ---------------------
@@ -597,8 +591,10 @@ supply, the temperature and the case of rhigh and cap_cmim to the process corner
   both Rs.
 - Mismatch is drawn with fixed seeds at all three corners: 30 samples for the cell potential
   error and 10 for the readout error of the whole function.
-- The tia_core run checks DRC and LVS of the drawn core, and the bandwidth of tia_core alone at the
-  same three corners.
+- Each block run checks DRC and LVS of its drawn block and one row on that block alone at the same
+  three corners: tia_core's bandwidth, ctrl_ota's loop crossover on the bench cell, the bias
+  block's mirror ratio, S2's resistance and the header's drop; the runs of tia_core, ctrl_ota and
+  bias also hold the centroid distance of their matched pairs and mirrors, which no corner moves.
 
 Outside CI, `make crossings` runs the bias, loop_control, loop_tia, kick and hold benches at four
 crossings on the schematic of every block, the loop benches in both current ranges, as described in the note Crossings of the corners: slow_cold (ss,
@@ -615,7 +611,7 @@ Not run at all:
   range-1 schedule)
 - a cell with a double layer other than 1 nF, except the scratch run of the control loop with
   100 nF named under Operating range
-- the extracted core and mismatch at any crossing
+- the extracted leaves and mismatch at any crossing
 - typical MOS away from 1.2 V and 27 C
 - slow MOS above 1.08 V or above 0 C
 - fast MOS below 70 C

@@ -178,40 +178,54 @@ run):
 | range_switch_inverted | S7's four gates on the inverted RANGE, in the schematic and the layout alike, so range 1 reads through Rf and Rf2 with SUM tied toward VWE | noise | 65.2 to 2626 pA |
 | channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | 18 Metal3 spacing errors (M3.b) |
 
-## Drawn core
+## Drawn blocks
 
-tia_core is drawn by layout/tia_core.py (`make layout`), which places the kit's PCells and writes
-build/gds/tia_core.gds. The core measures 844.8 x 263.7 um (0.223 mm2, the area figure of the
-tia_core run). The picture below is made by the same script with `--picture` (`make plots`). Cf is
-the 4 x 4 cmim array on the left, with Rf beside it. A lane with trunks of its own holds S7's two
-halves, the tie of its middle node, the RANGE inverter and Rf2, one above another, and Cf2, a 3 x 4
-array drawn as Cf, follows it. A channel of Metal3 trunks, one a net, separates them from the OTA:
-the NMOS bias row with the diode in the middle, the range sink units in two rows above it, the
-input pair in two common-centroid rows, and the PMOS mirror and output stage in one n-well. Cc (two
-units on the pair's middle node), Cc2 and its nulling resistor sit below the OTA rows. RANGE, like
-the other ports, is labelled where its trunk reaches the block's lower edge.
+Every leaf is drawn by a short script in layout/ (`make layout`), which places the kit's PCells and
+writes build/gds/NAME.gds. The scripts share a few primitives in layout/draw.py (place a PCell, a
+box, a via stack, a row of fingers, Metal1 stubs onto Metal2 buses onto Metal3 trunks). Every port
+is a Metal3 trunk that ends on the block's lower edge and is labelled there, so that one VDD and
+VSS rail along that edge reaches each block. INN and SUM of tia_core are separate pins side by side,
+since loop_tia breaks the loop between them. The sizes are the bounding boxes of the top cells as
+the scripts print them, which are each block's area figure in its own run.
 
-| Part | Matching |
-|---|---|
-| Input pair | two rows, BAAB under ABBA, each finger split into a 30 um lower and a 10 um upper half on one gate, so that each half keeps the pattern, a dummy at each end of each row; the middle nets have their own buses and trunks |
-| PMOS mirror | ABBA BAAB between dummies, the output PMOS beside it in the same well |
-| NMOS bias | one row of 17 equal units, the diode in the middle and tails and sinks centred on it, dummies at the ends |
-| Cf | 16 units at a 65.7 um pitch, bottom plates merged on Metal5 (OUT), top plates joined by one TopMetal1 sheet (SUM) |
-| Cf2 | 12 units drawn as Cf's, bottom plates on OUT, top plates on S7's middle node |
-| Range sink units | two rows of 14 fingers of the 2/16 um unit between dummies, on the bias row's IBIAS trunk; their current need only pass 3 uA, so they share no centroid with the bias row |
-| S7 | each half one device of 4 um fingers; the inner PMOS in its own n-well on the middle node |
+| Block | Size | Area | Matching |
+|---|---|---|---|
+| tia_core | 731.7 x 263.7 um | 0.193 mm2 | input pair in two rows, BAAB under ABBA, each finger a 30 um lower and a 10 um upper half on one gate, dummies on VSS; PMOS mirror ABBABAAB between dummies, the drive beside it in one well; bias units in three rows of 5, 7 and 5 about the diode, the tail and sink units centred on it; range units in three rows; Cf a 4 x 4 and Cf2 a 3 x 4 cmim array |
+| ctrl_ota | 246.1 x 306.8 um | 0.076 mm2 | input pair in one row BAAB of split halves, dummies on VSS; PMOS mirror ABBA between dummies, the drive beside it; 15 rows of 11 NMOS units point-symmetric about the tail, the diode's four units around it, the 42 sink units next, the 112 range units outside; Cc as six 73 um units over the column |
+| bias | 84.7 x 32.1 um | 0.0027 mm2 | mirror devices and cascodes each two 4 um units, both rows CTRL R TIA TIA R CTRL between dummies, in one well between two ntap strips |
+| cell_switch | 61.9 x 163.3 um | 0.010 mm2 | none; S2's halves side by side next to the ports, three Via2 cuts at each of its junctions; S1 with WE on its inner diffusions, S4 with RE on one small diffusion |
+| supply_switch | 9.2 x 9.1 um | 0.0001 mm2 | none; the header as two 5 um fingers with VDDA on the inner diffusion |
 
-Our own measurement of two kit rules on the drawn core (`make rules`, tools/rules.py) gives the
-worst distance from an N+ area outside a well to a substrate tie as 9.95 um against 20 um (LU.b),
-and the least spacing beside a wide line as 0.60 um against 0.24 um (Metal2). Every other
-wide-line spacing is more than three times its limit, or its layer has no line wide enough for the
-rule.
+Nothing in DRC or LVS sees matching: a pair redrawn AABB keeps its topology and passes both. Our
+own script, tools/centroids.py, extracts the MOS gates of a built GDS with KLayout, names the nets
+by the port labels, finds the input pair (devices gated by INP and INN) and every PMOS mirror
+(devices gated by a diode-connected PMOS net, grouped by their diffusion nets), leaves out dummies,
+and measures the distance between the gate-area centroids of the groups. It fails unless the GDS
+holds as many gates and as much gate area as the run's extracted netlist, and as many matched sets
+as the block's row expects. The project row centroid_distance holds it at 0.5 um in the runs of
+tia_core, ctrl_ota and bias; each reads 0 um (two sets each). The planted fault pair_drawn_aabb,
+tia_core's pair drawn AABB, passes DRC and LVS and reads 85.3 um.
 
-Not checked on the drawn core: the kit's antenna and density rules, which the DRC of the tia_core
-run leaves out (it says so in its notes), and wire resistance, since the extraction is
-capacitance only. No own check stands in for them.
+Our own measurement of two kit rules on every drawn block (`make rules`, tools/rules.py) gives the
+worst distance from an N+ area outside a well to a substrate tie as 10.45 um (tia_core), 11.45 um
+(ctrl_ota) and 10.90 um (cell_switch) against 20 um (LU.b); bias and the header hold PMOS alone
+and no N+ area, which the script is told and then holds them to. Every wide-line spacing passes.
+
+Magic's extraction with the kit's technology counts each gate area as poly-to-substrate
+capacitance as well, about 40 fF on a 10 x 40 um finger, on top of the model's own gate
+capacitance. The wiring figures therefore overstate, INN and INP of tia_core carry about 160 fF
+more than drawn, and every row is judged pessimistically.
+
+Not checked on the drawn blocks: the kit's antenna and density rules, which the DRC of the block
+runs leaves out (it says so in its notes), and wire resistance in the whole-circuit rows, whose
+extraction is capacitance only; the runs of cell_switch and supply_switch extract resistance for
+S2's and the header's rows. No own check stands in for the others.
 
 ![tia_core layout](doc/tia_core_layout.png)
+
+![ctrl_ota layout](doc/ctrl_ota_layout.png) ![cell_switch layout](doc/cell_switch_layout.png)
+
+![bias layout](doc/bias_layout.png) ![supply_switch layout](doc/supply_switch_layout.png)
 
 The whole-circuit run at the three corners is shown below (doc/function.png, made by
 `make plots` from the function bench, extracted core). The first two plateaus calibrate the
@@ -373,7 +387,7 @@ S1 pass, and is clipped in the plot.
 
 ## Use
 
-Tools this project needs on the machine: ngspice, KLayout, Magic and netgen (for the drawn core's
+Tools this project needs on the machine: ngspice, KLayout, Magic and netgen (for the drawn blocks'
 DRC, LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, Python 3
 with the packages in requirements.txt (klayout among them, for the layout script and the rule
 measurement), and `signoff`, the sign-off command. Only a last line of
@@ -382,14 +396,14 @@ pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages and draws tia_core (`make layout`), then runs every bench on the whole circuit at the typical corner and prints its figures |
+| `make sim` | installs the Python packages and draws every block (`make layout`), then runs every bench on the whole circuit at the typical corner and prints its figures |
 | `make test` | installs the Python packages and runs the tests (pytest) alone |
-| `make layout` | draws tia_core into build/gds/tia_core.gds |
-| `make rules` | our own measurement of LU.b and the wide-line spacing rules on the drawn core |
+| `make layout` | draws every block into build/gds/ |
+| `make rules` | our own measurement of LU.b and the wide-line spacing rules on every drawn block |
 | `make check` | runs the tests (pytest), `make rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make gmid` | remakes doc/gmid.rst, the gm/ID and flicker-noise tables of the kit's devices |
 | `make noise-breakdown` | prints the input-referred noise by device group at the fast corner, on the schematic |
-| `make plots` | remakes the datasheet's plots (doc/*.png: function, noise density, transimpedance, step response, linearity residual, hold and release, supply rejection, range change, a ten-minute record) from bench runs at the three corners, and doc/tia_core_layout.png from the drawn core |
+| `make plots` | remakes the datasheet's plots (doc/*.png: function, noise density, transimpedance, step response, linearity residual, hold and release, supply rejection, range change, a ten-minute record) from bench runs at the three corners, and doc/NAME_layout.png of every drawn block |
 | `make chrono` | fits the model at the three corners (model bench) and makes a ten-minute chronoamperometry record at each, printing how long each took and its figures (doc/chrono.rst) |
 | `make datasheet` | writes doc/datasheet_figures.rst, the datasheet's table, from the reports of the last whole sign-off run in build/signoff/ |
 | `make crossings` | runs the bias, loop, kick and hold benches at the crossings of the specification's ranges, the loop benches in both current ranges (doc/crossings.rst), outside CI |
@@ -404,9 +418,9 @@ or holds no ihp-sg13g2 folder. CI (.ci/run) installs what is missing and runs `m
 | cells/ | one subcircuit a file: bias, ctrl_ota, tia_ota, tia_feedback, tia_core, cell_switch, supply_switch, and the top level tubcell |
 | benches/ | ngspice decks, one per figure group, and the bench cell |
 | tubcell/ | measurement code for the benches' post scripts (nonlinearity, settling, readout, range change, hold and sleep in modes.py, loop gain and kick in stability.py), the model of the front end (model.py), its bench (model_bench.py, characterise.py) and its records (chrono.py) |
-| layout/ | the klayout.db script that draws tia_core |
-| tests/ | pytest tests of the measurement code, the model, its bench and records, the datasheet table and the rule measurement, and planted faults in tests/faults/ |
-| tools/ | gm/ID sweep, noise breakdown, plots, the records, the datasheet table, and the rule measurement |
-| signoff/ | sign-off configurations of the whole circuit (tubcell) and the drawn core (tia_core), the locked limits, and the pending list |
+| layout/ | one klayout.db script a block, and their shared primitives (draw.py) |
+| tests/ | pytest tests of the measurement code, the model, its bench and records, the datasheet table, the rule and centroid measurements, and planted faults in tests/faults/ |
+| tools/ | gm/ID sweep, noise breakdown, plots, the records, the datasheet table, and the rule and centroid measurements |
+| signoff/ | sign-off configurations of the whole circuit (tubcell) and of each drawn block, the locked limits, and the pending list |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
 | doc/ | datasheet, error budget, design review, design failures, crossings, records, gm/ID tables, plots |
