@@ -30,10 +30,11 @@ vprobe CELL_WE WE 0
 cload OUT 0 5p
 
 .control
-* Gear integration at reltol 1e-4 and a 1 TOhm shunt from every node, because with less the solver
-* stopped at slow at an edge of HOLD and in the supply ramp ("timestep too small"). The shunt adds
+* Gear integration at reltol 1e-5, as in the hold bench, and a 1 TOhm shunt from every node,
+* because with less the solver stopped at slow at an edge of HOLD and in the supply ramp ("timestep
+* too small"; at reltol 1e-4 with the leaves extracted, at slow and Rs 10 kOhm). The shunt adds
 * under 1.4 pA at any node, and a few tens of pA to the supply current in sleep.
-option method=gear reltol=1e-4 rshunt=1e12
+option method=gear reltol=1e-5 rshunt=1e12
 let stop = 9m
 tran 0.5u $&stop 0 5u
 let stop_time = time*0 + stop

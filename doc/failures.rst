@@ -1003,3 +1003,14 @@ S2's wiring resistance
 - Fix: S2's halves sit side by side next to the ports, CE and DRIVE take the trunks nearest the
   devices, each S2 junction has three Via2 cuts, and the row extracts resistance: 237.7 Ohm at
   slow.
+
+Sleep bench stopped in the supply ramp with the leaves extracted
+----------------------------------------------------------------
+
+- Failure: with every leaf extracted, the sleep bench stopped with "timestep too small" at node VWE
+  33 us into the supply ramp, at slow and Rs 10 kOhm in both ranges (sign-off run while drawing
+  the leaves).
+- Cause: not found beyond the supply ramp, where the hold and function benches met the same stop
+  before.
+- Fix: the sleep bench runs at reltol 1e-5, as the hold bench does; all twelve runs (three
+  corners, two Rs, both ranges) then finish and meet their rows (signoff sim, extracted leaves).
