@@ -146,7 +146,7 @@ a double layer of 100 nF the control loop keeps 26 to 27 deg of phase margin in 
 electrodes need a control compensation of their own, which is not built.
 
 Compensation and supply rejection
---------------------------------
+---------------------------------
 
 Both OTAs are two-stage OTAs with an NMOS input pair and a PMOS common-source output, compensated
 indirectly: each pair device is two series halves on one gate, and Cc runs from the output to the
@@ -159,38 +159,38 @@ output to the output PMOS gate.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (sign-off run, extracted core, Rs 1 and 10 kOhm)
+   * - Figure (sign-off run, extracted leaves, Rs 1 and 10 kOhm)
      - typical
      - slow
      - fast
    * - supply rejection at 100 Hz
-     - 64.8 dB
-     - 60.36 dB
-     - 66.6 dB
+     - 65.2 dB
+     - 60.61 dB
+     - 68.7 dB
    * - supply rejection at 1 kHz
-     - 32.6 to 32.8 dB
-     - 30.1 to 30.3 dB
-     - 36.0 to 36.1 dB
+     - 33.0 to 33.1 dB
+     - 30.4 to 30.5 dB
+     - 36.4 to 36.5 dB
    * - supply rejection at 10 kHz
-     - 17.1 to 18.2 dB
-     - 16.9 to 18.3 dB
-     - 17.0 to 18.3 dB
+     - 16.7 to 17.9 dB
+     - 16.5 to 17.9 dB
+     - 16.7 to 18.1 dB
    * - control loop crossover, phase margin, gain margin
-     - 3456 to 4111 Hz, 118.1 deg, 22.9 dB
-     - 3512 to 4222 Hz, 119.1 deg, 26.8 dB
-     - 3331 to 3940 Hz, 116.2 deg, 19.9 dB
+     - 3461 to 4125 Hz, 117.8 deg, 22.8 dB
+     - 3516 to 4236 Hz, 118.7 deg, 28.1 dB
+     - 3336 to 3954 Hz, 115.8 deg, 19.9 dB
    * - TIA loop crossover, phase margin, gain margin
-     - 12.2 to 12.4 kHz, 81.5 deg, 15.7 dB
-     - 10.4 kHz, 71.0 deg, 11.2 dB
-     - 9.9 to 10.0 kHz, 76.7 deg, 15.8 dB
+     - 12.1 to 12.2 kHz, 81.6 deg, 16.1 dB
+     - 10.3 kHz, 71.0 deg, 11.6 dB
+     - 9.8 to 9.9 kHz, 76.7 deg, 15.8 dB
    * - 0 dB crossings of each loop gain, 1 Hz to 1 GHz
      - one
      - one
      - one
    * - kick ratio, TIA and control
-     - 0.0012 and 0.00035
-     - 0.0076 and 0.00044
-     - 0.000069 and 0.00024
+     - 0.0011 and 0.00038
+     - 0.0074 and 0.00032
+     - 0.00038 and 0.00052
 
 The phase and gain margins are the least over both Rs. Each loop bench reads the loop gain by
 Middlebrook's double injection from 1 Hz to 1 GHz, where it must end below -20 dB, counts every
@@ -199,8 +199,8 @@ gain margin where the loop gain crosses the negative real axis above its crossov
 puts 0.2 pC into WE and then steps the set point by 1 mV, and divides the peak-to-peak of OUT, and
 then of RE, 600 to 800 us after each over that in the first 100 us. Indirect compensation in weak
 inversion makes the control loop gain level off near 0 dB above a few kHz and the control OTA's
-output look inductive to the cell, so the margins of the control crossover (4222 Hz against
-5305 Hz), of the TIA's gain margin (11.2 dB against 10 dB) and of the rejection (60.36 dB against
+output look inductive to the cell, so the margins of the control crossover (4236 Hz against
+5305 Hz), of the TIA's gain margin (11.6 dB against 10 dB) and of the rejection (60.61 dB against
 60 dB) are small; the design failures give the trade. In range 1, Cf2 of the second range loads OUT
 with 75 pF toward VWE (Second current range, below); against the sign-off run before it was built,
 the TIA loop's crossover rose from about 7 kHz to 10 to 12 kHz, and the control loop's least gain
@@ -217,7 +217,7 @@ both output stages sink and source the full current, and the loop rows hold at 0
 .. list-table::
    :header-rows: 1
 
-   * - Range 2 (sign-off run, extracted core, Rs 1 and 10 kOhm)
+   * - Range 2 (sign-off run, extracted leaves, Rs 1 and 10 kOhm)
      - typical
      - slow
      - fast
@@ -236,54 +236,54 @@ both output stages sink and source the full current, and the loop rows hold at 0
    * - bandwidth
      - 9.8 to 11.5 kHz
      - 7.3 to 7.9 kHz
-     - 12.9 to 16.0 kHz
+     - 12.9 to 16.1 kHz
    * - settling after a 20 mV step, to 30 nA
      - 0.097 ms
-     - 0.096 ms
+     - 0.097 ms
      - 0.104 ms
    * - readout error after calibration, % of 3 uA
      - 0.031 %
      - 0.111 %
-     - 0.036 %
+     - 0.037 %
    * - control loop, least phase margin and gain margin, at 0 and +-3 uA
-     - 117.5 deg, 24.6 dB
-     - 118.7 deg, 23.6 dB
-     - 116.6 deg, 25.3 dB
+     - 117.0 deg, 25.1 dB
+     - 118.3 deg, 24.1 dB
+     - 116.1 deg, 25.7 dB
    * - TIA loop, least phase margin and gain margin, at 0 and +-3 uA
-     - 60.3 deg, 12.4 dB
-     - 67.0 deg, 11.7 dB
-     - 49.9 deg, 13.9 dB
+     - 60.3 deg, 12.5 dB
+     - 67.0 deg, 11.8 dB
+     - 49.9 deg, 14.3 dB
    * - 0 dB crossings of each loop gain
      - one
      - one
      - one
    * - potential at a range change, +-300 nA
-     - 15.7 mV
-     - 15.9 mV
-     - 15.2 mV
+     - 16.4 mV
+     - 15.6 mV
+     - 16.1 mV
    * - readout within 1 % of the new full scale after a range change
-     - 0.413 ms
-     - 0.634 ms
-     - 0.213 ms
+     - 0.412 ms
+     - 0.635 ms
+     - 0.212 ms
    * - model noise agreement
      - 0.0011 dB
      - 0.0004 dB
      - 0.0011 dB
    * - cell potential error, \|mean\| + 3 sigma of 30 mismatch samples
-     - 1.42 mV
-     - 1.42 mV
-     - 1.39 mV
+     - 1.48 mV
+     - 1.46 mV
+     - 1.47 mV
    * - supply rejection at 100 Hz
      - 67.2 dB
      - 64.7 dB
-     - 69.5 dB
+     - 69.2 dB
    * - hold: potential through power-up and the release at 0 mV
-     - 10.3 mV
-     - 13.7 mV
-     - 6.5 mV
+     - 7.9 mV
+     - 9.5 mV
+     - 5.8 mV
    * - hold: overshoot after the release at +-200 mV
      - 18.4 mV
-     - 15.8 mV
+     - 16.0 mV
      - 18.7 mV
    * - hold: release at +-200 mV with I_WE at +-300 nA, to 2 mV
      - 0.058 ms
@@ -291,15 +291,15 @@ both output stages sink and source the full current, and the loop rows hold at 0
      - 0.057 ms
    * - sleep: potential
      - 3.7 mV
-     - 7.6 mV
+     - 7.7 mV
      - 3.4 mV
    * - sleep: supply current, IREF off
-     - 0.77 nA
-     - 0.14 nA
-     - 9.9 nA
+     - 0.74 nA
+     - 0.15 nA
+     - 9.3 nA
 
 The supply current in range 2 is 9.52 uA at 1.2 V and 27 C (supply bench with RANGE high, sign-off
-run, extracted core), against 12 uA. The transimpedance is read from the
+run, extracted leaves), against 12 uA. The transimpedance is read from the
 linearity bench's records; the ratio of the ranges is 9.75 to 10.04 over the corners, because S7
 adds 0.5 kOhm at typical and about 5 kOhm at slow in series with Rf2, so each range is calibrated
 on its own. The least TIA phase margin comes at fast with Rs of 1 kOhm and +3 uA, where the TIA's
@@ -309,12 +309,12 @@ output stage carries the least current.
   NMOS, so its inner half has no voltage across it; only the gate-overlap leakage of the inner
   devices reaches SUM, about 7 pA from each at fast and of opposite sign. The leakage bench reads
   the feedback network's current out of SUM, less Rf's own read on a copy of Rf at the same node
-  voltages, and leakage_we includes it (0.46 pA at most, at fast, sign-off run, extracted core).
+  voltages, and leakage_we includes it (0.47 pA at most, at fast, sign-off run, extracted leaves).
 - Cf2's top plates sit on S7's middle node. In range 1 Cf2 therefore loads OUT with 75 pF toward
   VWE through the tie, and the VWE pin carries OUT's AC current through it; the benches drive VWE
   through 10 kOhm.
 - RANGE may be switched in run. After a switch into range 2, Rf2 carries the difference between
-  OUT's old level and SUM until the TIA moves OUT, and the cell potential moves by up to 15.9 mV;
+  OUT's old level and SUM until the TIA moves OUT, and the cell potential moves by up to 16.4 mV;
   after a switch into range 1 it moves by under 5 mV.
 - Range 2 is specified on the bench cell (Cdl 1 nF); see Operating range for larger electrodes.
 
@@ -373,9 +373,9 @@ The SoC must keep to this sequence:
 3. To wake, turn IREF on and drop SLEEP. Wait 2 ms, then drop HOLD.
 
 SLEEP holds the cell only while it is high. Dropping SLEEP with HOLD already low puts the cell into
-run while VDDA and the loops restart: with HOLD tied low the potential swings by 33.1, 50.5 and
-13.7 mV at typical, slow and fast after a supply ramp (function bench of the sign-off run,
-powerup_excursion_mv, extracted core), against at most 6.3 mV when held with 100 pF from RE to
+run while VDDA and the loops restart: with HOLD tied low the potential swings by 33.4, 50.6 and
+13.8 mV at typical, slow and fast after a supply ramp (function bench of the sign-off run,
+powerup_excursion_mv, extracted leaves), against at most 5.5 mV when held with 100 pF from RE to
 VSS (hold bench of the sign-off run, below).
 
 The hold bench runs the sequence from a supply ramp with HOLD high and releases the cell at 0 mV,
@@ -383,9 +383,9 @@ then at +200 and -200 mV with the bench source at 0, each set point chosen while
 -200 mV with I_WE at -300 nA and at +200 mV with I_WE at +300 nA. The sleep bench powers up asleep,
 wakes and releases, then holds, sleeps, wakes and releases once more, at 0 mV, with IREF off
 whenever SLEEP is high. HOLD and SLEEP come from the bench through 1 kOhm with 100 ns edges, and
-both benches carry 100 pF from RE to VSS and print the largest |V(WE) - VWE| over the record
+both benches carry 100 pF from RE to VSS and print the largest abs(V(WE) - VWE) over the record
 (we_deviation_mv) beside the potential. The figures below come from the sign-off run (extracted
-core); the largest abs(V(WE) - VWE) of the hold bench is given while held, from its records.
+leaves); the largest abs(V(WE) - VWE) of the hold bench is given while held, from its records.
 
 .. list-table::
    :header-rows: 1
@@ -395,35 +395,35 @@ core); the largest abs(V(WE) - VWE) of the hold bench is given while held, from 
      - slow
      - fast
    * - hold: potential through power-up and the release at 0 mV
-     - 5.8 mV
-     - 6.3 mV
-     - 5.0 mV
+     - 5.2 mV
+     - 5.5 mV
+     - 4.6 mV
    * - hold: largest abs(V(WE) - VWE) while held
-     - 130 mV
-     - 186 mV
-     - 77 mV
+     - 131 mV
+     - 189 mV
+     - 78 mV
    * - hold: overshoot after the release, Rs 10 kOhm
-     - 8.9 mV
+     - 9.0 mV
      - 4.9 mV
      - 7.6 mV
    * - hold: excursion beyond 0 mV away from the set point
-     - 0.034 mV
-     - 0.017 mV
-     - 0.037 mV
+     - 0.044 mV
+     - 0.026 mV
+     - 0.045 mV
    * - sleep: potential
      - 2.8 mV
-     - 6.9 mV
+     - 7.0 mV
      - 2.8 mV
    * - sleep: largest abs(V(WE) - VWE)
-     - 141 mV
-     - 202 mV
+     - 142 mV
+     - 203 mV
      - 87 mV
    * - sleep: supply current, IREF off
-     - 0.74 nA
-     - 0.13 nA
-     - 9.6 nA
+     - 0.71 nA
+     - 0.15 nA
+     - 9.1 nA
 
-Over the whole record the hold bench's largest abs(V(WE) - VWE) is 180 to 529 mV, after the
+Over the whole record the hold bench's largest abs(V(WE) - VWE) is 182 to 506 mV, after the
 releases at +-200 mV, where Cdl's charge arrives faster than the TIA's output can follow.
 
 The release at full scale, with the TIA's output at its rail, is estimated as an exponential: the
@@ -443,7 +443,7 @@ constant Rct Cdl. Rf is read at the settled end of the run. The sign-off run giv
    * - typical
      - 0.356 ms
      - 0.450 ms
-     - 0.471 ms
+     - 0.472 ms
      - 0.619 ms
    * - slow
      - 0.824 ms
@@ -459,12 +459,12 @@ constant Rct Cdl. Rf is read at the settled end of the run. The sign-off run giv
 The release beats the estimate at every corner and sign. Cf passes the charge of OUT's own swing
 to its rail, 41 to 69 pC on the nominal 100 pF against Cdl abs(E) = 200 pC, which the estimate
 leaves out and which speeds the arrival. While the output is at its rail the TIA no longer holds
-WE, which sags by 21 to 183 mV and slows the arrival, and OUT needs 49 to 124 us to come within
+WE, which sags by 21 to 184 mV and slows the arrival, and OUT needs 49 to 127 us to come within
 10 % of its rail, where the estimate puts it from the release (records of the hold bench at Rs of
-10 kOhm, sign-off run, extracted core).
+10 kOhm, sign-off run, extracted leaves).
 
 The sleep current from VDD with IREF off is held to 20 nA at every corner. The header is 0.5 um
-long (1.39 nA off at fast, 823 Ohm on at slow, switches bench of the sign-off run), and so are the
+long (1.37 nA off at fast, 823 Ohm on at slow, switches bench of the sign-off run), and so are the
 logic PMOS of the switch block, since at minimum length the two leaked most of the 36.6 nA that
 the sleep bench of an earlier sign-off run drew at fast. The hold, sleep and function benches shunt
 every node by 1 TOhm for the solver's sake, which adds a few tens of pA to the sleep current.

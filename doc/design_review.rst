@@ -80,7 +80,7 @@ of the loop bench.
      - serious
      - The bias bench takes the TIA's tail and sink ratios from pin currents alone. The noise
        breakdown runs on the schematic, says so, and fails on an empty group.
-     - bias_ratio and bias_tia_state at every corner on the extracted core (the sign-off run of
+     - bias_ratio and bias_tia_state at every corner on the extracted leaves (the sign-off run of
        the whole circuit); ``make noise-breakdown``
    * - L2
      - The cmim PCell has its bottom plate on Metal5 and its top plate on TopMetal1, so no wire on
@@ -105,8 +105,9 @@ of the loop bench.
      - Once drawn, tia_core is simulated from its layout, so a fault planted in a tia_core file
        moves no model figure; it crashes or is caught by LVS, the wrong reason.
      - serious
-     - The model's fault goes into ctrl_ota, which stays schematic: the output side of its PMOS
-       mirror drawn at 8 um, not 16 um. It moves the model's potential error to 19.5 to 23.9 mV.
+     - The model's fault goes into ctrl_ota, which was still a schematic then: the output side of
+       its PMOS mirror drawn at 8 um, not 16 um. It moved the model's potential error to 19.5 to
+       23.9 mV. Since ctrl_ota is drawn, the patch changes its layout script as well (M1).
      - fault control_mirror_length, caught by the project row model_potential (15 mV, the
        specification's limit)
    * - L5

@@ -4,9 +4,10 @@ Error budget
 We wrote this budget before sizing. Each section gives the estimate that the blocks were sized
 against, then the simulated figure and the run that made it. "The sign-off run" means
 `signoff run signoff/tubcell.toml` over the typical, slow and fast corners. Its figures come from
-the extracted core: tia_core simulated from its extracted layout (capacitance only), the bias
-block and the control OTA from their schematics, since they are not drawn. The noise breakdown
-alone runs on the schematic of every block, because it groups devices by their schematic names.
+the extracted leaves: every leaf (bias, ctrl_ota, tia_core, cell_switch and supply_switch)
+simulated from its drawn layout after extraction, capacitance only; the wires between the leaves
+are not drawn yet. The noise breakdown alone runs on the schematic of every block, because it
+groups devices by their schematic names.
 
 Corner values of the feedback resistor
 --------------------------------------
@@ -40,7 +41,7 @@ currents, so it enters the readout only through the calibration (see Readout).
 Cell potential error
 --------------------
 
-Limit: |mean| + 3 sigma at most 15 mV, untrimmed, over fixed-seed mismatch.
+Limit: \|mean\| + 3 sigma at most 15 mV, untrimmed, over fixed-seed mismatch.
 
 - Systematic, 3 mV at most: the control OTA's systematic offset and finite gain, and the TIA's
   systematic offset (at most 0.5 mV), which moves WE away from VWE.
@@ -48,9 +49,9 @@ Limit: |mean| + 3 sigma at most 15 mV, untrimmed, over fixed-seed mismatch.
   2 mV sigma in all, 6 mV at 3 sigma.
 - Total: 3 + 6 = 9 mV against 15 mV.
 
-Simulated (offset bench, 30 fixed-seed samples a corner, the sign-off run, extracted core):
-|mean| + 3 sigma is 1.34, 1.38 and 1.24 mV at typical, slow and fast, with a sigma near 0.39 mV.
-The whole-circuit function bench, without mismatch, shows at most 0.37, 0.44 and 0.28 mV over its
+Simulated (offset bench, 30 fixed-seed samples a corner, the sign-off run, extracted leaves):
+\|mean\| + 3 sigma is 1.39, 1.42 and 1.32 mV at typical, slow and fast, with a sigma near 0.38 mV.
+The whole-circuit function bench, without mismatch, shows at most 0.36, 0.44 and 0.29 mV over its
 plateaus. The control OTA's split pair has three times the gate area of the former 24/6 um pair,
 which accounts for most of the fall from the 1.99, 2.01 and 2.36 mV of the sign-off run before
 both OTAs were compensated through their pairs' middle nodes.
@@ -73,7 +74,7 @@ Limit: 0.5 % of full scale (1.5 nA of 300 nA) against the best-fit line at a 0 m
 - rhigh voltage coefficient below 0.2 % over the largest swing across Rf (0.4 V at the slow corner).
 - Total budget: 0.1 % of full scale from the amplifier, the rest left for the resistor.
 
-Simulated (linearity bench, the sign-off run, extracted core): 0.0053, 0.0055 and 0.0066 % of
+Simulated (linearity bench, the sign-off run, extracted leaves): 0.0029, 0.0034 and 0.0035 % of
 full scale at typical, slow and fast. The rhigh voltage coefficient is part of this figure, since the kit's
 r3_cmc model carries it.
 
@@ -110,11 +111,11 @@ the control OTA.
      -
      - 24 pA
 
-Simulated (noise bench, the sign-off run, extracted core): 11.6, 10.6 and 14.0 pA rms at
+Simulated (noise bench, the sign-off run, extracted leaves): 11.6, 10.6 and 14.0 pA rms at
 typical, slow and fast, the same within 0.1 pA for Rs of 1 and 10 kOhm. The breakdown at the fast
 corner with Rs of 10 kOhm, from `make noise-breakdown` (tools/noise_breakdown.py on the noise
 bench, schematic of every block, rerun with the second range built, 14.03 pA in all against 14.03 pA
-from the extracted core):
+from the extracted leaves in the sign-off run):
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +155,7 @@ noise is about 1.7 times the NMOS figure for the same gate area (gm/ID and flick
 
 In range 2 the TIA's voltage noise, about 8 uV over the band, drives a current through
 1/Rct + 1/Rf2 + jw(Cdl + Cf), near 90 pA, and Rf2's own thermal noise adds 4 pA, against a limit of
-300 pA. Simulated (noise bench with RANGE high, the sign-off run, extracted core, both Rs): 51.5,
+300 pA. Simulated (noise bench with RANGE high, the sign-off run, extracted leaves, both Rs): 51.5,
 38.9 and 76.0 pA at typical, slow and fast.
 
 Model of the noise
@@ -166,8 +167,7 @@ Y_C = 1/Rct + jw Cdl for the control OTA, and adds 4kT/Rf, 4kT/Rct and the refer
 The model bench fits K and N of the TIA on tia_core through its pins (INN joined to SUM, a
 follower through Rf || Cf, Rf's own 4kT Re(Z) taken out) and those of the control OTA on ctrl_ota
 driving RE through Rs, each at the corner, and runs the whole circuit's .noise in the same
-command. From the model bench of the sign-off run at each corner (extracted core; `make chrono`
-runs the same bench and gives the same figures):
+command. From the model bench of the sign-off run at each corner (extracted leaves):
 
 .. list-table::
    :header-rows: 1
@@ -179,29 +179,29 @@ runs the same bench and gives the same figures):
      - Control OTA share, model / transistors
      - Worst density difference at 0.1, 1, 10, 100 Hz
    * - typical
-     - 11.95 pA
-     - 11.94 pA
+     - 11.65 pA
+     - 11.64 pA
+     - 0.001 dB
+     - 6.80 / 6.80 pA
      - 0.002 dB
-     - 7.37 / 7.37 pA
-     - 0.003 dB
    * - slow
-     - 10.92 pA
-     - 10.93 pA
-     - 0.004 dB
-     - 7.29 / 7.29 pA
-     - 0.022 dB
+     - 10.58 pA
+     - 10.58 pA
+     - 0.005 dB
+     - 6.63 / 6.63 pA
+     - 0.018 dB
    * - fast
-     - 14.31 pA
-     - 14.29 pA
-     - 0.006 dB
-     - 7.69 / 7.67 pA
-     - 0.007 dB
+     - 14.03 pA
+     - 14.03 pA
+     - 0.002 dB
+     - 7.17 / 7.16 pA
+     - 0.004 dB
 
 The table is at Rs of 10 kOhm. The agreement is close because each block run loads its OTA as the
 whole circuit does, with the bench cell, its sources and the Rs of the run. They leave out the
 switch block, whose S4 and S6, in series with the control OTA's inputs, add their channel noise
 in the whole circuit (0.28 pA each at slow, Rs of 10 kOhm, from the device list of the same .noise
-run). It shows most at 100 Hz at slow, where the OTAs' own noise is lowest: 0.022 dB. The locked row
+run). It shows most at 100 Hz at slow, where the OTAs' own noise is lowest: 0.018 dB. The locked row
 model_noise_agreement holds the difference to 1.5 dB at Rs of 10 kOhm. The project rows
 model_control_share and model_density_* hold the control OTA's share and the density at each
 decade to 0.2 dB at Rs of 1 and 10 kOhm, so that an error in the smaller share cannot hide in the
@@ -218,7 +218,7 @@ of them together. S1 is off in run with its gates driven beyond the cell nodes, 
 passes far below a picoampere even with the set point across it, and S8 has only the TIA's offset
 across it. Their junctions at WE leak out of WE and take off part of the gate current.
 
-Simulated (leakage bench, the sign-off run, extracted core): the DC current into WE from the TIA's INN and from the switch
+Simulated (leakage bench, the sign-off run, extracted leaves): the DC current into WE from the TIA's INN and from the switch
 block's WE pin (S1 and S8), each taken through a 0 V source with the whole circuit at its operating
 point, at set points of -200, 0 and +200 mV, and the current that the feedback network draws out
 of SUM besides Rf's own: SUM joins WE through a 0 V source, and Rf's current is read on a copy of
@@ -236,31 +236,31 @@ run of the model bench of the sign-off run, through a 0 V source at its INN.
      - Control OTA's INN (RE)
    * - typical, 27 C
      - 26.2 pA
-     - -7.6 pA
+     - -5.0 pA
      - 0.08 pA
-     - 18.6 pA
-     - -0.07 pA
+     - 21.2 pA
+     - 0.09 pA
    * - slow, 0 C
      - 8.0 pA
-     - -1.06 pA
+     - -0.67 pA
      - -0.02 pA
-     - 6.9 pA
+     - 7.3 pA
      - 0.15 pA
    * - fast, 70 C
      - 90.4 pA
-     - -94.9 pA
-     - 0.46 pA
-     - -4.0 pA
-     - -11.7 pA
+     - -75.6 pA
+     - 0.43 pA
+     - 15.2 pA
+     - -8.0 pA
 
 The set point moves each figure by under 1.4 pA. S7's inner devices each pass about 7 pA of
 gate-overlap leakage at fast, of opposite sign, so the feedback network's figure stays under 1 pA;
 a 32 um inner PMOS gave 57 pA (design failures, Gate leakage of S7 into SUM). The TIA's gate current at fast was 68.3 pA before
 its pair was split. The project row leakage_we holds the WE
-figure within +-300 pA at every corner and set point. The worst, 18.6 pA at typical, reads as 0.01 % of full
+figure within +-300 pA at every corner and set point. The worst, 21.2 pA at typical, reads as 0.01 % of full
 scale before calibration and is taken out with the offset by the two-point calibration. The model
 carries the TIA's gate current as I_leak, from its TIA block run, which does not hold S1 or S8. The RE figure is drawn through
-the reference electrode; 12 pA through a few kOhm of electrode impedance moves RE by well under
+the reference electrode; 8 pA through a few kOhm of electrode impedance moves RE by well under
 1 uV.
 
 Readout
@@ -287,10 +287,10 @@ fast corner where Rf is lowest:
    * - Total, against 1.5 nA (0.5 % of full scale)
      - 1.3 nA
 
-Simulated (function bench, the sign-off run, extracted core): the largest readout error over the
-judged plateaus is 0.0026, 0.0094 and 0.0034 % of full scale at typical, slow and fast, and at most
+Simulated (function bench, the sign-off run, extracted leaves): the largest readout error over the
+judged plateaus is 0.0028, 0.0093 and 0.0032 % of full scale at typical, slow and fast, and at most
 0.010 % over ten mismatch samples at each of the three corners (project row readout_mismatch). In
-range 2 the same bench gives 0.031, 0.111 and 0.036 % of 3 uA.
+range 2 the same bench gives 0.031, 0.111 and 0.037 % of 3 uA.
 
 Supply current
 --------------
@@ -311,7 +311,7 @@ Limit: 8 uA at 1.2 V and 27 C (stretch 4 uA).
    * - Total
      - 3.0 uA
 
-Simulated (supply bench, the sign-off run, typical, extracted core): 3.27 uA. The TIA draws 1.75 uA, over its
+Simulated (supply bench, the sign-off run, typical, extracted leaves): 3.27 uA. The TIA draws 1.75 uA, over its
 1.4 uA line, because its sink was raised to thirteen units for loop gain at the bottom of the
 output range. The control OTA draws 1.22 uA, and the bias block 0.3 uA (IREF and both feeds).
 The switch block's gates sit at the rails in either mode and draw only leakage, and the supply
@@ -321,7 +321,7 @@ runs still gives 3.27 uA.
 
 In range 2 each OTA switches in 2.8 uA of further sink units, so that the TIA can sink +3 uA and
 the control OTA -3 uA at the slow corner with margin. The budget was 12 uA, with 9 uA estimated.
-Simulated (supply bench with RANGE high, the sign-off run, typical, extracted core): 9.52 uA.
+Simulated (supply bench with RANGE high, the sign-off run, typical, extracted leaves): 9.52 uA.
 
 Sleep current
 -------------
@@ -336,7 +336,7 @@ not collapse fully: it settles where the header's leakage meets that of the bloc
 With the header and the switch block's logic PMOS at minimum length, the sleep bench of the sign-off
 run drew 1.30, 0.12 and 36.6 nA at typical, slow and fast, and the header alone 20.0 nA at fast
 with VDDA at VSS. Both are now 0.5 um long (doc/failures.rst, Sleep current at the fast corner).
-Simulated (the sign-off run, extracted core; the hold, sleep and function benches shunt every
+Simulated (the sign-off run, extracted leaves; the hold, sleep and function benches shunt every
 node by 1 TOhm for the solver's sake, which adds a few tens of pA in sleep):
 
 .. list-table::
@@ -346,11 +346,11 @@ node by 1 TOhm for the solver's sake, which adds a few tens of pA in sleep):
      - Header alone, VDDA at VSS (switches bench)
      - Whole front end in sleep (sleep bench)
    * - typical
-     - 0.044 nA
-     - 0.74 nA
+     - 0.041 nA
+     - 0.71 nA
    * - slow
-     - 0.003 nA
-     - 0.13 nA
+     - 0.002 nA
+     - 0.15 nA
    * - fast
-     - 1.39 nA
-     - 9.6 nA
+     - 1.37 nA
+     - 9.1 nA

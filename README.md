@@ -8,8 +8,8 @@ cell and put the front end to sleep: HOLD shorts RE to WE and lets CE float, and
 the analog supply. A third, RANGE, selects a second current range of +-3 uA beside the first of
 +-300 nA. Both OTAs are compensated through the middle node of a split-length input pair, so that
 the supply reaches OUT 60 dB down at 100 Hz. It runs from 1.08 to 1.32 V and 0 to 70 C and draws
-3.3 uA at 1.2 V in range 1, 9.5 uA in range 2, and 0.74 nA in sleep at typical and 9.6 nA at fast
-(supply and sleep benches of the sign-off run, extracted core, see Results).
+3.3 uA at 1.2 V in range 1, 9.5 uA in range 2, and 0.71 nA in sleep at typical and 9.1 nA at fast
+(supply and sleep benches of the sign-off run, extracted leaves, see Results).
 
 ```
  VDD --[supply_switch]-- VDDA, the supply of bias, ctrl_ota and tia_core
@@ -32,103 +32,119 @@ the supply reaches OUT 60 dB down at 100 Hz. It runs from 1.08 to 1.32 V and 0 t
 
 ## Results
 
-tia_core (the TIA OTA, Rf, Cf and Cc) is drawn. Every bench of the whole circuit simulates it from
-its extracted layout (capacitance only), while the bias block, the control OTA, the switch block and
-the supply header, which are not drawn, are simulated from their schematics with estimated wire
-loads. Every row of the specification is judged with HOLD, SLEEP and RANGE low; the range-2 rows
-(see Second current range) with RANGE high. The source "extracted core" below means exactly that
-mix. The whole-circuit figures are made by
+Every leaf is drawn (see Drawn blocks). Every bench of the whole circuit simulates all five,
+bias, ctrl_ota, tia_core, cell_switch and supply_switch, from their extracted layouts, capacitance
+only; the wires between the leaves are not drawn yet. Every row of the specification is judged
+with HOLD, SLEEP and RANGE low; the range-2 rows (see Second current range) with RANGE high. The
+source "extracted leaves" below means exactly that mix. The whole-circuit figures are made by
 `signoff run signoff/tubcell.toml` (the sign-off run) over the typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, 0 C, rhigh and cmim worst case) and fast (ff, 1.32 V, 70 C, best case) corners, with
-Rs of 1 and 10 kOhm where the row names it. The drawn core's own checks come from
-`signoff run signoff/tia_core.toml` over the same three corners. The datasheet, doc/datasheet.rst,
-gives every row with its source and run, the area, and the corners not run.
+Rs of 1 and 10 kOhm where the row names it. Each drawn block's own checks come from its own
+configuration, `signoff run signoff/NAME.toml` (the NAME run), over the same three corners. The
+datasheet, doc/datasheet.rst, gives every row with its source and run, the area, and the corners
+not run.
 
 | Figure | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Input-referred current noise, 0.1 to 100 Hz | at most 30 pA | 14.0 pA | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0035 % | fast | extracted core | sign-off run |
-| Transimpedance bandwidth | at least 500 Hz | 1153 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.38 mV | slow | extracted core | sign-off run |
-| Supply current at 1.2 V, 27 C | at most 8 uA | 3.27 uA | typical | extracted core | sign-off run |
-| Control loop phase margin | at least 45 deg | 116.2 deg | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Control loop unity-gain frequency | at most 5305 Hz | 4222 Hz | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Transimpedance loop phase margin | at least 45 deg | 71.0 deg | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.226 ms | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Whole circuit, cell potential error | at most 15 mV | 0.44 mV | slow | extracted core | sign-off run |
-| Whole circuit, readout error after calibration | at most 0.5 % | 0.0094 % | slow | extracted core | sign-off run |
-| 0 dB crossings of the control loop gain, 1 Hz to 1 GHz (project row) | exactly one | one | every corner and Rs | extracted core | sign-off run |
-| Control loop gain margin (project row) | at least 10 dB | 19.9 dB | fast, Rs 1 kOhm | extracted core | sign-off run |
-| 0 dB crossings of the transimpedance loop gain (project row) | exactly one | one | every corner and Rs | extracted core | sign-off run |
-| Transimpedance loop gain margin (project row) | at least 10 dB | 11.2 dB | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Kick ratio, current pulse into WE (project row) | at most 0.1 | 0.0076 | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Kick ratio, set-point step (project row) | at most 0.1 | 0.00044 | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Supply rejection at 100 Hz, Rs 1 and 10 kOhm (project row) | at least 60 dB | 60.36 dB | slow | extracted core | sign-off run |
-| Mirror ratio error (project row) | at most 30 % | 15.0 % | fast | extracted core | sign-off run |
-| TIA ratio bench state (project row) | within +-2 % | 0.20 % | slow | extracted core | sign-off run |
-| Cell current move before the step (project row) | at most 0.3 nA | 0.0079 nA | typical, Rs 1 kOhm | extracted core | sign-off run |
-| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.010 % | slow | extracted core | sign-off run |
-| Current into WE other than the cell's, S7 included, set points 0 and +-200 mV (project row) | within +-300 pA | 18.6 pA | typical, -200 mV | extracted core | sign-off run |
-| Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 6.3 mV | slow | extracted core | sign-off run |
-| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.77 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Overshoot past the set point after the release (project row) | at most 20 mV | 8.9 mV | typical, Rs 10 kOhm | extracted core | sign-off run |
-| Potential within 2 mV of the set point after the release at full scale, both signs (project row) | at most 2 ms | 0.82 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Excursion beyond 0 mV away from the set point after the release (project row) | at most 20 mV | 0.037 mV | fast, Rs 10 kOhm | extracted core | sign-off run |
-| Potential through sleep, waking and the release (project row) | at most 20 mV | 6.9 mV | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Supply current in sleep, IREF off (project row) | at most 20 nA | 9.6 nA | fast | extracted core | sign-off run |
-| S2 resistance, 0.35 to 0.75 V (project row) | at most 500 Ohm | 224 Ohm | slow | schematic | sign-off run |
-| S1 channel leakage in run, 200 mV across (project row) | within +-10 pA | 0.010 pA | fast | schematic | sign-off run |
-| S1 discharge of Cdl to 1 % (project row) | at most 100 us | 6.2 us | slow | schematic | sign-off run |
-| Header resistance (project row) | at most 1500 Ohm | 823 Ohm | slow | schematic | sign-off run |
-| Header off current (project row) | at most 5 nA | 1.39 nA | fast | schematic | sign-off run |
-| Supply current, stretch | at most 4 uA | 3.27 uA | typical | extracted core | sign-off run |
-| Supply rejection at 100 Hz, stretch | at least 60 dB | 60.36 dB | slow | extracted core | sign-off run |
-| Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.005 dB | slow | model and extracted core | sign-off run |
-| Model's control OTA share against its devices' own (project row) | at most 0.2 dB | 0.007 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
-| Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.018 dB | slow, 100 Hz, Rs 10 kOhm | model and extracted core | sign-off run |
+| Input-referred current noise, 0.1 to 100 Hz | at most 30 pA | 14.0 pA | fast, Rs 10 kOhm | extracted leaves | sign-off run |
+| Nonlinearity, full scale +-300 nA | at most 0.5 % | 0.0035 % | fast | extracted leaves | sign-off run |
+| Transimpedance bandwidth | at least 500 Hz | 1153 Hz | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.42 mV | slow | extracted leaves | sign-off run |
+| Supply current at 1.2 V, 27 C | at most 8 uA | 3.27 uA | typical | extracted leaves | sign-off run |
+| Control loop phase margin | at least 45 deg | 115.8 deg | fast, Rs 10 kOhm | extracted leaves | sign-off run |
+| Control loop unity-gain frequency | at most 5305 Hz | 4236 Hz | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Transimpedance loop phase margin | at least 45 deg | 71.0 deg | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Settling after a 20 mV step, to 3 nA | at most 2 ms | 0.226 ms | fast, Rs 10 kOhm | extracted leaves | sign-off run |
+| Whole circuit, cell potential error | at most 15 mV | 0.44 mV | slow | extracted leaves | sign-off run |
+| Whole circuit, readout error after calibration | at most 0.5 % | 0.0093 % | slow | extracted leaves | sign-off run |
+| 0 dB crossings of the control loop gain, 1 Hz to 1 GHz (project row) | exactly one | one | every corner and Rs | extracted leaves | sign-off run |
+| Control loop gain margin (project row) | at least 10 dB | 19.9 dB | fast, Rs 1 kOhm | extracted leaves | sign-off run |
+| 0 dB crossings of the transimpedance loop gain (project row) | exactly one | one | every corner and Rs | extracted leaves | sign-off run |
+| Transimpedance loop gain margin (project row) | at least 10 dB | 11.6 dB | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Kick ratio, current pulse into WE (project row) | at most 0.1 | 0.0074 | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Kick ratio, set-point step (project row) | at most 0.1 | 0.00052 | fast, Rs 10 kOhm | extracted leaves | sign-off run |
+| Supply rejection at 100 Hz, Rs 1 and 10 kOhm (project row) | at least 60 dB | 60.61 dB | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Mirror ratio error (project row) | at most 30 % | 14.9 % | fast | extracted leaves | sign-off run |
+| TIA ratio bench state (project row) | within +-2 % | 0.20 % | slow | extracted leaves | sign-off run |
+| Cell current move before the step (project row) | at most 0.3 nA | 0.0083 nA | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.010 % | slow | extracted leaves | sign-off run |
+| Current into WE other than the cell's, S7 included, set points 0 and +-200 mV (project row) | within +-300 pA | 21.2 pA | typical, 0 mV | extracted leaves | sign-off run |
+| Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 5.5 mV | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.77 ms | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Overshoot past the set point after the release (project row) | at most 20 mV | 9.0 mV | typical, Rs 10 kOhm | extracted leaves | sign-off run |
+| Potential within 2 mV of the set point after the release at full scale, both signs (project row) | at most 2 ms | 0.82 ms | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Excursion beyond 0 mV away from the set point after the release (project row) | at most 20 mV | 0.045 mV | fast, Rs 1 kOhm | extracted leaves | sign-off run |
+| Potential through sleep, waking and the release (project row) | at most 20 mV | 7.0 mV | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Supply current in sleep, IREF off (project row) | at most 20 nA | 9.1 nA | fast, Rs 1 kOhm | extracted leaves | sign-off run |
+| S2 resistance, 0.35 to 0.75 V (project row) | at most 500 Ohm | 224 Ohm | slow | extracted leaves | sign-off run |
+| S1 channel leakage in run, 200 mV across (project row) | within +-10 pA | 0.012 pA | fast | extracted leaves | sign-off run |
+| S1 discharge of Cdl to 1 % (project row) | at most 100 us | 6.2 us | slow | extracted leaves | sign-off run |
+| Header resistance (project row) | at most 1500 Ohm | 823 Ohm | slow | extracted leaves | sign-off run |
+| Header off current (project row) | at most 5 nA | 1.37 nA | fast | extracted leaves | sign-off run |
+| Supply current, stretch | at most 4 uA | 3.27 uA | typical | extracted leaves | sign-off run |
+| Supply rejection at 100 Hz, stretch | at least 60 dB | 60.61 dB | slow | extracted leaves | sign-off run |
+| Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.005 dB | slow | model and extracted leaves | sign-off run |
+| Model's control OTA share against its devices' own (project row) | at most 0.2 dB | 0.006 dB | fast, Rs 1 kOhm | model and extracted leaves | sign-off run |
+| Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.018 dB | slow, 100 Hz, Rs 10 kOhm | model and extracted leaves | sign-off run |
 | Model's cell potential error (project row) | at most 15 mV | 0.37 mV | slow, Rs 10 kOhm | model | sign-off run |
-| Range 2: input-referred current noise | at most 300 pA | 76.0 pA | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Range 2: nonlinearity over +-3 uA, source across the cell | at most 0.5 % of 3 uA | 0.111 % | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Range 2: transimpedance bandwidth | at least 500 Hz | 7304 Hz | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Range 2: control loop phase margin at 0 and +-3 uA | at least 45 deg | 116.6 deg | fast, Rs 10 kOhm, -3 uA | extracted core | sign-off run |
-| Range 2: transimpedance loop phase margin at 0 and +-3 uA | at least 45 deg | 49.9 deg | fast, Rs 1 kOhm, +3 uA | extracted core | sign-off run |
-| Range 2: 0 dB crossings of either loop | exactly one | one | every corner, Rs and current | extracted core | sign-off run |
-| Range 2: control loop gain margin | at least 10 dB | 23.6 dB | slow, Rs 1 kOhm, +3 uA | extracted core | sign-off run |
-| Range 2: transimpedance loop gain margin | at least 10 dB | 11.7 dB | slow, Rs 1 kOhm, -3 uA | extracted core | sign-off run |
-| Range 2: settling after a 20 mV step, to 30 nA | at most 2 ms | 0.104 ms | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Range 2: readout error after calibration, % of 3 uA | at most 0.5 % | 0.111 % | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Range 2: supply current at 1.2 V, 27 C | at most 12 uA | 9.52 uA | typical | extracted core | sign-off run |
-| Range change at +-300 nA: cell potential | within +-20 mV | 15.9 mV | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Range change at +-300 nA: readout within 1 % of the new full scale | at most 1 ms | 0.634 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Range 2: model noise agreement | at most 0.2 dB | 0.0011 dB | fast, Rs 1 kOhm | model and extracted core | sign-off run |
-| Range 2: cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.42 mV | slow | extracted core | sign-off run |
-| Range 2: whole circuit, cell potential error | at most 15 mV | 1.31 mV | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Range 2: supply rejection at 100 Hz | at least 60 dB | 64.7 dB | slow | extracted core | sign-off run |
-| Range 2: kick ratios, current pulse and set-point step | at most 0.1 | 0.00038 | typical, Rs 1 kOhm | extracted core | sign-off run |
-| Range 2: potential through power-up held and the release at 0 mV | at most 20 mV | 13.7 mV | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Range 2: cell current within 3 nA after the release at +-200 mV | at most 2 ms | 0.435 ms | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Range 2: overshoot past the set point after the release | at most 20 mV | 18.7 mV | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Range 2: release at +-200 mV with I_WE at +-300 nA, to 2 mV | at most 2 ms | 0.061 ms | slow, Rs 10 kOhm | extracted core | sign-off run |
-| Range 2: excursion beyond 0 mV after the release | at most 20 mV | 0.14 mV | fast, Rs 1 kOhm | extracted core | sign-off run |
-| Range 2: potential through sleep, waking and the release | at most 20 mV | 7.6 mV | slow, Rs 1 kOhm | extracted core | sign-off run |
-| Range 2: supply current in sleep, IREF off | at most 20 nA | 9.9 nA | fast, Rs 1 kOhm | extracted core | sign-off run |
-| tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1146 Hz | slow | extracted layout | tia_core run |
+| Range 2: input-referred current noise | at most 300 pA | 76.0 pA | fast, Rs 1 kOhm | extracted leaves | sign-off run |
+| Range 2: nonlinearity over +-3 uA, source across the cell | at most 0.5 % of 3 uA | 0.111 % | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Range 2: transimpedance bandwidth | at least 500 Hz | 7319 Hz | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Range 2: control loop phase margin at 0 and +-3 uA | at least 45 deg | 116.1 deg | fast, Rs 10 kOhm, -3 uA | extracted leaves | sign-off run |
+| Range 2: transimpedance loop phase margin at 0 and +-3 uA | at least 45 deg | 49.9 deg | fast, Rs 1 kOhm, +3 uA | extracted leaves | sign-off run |
+| Range 2: 0 dB crossings of either loop | exactly one | one | every corner, Rs and current | extracted leaves | sign-off run |
+| Range 2: control loop gain margin | at least 10 dB | 24.1 dB | slow, Rs 1 kOhm, +3 uA | extracted leaves | sign-off run |
+| Range 2: transimpedance loop gain margin | at least 10 dB | 11.8 dB | slow, Rs 1 kOhm, -3 uA | extracted leaves | sign-off run |
+| Range 2: settling after a 20 mV step, to 30 nA | at most 2 ms | 0.104 ms | fast, Rs 1 kOhm | extracted leaves | sign-off run |
+| Range 2: readout error after calibration, % of 3 uA | at most 0.5 % | 0.111 % | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Range 2: supply current at 1.2 V, 27 C | at most 12 uA | 9.52 uA | typical | extracted leaves | sign-off run |
+| Range change at +-300 nA: cell potential | within +-20 mV | 16.4 mV | typical, Rs 1 kOhm | extracted leaves | sign-off run |
+| Range change at +-300 nA: readout within 1 % of the new full scale | at most 1 ms | 0.635 ms | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Range 2: model noise agreement | at most 0.2 dB | 0.0011 dB | typical, Rs 10 kOhm | model and extracted leaves | sign-off run |
+| Range 2: cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.48 mV | typical | extracted leaves | sign-off run |
+| Range 2: whole circuit, cell potential error | at most 15 mV | 1.30 mV | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Range 2: supply rejection at 100 Hz | at least 60 dB | 64.7 dB | slow | extracted leaves | sign-off run |
+| Range 2: kick ratios, current pulse and set-point step | at most 0.1 | 0.00049 | fast, Rs 1 kOhm | extracted leaves | sign-off run |
+| Range 2: potential through power-up held and the release at 0 mV | at most 20 mV | 9.5 mV | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Range 2: cell current within 3 nA after the release at +-200 mV | at most 2 ms | 0.434 ms | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Range 2: overshoot past the set point after the release | at most 20 mV | 18.7 mV | fast, Rs 1 kOhm | extracted leaves | sign-off run |
+| Range 2: release at +-200 mV with I_WE at +-300 nA, to 2 mV | at most 2 ms | 0.061 ms | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Range 2: excursion beyond 0 mV after the release | at most 20 mV | 0.15 mV | fast, Rs 1 kOhm | extracted leaves | sign-off run |
+| Range 2: potential through sleep, waking and the release | at most 20 mV | 7.7 mV | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Range 2: supply current in sleep, IREF off | at most 20 nA | 9.3 nA | fast, Rs 1 kOhm | extracted leaves | sign-off run |
+| tia_core alone, bandwidth with 1 nF \|\| 1 MOhm at SUM (project row) | at least 500 Hz | 1146 Hz | slow | drawn layout | tia_core run |
+| tia_core, centroid distance of its pair and mirror (project row) | at most 0.5 um | 0 um | | drawn layout | tia_core run |
 | tia_core DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | tia_core run |
 | tia_core LVS (netgen) | match | 67 devices and 8 ports match | | drawn layout | tia_core run |
+| ctrl_ota alone into the bench cell, loop crossover (project row) | at most 5305 Hz | 4411 Hz | slow, Rs 1 kOhm | drawn layout | ctrl_ota run |
+| ctrl_ota, centroid distance of its pair and mirror (project row) | at most 0.5 um | 0 um | | drawn layout | ctrl_ota run |
+| ctrl_ota DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | ctrl_ota run |
+| ctrl_ota LVS (netgen) | match | 62 devices and 7 ports match | | drawn layout | ctrl_ota run |
+| bias, IB_CTRL and IB_TIA against IREF (project row) | at most 5 % | 0.035 % | fast | drawn layout | bias run |
+| bias, centroid distance of its mirrors (project row) | at most 0.5 um | 0 um | | drawn layout | bias run |
+| bias DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | bias run |
+| bias LVS (netgen) | match | 12 devices and 5 ports match | | drawn layout | bias run |
+| cell_switch, S2 from DRIVE to CE, 0.35 to 0.75 V, wiring with its resistance (project row) | at most 250 Ohm | 238 Ohm | slow | drawn layout | cell_switch run |
+| cell_switch DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | cell_switch run |
+| cell_switch LVS (netgen) | match | 36 devices and 12 ports match | | drawn layout | cell_switch run |
+| supply_switch, drop from VDD to VDDA at 3.3 uA, wiring with its resistance (project row) | 0 to 5 mV | 2.85 mV | slow | drawn layout | supply_switch run |
+| supply_switch, drop from VDD to VDDA at 9.5 uA, wiring with its resistance (project row) | 0 to 14 mV | 8.22 mV | slow | drawn layout | supply_switch run |
+| supply_switch DRC (kit's KLayout deck) | zero errors | 0 | | drawn layout | supply_switch run |
+| supply_switch LVS (netgen) | match | 1 device and 3 ports match | | drawn layout | supply_switch run |
 
 The range-2 and range-change rows are project rows, from the table of rows for range 2 in the
 tubcell-readout architecture, section Second current range. The model's rows compare the model (tubcell/model.py), fitted by the model bench from block runs at
 the same corner and Rs, with the whole circuit's .noise in the same command; doc/error_budget.rst
 gives the figures at each corner. signoff/pending lists every row, cell or fault of the
 specification that is not built or not met, each with its reason, and CI prints it after the
-sign-off run; it is empty now. Where signoff prints a row as met or missed "on the schematic",
-that label covers this project's netlist, in which tia_core is extracted and the other blocks are
-schematics; it names the blocks that are not drawn, not tia_core.
+sign-off run; it is empty now. `signoff sim` prints a row as met or missed "on the schematic"
+where some leaf runs from its schematic (with --schematic) and names those leaves; with every leaf
+extracted it prints the verdict alone and calls the netlists configured.
 
-With HOLD tied low and the sequence ignored, the cell potential still swings by 33.1, 50.5 and
-13.7 mV at typical, slow and fast after the supply ramp (function bench of the sign-off run,
-powerup_excursion_mv, extracted core; 183, 112 and 279 mV with the former direct compensation),
-because the two loops wake at different times. Held through the ramp, it stays within 6.3 mV with 100 pF from RE to VSS (hold bench,
+With HOLD tied low and the sequence ignored, the cell potential still swings by 33.4, 50.6 and
+13.8 mV at typical, slow and fast after the supply ramp (function bench of the sign-off run,
+powerup_excursion_mv, extracted leaves; 183, 112 and 279 mV with the former direct compensation),
+because the two loops wake at different times. Held through the ramp, it stays within 5.5 mV with 100 pF from RE to VSS (hold bench,
 above), so the datasheet asks for the sequence below.
 
 ## Compensation and supply rejection
@@ -155,9 +171,9 @@ kick bench checks that a current pulse into WE and a set-point step die out (win
 and 600 to 800 us after each). The review's first trial of the split pairs, replayed on these
 benches, fails them with three and five crossings and kick ratios near 1.
 
-The rejection at 100 Hz is 64.8, 60.36 and 66.6 dB at typical, slow and fast, with Rs of 1 and
-10 kOhm alike (psrr bench of the sign-off run, extracted core). It falls with frequency, as the
-picture shows, since the remaining paths are capacitive, to 30 to 36 dB at 1 kHz and 17 to 18 dB
+The rejection at 100 Hz is 65.2, 60.61 and 68.7 dB at typical, slow and fast, with Rs of 1 and
+10 kOhm alike (psrr bench of the sign-off run, extracted leaves). It falls with frequency, as the
+picture shows, since the remaining paths are capacitive, to 30 to 37 dB at 1 kHz and 16 to 18 dB
 at 10 kHz. What is left at slow is the middle node's own motion through the upper half's output
 conductance.
 
@@ -165,18 +181,22 @@ conductance.
 
 The picture is drawn by `make plots` from the psrr bench at the three corners and both Rs.
 
-Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy, where it
-must turn a passing row or check into a failing one. Each circuit fault failed its row at all six
-of its runs (three corners, two Rs), and the layout fault failed DRC (sign-off run and tia_core
-run):
+Each planted fault is a patch in tests/faults/ that its run applies to a copy, where it must turn
+a passing row or check into a failing one. Since every leaf is extracted, every circuit fault
+patches the schematic and the layout script alike, a slip that LVS still matches, and rebuilds
+the layouts (`build = "make layout"`) before its row runs. Each circuit fault failed its row at all
+six of its runs in the sign-off run (three corners, two Rs); the layout faults are planted in the
+tia_core run, where the trunk fault failed DRC and the pair fault failed its row at all three
+corners:
 
 | Fault | Slip | Caught by | Figures |
 |---|---|---|---|
-| miller_cap_to_ground | ctrl_ota's Cc units returned to VSS instead of the middle node | control_phase_margin | 9.0 to 27.4 deg |
-| control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um | model_potential | 19.5 to 24.1 mV |
-| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release | hold_powerup | 88.1 to 452 mV |
+| miller_cap_to_ground | ctrl_ota's Cc units returned to VSS instead of the middle node, in the schematic and the layout alike | control_phase_margin | 16.0 to 29.8 deg |
+| control_mirror_length | the output side of ctrl_ota's PMOS mirror at 8 um, not 16 um, in the schematic and the layout alike | model_potential | 19.5 to 24.1 mV |
+| phase_drive_open_loop | S4 driven on the hold phase, so the control loop is open after the release, in the schematic and the layout alike | hold_powerup | 136 to 432 mV |
 | range_switch_inverted | S7's four gates on the inverted RANGE, in the schematic and the layout alike, so range 1 reads through Rf and Rf2 with SUM tied toward VWE | noise | 65.2 to 2626 pA |
 | channel_trunks_too_close | tia_core's Metal3 trunks at half pitch | DRC of the tia_core run | 18 Metal3 spacing errors (M3.b) |
+| pair_drawn_aabb | tia_core's input pair drawn AABB in both rows, with the devices and their wiring unchanged, so that DRC and LVS see no change | centroid_distance of the tia_core run | 85.3 um |
 
 ## Drawn blocks
 
@@ -268,13 +288,13 @@ loads OUT toward VWE, and every row of the specification holds with the figures 
 |---|---|---|
 | Full scale of I_WE | +-300 nA | +-3 uA |
 | Transimpedance, typical (fast to slow) | 1000 kOhm (679 to 1329) | 99.8 kOhm (67.6 to 136.4) |
-| Bandwidth, worst | 1153 Hz | 7304 Hz |
+| Bandwidth, worst | 1153 Hz | 7319 Hz |
 | Input-referred noise, 0.1 to 100 Hz, worst | 14.0 pA | 76.0 pA |
 | Nonlinearity, worst, % of full scale | 0.0035 % | 0.111 % |
 | Supply current at 1.2 V, 27 C | 3.27 uA | 9.52 uA |
 
 The transimpedance is the slope of OUT against I_WE in the linearity bench's records; every other
-figure is that of the rows above (sign-off run, extracted core). The ratio of the two ranges is
+figure is that of the rows above (sign-off run, extracted leaves). The ratio of the two ranges is
 9.75 to 10.04 over the corners, since S7 adds 0.5 kOhm at typical and about 5 kOhm at slow to Rf2;
 each range is calibrated on its own.
 
@@ -298,9 +318,9 @@ lead. The release overshoot is the thinnest of them, 18.7 mV against 20 mV at fa
 1 kOhm, where range 1 gives 5.8 mV; its cause in range 2 is not traced yet.
 
 RANGE may be switched in run. The range bench switches it both ways at +300 and -300 nA, with the
-source across the cell: the potential moves by at most 15.9 mV (slow, Rs 1 kOhm), always after a
+source across the cell: the potential moves by at most 16.4 mV (typical, Rs 1 kOhm), always after a
 switch into range 2, while OUT travels to its new level and Rf2 carries the difference, and OUT is
-within 1 % of the new full scale after at most 0.634 ms (sign-off run, extracted core).
+within 1 % of the new full scale after at most 0.635 ms (sign-off run, extracted leaves).
 
 ![Range change](doc/range_change.png)
 
@@ -349,10 +369,10 @@ cell at the fast corner, against 20 mV (sleep bench, `signoff sim` at fast, extr
 WE while the common mode still moves: S8 joins WE to the VWE pin, which the bench drives through
 10 kOhm, so Cf's charge at a wake moves both, and during the supply ramp the switches have little
 gate drive. The benches print the largest |V(WE) - VWE| beside the potential (we_deviation_mv):
-87 to 202 mV in the sleep bench over the three corners, with the potential within 6.9 mV (sign-off
-run, extracted core). The hold bench's figure covers its whole record, 180 to 529 mV, and comes
+87 to 203 mV in the sleep bench over the three corners, with the potential within 7.0 mV (sign-off
+run, extracted leaves). The hold bench's figure covers its whole record, 182 to 506 mV, and comes
 after the releases at +-200 mV, where Cdl's charge arrives faster than the TIA's output can follow;
-while held it is 77 to 186 mV (records of the same runs). doc/failures.rst gives the attempts.
+while held it is 78 to 189 mV (records of the same runs). doc/failures.rst gives the attempts.
 
 The hold bench releases at 0, +200 and -200 mV with the source at 0, then twice at full scale:
 -200 mV with I_WE at -300 nA and +200 mV with I_WE at +300 nA. The sleep bench runs the sequence
@@ -363,21 +383,21 @@ the TIA passes through Rf, not by the control loop. The measurement estimates it
 with OUT at its rail the TIA supplies I_max, the largest |OUT - VWE| over Rf, of which the source
 takes 100 nA, and the rest charges Cdl while E/Rct rises, so the potential approaches
 Rct (I_max - 100 nA) with the time constant Rct Cdl = 1 ms. Rf is read at the settled end of the
-run. The hold bench at Rs of 10 kOhm gives (sign-off run, extracted core, release_full_scale_*_ms
+run. The hold bench at Rs of 10 kOhm gives (sign-off run, extracted leaves, release_full_scale_*_ms
 and release_estimate_*_ms):
 
 | Corner | Release, -200 mV | Estimate, -200 mV | Release, +200 mV | Estimate, +200 mV |
 |---|---|---|---|---|
-| typical | 0.356 ms | 0.450 ms | 0.471 ms | 0.619 ms |
+| typical | 0.356 ms | 0.450 ms | 0.472 ms | 0.619 ms |
 | slow | 0.824 ms | 1.108 ms | 0.789 ms | 1.061 ms |
 | fast | 0.215 ms | 0.221 ms | 0.307 ms | 0.361 ms |
 
 The release beats the estimate at every corner and sign. The estimate leaves out Cf, which passes
 the charge of OUT's own swing to its rail (41 to 69 pC on the nominal 100 pF, against
 Cdl |E| = 200 pC) and so speeds the arrival. Two effects that it also leaves out slow the arrival:
-while the output is at its rail the TIA no longer holds WE, which sags by 21 to 183 mV, and OUT
-needs 49 to 124 us to come within 10 % of its rail, where the estimate puts it from the release
-(records of the hold bench at Rs of 10 kOhm, sign-off run, extracted core).
+while the output is at its rail the TIA no longer holds WE, which sags by 21 to 184 mV, and OUT
+needs 49 to 127 us to come within 10 % of its rail, where the estimate puts it from the release
+(records of the hold bench at Rs of 10 kOhm, sign-off run, extracted leaves).
 
 ![Hold bench](doc/hold.png)
 
