@@ -362,7 +362,7 @@ which pulls it toward OUT. S1 keeps RE with WE, so the cell, floating at CE, kee
 potential. The electrolyte couples to the body and the patch ground, so a fast move of the held
 cell's common mode divides between Cdl and that capacitance and appears across the cell. Without
 S8 the wake's output edge, coupled into WE through Cf, threw the cell toward VDD and put 26.1 mV
-across it at fast with 100 pF from RE to VSS (sleep bench, `signoff sim` at fast, extracted core,
+across it at fast with 100 pF from RE to VSS (sleep bench, `signoff sim` at fast, with tia_core alone extracted,
 switch block before S8). S8 holds the level, and S1 is 32 um wide so that RE keeps up with WE while
 the common mode still moves at a wake and during the supply ramp.
 
@@ -623,40 +623,40 @@ Plots
 
 `make plots` (`python3 tools/plots.py`) draws these plots. Each bench runs at one corner with
 `signoff sim signoff/tubcell.toml BENCH --corner CORNER --samples 0` into its own folder
-build/plots/BENCH.CORNER, on the extracted core, without mismatch. These runs are not the sign-off
+build/plots/BENCH.CORNER, on the extracted leaves, without mismatch. These runs are not the sign-off
 run.
 
 .. image:: function.png
 
 The whole circuit from a supply ramp through its set-point and current plateaus, at typical, slow
 and fast, with HOLD tied low, so that the power-up excursion shows at the start (function bench,
-extracted core).
+extracted leaves).
 
 .. image:: noise_density.png
 
 Input-referred current noise density of the model against the transistors' .noise of the whole
-circuit at Rs of 10 kOhm, at typical, slow and fast (model bench, model and extracted core).
+circuit at Rs of 10 kOhm, at typical, slow and fast (model bench, model and extracted leaves).
 
 .. image:: transimpedance.png
 
 Magnitude of OUT over the WE current against frequency at Rs of 1 and 10 kOhm, at typical, slow and
-fast, where the spread of Rf sets the low-frequency level (tia_ac bench, extracted core).
+fast, where the spread of Rf sets the low-frequency level (tia_ac bench, extracted leaves).
 
 .. image:: step_response.png
 
 Cell current, less its final value, after the 20 mV set-point step at Rs of 1 and 10 kOhm, at
-typical, slow and fast, with the 3 nA band and the 2 ms limit marked (step bench, extracted core).
+typical, slow and fast, with the 3 nA band and the 2 ms limit marked (step bench, extracted leaves).
 
 .. image:: hold.png
 
 The cell held through the supply ramp and released at 0 mV, then at +200 and -200 mV, and last at
 -200 mV with I_WE at -300 nA and at +200 mV with I_WE at +300 nA, at Rs of 10 kOhm, at typical, slow
-and fast, with 100 pF from RE to VSS; grey where HOLD is high (hold bench, extracted core).
+and fast, with 100 pF from RE to VSS; grey where HOLD is high (hold bench, extracted leaves).
 
 .. image:: supply_rejection.png
 
 Output supply rejection, -20 log10 abs(v(OUT)/v(VDD)), from 10 Hz to 100 kHz at Rs of 1 and
-10 kOhm, at typical, slow and fast, with 60 dB at 100 Hz marked (psrr bench, extracted core).
+10 kOhm, at typical, slow and fast, with 60 dB at 100 Hz marked (psrr bench, extracted leaves).
 
 .. image:: range_change.png
 
@@ -667,7 +667,7 @@ core). The step at 7 ms is the source turning from +300 to -300 nA in range 1.
 .. image:: linearity_residual.png
 
 Residual of OUT against its best-fit line over full scale at a 0 mV set point, in % of full scale,
-at typical, slow and fast (linearity bench, extracted core).
+at typical, slow and fast (linearity bench, extracted leaves).
 
 .. image:: chrono.png
 

@@ -153,7 +153,7 @@ of the loop bench.
      - The settling and overshoot rows run with the bench source at 0. The hold bench also
        releases at -200 mV with I_WE at -300 nA and at +200 mV with I_WE at +300 nA, and prints each
        release time beside an exponential estimate with OUT at its rail (see the README's Hold and
-       sleep). The simulated release takes at most 0.91 ms (hold bench at slow, extracted core).
+       sleep). The simulated release takes at most 0.82 ms (hold bench at slow, sign-off run, extracted leaves).
      - project rows release_settling and release_overshoot, and release_full_scale on the worse
        sign of the full-scale release (at most 2 ms), at every corner and both Rs
    * - M4

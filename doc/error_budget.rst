@@ -61,7 +61,7 @@ An earlier sign-off run, before the switch block was added, gave 1.20, 1.18 and 
 the device's place in the netlist, and the new instances moved the draws of the OTAs. With the
 switch block placed after the OTAs in a scratch copy of the top level, fully connected, the
 30 samples at typical gave the earlier draws to within 0.3 uV. Thirty samples pin the sigma
-loosely: 300 samples at typical (scratch runs of the offset bench, extracted core) gave 0.51 mV
+loosely: 300 samples at typical (scratch runs of the offset bench, with tia_core alone extracted) gave 0.51 mV
 with the earlier order and 0.54 mV with the order of that run, between its two 30-sample figures.
 
 Nonlinearity
@@ -280,7 +280,7 @@ fast corner where Rf is lowest:
      - Budget
    * - TIA systematic offset 0.5 mV, read as Vos/Rf
      - 0.74 nA
-   * - Leakage at WE (58 pA simulated at fast)
+   * - Leakage at WE (21.2 pA at most in the sign-off run, leakage bench)
      - 0.3 nA
    * - Nonlinearity, 0.1 % of full scale
      - 0.3 nA
@@ -313,7 +313,8 @@ Limit: 8 uA at 1.2 V and 27 C (stretch 4 uA).
 
 Simulated (supply bench, the sign-off run, typical, extracted leaves): 3.27 uA. The TIA draws 1.75 uA, over its
 1.4 uA line, because its sink was raised to thirteen units for loop gain at the bottom of the
-output range. The control OTA draws 1.22 uA, and the bias block 0.3 uA (IREF and both feeds).
+output range. The control OTA draws 1.21 uA, and the bias block 0.3 uA (IREF and both feeds); the
+shares are the bias bench's pin currents at typical in the same run.
 The switch block's gates sit at the rails in either mode and draw only leakage, and the supply
 header drops under 3 mV at this current (823 Ohm at the slow corner, switches bench of the mode
 runs, after the header was lengthened to 0.5 um for its off current). The supply bench of the mode

@@ -224,7 +224,9 @@ and measures the distance between the gate-area centroids of the groups. It fail
 holds as many gates and as much gate area as the run's extracted netlist, and as many matched sets
 as the block's row expects. The project row centroid_distance holds it at 0.5 um in the runs of
 tia_core, ctrl_ota and bias; each reads 0 um (two sets each). The planted fault pair_drawn_aabb,
-tia_core's pair drawn AABB, passes DRC and LVS and reads 85.3 um.
+tia_core's pair drawn AABB, reads 85.3 um (faults check of the tia_core run); on a patched copy
+it passes DRC and LVS (`signoff run signoff/tia_core.toml --only drc,lvs`, outside CI), which is
+why the row is needed.
 
 Our own measurement of two kit rules on every drawn block (`make rules`, tools/rules.py) gives the
 worst distance from an N+ area outside a well to a substrate tie as 10.45 um (tia_core), 11.45 um
@@ -248,7 +250,7 @@ S2's and the header's rows. No own check stands in for the others.
 ![bias layout](doc/bias_layout.png) ![supply_switch layout](doc/supply_switch_layout.png)
 
 The whole-circuit run at the three corners is shown below (doc/function.png, made by
-`make plots` from the function bench, extracted core). The first two plateaus calibrate the
+`make plots` from the function bench, extracted leaves). The first two plateaus calibrate the
 readout, and the others are judged. HOLD is tied low in this bench, so the power-up excursion shows
 in the first half millisecond.
 
@@ -324,7 +326,7 @@ within 1 % of the new full scale after at most 0.635 ms (sign-off run, extracted
 
 ![Range change](doc/range_change.png)
 
-The picture is drawn by `make plots` from the range bench at Rs of 10 kOhm (extracted core). The
+The picture is drawn by `make plots` from the range bench at Rs of 10 kOhm (extracted leaves). The
 source turns from +300 to -300 nA at 7 ms in range 1, which is a step of the source, not of the
 range; the potential is clipped during the supply ramp.
 
@@ -365,7 +367,7 @@ edge, coupled into WE through Cf (100 pF from OUT to WE), threw the whole cell u
 electrolyte couples to the body and the patch ground, so the hold and sleep benches carry 100 pF
 from RE to VSS, and a fast move of the cell's common mode divides between Cdl and that capacitance
 and appears across the held cell. With the landed switch block this put 26.1 mV across the held
-cell at the fast corner, against 20 mV (sleep bench, `signoff sim` at fast, extracted core, before S8). S8 holds the level, and S1, widened to 32 um, keeps RE with
+cell at the fast corner, against 20 mV (sleep bench, `signoff sim` at fast, with tia_core alone extracted, before S8). S8 holds the level, and S1, widened to 32 um, keeps RE with
 WE while the common mode still moves: S8 joins WE to the VWE pin, which the bench drives through
 10 kOhm, so Cf's charge at a wake moves both, and during the supply ramp the switches have little
 gate drive. The benches print the largest |V(WE) - VWE| beside the potential (we_deviation_mv):
@@ -401,7 +403,7 @@ needs 49 to 127 us to come within 10 % of its rail, where the estimate puts it f
 
 ![Hold bench](doc/hold.png)
 
-The picture is drawn by `make plots` from the hold bench at Rs of 10 kOhm (extracted core). The
+The picture is drawn by `make plots` from the hold bench at Rs of 10 kOhm (extracted leaves). The
 cell current spikes at the edges of HOLD, as the switches' gate charge and Cdl's charge through
 S1 pass, and is clipped in the plot.
 
