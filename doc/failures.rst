@@ -596,6 +596,13 @@ Transient runs stopped with the split pair at the slow corner
   at reltol 1e-5 with the shunt: the fault then reads 86 mV at typical and 453 mV at fast with Rs
   of 1 kOhm, and 116 mV at slow with Rs of 10 kOhm, and both crossings run (signoff sim of the hold bench on patched and plain
   copies). A shunt of 100 GOhm instead of 1 TOhm cured both as well, at 10 pA a node.
+- With every leaf drawn, the estimated wire loads left the schematics, since the extraction now
+  gives each middle node its own wiring (94 fF on ctrl_ota's). The sign-off runs, on the extracted
+  leaves, all go through, but `make crossings`, on the schematics, stopped the hold bench at
+  slow_mos_fast_passives with Rs of 1 kOhm at the release edge (3.00002 ms, node iref). Not traced
+  further; in a scratch copy of the project at reltol 1e-6 that run finishes and meets its rows
+  (doc/crossings.rst gives its figures). The hold bench keeps reltol 1e-5, and the crossings note
+  lists the stopped run as not measured.
 
 A second operating point with the cell near VDD
 -----------------------------------------------
