@@ -38,7 +38,8 @@ with an offset, and short, uneven or garbled records, which must fail.
 Results
 -------
 
-From `make chrono` (model, parameters from the model bench at each corner):
+From `make chrono` (model, parameters from the model bench at each corner, with every leaf
+extracted):
 
 .. list-table::
    :header-rows: 1
@@ -50,20 +51,20 @@ From `make chrono` (model, parameters from the model bench at each corner):
      - Worst plateau error
      - Worst front-end error
    * - typical
-     - 0.12 s
+     - 0.10 s
      - 11.69 pA
-     - 11.64 pA
+     - 11.65 pA
      - -0.164 %
      - +0.0031 %
    * - slow
-     - 0.07 s
+     - 0.08 s
      - 10.62 pA
      - 10.58 pA
      - -0.164 %
      - +0.0029 %
    * - fast
      - 0.06 s
-     - 14.08 pA
+     - 14.09 pA
      - 14.03 pA
      - -0.164 %
      - +0.0038 %
