@@ -61,16 +61,7 @@ for y in (well_tie_y, upper + 0.8):
     block.tap("ntap1", "VDD", COLUMN, y, round(width, 1), TRUNK["VDD"])
 block.box("NWell", left - 1.0, well_bottom, right + 1.0, upper + 2.8)
 
-# BUSES AND TRUNKS
-# Every port's trunk runs down to the block's lower edge, where it is labelled.
-edge = block.top.dbbox().bottom
-PORTS = ["VDD", "VSS", "IREF", "IB_CTRL", "IB_TIA"]
-for net in PORTS:
-    block.join(TRUNK[net], edge + 0.3)
-block.finish()
-
 # PORTS
-for net in PORTS:
-    block.label("Metal3", net, TRUNK[net], edge + 0.3)
+block.ports_on_edge({net: TRUNK[net] for net in ["VDD", "VSS", "IREF", "IB_CTRL", "IB_TIA"]})
 
 block.picture(block.write(), 400, 300)

@@ -110,15 +110,7 @@ for net in ("CE", "DRIVE"):
             for offset in (-0.41, 0.41):
                 block.square("Via2", x + offset, y, 0.19)
 
-# BUSES AND TRUNKS
-# Every port's trunk runs down to the block's lower edge, where it is labelled.
-edge = block.top.dbbox().bottom
-for net in PORTS:
-    block.join(TRUNK[net], edge + 0.3)
-block.finish()
-
 # PORTS
-for net in PORTS:
-    block.label("Metal3", net, TRUNK[net], edge + 0.3)
+block.ports_on_edge({net: TRUNK[net] for net in PORTS})
 
 block.picture(block.write(), 300, 600)

@@ -134,15 +134,7 @@ block.stack(TRUNK["middle"], cc_y + 30.0, "Metal3", "TopMetal1")
 block.join(TRUNK["middle"], cc_y + 30.0)
 block.box("TopMetal1", TRUNK["middle"] - 0.82, cc_y + 29.18, cc_x + 1.0, cc_y + 30.82)
 
-# BUSES AND TRUNKS
-# Every port's trunk runs down to the block's lower edge.
-edge = block.top.dbbox().bottom
-for net in PORTS:
-    block.join(TRUNK[net], edge + 0.3)
-block.finish()
-
 # PORTS
-for net in PORTS:
-    block.label("Metal3", net, TRUNK[net], edge + 0.3)
+block.ports_on_edge({net: TRUNK[net] for net in PORTS})
 
 block.picture(block.write(), 400, 600)

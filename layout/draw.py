@@ -109,6 +109,16 @@ class Block:
             self.box("Metal3", x - 0.2, min(points) - 0.3, x + 0.2, max(points) + 0.3)
         self.trunk_points = {}
 
+    def ports_on_edge(self, ports):
+        """Each port's trunk (net -> x) runs down to the block's lower edge and is labelled there
+        on Metal3; then the buses and trunks are drawn."""
+        edge = self.top.dbbox().bottom
+        for x in ports.values():
+            self.join(x, edge + 0.3)
+        self.finish()
+        for net, x in ports.items():
+            self.label("Metal3", net, x, edge + 0.3)
+
     # TRANSISTORS
     # The ng=1 PCell has its gate from x 0.34 to 0.34 + l and its strips at 0.07 and l + 0.45, 0.16 wide.
     def gate_bus(self, x, y, w, span, lift):

@@ -20,15 +20,7 @@ COLUMN = 1.0 + TRUNK_PITCH * len(NETS) + 1.0
 # VDDA on the inner diffusion, VDD on the two outer ones.
 block.device("pmos", COLUMN, zone(2), W_FINGER, L_HEADER, FINGERS, "SLEEP", "VDD", "VDDA", "VDD", TRUNK)
 
-# BUSES AND TRUNKS
-# Every port's trunk runs down to the block's lower edge, where it is labelled.
-edge = block.top.dbbox().bottom
-for net in NETS:
-    block.join(TRUNK[net], edge + 0.3)
-block.finish()
-
 # PORTS
-for net in NETS:
-    block.label("Metal3", net, TRUNK[net], edge + 0.3)
+block.ports_on_edge(TRUNK)
 
 block.picture(block.write(), 200, 200)

@@ -209,14 +209,8 @@ block.tap("ntap1", "VDD", COLUMN, upper + 0.8, round(right - left, 1), TRUNK["VD
 block.box("NWell", left - 1.0, pmos_y - 1.0, right + 1.0, upper + 2.8)
 
 # PORTS
-# Each port's trunk runs down to the block's lower edge and is labelled there.
-edge = block.top.dbbox().bottom
 ports = {"SUM": LOCAL["SUM"], "INN": LOCAL["INN"]}
 ports.update({net: TRUNK[net] for net in ("OUT", "VSS", "VDD", "IBIAS", "INP", "RANGE")})
-for net, x in ports.items():
-    block.join(x, edge + 0.3)
-block.finish()
-for net, x in ports.items():
-    block.label("Metal3", net, x, edge + 0.3)
+block.ports_on_edge(ports)
 
 block.picture(block.write(), 800, 280)
