@@ -247,41 +247,29 @@ def test_short_run_is_not_judged(tmp_path):
     assert figure.line.startswith("M1.e    least > 0.660 um")
 
 
-@pytest.mark.parametrize("width, run, expected", [
-    (12.0, 20.0, 0.4),  # both pass 10 um
-    (9.0, 20.0, "no Metal3 line wider than 10 um"),
-    (12.0, 9.0, "least >"),
+# Each case: rule, layer, gap to the neighbour, wide line width and neighbour run, and the figure
+# or the words expected. M3.f and TM2.bR judge a line only past both its width and its run.
+@pytest.mark.parametrize("name, layer, gap, width, run, expected", [
+    ("M3.f", rules.METAL3, 0.4, 12.0, 20.0, 0.4),  # both pass 10 um
+    ("M3.f", rules.METAL3, 0.4, 9.0, 20.0, "no Metal3 line wider than 10 um"),
+    ("M3.f", rules.METAL3, 0.4, 12.0, 9.0, "least >"),
+    ("TM2.bR", rules.TOPMETAL2, 4.0, 6.0, 60.0, 4.0),  # wider than 5 um over more than 50 um
+    ("TM2.bR", rules.TOPMETAL2, 4.0, 4.9, 60.0, "no TopMetal2 line wider than 5 um"),
+    ("TM2.bR", rules.TOPMETAL2, 4.0, 6.0, 49.0, "least >"),
 ])
-def test_wide_rule_needs_width_and_run(tmp_path, width, run, expected):
+def test_wide_rule_needs_width_and_run(tmp_path, name, layer, gap, width, run, expected):
     sketch = Sketch()
-    sketch.box(rules.METAL3, 0, 0, width, 30)
-    sketch.box(rules.METAL3, width + 0.4, 0, width + 2, run)
-    wide = spacing(sketch, tmp_path, "M3.f")
-    assert spacing(sketch, tmp_path, "M3.e").passed
+    sketch.box(layer, 0, 0, width, run + 10)
+    sketch.box(layer, width + gap, 0, width + gap + 4, run)
+    wide = spacing(sketch, tmp_path, name)
+    if name == "M3.f":
+        assert spacing(sketch, tmp_path, "M3.e").passed
     if isinstance(expected, float):
         assert wide.value == pytest.approx(expected, abs=0.0005)
         assert not wide.passed
     else:
         assert expected in wide.line
         assert wide.passed
-
-
-@pytest.mark.parametrize("width, run, expected", [
-    (6.0, 60.0, 4.0),  # wider than 5 um over more than 50 um
-    (4.9, 60.0, "no TopMetal2 line wider than 5 um"),
-    (6.0, 49.0, "least >"),
-])
-def test_topmetal2_rule_needs_width_and_run(tmp_path, width, run, expected):
-    sketch = Sketch()
-    sketch.box(rules.TOPMETAL2, 0, 0, width, 70)
-    sketch.box(rules.TOPMETAL2, width + 4.0, 0, width + 8.0, run)
-    figure = spacing(sketch, tmp_path, "TM2.bR")
-    if isinstance(expected, float):
-        assert figure.value == pytest.approx(expected, abs=0.0005)
-        assert not figure.passed
-    else:
-        assert expected in figure.line
-        assert figure.passed
 
 
 def test_inductor_area_is_not_judged_on_topmetal2(tmp_path):
