@@ -90,11 +90,16 @@ class Runs:
 
 
 def core_source():
-    """How the benches of the configuration simulate tia_core."""
+    """Which leaves the benches of the configuration simulate from their extracted layouts."""
     with open(ROOT / CONFIGURATION, "rb") as handle:
         settings = tomllib.load(handle)
-    drawn = any(cell.get("name") == "tia_core" and cell.get("layout") for cell in settings.get("cell", []))
-    return "extracted tia_core" if drawn else "schematic tia_core"
+    leaves = settings.get("library", {}).get("cells", [])
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "schematic"
+    if set(drawn) >= set(leaves):
+        return "extracted leaves"
+    return "extracted " + ", ".join(sorted(drawn))
 
 
 def point_of(path):
