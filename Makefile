@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := supply noise linearity tia_ac offset loop_control loop_tia kick step function hold sleep range switches psrr bias leakage model
+BENCHES := supply noise linearity tia_ac offset ends_offset loop_control loop_tia kick step function ends hold sleep range switches psrr bias leakage model
 
 .PHONY: setup sim check test layout rules signoff gmid noise-breakdown plots crossings chrono datasheet clean
 

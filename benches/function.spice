@@ -12,8 +12,9 @@ xwe VWE bench_reference level=0.55 ramp=1 rise=100u
 
 * PLATEAUS
 * Two calibration plateaus at a 0 mV set point come first. Judged plateaus follow, with I_WE held
-* within full scale, since Rct adds E/1 MOhm to the source at a set point E. The bench source's
-* command gives its current in uA in range 1 and in tens of uA in range 2.
+* within +-300 nA, since Rct adds E/1 MOhm to the source at a set point E; the ends bench takes a
+* same-sign full-scale source at +-200 mV. The bench source's command gives its current in uA in
+* range 1 and in tens of uA in range 2.
 vset_source vset_ideal 0 pwl(0 0 100u 0.55 11m 0.55 11.5m 0.75 15.5m 0.75 16.5m 0.35)
 rset vset_ideal VSET 10k
 

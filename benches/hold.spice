@@ -10,8 +10,8 @@ xwe VWE bench_reference level=0.55 ramp=1 rise=100u
 
 * SCHEDULE
 * Power-up held and a release at 0 mV, then releases at +200 and -200 mV, each set while held.
-* The last two releases are at full scale: -200 mV with the source at -100 nA, then +200 mV with
-* the source at +100 nA, so that I_WE reaches -300 and +300 nA.
+* The last two releases carry 300 nA of I_WE: -200 mV with the source at -100 nA, then +200 mV
+* with the source at +100 nA.
 vset_source vset_ideal 0 pwl(0 0 100u 0.55 5.5m 0.55 5.51m 0.75 9.5m 0.75 9.51m 0.35 17.5m 0.35 17.51m 0.75)
 rset vset_ideal VSET 10k
 vhold_command hold_command 0 pwl(0 1 3m 1 3.0001m 0 5m 0 5.0001m 1 6m 1 6.0001m 0 9m 0 9.0001m 1

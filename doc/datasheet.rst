@@ -123,7 +123,8 @@ Operating range
    * - Reference current
      - 100 nA out of IREF
    * - Full scale
-     - -300 to +300 nA of I_WE in range 1, -3 to +3 uA in range 2
+     - -300 to +300 nA from a source on the WE lead in range 1, at any set point (at slow, see
+       below), -3 to +3 uA in range 2
    * - Set point
      - -200 to +200 mV
    * - Cell
@@ -134,10 +135,13 @@ Operating range
    * - HOLD, SLEEP, RANGE
      - logic levels of VDD, each driven through up to 1 kOhm with edges of 100 ns or faster
 
-At a set point E the cell's 1 MOhm already carries E/1 MOhm, and the full scale holds for I_WE as a
-whole. A source on the WE lead is therefore limited at the ends of the set-point range (at
-+200 mV it spans -500 to +100 nA), since a larger I_WE would need more swing at OUT than a 1.08 V
-supply gives at the slow corner. At -200 mV it spans -100 to +500 nA.
+At a set point E the cell's 1 MOhm carries E/1 MOhm besides the source, so at +-200 mV a
+same-sign full-scale source makes I_WE 500 nA. Typical and fast hold the cell and read its current
+there. At the slow corner a same-sign source of more than 195 nA at +-200 mV fails: OUT clips at its
+rail, so the readout is 1.2 % of full scale off at 200 nA and 15.4 % at 300 nA, and from about
+220 nA the potential collapses past 15 mV, to 61.8 mV at 300 nA (ends bench, extracted leaves; the
+300 nA figures from the sign-off run, the others from signoff sim at slow with the source swept).
+These four rows are missed and stand in signoff/pending.
 
 In range 2 the benches place the source across the cell, from RE to WE, so that CE carries it and
 both output stages sink and source the full 3 uA. Range 2 is specified on the cell above only: with

@@ -8,8 +8,8 @@ the drawn core and the model was reviewed the same way before the layout and the
 built (M1 to M6), and the
 plan of the supply rejection and of the second current range before either was built (P1 to P7,
 of which P5 to P7 are lesser remarks). Each case
-below held for the plan, and the plan, the benches or the layout now carry its fix. No limit was
-eased. The figures in the failing cases are hand calculations on the plan, except those that a
+below held for the plan, and the plan, the benches or the layout now carry its fix, except R4,
+whose rows are missed at the slow corner and stand as pending. No limit was eased. The figures in the failing cases are hand calculations on the plan, except those that a
 case names as simulated: R1's diode voltage comes from an ngspice sweep of the kit's device, L5's
 noise shares from the whole circuit's .noise, M4's excursion from the function bench, M6's
 overshoot from a scratch deck with ideal switches, P1's and P2's figures from scratch copies of
@@ -51,12 +51,11 @@ of the loop bench.
        WE-lead current of a 0 V probe.
      - function_readout at every corner; error budget, gain and readout lines
    * - R4
-     - A +200 mV set point with a +300 nA source gives I_WE = 500 nA, and OUT would need -0.11 V at
-       the slow corner. No VWE fits I_WE of +-500 nA in 1.08 V.
+     - +-200 mV with a same-sign 300 nA source gives I_WE of 500 nA; OUT would need -0.11 or
+       1.21 V at slow.
      - serious
-     - Full scale is +-300 nA of I_WE, source and Rct current together. The linearity and function
-       benches keep to it and the datasheet states the operating range.
-     - function plateaus at +-200 mV with I_WE at +-300 nA
+     - None within a fixed VWE and this control OTA; missed at slow and listed as pending.
+     - ends and ends_offset rows
    * - R5
      - Above the control loop's crossover RE is no longer held, so the TIA's loop gain levels off
        and crosses unity at 30 to 50 kHz, where a slow mirror pole of a large PMOS load would sit.

@@ -1021,3 +1021,70 @@ Sleep bench stopped in the supply ramp with the leaves extracted
   before.
 - Fix: the sleep bench runs at reltol 1e-5, as the hold bench does; all twelve runs (three
   corners, two Rs, both ranges) then finish and meet their rows (signoff sim, extracted leaves).
+
+Ends bench stopped when the second end was a run of its own
+-----------------------------------------------------------
+
+- Failure: ends_offset first ran each end as its own transient from a supply ramp, the second
+  after alterparam and reset. At slow the second transient stopped with "timestep too small" at
+  node IREF in its supply ramp at 200, 230, 250 and 260 nA with a 20 us ramp, with and without a
+  1 TOhm shunt on every node, and at 200 and 230 nA with a 100 us ramp (signoff sim, extracted
+  leaves).
+- Cause: not traced; the same deck's first transient finished in every case.
+- Fix: one transient, the second end reached from the first by a 0.5 ms move of the set point and
+  the source. Every level then finishes, and at 300 nA it gives the figures of the two separate
+  runs within 0.3 mV.
+
+Set-point ends with a same-sign full-scale source
+-------------------------------------------------
+
+- Failure: at the slow corner, +200 mV with +300 nA on the WE lead and -200 mV with -300 nA give a
+  cell potential error of -60.6 and 62.6 mV (|mean| + 3 sigma over 30 samples, ends_offset, both
+  Rs) and, held from a supply ramp and released, 61.8 mV with the readout 15.4 % of full scale off
+  after the calibration at 0 mV (ends), against 15 mV and 0.5 %. Typical and fast meet both rows
+  with 0.6 mV and 0.05 % at most (signoff sim at every corner and both Rs, extracted leaves).
+- Cause: I_WE is the source plus E/Rct, 500 nA. Rf is 1.328 MOhm at slow (the calibration
+  plateaus of the ends run), so OUT would have to sit 0.664 V from VWE: at -0.114 V at +200 mV and
+  at 1.214 V at -200 mV. OUT stops at 0.017 and 1.076 V, WE leaves VWE by the rest (to 0.608 and
+  0.488 V), and ctrl_ota holds RE at VSET, not at V(WE) plus the set point, so the potential
+  collapses by as much. With a fixed VWE the two ends together need 1.33 V of swing at OUT from a
+  1.08 V supply.
+- Analysis: any arrangement must place the cell higher at +200 mV and lower at -200 mV. At +200 mV
+  RE must then sit at least E + Rf I_WE = 0.864 V above OUT's lowest level, at 0.881 V or more. In
+  ctrl_ota the output-side drain of the NMOS pair, first, is held at VDD less the Vsg of the PMOS
+  output device, 0.70 V at slow, so the pair leaves saturation as its input nears 0.86 V. An NMOS
+  pair with a PMOS common-source output is what puts the 0.35 to 0.75 V RE window inside 1.08 V,
+  and a PMOS pair stops lower still. The negative end is not bound by the control OTA: RE at 0.19 V
+  holds within 0.2 mV.
+- Attempts, at slow, nominal matching, Rs 10 kOhm, the ends_offset deck in scratch copies with
+  VWE (and VSET = VWE + E) moved as said (signoff sim; extracted leaves in 1 and 2, schematic in 3,
+  where the schematic of 2 gives the same figures within 0.01 mV):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - +200 mV, +300 nA
+       - -200 mV, -300 nA
+     * - 1. VWE at either end of its headroom band, 0.50 V and 0.60 V
+       - -79.1 mV (0.50 V), -37.7 mV (0.60 V), OUT at its rail
+       - 39.6 mV (0.50 V), 82.0 mV (0.60 V), OUT at its rail
+     * - 2. The cell's level following the set point, VWE = 0.55 V + alpha E, alpha 0.6, 0.7, 0.8,
+         0.9
+       - -11.1, -12.7, -21.5, -33.8 mV; RE stops at 0.863 to 0.896 V; OUT at 0.020 V (its rail)
+         for alpha 0.6
+       - 9.9, 1.7, 0.2, 0.1 mV
+     * - 3. As 2 with ctrl_ota's PMOS mirror at 64/4 um in place of 16/16 um (same area, 16 times
+         the W/L), to lift the pair's drain
+       - -11.8, -15.5, -25.4 mV for alpha 0.6, 0.7, 0.8; the mirror node rises by 21 mV, first
+         stays at 0.70 V
+       - 9.7, 1.6, 0.1 mV
+
+- Result: no attempt holds the positive end within 15 mV with OUT off its rail. Attempt 2 is a
+  bench condition, not a circuit; an on-chip version would need a level shift of both loops'
+  references that follows the set point, and the readout would then be read against the shifted
+  WE level. The four ends rows stay in signoff/pending as unmet at slow with the figures above.
+- Reach: with the source swept at slow (ends, signoff sim at slow with --at source, extracted
+  leaves), a same-sign source of 190 nA reads within 0.21 % and 195 nA within 0.48 % of full scale
+  (potential 0.9 and 2.8 mV); 200 nA reads 1.21 % off, and the potential passes 15 mV between
+  210 nA (11.1 mV) and 220 nA (16.7 mV).

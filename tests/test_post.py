@@ -78,6 +78,15 @@ def function_columns(level=0):
     return columns
 
 
+def ends_columns():
+    """Calibration at 0 mV, then both set-point ends with a same-sign 300 nA source, the worst
+    readout and potential on the last plateau."""
+    judged = [(0.2, 300e-9, -40e-3, -20e-9), (-0.2, -300e-9, 45e-3, 35e-9)]
+    columns = dict(zip(FUNCTION_NAMES, function_record(CALIBRATION + judged)))
+    columns["bench_range"] = np.zeros_like(columns["time"])
+    return columns
+
+
 def cut_columns(columns, share):
     """The first `share` of every column, as a transient that stopped early leaves it."""
     length = int(share * len(columns["time"]))
@@ -104,6 +113,14 @@ def test_function(tmp_path):
         "readout_error_pct": pytest.approx(0.3, rel=1e-3),
         "potential_error_mv": pytest.approx(1.1, rel=1e-3),
         "powerup_excursion_mv": pytest.approx(50.4, rel=1e-3),
+    }
+
+
+def test_ends(tmp_path):
+    write_table(tmp_path / "ends.txt", ends_columns())
+    assert figures(post(tmp_path, "ends")) == {
+        "readout_error_pct": pytest.approx(100 * 35e-9 / 300e-9, rel=1e-3),
+        "potential_error_mv": pytest.approx(45.0, rel=1e-3),
     }
 
 
@@ -193,7 +210,7 @@ def test_function_in_range_2(tmp_path):
 
 @pytest.mark.parametrize("text", ["2", "-1", "0.5", "high", "", "nan"])
 @pytest.mark.parametrize("name, columns", [("linearity", linearity_columns), ("step", step_columns),
-                                           ("function", function_columns)])
+                                           ("function", function_columns), ("ends", ends_columns)])
 def test_bad_signoff_range(tmp_path, name, columns, text):
     write_table(tmp_path / f"{name}.txt", columns())
     result = post(tmp_path, name, text)
@@ -232,8 +249,9 @@ def test_bad_range_record(tmp_path, damage):
 
 
 # BROKEN INPUTS
-def test_missing_file(tmp_path):
-    assert_failed(post(tmp_path, "step"))
+@pytest.mark.parametrize("name", ["step", "ends"])
+def test_missing_file(tmp_path, name):
+    assert_failed(post(tmp_path, name))
 
 
 def test_missing_column(tmp_path):
@@ -260,7 +278,8 @@ def test_step_too_early_for_the_prestep_window(tmp_path):
     assert_failed(post(tmp_path, "step"))
 
 
-@pytest.mark.parametrize("name, columns", [("step", step_columns), ("function", function_columns)])
+@pytest.mark.parametrize("name, columns", [("step", step_columns), ("function", function_columns),
+                                           ("ends", ends_columns)])
 def test_record_without_its_stop(tmp_path, name, columns):
     record = columns()
     del record["stop_time"]
@@ -271,7 +290,8 @@ def test_record_without_its_stop(tmp_path, name, columns):
 
 
 @pytest.mark.parametrize("share", [0.3, 0.6, 0.95])
-@pytest.mark.parametrize("name, columns", [("step", step_columns), ("function", function_columns)])
+@pytest.mark.parametrize("name, columns", [("step", step_columns), ("function", function_columns),
+                                           ("ends", ends_columns)])
 def test_cut_record(tmp_path, name, columns, share):
     write_table(tmp_path / f"{name}.txt", cut_columns(columns(), share))
     result = post(tmp_path, name)

@@ -44,16 +44,26 @@ def step(folder):
     return {"settle_ms": measure.settle_ms(*record, band=band), "prestep_na": measure.prestep_na(*record)}
 
 
-def function(folder):
-    names = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe", "stop_time"]
-    columns = read_table(folder / "function.txt", names + ["bench_range"])
+PLATEAU_COLUMNS = ["time", "setpoint", "isource", "re", "we", "iwe", "out", "vwe", "stop_time"]
+
+
+def plateau_errors(columns):
     scale = run_scale(columns["bench_range"])
-    readout, potential = measure.function_errors(*(columns[name] for name in names),
+    readout, potential = measure.function_errors(*(columns[name] for name in PLATEAU_COLUMNS),
                                                  full_scale=measure.FULL_SCALE * scale,
                                                  feedback=measure.RF_NOMINAL / scale)
+    return {"readout_error_pct": readout, "potential_error_mv": potential}
+
+
+def function(folder):
+    columns = read_table(folder / "function.txt", PLATEAU_COLUMNS + ["bench_range"])
     excursion = measure.powerup_excursion_mv(*(columns[name] for name in
                                                ["time", "setpoint", "isource", "re", "we", "stop_time"]))
-    return {"readout_error_pct": readout, "potential_error_mv": potential, "powerup_excursion_mv": excursion}
+    return {**plateau_errors(columns), "powerup_excursion_mv": excursion}
+
+
+def ends(folder):
+    return plateau_errors(read_table(folder / "ends.txt", PLATEAU_COLUMNS + ["bench_range"]))
 
 
 def noise(folder):
@@ -100,7 +110,7 @@ def range_change(folder):
     return leaving_out("range", measure.range_figures, read_table(folder / "range.txt", names), names)
 
 
-MEASUREMENTS = {"linearity": linearity, "step": step, "function": function, "noise": noise, "hold": hold,
+MEASUREMENTS = {"linearity": linearity, "step": step, "function": function, "ends": ends, "noise": noise, "hold": hold,
                 "sleep": sleep,
                 "loop_control": loop("loop_control"), "loop_tia": loop("loop_tia"), "kick": kick,
                 "range": range_change}

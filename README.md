@@ -68,6 +68,10 @@ not run.
 | TIA ratio bench state (project row) | within +-2 % | 0.20 % | slow | extracted leaves | sign-off run |
 | Cell current move before the step (project row) | at most 0.3 nA | 0.0083 nA | slow, Rs 1 kOhm | extracted leaves | sign-off run |
 | Readout error, 10 mismatch samples a corner (project row) | at most 0.5 % | 0.010 % | slow | extracted leaves | sign-off run |
+| Set-point ends, +200 mV with +300 nA: cell potential error, \|mean\| + 3 sigma, 30 samples (project row) | at most 15 mV | -60.6 mV, missed | slow, Rs 1 kOhm | extracted leaves | sign-off run |
+| Set-point ends, -200 mV with -300 nA: cell potential error, \|mean\| + 3 sigma, 30 samples (project row) | at most 15 mV | 62.6 mV, missed | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Set-point ends, whole circuit: cell potential error (project row) | at most 15 mV | 61.8 mV, missed | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Set-point ends, whole circuit: readout error after calibration (project row) | at most 0.5 % | 15.4 %, missed | slow, Rs 10 kOhm | extracted leaves | sign-off run |
 | Current into WE other than the cell's, S7 included, set points 0 and +-200 mV (project row) | within +-300 pA | 21.2 pA | typical, 0 mV | extracted leaves | sign-off run |
 | Potential through power-up held and the release at 0 mV (project row) | at most 20 mV | 5.5 mV | slow, Rs 10 kOhm | extracted leaves | sign-off run |
 | Cell current within 3 nA after the release at +-200 mV (project row) | at most 2 ms | 0.77 ms | slow, Rs 10 kOhm | extracted leaves | sign-off run |
@@ -137,7 +141,8 @@ tubcell-readout architecture, section Second current range. The model's rows com
 the same corner and Rs, with the whole circuit's .noise in the same command; doc/error_budget.rst
 gives the figures at each corner. signoff/pending lists every row, cell or fault of the
 specification that is not built or not met, each with its reason, and CI prints it after the
-sign-off run; it is empty now. `signoff sim` prints a row as met or missed "on the schematic"
+sign-off run; it holds the four set-point-ends rows, which typical and fast meet and slow misses
+(see Ports), so the sign-off run of tubcell ends in SIGNOFF OPEN. `signoff sim` prints a row as met or missed "on the schematic"
 where some leaf runs from its schematic (with --schematic) and names those leaves; with every leaf
 extracted it prints the verdict alone and calls the netlists configured.
 
@@ -272,9 +277,16 @@ in the first half millisecond.
 | SLEEP | logic input | VSS or VDD | high: the analog supply is cut and the cell is held |
 | RANGE | logic input | VSS or VDD | low: range 1, +-300 nA; high: range 2, +-3 uA |
 
-The set point is V(RE) - V(WE). Full scale is +-300 nA of I_WE, the current into WE from the cell
-and the source together. At a set point E the cell's Rct already carries E/1 MOhm, so at +200 mV
-the source can span -500 to +100 nA, and at -200 mV from -100 to +500 nA. Rf is 1 MOhm at typical, and the transimpedance moves by -32 %
+The set point is V(RE) - V(WE). Full scale is +-300 nA of the source on the WE lead, at any set
+point. I_WE, the current into WE, is the source plus E/1 MOhm through the cell's Rct at a set point
+E, so at +-200 mV a same-sign full-scale source makes I_WE 500 nA. Typical and fast hold the cell
+and read its current there. At the slow corner they fail beyond a same-sign source of 195 nA at
++-200 mV: OUT clips at its rail, so the readout is 1.2 % of full scale off at 200 nA and 15.4 % at
+300 nA, and from about 220 nA the potential collapses past 15 mV, to 61.8 mV at 300 nA (ends
+bench, extracted leaves; the 300 nA figures from the sign-off run, the others from `signoff sim`
+at slow with the source swept). These rows are unmet and listed in signoff/pending; the design
+failures note, section Set-point ends with a same-sign full-scale source, gives the cause and the
+attempts. Rf is 1 MOhm at typical, and the transimpedance moves by -32 %
 (fast) to +33 % (slow) with the rhigh spread and temperature. The gain and offset are calibrated
 off chip with two known currents injected into WE while the cell is disconnected.
 
