@@ -38,7 +38,9 @@ The top level is the subcircuit tubcell, with its ports in this order.
    * - VWE
      - input
      - 0.55 V, fixed
-     - WE bias, the TIA's non-inverting input
+     - WE bias, the TIA's non-inverting input; driven from a source of 10 kOhm or less, as in
+       the benches; from a higher source impedance the TIA can oscillate in range 1, because Cf2
+       returns OUT's current to VWE
    * - VSET
      - input
      - VWE + set point, set point -200 to +200 mV
@@ -167,15 +169,15 @@ output to the output PMOS gate.
      - typical
      - slow
      - fast
-   * - supply rejection at 100 Hz
+   * - supply rejection at 100 Hz, no current at OUT, nominal matching
      - 65.2 dB
      - 60.61 dB
      - 68.7 dB
-   * - supply rejection at 1 kHz
+   * - supply rejection at 1 kHz, no current at OUT, nominal matching
      - 33.0 to 33.1 dB
      - 30.4 to 30.5 dB
      - 36.4 to 36.5 dB
-   * - supply rejection at 10 kHz
+   * - supply rejection at 10 kHz, no current at OUT, nominal matching
      - 16.7 to 17.9 dB
      - 16.5 to 17.9 dB
      - 16.7 to 18.1 dB
@@ -205,7 +207,10 @@ then of RE, 600 to 800 us after each over that in the first 100 us. Indirect com
 inversion makes the control loop gain level off near 0 dB above a few kHz and the control OTA's
 output look inductive to the cell, so the margins of the control crossover (4236 Hz against
 5305 Hz), of the TIA's gain margin (11.6 dB against 10 dB) and of the rejection (60.61 dB against
-60 dB) are small; the design failures give the trade. In range 1, Cf2 of the second range loads OUT
+60 dB) are small; the design failures give the trade. The range-1 rejection rows are met with no current
+at OUT and at nominal matching, as the psrr bench runs; with full-scale current at the slow corner,
+and on some mismatch samples, the rejection at 100 Hz is below 60 dB, so the stretch row is missed
+there. In range 1, Cf2 of the second range loads OUT
 with 75 pF toward VWE (Second current range, below); against the sign-off run before it was built,
 the TIA loop's crossover rose from about 7 kHz to 10 to 12 kHz, and the control loop's least gain
 margin fell from 26.2 to 19.9 dB, with every row still met.
@@ -277,7 +282,7 @@ both output stages sink and source the full current, and the loop rows hold at 0
      - 1.48 mV
      - 1.46 mV
      - 1.47 mV
-   * - supply rejection at 100 Hz
+   * - supply rejection at 100 Hz, no current at OUT, nominal matching
      - 67.2 dB
      - 64.7 dB
      - 69.2 dB
@@ -660,7 +665,8 @@ and fast, with 100 pF from RE to VSS; grey where HOLD is high (hold bench, extra
 .. image:: supply_rejection.png
 
 Output supply rejection, -20 log10 abs(v(OUT)/v(VDD)), from 10 Hz to 100 kHz at Rs of 1 and
-10 kOhm, at typical, slow and fast, with 60 dB at 100 Hz marked (psrr bench, extracted leaves).
+10 kOhm, at typical, slow and fast, with 60 dB at 100 Hz marked, with no current at OUT and at
+nominal matching (psrr bench, extracted leaves).
 
 .. image:: range_change.png
 

@@ -7,7 +7,9 @@ working electrode (WE) at VWE and turns its current into a voltage at OUT. Two l
 cell and put the front end to sleep: HOLD shorts RE to WE and lets CE float, and SLEEP also cuts
 the analog supply. A third, RANGE, selects a second current range of +-3 uA beside the first of
 +-300 nA. Both OTAs are compensated through the middle node of a split-length input pair, so that
-the supply reaches OUT 60 dB down at 100 Hz. It runs from 1.08 to 1.32 V and 0 to 70 C and draws
+the supply reaches OUT 60 dB down at 100 Hz with no current at OUT and at nominal matching; with
+full-scale current at the slow corner, and on some mismatch samples, the rejection at 100 Hz is
+below 60 dB, so the stretch row is missed there. It runs from 1.08 to 1.32 V and 0 to 70 C and draws
 3.3 uA at 1.2 V in range 1, 9.5 uA in range 2, and 0.71 nA in sleep at typical and 9.1 nA at fast
 (supply and sleep benches of the sign-off run, extracted leaves, see Results).
 
@@ -63,7 +65,7 @@ not run.
 | Transimpedance loop gain margin (project row) | at least 10 dB | 11.6 dB | slow, Rs 1 kOhm | extracted leaves | sign-off run |
 | Kick ratio, current pulse into WE (project row) | at most 0.1 | 0.0074 | slow, Rs 1 kOhm | extracted leaves | sign-off run |
 | Kick ratio, set-point step (project row) | at most 0.1 | 0.00052 | fast, Rs 10 kOhm | extracted leaves | sign-off run |
-| Supply rejection at 100 Hz, Rs 1 and 10 kOhm (project row) | at least 60 dB | 60.61 dB | slow, Rs 10 kOhm | extracted leaves | sign-off run |
+| Supply rejection at 100 Hz, Rs 1 and 10 kOhm, no current at OUT, nominal matching (project row) | at least 60 dB | 60.61 dB | slow, Rs 10 kOhm | extracted leaves | sign-off run |
 | Mirror ratio error (project row) | at most 30 % | 14.9 % | fast | extracted leaves | sign-off run |
 | TIA ratio bench state (project row) | within +-2 % | 0.20 % | slow | extracted leaves | sign-off run |
 | Cell current move before the step (project row) | at most 0.3 nA | 0.0083 nA | slow, Rs 1 kOhm | extracted leaves | sign-off run |
@@ -86,7 +88,7 @@ not run.
 | Header resistance (project row) | at most 1500 Ohm | 823 Ohm | slow | extracted leaves | sign-off run |
 | Header off current (project row) | at most 5 nA | 1.37 nA | fast | extracted leaves | sign-off run |
 | Supply current, stretch | at most 4 uA | 3.27 uA | typical | extracted leaves | sign-off run |
-| Supply rejection at 100 Hz, stretch | at least 60 dB | 60.61 dB | slow | extracted leaves | sign-off run |
+| Supply rejection at 100 Hz, stretch | at least 60 dB | 60.61 dB with no current at OUT and at nominal matching; below 60 dB with full-scale current at slow and on some mismatch samples, so missed there | slow | extracted leaves | sign-off run |
 | Model noise agreement, 0.1 to 100 Hz | at most 1.5 dB | 0.005 dB | slow | model and extracted leaves | sign-off run |
 | Model's control OTA share against its devices' own (project row) | at most 0.2 dB | 0.006 dB | fast, Rs 1 kOhm | model and extracted leaves | sign-off run |
 | Model density at 0.1, 1, 10 and 100 Hz (project rows) | at most 0.2 dB | 0.018 dB | slow, 100 Hz, Rs 10 kOhm | model and extracted leaves | sign-off run |
@@ -107,7 +109,7 @@ not run.
 | Range 2: model noise agreement | at most 0.2 dB | 0.0011 dB | typical, Rs 10 kOhm | model and extracted leaves | sign-off run |
 | Range 2: cell potential error, \|mean\| + 3 sigma, 30 samples | at most 15 mV | 1.48 mV | typical | extracted leaves | sign-off run |
 | Range 2: whole circuit, cell potential error | at most 15 mV | 1.30 mV | slow, Rs 10 kOhm | extracted leaves | sign-off run |
-| Range 2: supply rejection at 100 Hz | at least 60 dB | 64.7 dB | slow | extracted leaves | sign-off run |
+| Range 2: supply rejection at 100 Hz, no current at OUT, nominal matching | at least 60 dB | 64.7 dB | slow | extracted leaves | sign-off run |
 | Range 2: kick ratios, current pulse and set-point step | at most 0.1 | 0.00049 | fast, Rs 1 kOhm | extracted leaves | sign-off run |
 | Range 2: potential through power-up held and the release at 0 mV | at most 20 mV | 9.5 mV | slow, Rs 1 kOhm | extracted leaves | sign-off run |
 | Range 2: cell current within 3 nA after the release at +-200 mV | at most 2 ms | 0.434 ms | slow, Rs 1 kOhm | extracted leaves | sign-off run |
@@ -177,7 +179,10 @@ and 600 to 800 us after each). The review's first trial of the split pairs, repl
 benches, fails them with three and five crossings and kick ratios near 1.
 
 The rejection at 100 Hz is 65.2, 60.61 and 68.7 dB at typical, slow and fast, with Rs of 1 and
-10 kOhm alike (psrr bench of the sign-off run, extracted leaves). It falls with frequency, as the
+10 kOhm alike (psrr bench of the sign-off run, extracted leaves). The psrr bench runs with no
+current at OUT and at nominal matching, and the rejection holds only there: with full-scale
+current at the slow corner, and on some mismatch samples, the rejection at 100 Hz is below 60 dB,
+so the stretch row is missed there. It falls with frequency, as the
 picture shows, since the remaining paths are capacitive, to 30 to 37 dB at 1 kHz and 16 to 18 dB
 at 10 kHz. What is left at slow is the middle node's own motion through the upper half's output
 conductance.
@@ -267,7 +272,7 @@ in the first half millisecond.
 |---|---|---|---|
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V), 0 V | one supply |
 | IREF | bias | 100 nA drawn out of the pin | reference current of the bias mirror |
-| VWE | input | 0.55 V | WE bias, TIA non-inverting input |
+| VWE | input | 0.55 V | WE bias, TIA non-inverting input; driven from a source of 10 kOhm or less, as in the benches; from a higher source impedance the TIA can oscillate in range 1, because Cf2 returns OUT's current to VWE |
 | VSET | input | VWE + set point, set point -200 to +200 mV | potential wanted at RE |
 | RE | input | VSET | RE sense: a gate behind S4 in run, joined to WE by S1 while held |
 | CE | output | RE + Rs I | counter electrode drive, floating while held |
