@@ -1,7 +1,7 @@
 whole circuit held from a supply ramp, calibrated at 0 mV, then at the set-point ends with a same-sign full-scale source
 .include cells/tubcell.spice
 .include benches/bench_cell.spice
-.param rs=10k range=0
+.param rs=10k
 * The source at the ends, in uA.
 .param source=0.3
 
@@ -27,8 +27,8 @@ flead 0 CELL_WE vsource 1
 bhold hold_ideal 0 v=v(VDD)*v(hold_command)
 rhold hold_ideal HOLD 1k
 rsleep SLEEP 0 1k
-vrange RANGE_LEVEL 0 {range*vdd}
-rrange RANGE_LEVEL RANGE 1k
+* Range 1 alone, since the ends are those of the source on the WE lead.
+rrange RANGE 0 1k
 
 * CIRCUIT
 xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP RANGE tubcell
@@ -36,12 +36,10 @@ xcell CE RE CELL_WE bench_cell
 vprobe CELL_WE WE 0
 cload OUT 0 5p
 
-.csparam range_parameter={range}
-
 .control
-* As the function bench, gear at reltol 1e-4 with a 1 TOhm shunt from every node, where runs
-* stopped in the supply ramp at slow. The shunt adds under 1.4 pA at any node.
-option method=gear reltol=1e-4 rshunt=1e12
+* Gear at reltol 1e-4, as the function bench; unlike it, this bench finishes at every corner
+* without a shunt on its nodes.
+option method=gear reltol=1e-4
 let stop = 13m
 tran 0.5u $&stop 0 5u
 let stop_time = time*0 + stop
@@ -52,7 +50,7 @@ let re = v(RE)
 let we = v(WE)
 let out = v(OUT)
 let vwe = v(VWE)
-let bench_range = time*0 + range_parameter
+let bench_range = time*0
 set wr_singlescale
 set wr_vecnames
 wrdata ends.txt setpoint isource re we iwe out vwe stop_time bench_range

@@ -1,7 +1,7 @@
 cell potential error at the set-point ends with a full-scale source of the same sign
 .include cells/tubcell.spice
 .include benches/bench_cell.spice
-.param rs=10k range=0
+.param rs=10k
 * The source at the ends, in uA.
 .param source=0.3
 
@@ -19,8 +19,8 @@ gsource 0 CELL_WE command 0 1u
 * CONTROL PINS
 rhold HOLD 0 1k
 rsleep SLEEP 0 1k
-vrange RANGE_LEVEL 0 {range*vdd}
-rrange RANGE_LEVEL RANGE 1k
+* Range 1 alone, since the ends are those of the source on the WE lead.
+rrange RANGE 0 1k
 
 * CIRCUIT
 xdut VDD 0 IREF VWE VSET RE CE WE OUT HOLD SLEEP RANGE tubcell

@@ -1085,6 +1085,6 @@ Set-point ends with a same-sign full-scale source
   references that follows the set point, and the readout would then be read against the shifted
   WE level. The four ends rows stay in signoff/pending as unmet at slow with the figures above.
 - Reach: with the source swept at slow (ends, signoff sim at slow with --at source, extracted
-  leaves), a same-sign source of 190 nA reads within 0.21 % and 195 nA within 0.48 % of full scale
-  (potential 0.9 and 2.8 mV); 200 nA reads 1.21 % off, and the potential passes 15 mV between
-  210 nA (11.1 mV) and 220 nA (16.7 mV).
+  leaves, both Rs), a same-sign source of 190 nA reads within 0.21 % and 195 nA within 0.47 % of
+  full scale (potential 0.9 and 2.8 mV); 200 nA reads 1.20 % off, and the potential passes 15 mV
+  between 210 nA (11.1 mV) and 220 nA (16.7 mV).

@@ -180,7 +180,7 @@ benches, fails them with three and five crossings and kick ratios near 1.
 
 The rejection at 100 Hz is 65.2, 60.61 and 68.7 dB at typical, slow and fast, with Rs of 1 and
 10 kOhm alike (psrr bench of the sign-off run, extracted leaves). The psrr bench runs with no
-current at OUT and at nominal matching, and the rejection holds only there: with full-scale
+current at OUT and at nominal matching, and these figures are for that condition: with full-scale
 current at the slow corner, and on some mismatch samples, the rejection at 100 Hz is below 60 dB,
 so the stretch row is missed there. It falls with frequency, as the
 picture shows, since the remaining paths are capacitive, to 30 to 37 dB at 1 kHz and 16 to 18 dB
@@ -285,8 +285,8 @@ in the first half millisecond.
 The set point is V(RE) - V(WE). Full scale is +-300 nA of the source on the WE lead, at any set
 point. I_WE, the current into WE, is the source plus E/1 MOhm through the cell's Rct at a set point
 E, so at +-200 mV a same-sign full-scale source makes I_WE 500 nA. Typical and fast hold the cell
-and read its current there. At the slow corner they fail beyond a same-sign source of 195 nA at
-+-200 mV: OUT clips at its rail, so the readout is 1.2 % of full scale off at 200 nA and 15.4 % at
+and read its current there. At the slow corner the front end fails beyond a same-sign source of
+195 nA at +-200 mV: OUT clips at its rail, so the readout is 1.2 % of full scale off at 200 nA and 15.4 % at
 300 nA, and from about 220 nA the potential collapses past 15 mV, to 61.8 mV at 300 nA (ends
 bench, extracted leaves; the 300 nA figures from the sign-off run, the others from `signoff sim`
 at slow with the source swept). These rows are unmet and listed in signoff/pending; the design
